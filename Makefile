@@ -1,0 +1,63 @@
+# artpulse
+
+SHELL := /bin/bash
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := ppm_splitter delay_line impulse_gen switched_source bias_mirror
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+CORNER ?= typical
+
+.PHONY: all netlist test check prbs sim stimulus clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when several start at once without these
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+
+# ngspice start-up file for the kit's compiled models
+build/spiceinit/.spiceinit:
+	@mkdir -p $(@D)
+	{ echo "set num_threads=1"; echo "set ng_nomodcheck"; \
+	  for f in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f"; done; } > $@
+
+# PRBS stimulus, generated and committed
+stimulus:
+	tclsh benches/prbs.tcl stimulus > benches/prbs_stimulus.inc
+
+# measurement script tests
+test:
+	tclsh tests/run.tcl
+
+# the whole check that CI runs
+check: test netlist
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+# the main job: the whole transmitter with the PRBS at one corner, and its plot
+prbs: netlist
+	signoff sim signoff/artpulse.toml prbs_ook --corner $(CORNER)
+	signoff sim signoff/artpulse.toml prbs_ppm --corner $(CORNER)
+	tclsh benches/plot.tcl $(CORNER) build/plots/prbs_$(CORNER).png
+
+# one bench at one corner while designing: make sim BENCH=impulse CORNER=slow_hot
+sim: netlist
+	@test -n "$(BENCH)" || { echo "error: name the bench, as in make sim BENCH=impulse CORNER=slow_hot" >&2; exit 2; }
+	signoff sim signoff/artpulse.toml $(BENCH) --corner $(CORNER)
+
+# block testbenches, outside CI: make block-NAME runs benches/blocks/NAME.sp at typical
+block-%: build/spiceinit/.spiceinit $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
+	@mkdir -p build/blocks
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b benches/blocks/$*.sp 2>&1 | tee build/blocks/$*.log
+
+clean:
+	rm -rf build

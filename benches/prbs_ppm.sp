@@ -1,0 +1,29 @@
+* prbs_ppm: 32-bit PRBS in PPM through the whole transmitter at the doublet program
+
+.include harness.inc
+.include doublet.inc
+.include prbs_stimulus.inc
+
+* pins through a real source impedance
+RTRIG trig_src trig 50
+RDATA data_src data 50
+RGATE gate_src gate 50
+VMODE mode_src 0 {vdd}
+RMODE mode_src mode 1k
+VPD pd_src 0 0
+RPD pd_src pd 1k
+
+.tran 2p {tstop} 0 20p
+
+.control
+set num_threads=1
+save v(out) v(vterm) v(trig) v(xdut.tout) v(vdd)
+run
+let tout = v(xdut.tout)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata prbs_ppm.txt v(out) v(vterm) v(trig) tout v(vdd)
+.endc
+
+.end

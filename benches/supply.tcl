@@ -1,0 +1,100 @@
+# Supply figures: energy per pulse, power-down current, and wake-up time
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval supply {}
+
+# Energy drawn from the sources named, over the periods first to last, per period.
+# A source's current in ngspice flows into its positive node, so the power
+# that it delivers is -v * i.
+proc supply::energy_per_period {table supplies first last} {
+    set times [measure::time_of $table]
+    set half [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}]
+    set triggers [measure::crossings $times [measure::column $table v(trig)] $half rise]
+    if {[llength $triggers] <= $last} {
+        error "found [llength $triggers] trigger edges, fewer than [expr {$last + 1}]"
+    }
+    set from [lindex $triggers $first]
+    set to [lindex $triggers $last]
+    set parts {}
+    foreach {node source} $supplies {
+        set power {}
+        foreach volts [measure::column $table v($node)] amps [measure::column $table i($source)] {
+            lappend power [expr {-$volts * $amps}]
+        }
+        lappend parts [expr {[measure::integral $times $power $from $to] / ($last - $first)}]
+    }
+    return $parts
+}
+
+# Mean current magnitude of each source over the second half of the run
+proc supply::quiescent {table sources} {
+    set times [measure::time_of $table]
+    set from [expr {[lindex $times 0] + ([lindex $times end] - [lindex $times 0]) / 2.0}]
+    set result {}
+    foreach source $sources {
+        lappend result [expr {abs([measure::mean $times [measure::column $table i($source)] $from [lindex $times end]])}]
+    }
+    return $result
+}
+
+# Peak of the largest lobe in each trigger period after release, and the time
+# from release until every later peak is within tolerance of the last one
+proc supply::wake_time {table period tolerance} {
+    set times [measure::time_of $table]
+    set half [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}]
+    set release [lindex [measure::crossings $times [measure::column $table v(pd)] $half fall] 0]
+    if {$release eq ""} {
+        error "PD never falls"
+    }
+    set line [measure::difference [measure::column $table v(out)] [measure::column $table v(vterm)]]
+    set peak_times {}
+    set peaks {}
+    foreach start [measure::crossings $times [measure::column $table v(trig)] $half rise] {
+        if {$start < $release || $start + $period > [lindex $times end]} {
+            continue
+        }
+        lassign [measure::extremum $times $line $start [expr {$start + $period}] 1] peak at
+        lappend peak_times $at
+        lappend peaks $peak
+    }
+    return [expr {[measure::settled_at $peak_times $peaks $tolerance] - $release}]
+}
+
+proc supply::main {kind path} {
+    switch -- $kind {
+        energy {
+            set table [measure::read_table $path {v(trig) v(vdd) v(vterm) v(vref) i(vvdd) i(vvterm) i(vvref)}]
+            lassign [supply::energy_per_period $table {vdd vvdd vterm vvterm vref vvref} 1 11] core line reference
+            measure::report vdd_energy_pj [expr {1e12 * $core}]
+            measure::report vterm_energy_pj [expr {1e12 * $line}]
+            measure::report iref_energy_pj [expr {1e12 * $reference}]
+            measure::report pulse_energy_pj [expr {1e12 * ($core + $line + $reference)}]
+        }
+        powerdown {
+            set table [measure::read_table $path {i(vvdd) i(vvterm)}]
+            lassign [supply::quiescent $table {vvdd vvterm}] core line
+            measure::report vdd_ua [expr {1e6 * $core}]
+            measure::report vterm_ua [expr {1e6 * $line}]
+            measure::report supply_ua [expr {1e6 * ($core + $line)}]
+        }
+        wakeup {
+            set table [measure::read_table $path {v(out) v(vterm) v(trig) v(pd) v(vdd)}]
+            measure::report wake_ns [expr {1e9 * [supply::wake_time $table 10e-9 0.05]}]
+        }
+        default {
+            error "unknown supply figure $kind (energy, powerdown or wakeup)"
+        }
+    }
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh benches/supply.tcl energy|powerdown|wakeup WAVEFORM"
+        exit 2
+    }
+    if {[catch {supply::main {*}$argv} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,154 @@
+# Tests of benches/slots.tcl and benches/prbs.tcl
+
+source [file join $root benches slots.tcl]
+
+# A doublet of taps 1 to 3 (+, +, -) at 100 ps spacing, each lobe a Gaussian
+# of 45 ps sigma, first lobe peaking at start
+proc doublet {t start sign height} {
+    set value 0.0
+    foreach tap {0 1 2} polarity {1 1 -1} {
+        set centre [expr {$start + $tap * 100e-12}]
+        set value [expr {$value + $sign * $polarity * $height * exp(-(($t - $centre) ** 2) / (2 * 45e-12 ** 2))}]
+    }
+    return $value
+}
+
+# One waveform for a list of symbols; each entry is {symbol sign height}
+proc render {symbols {period 5e-9} {delay 0.8e-9} {step 5e-12}} {
+    set times {}
+    set values {}
+    set triggers {}
+    set count [llength $symbols]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend triggers [expr {$index * $period}]
+    }
+    for {set t 0.0} {$t < $count * $period} {set t [expr {$t + $step}]} {
+        set index [expr {int($t / $period)}]
+        lassign [lindex $symbols $index] symbol sign height
+        set start [expr {$index * $period + $delay + ($symbol eq "late" ? 300e-12 : 0)}]
+        lappend times $t
+        if {$symbol eq "none"} {
+            lappend values 0.0
+        } elseif {$symbol eq "extra"} {
+            lappend values [expr {[doublet $t $start 1 $height] + [doublet $t [expr {$start + 2e-9}] 1 $height]}]
+        } else {
+            lappend values [doublet $t $start $sign $height]
+        }
+    }
+    return [list $times $values $triggers]
+}
+
+proc errors_of {symbols expected} {
+    lassign [render $symbols] times values triggers
+    dict get [slots::decode [slots::lobes $times $values $triggers 5e-9] $expected 1] errors
+}
+
+set good {{early 1 0.09} {none 1 0} {late 1 0.09} {early 1 0.09} {late 1 0.09}}
+set wanted {early none late early late}
+
+check slots_clean [list errors_of $good $wanted] 0
+check slots_missing [list errors_of {{early 1 0.09} {none 1 0} {none 1 0} {early 1 0.09} {late 1 0.09}} $wanted] 1
+check slots_inverted [list errors_of {{early 1 0.09} {none 1 0} {late -1 0.09} {early 1 0.09} {late 1 0.09}} $wanted] 1
+check slots_wrong_slot [list errors_of {{early 1 0.09} {none 1 0} {early 1 0.09} {early 1 0.09} {late 1 0.09}} $wanted] 1
+check slots_unwanted_pulse [list errors_of {{early 1 0.09} {early 1 0.09} {late 1 0.09} {early 1 0.09} {late 1 0.09}} $wanted] 1
+check slots_extra_edge [list errors_of {{early 1 0.09} {none 1 0} {late 1 0.09} {extra 1 0.09} {late 1 0.09}} $wanted] 1
+check slots_small_pulses [list errors_of {{early 1 0.03} {none 1 0} {late 1 0.03} {early 1 0.03} {late 1 0.03}} $wanted] 4
+check slots_not_judged [list errors_of {{late -1 0.09} {early 1 0.09}} {x early}] 0
+check slots_late_first [list errors_of {{late 1 0.09} {early 1 0.09}} {late early}] 0
+check slots_early_first [list errors_of {{early 1 0.09} {late 1 0.09}} {early late}] 0
+check slots_all_shifted_late [list errors_of {{late 1 0.09} {late 1 0.09} {late 1 0.09}} {early late early}] 1
+check slots_count_mismatch {fails {slots::decode {{} {}} {none} 1} {periods measured}} failed
+
+check slots_delay {
+    lassign [render {{early 1 0.09} {late 1 0.09}}] times values triggers
+    set result [slots::decode [slots::lobes $times $values $triggers 5e-9] {early late} 1]
+    set early [lindex [dict get $result early_delays] 0]
+    set late [lindex [dict get $result late_delays] 0]
+    # the threshold crossing leads the first peak (0.8 ns) by about 45 ps here
+    list [expr {$early > 0.7e-9 && $early < 0.8e-9}] [near [expr {$late - $early}] 300e-12 0.02]
+} {1 1}
+
+# TOUT edges per period
+
+check edges_per_period {
+    # periods of 5 ns: one edge, none, two edges
+    set times {0 0.5e-9 0.6e-9 5e-9 10e-9 10.5e-9 10.6e-9 11e-9 11.1e-9 14e-9}
+    set values {0 0 1 0 0 0 1 0 1 0}
+    list [slots::edge_errors $times $values 0.5 {0 5e-9 10e-9} 5e-9 {early none late}] \
+         [slots::edge_errors $times $values 0.5 {0 5e-9 10e-9} 5e-9 {early none x}]
+} {1 0}
+
+# PRBS
+
+check prbs_first_bits {prbs::sequence 8} {0 1 0 1 0 0 0 1}
+check prbs_period {
+    set long [prbs::sequence 254]
+    expr {[lrange $long 0 126] eq [lrange $long 127 end] && [lrange $long 0 62] ne [lrange $long 1 63]}
+} 1
+check prbs_expected_ook {lrange [prbs::expected ook] 0 6} {x none none none early none early}
+check prbs_expected_ppm {lrange [prbs::expected ppm] 0 6} {x none none early late early late}
+check prbs_expected_length {llength [prbs::expected ppm]} [prbs::periods]
+check prbs_bad_mode {fails {prbs::expected nokit} {ook or ppm}} failed
+check prbs_stimulus_committed {
+    set handle [open [file join $root benches prbs_stimulus.inc]]
+    set committed [string trim [read $handle]]
+    close $handle
+    expr {$committed eq [string trim [prbs::stimulus]]}
+} 1
+
+# Whole script on a written waveform
+# Period 0 is a lead-in with TRIG already high, so the rising edges that the
+# script finds start at 5 ns, one a judged period.
+
+proc write_wave {path symbols} {
+    lassign [render $symbols] times values triggers
+    set handle [open $path w]
+    puts $handle " time v(out) v(vterm) v(trig) tout v(vdd)"
+    foreach t $times value $values {
+        set phase [expr {fmod($t, 5e-9)}]
+        set symbol [lindex [lindex $symbols [expr {int($t / 5e-9)}]] 0]
+        set trig [expr {$phase < 2.5e-9 ? 1.2 : 0.0}]
+        set tout [expr {$symbol ne "none" && $phase > 0.1e-9 && $phase < 1.5e-9 ? 1.2 : 0.0}]
+        puts $handle [format "%.6e %.6e 0.6 %g %g 1.2" $t [expr {0.6 + $value}] $trig $tout]
+    }
+    close $handle
+}
+
+proc run_script {mode symbols} {
+    global root
+    set path [file join [file normalize /tmp] artpulse_test_[pid]_$mode.txt]
+    write_wave $path [list {none 1 0} {*}$symbols]
+    catch {exec tclsh [file join $root benches slots.tcl] $mode $path 2>@1} output
+    file delete $path
+    return $output
+}
+
+proc symbols_of {mode {change {}}} {
+    set result {}
+    foreach symbol [prbs::expected $mode] {
+        lappend result [list [expr {$symbol eq "x" ? "none" : $symbol}] 1 0.09]
+    }
+    foreach {index entry} $change {
+        lset result $index $entry
+    }
+    return $result
+}
+
+check slots_script_ook {
+    set output [run_script ook [symbols_of ook]]
+    list [regexp -line {^slot_errors = 0$} $output] [regexp -line {^tout_edge_errors = 0$} $output]
+} {1 1}
+check slots_script_ppm_error {
+    # period 5 sends a late pulse where PPM wants an early one
+    set output [run_script ppm [symbols_of ppm {5 {late 1 0.09}}]]
+    regexp -line {^ppm_offset_ps = (\S+)$} $output -> offset
+    list [regexp -line {^slot_errors = 1$} $output] [near $offset 300 0.02]
+} {1 1}
+check slots_script_missing {
+    list [catch {exec tclsh [file join $root benches slots.tcl] ook [file join $cases no_such_file.txt]} output] \
+         [string match *missing* $output] [regexp {slot_errors} $output]
+} {1 1 0}
+check slots_script_garbled {
+    list [catch {exec tclsh [file join $root benches slots.tcl] ook [file join $cases wave_garbled.txt]} output] \
+         [regexp {slot_errors} $output]
+} {1 0}
