@@ -1,6 +1,7 @@
 * energy: OOK at 100 MHz with all ten taps on, ten pulses counted
 
 .include harness.inc
+.include tuning.inc
 
 .param tp=10n t0=2n edge=50p
 VHIGH high 0 {vdd}

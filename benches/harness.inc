@@ -3,8 +3,6 @@
 .include ../spice/line10.spice
 .include ../spice/artpulse.spice
 
-.param vtune_set=0.6
-.param vppm_set=0.6
 .param iref_set=50u
 
 * supplies
@@ -13,16 +11,11 @@ VVSS vss 0 0
 VVTERM vterm 0 {vterm}
 
 * reference: a PMOS mirror on its own supply, so an open IREF pin stops it
+* (wide and short for a small saturation voltage, since IREF sits high at slow_cold)
 VVREF vref 0 {vdd}
 IREFSRC refdiode 0 {iref_set}
-XMREF1 refdiode refdiode vref vref sg13_lv_pmos w=10u l=1u ng=2 m=1
-XMREF2 iref refdiode vref vref sg13_lv_pmos w=10u l=1u ng=2 m=1
-
-* tuning inputs through the bench's 1 kohm
-VVTUNE vtune_src 0 {vtune_set}
-RVTUNE vtune_src vtune 1k
-VVPPM vppm_src 0 {vppm_set}
-RVPPM vppm_src vppm 1k
+XMREF1 refdiode refdiode vref vref sg13_lv_pmos w=40u l=0.5u ng=4 m=1
+XMREF2 iref refdiode vref vref sg13_lv_pmos w=40u l=0.5u ng=4 m=1
 
 * antenna
 RANT out vterm 50

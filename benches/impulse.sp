@@ -1,6 +1,7 @@
 * impulse: taps 1 and 10 fired alone in each polarity, one a trigger period
 
 .include harness.inc
+.include tuning.inc
 
 .param tp=5n t0=2n edge=50p
 * tap program: period 1 tap 1 positive, 2 tap 1 negative, 3 tap 10 positive,

@@ -1,6 +1,7 @@
 * powerdown: supply current with PD high and the trigger stopped
 
 .include harness.inc
+.include tuning.inc
 
 VHIGH high 0 {vdd}
 VLOW low 0 0

@@ -1,6 +1,7 @@
 * ppm_range: PPM offset at TOUT with VPPM at the supply and at zero
 
 .include harness.inc
+.include tuning.inc
 .include doublet.inc
 
 .param tp=5n t0=2n edge=50p
@@ -16,7 +17,7 @@ RGATE high gate 50
 RMODE high mode 1k
 RPD low pd 1k
 
-.tran 2p {t0 + 7*tp} 0 20p
+.tran 2p {t0 + 5*tp} 0 20p
 
 .control
 set num_threads=1

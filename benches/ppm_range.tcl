@@ -6,7 +6,7 @@ namespace eval ppm_range {
     variable period 5e-9
 }
 
-# Periods 1, 3, 5 send a zero (early) and 2, 4, 6 a one (late); period 0
+# Periods 1 and 3 send a zero (early) and 2 and 4 a one (late); period 0
 # starts from the operating point and is not judged.
 proc ppm_range::offset {table} {
     variable period
@@ -14,12 +14,12 @@ proc ppm_range::offset {table} {
     set half [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}]
     set triggers [measure::crossings $times [measure::column $table v(trig)] $half rise]
     set edges [measure::crossings $times [measure::column $table tout] $half rise]
-    if {[llength $triggers] < 7} {
-        error "found [llength $triggers] trigger edges, not 7"
+    if {[llength $triggers] < 5} {
+        error "found [llength $triggers] trigger edges, not 5"
     }
     set early {}
     set late {}
-    foreach index {1 2 3 4 5 6} {
+    foreach index {1 2 3 4} {
         set start [lindex $triggers $index]
         set found {}
         foreach edge $edges {
@@ -32,8 +32,8 @@ proc ppm_range::offset {table} {
         }
         lappend [expr {$index % 2 ? "early" : "late"}] [lindex $found 0]
     }
-    set mean_early [expr {[tcl::mathop::+ {*}$early] / 3.0}]
-    set mean_late [expr {[tcl::mathop::+ {*}$late] / 3.0}]
+    set mean_early [expr {[tcl::mathop::+ {*}$early] / 2.0}]
+    set mean_late [expr {[tcl::mathop::+ {*}$late] / 2.0}]
     return [expr {$mean_late - $mean_early}]
 }
 

@@ -1,6 +1,7 @@
 * prbs_ook: 32-bit PRBS in OOK through the whole transmitter at the doublet program
 
 .include harness.inc
+.include tuning.inc
 .include doublet.inc
 .include prbs_stimulus.inc
 

@@ -1,6 +1,7 @@
 * prbs_ppm: 32-bit PRBS in PPM through the whole transmitter at the doublet program
 
 .include harness.inc
+.include tuning.inc
 .include doublet.inc
 .include prbs_stimulus.inc
 

@@ -1,6 +1,7 @@
 * wakeup: PD released with a 100 MHz trigger running and the doublet programmed
 
 .include harness.inc
+.include tuning.inc
 .include doublet.inc
 
 .param tp=10n t0=2n edge=50p trelease=10n
@@ -14,7 +15,7 @@ RDATA high data 50
 RGATE high gate 50
 RMODE low mode 1k
 
-.tran 2p 260n 0 20p
+.tran 2p 172n 0 20p
 
 .control
 set num_threads=1

@@ -37,6 +37,16 @@ xline far t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 OUT VTERM VSS line10
 * 30 um tap pitch, the bias rails and tuned bias span all ten taps (about 300 um
 * at 0.2 fF/um), and each tap to its impulse generator and source is short.
 xwtout tout VSS cparasitic c=15f
+xwt1 t1 VSS cparasitic c=20f
+xwt2 t2 VSS cparasitic c=20f
+xwt3 t3 VSS cparasitic c=20f
+xwt4 t4 VSS cparasitic c=20f
+xwt5 t5 VSS cparasitic c=20f
+xwt6 t6 VSS cparasitic c=20f
+xwt7 t7 VSS cparasitic c=20f
+xwt8 t8 VSS cparasitic c=20f
+xwt9 t9 VSS cparasitic c=20f
+xwt10 t10 VSS cparasitic c=20f
 xwvbnd vbnd VSS cparasitic c=60f
 xwvbpd vbpd VSS cparasitic c=60f
 xwvbn vbn VSS cparasitic c=60f

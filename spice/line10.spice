@@ -5,13 +5,15 @@
 * ideal with a series resistor for a Q of 15 at 5 GHz.
 * C is the section capacitance: the tap's own (cascode drains and wiring,
 * measured on switched_source at typical) topped up by a MIM capacitor.
+* The idle tap at typical is 103 fF of devices and 20 fF of wiring, so the
+* 6.1 um square MIM (57 fF) makes the 180 fF section.
 
 .subckt line10 FAR T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 OUT VTERM VSS
 .param csection=180f
 .param lsection={2500 * csection}
 .param rsection={2 * 3.14159265 * 5e9 * lsection / 15}
-.param mim_w=5.0u
-.param mim_l=5.0u
+.param mim_w=6.1u
+.param mim_l=6.1u
 
 * far termination, rppd for its low temperature coefficient
 * (50 ohm at typical: 7 ohm of heads and 43 ohm of body)

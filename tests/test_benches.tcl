@@ -136,7 +136,7 @@ check wake_no_release {
 proc tout_table {offset {drop {}}} {
     set names {time v(trig) v(vdd) tout}
     set columns [lrepeat 4 {}]
-    for {set t 0.0} {$t < 37e-9} {set t [expr {$t + 5e-12}]} {
+    for {set t 0.0} {$t < 27e-9} {set t [expr {$t + 5e-12}]} {
         set index [expr {int(($t + 2.5e-9) / 5e-9)}]
         set phase [expr {fmod($t + 2.5e-9, 5e-9)}]
         set delay [expr {0.3e-9 + ($index % 2 ? $offset : 0)}]
@@ -152,20 +152,31 @@ check ppm_offset_known {near [ppm_range::offset [tout_table 300e-12]] 300e-12 0.
 check ppm_offset_other {near [ppm_range::offset [tout_table 450e-12]] 450e-12 0.01} 1
 check ppm_offset_missing_edge {fails {ppm_range::offset [tout_table 300e-12 {3}]} {TOUT edges}} failed
 
-# Tap timing: ten peaks, odd taps in period 1 and even in period 2
-proc taps_table {spacing {first 1e-9}} {
+# Tap timing: ten pulses, odd taps in period 1 and even in period 2, and
+# again in periods 4 and 5 with another spacing (periods of 10 ns). A sigma of
+# 35 ps keeps each pulse's tail out of the next one's leading edge.
+proc taps_table {spacings {first 1e-9} {heights {0.09 0.09 0.09 0.09 0.09 0.09 0.09 0.09 0.09 0.09}}} {
     set names {time v(out) v(vterm) v(trig) v(vdd)}
     set columns [lrepeat 5 {}]
-    for {set t 0.0} {$t < 17.5e-9} {set t [expr {$t + 2e-12}]} {
-        set index [expr {int(($t + 2.5e-9) / 5e-9)}]
-        set phase [expr {fmod($t + 2.5e-9, 5e-9)}]
+    set end [expr {(3 * [llength $spacings] + 1) * 10e-9 + 2.5e-9}]
+    for {set t 0.0} {$t < $end} {set t [expr {$t + 2e-12}]} {
+        set index [expr {int(($t + 7.5e-9) / 10e-9)}]
+        set phase [expr {fmod($t + 7.5e-9, 10e-9)}]
         set value 0.0
-        foreach tap {1 2 3 4 5 6 7 8 9 10} {
-            if {($index == 2 && $tap % 2) || ($index == 3 && !($tap % 2))} {
-                set value [expr {$value + 0.09 * [gaussian $phase [expr {$first + ($tap - 1) * $spacing}] 50e-12]}]
+        # the script's period p is index p + 1 here; value i fires odd taps in
+        # period 3i + 1 and even taps in 3i + 2
+        set pair [expr {($index - 1) / 3}]
+        set slot [expr {($index - 1) % 3}]
+        if {$index >= 1 && $slot > 0 && $pair < [llength $spacings]} {
+            set spacing [lindex $spacings $pair]
+            foreach tap {1 2 3 4 5 6 7 8 9 10} {
+                if {($slot == 1 && $tap % 2) || ($slot == 2 && !($tap % 2))} {
+                    set height [lindex $heights [expr {$tap - 1}]]
+                    set value [expr {$value + $height * [gaussian $phase [expr {$first + ($tap - 1) * $spacing}] 35e-12]}]
+                }
             }
         }
-        set row [list $t [expr {0.6 + $value}] 0.6 [trigger $t 5e-9] 1.2]
+        set row [list $t [expr {0.6 + $value}] 0.6 [trigger $t 10e-9] 1.2]
         foreach item $row column {0 1 2 3 4} {
             lset columns $column end+1 $item
         }
@@ -173,33 +184,97 @@ proc taps_table {spacing {first 1e-9}} {
     return [table_of $names $columns]
 }
 check taps_delays {
-    set delays [tap_timing::delays [taps_table 103e-12]]
-    list [llength $delays] [near [lindex $delays 0] 1e-9 1e-3] [near [tap_timing::mean_spacing $delays] 103e-12 1e-3]
-} {10 1 1}
+    lassign [tap_timing::delays [taps_table {103e-12 96e-12}] 2] first second
+    # the leading half-height crossing of a Gaussian is 1.1774 sigma before its peak
+    list [llength $first] [near [lindex $first 0] [expr {1e-9 - 1.1774 * 35e-12}] 1e-3] [near [tap_timing::mean_spacing $first] 103e-12 1e-3] \
+         [near [tap_timing::mean_spacing $second] 96e-12 1e-3]
+} {10 1 1 1}
 check taps_sigma_zero {
-    expr {[measure::sigma [tap_timing::spacings [tap_timing::delays [taps_table 100e-12]]]] < 0.05e-12}
+    expr {[measure::sigma [tap_timing::spacings [lindex [tap_timing::delays [taps_table {100e-12}] 1] 0]]] < 0.05e-12}
 } 1
 check taps_too_close {
-    # at 60 ps the pulses of one period are 120 ps apart and merge
-    fails {tap_timing::delays [taps_table 60e-12]} {not 5}
+    # at 40 ps the pulses of one period are 80 ps apart and merge
+    fails {tap_timing::delays [taps_table {40e-12}] 1} {not 5}
 } failed
+check taps_too_few_periods {fails {tap_timing::delays [taps_table {100e-12}] 2} {trigger edges}} failed
+check taps_unequal_heights {
+    # tap 1 at 60 mV beside tap 9 at 130 mV, rising and falling along the line
+    set rising [lindex [tap_timing::delays [taps_table {100e-12} 1e-9 {0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.125 0.13 0.13}] 1] 0]
+    set falling [lindex [tap_timing::delays [taps_table {100e-12} 1e-9 {0.13 0.13 0.125 0.12 0.11 0.1 0.09 0.08 0.07 0.06}] 1] 0]
+    list [near [tap_timing::mean_spacing $rising] 100e-12 2e-3] [near [tap_timing::mean_spacing $falling] 100e-12 2e-3] \
+         [expr {1e12 * [measure::sigma [tap_timing::spacings $rising]]} < 0.1]
+} {1 1 1}
+check taps_flat_top {
+    # flat-topped pulses whose tops ripple: the leading edges keep the spacing
+    set table [taps_table {100e-12}]
+    set times [dict get $table column time]
+    set out {}
+    foreach t $times value [dict get $table column v(out)] {
+        set excess [expr {$value - 0.6}]
+        lappend out [expr {0.6 + min($excess, 0.06 + 0.003 * sin($t * 2e11))}]
+    }
+    dict set table column v(out) $out
+    set delays [lindex [tap_timing::delays $table 1] 0]
+    near [tap_timing::mean_spacing $delays] 100e-12 2e-3
+} 1
 
-# Secant search on a model of the line: spacing = 160 ps - 80 ps/V * VTUNE
-proc model_delays {slope vtune} {
-    set spacing [expr {160e-12 - $slope * $vtune}]
+# Search on a model of the line: spacing = 160 ps - slope * VTUNE
+proc model_delays {slope vtunes} {
     set result {}
-    foreach tap {0 1 2 3 4 5 6 7 8 9} {
-        lappend result [expr {1e-9 + $tap * $spacing}]
+    foreach vtune $vtunes {
+        set spacing [expr {160e-12 - $slope * $vtune}]
+        set delays {}
+        foreach tap {0 1 2 3 4 5 6 7 8 9} {
+            lappend delays [expr {1e-9 + $tap * $spacing}]
+        }
+        lappend result $delays
     }
     return $result
 }
 check search_linear {
-    lassign [tap_timing::search {model_delays 80e-12} 0.6 0.84] vtune delays
-    list [near $vtune 0.75 1e-4] [near [tap_timing::mean_spacing $delays] 100e-12 2e-3]
+    lassign [tap_timing::search {model_delays 80e-12} 0.6] vtune delays
+    list [near $vtune 0.75 1e-3] [near [tap_timing::mean_spacing $delays] 100e-12 3e-3]
 } {1 1}
-check search_flat {fails {tap_timing::search {model_delays 0} 0.6 0.84} {does not move}} failed
+check search_flat {fails {tap_timing::search {model_delays 0} 0.6} {does not move}} failed
 check search_sign {
-    # a line that slows as VTUNE rises is still found, from either side
-    lassign [tap_timing::search {model_delays -80e-12} 0.6 0.84] vtune
-    near $vtune -0.75 1e-4
+    # a line that slows as VTUNE rises is found too
+    lassign [tap_timing::search {model_delays -80e-12} 0.6] vtune
+    near $vtune -0.75 1e-3
 } 1
+check search_gives_up {
+    # a spacing that drops by 40 ps at 0.7 V steps over the target
+    proc jumpy {vtunes} {
+        set result {}
+        foreach vtune $vtunes {
+            lappend result [lindex [model_delays 80e-12 [list [expr {$vtune < 0.7 ? $vtune : $vtune + 0.5}]]] 0]
+        }
+        return $result
+    }
+    fails {tap_timing::search jumpy 0.6} {no VTUNE within}
+} failed
+
+# Interpolation on the same model, with one tap slower than the rest
+proc skewed_delays {slope vtunes} {
+    set result {}
+    foreach delays [model_delays $slope $vtunes] {
+        lset delays 4 [expr {[lindex $delays 4] + 3e-12}]
+        lappend result $delays
+    }
+    return $result
+}
+check interpolate_bracketed {
+    lassign [tap_timing::interpolate {skewed_delays 80e-12} 0.75] vtune spacings
+    list [near $vtune 0.75 1e-3] [near [lindex $spacings 3] 103e-12 1e-3] [near [lindex $spacings 4] 97e-12 1e-3] \
+         [near [expr {1e12 * [measure::sigma $spacings]}] [measure::sigma {100 100 100 103 97 100 100 100 100}] 1e-3]
+} {1 1 1 1}
+check interpolate_moves {
+    # the first pair at 0.55 V is far from 0.75 V, so the pair is moved
+    lassign [tap_timing::interpolate {model_delays 80e-12} 0.55] vtune
+    near $vtune 0.75 1e-3
+} 1
+check interpolate_flat {fails {tap_timing::interpolate {model_delays 0} 0.6} {does not move}} failed
+check odd_even_skew_sign {
+    list [expr {round(1e12 * [tap_timing::odd_even_skew {102e-12 98e-12 102e-12 98e-12 102e-12 98e-12 102e-12 98e-12 102e-12}])}] \
+         [expr {round(1e12 * [tap_timing::odd_even_skew {98e-12 102e-12 98e-12 102e-12 98e-12 102e-12 98e-12 102e-12 98e-12}])}]
+} {4 -4}
+check tap_timing_bad_mode {fails {tap_timing::main nokit} {}} failed

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and saw only the
+specification and the plan. They worked concrete cases by hand, with no simulation, and the plan
+was fixed where they showed a fault. A second reading of the plan and the specification added
+cases P1 to P3. The table keeps each failing case with the fix and the test or run that now
+covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The negative impulse was NOR(A, not Ad), which is high just after A falls, so negative
+       taps fired on the falling trigger edge, half a period late.
+     - serious
+     - NG = NOR(not A, Ad) from one true and complement pair, so both polarities start on the
+       rising edge through equal paths.
+     - ``impulse`` bench, row ``polarity_skew`` (TRIG-to-pulse delay of taps 1 and 10 in both
+       polarities), and both PRBS rows at typical.
+   * - R2
+     - With DATA retimed on the early trigger's falling edge, a 0-to-1 select change opens the
+       still-high late input for about 260 ps and sends an extra trigger down the line.
+     - serious
+     - DATA is retimed on the late trigger's falling edge, when both mux inputs are low.
+     - ``prbs_ppm`` with row ``ppm_single_trigger`` (TOUT rises exactly once a period; the PRBS
+       opens with 0 1 0 1 0), and the block bench ``ppm_splitter`` with alternating data.
+   * - R3
+     - A far termination in rsil moves from 34 to 67 ohm over corners, so tap 1 loses a fifth
+       of its peak at fast_cold and its echo skews timing at slow_hot.
+     - serious
+     - rppd far termination (45.7 ohm at bcs, 54.3 ohm at wcs, measured at 27 C) and its
+       reflection counted in the peak budget.
+     - ``impulse`` bench, tap 1 in both polarities, at fast_cold and slow_hot (rows
+       ``single_tap_peak`` and ``impulse_width``). At fast_cold with VTUNE = 0.49 V tap 1
+       gives +129.6 mV and -112.8 mV. At slow_hot with VTUNE = 0.71 V no impulse generator
+       fires, so the case is not shown there yet.
+   * - R4
+     - Cascodes sized for 4 mA in 0.35 V put about 250 fF on the line against a 140 fF budget.
+     - serious
+     - Switch at the rail, narrow cascode with most of the headroom, tap capacitance budget of
+       170 fF at slow_hot, line section derived from the measured tap.
+     - Block bench ``source_op`` at slow_hot with LINE at VTERM plus and minus 0.1 V
+       (``doc/notes/switched_source.md``): the review's sizes gave 247 to 310 fF, the first
+       cut gives 131 fF (PMOS on), 115 fF (NMOS on) and 164 fF (idle) before 20 fF of wiring,
+       so the idle tap still misses 170 fF at slow_hot. Then the ``impulse`` bench on tap 1.
+   * - R5
+     - No decoupling met both the burst droop and the wake-up time from a 50 uA branch.
+     - serious
+     - A start-up boost drives each bias rail from a ten-times replica for about 20 ns after
+       PD falls.
+     - ``wakeup`` bench at every corner (row ``wakeup_time``), and the block bench
+       ``bias_mirror`` with a ten-tap burst (taps within +0.4% and -1.1% of a single pulse
+       at typical). The first cut wakes in WAKE_TYP at typical and WAKE_FH at fast_hot, but
+       takes WAKE_SC at slow_cold, so the case is still open there. The boost is a 10x copy
+       of each branch, and the rails need far less than the 30 to 70 pF of the review,
+       because the tap source gates themselves hold them.
+   * - R6
+     - A 3 ps stage sigma gives one part in eight over the 5 ps spacing limit.
+     - serious
+     - Spacing budget of 2.5 ps in total, 2.2 ps from the stage.
+     - ``tap_mismatch`` bench, 30 fixed-seed parts (row ``tap_spacing_sigma``). The first
+       cut is far from it: MC_RESULT. The stage alone was estimated at 2.1 ps from the
+       kit's mismatch coefficients, so the impulse path is the suspect.
+   * - R7
+     - A starved inverter plus a loaded static inverter was about 130 ps at slow_hot with VTUNE
+       at VDD, so 109 ps could not be reached inside the supply.
+     - serious
+     - Each tap through a small buffer, the slow_hot stage checked first, and a one-inverter
+       fallback.
+     - Block bench ``delay_stage`` at slow_hot and slow_cold with VTUNE at VDD
+       (``doc/notes/delay_line.md``): 87.4 ps and 81.6 ps against 90 ps, so the fallback was
+       not needed. Then the ``tap_timing`` bench (row ``tap_delay_tuning``).
+   * - R8
+     - IREF was shunted to VSS in power-down, so the bench's 50 uA kept flowing.
+     - minor
+     - The IREF path opens in power-down. The bench reference is a PMOS mirror on its own
+       supply, and the figure counts VDD and VTERM.
+     - ``powerdown`` bench at every corner.
+   * - R9
+     - The source energy was half of what ten 4 mA pulses draw.
+     - minor
+     - Energy budget of 16 pJ, counted as the net energy from VDD and VTERM.
+     - ``energy`` bench at typical (the IREF supply is counted too).
+   * - P1
+     - GATE, counted on trigger edges, rises while TRIG is high. A gated input buffer then
+       makes a late first edge, and the retimer, stopped while GATE was low, sends a stale bit.
+     - serious
+     - The input buffer is gated by PD only. GATE is retimed on the late trigger's falling
+       edge with DATA, cleared in power-down, and applied at TOUT.
+     - ``prbs_ook`` and ``prbs_ppm``: GATE opens while TRIG is high with DATA held at one, and
+       the first symbol is a zero.
+   * - P2
+     - With VPPM tied to VSS the offset stages stop, the late trigger never falls, and OOK no
+       longer follows DATA.
+     - serious
+     - A fixed minimum current in the offset bias.
+     - Row ``ook_slots_vppm_zero`` (``prbs_ook`` at VPPM = 0, typical and slow_cold), and the
+       block bench ``ppm_splitter_vppm0``.
+   * - P3
+     - The plan limited the trigger's high time, but the select settles in the low time, so a
+       short low time at 500 MHz lets a runt and a late edge through.
+     - serious
+     - The rule is stated for the low time, with the longest offset and retiming delay over
+       corners (``doc/notes/ppm_splitter.md``). slow_hot sets it at 0.9 ns, so with margin
+       the low time must be at least 1.0 ns and 500 MHz is the highest rate at 50% duty.
+     - Block bench ``ppm_splitter_500mhz`` at the shortest allowed low time (1.0 ns) at
+       typical: no slot error in 25 symbols. The corners of that case are not run yet.

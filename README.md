@@ -1,0 +1,88 @@
+# artpulse
+
+artpulse is a hard macro on IHP SG13G2 for an impulse-radio UWB transmitter: a 10-tap, 10 GS/s
+dual-polarity distributed waveform generator. A slow trigger runs down a current-starved delay
+line. Each of the ten taps fires a NAND/NOR impulse generator, which switches a cascoded 4 mA
+current source for about 70 ps. The sources inject straight into a ten-section lumped 50 ohm line,
+terminated at both ends, so the output is the sum of ten programmable impulses spaced 100 ps
+apart. Binary PPM and OOK act on the trigger before it enters the line. Every device is sg13_lv
+MOS on one 1.08 to 1.32 V supply, rated from -40 to 85 C.
+
+```
+ TRIG DATA MODE GATE          VTUNE              IREF   PD
+   |    |    |    |             |                  |     |
+ +-v----v----v----v---+   +-----v--------------+  +v-----v-----+
+ | ppm_splitter       |-->| delay_line         |  | bias_mirror|--VBN VBNC VBP VBPC--+
+ +--------------------+   +--+--+--- ... ---+--+  +------------+                     |
+                          tap1 tap2       tap10 --VBND VBPD--+                       |
+                             |  |            |               v                       |
+                     impulse_gen x10 (EN, POL)  ------>  switched_source x10 <-------+
+                                                              |  |      |
+   VTERM--[50 ohm]--FAR--L--T1--L--T2 ... L--T10--L--OUT--[50 ohm antenna]--VTERM
+```
+
+The far termination sits at the tap 1 end and the output at the tap 10 end, so a pulse and the
+trigger travel the same way and the spacing at the output is the stage delay less one line
+section (about 9 ps).
+
+## Status
+
+This is release 0.1: every block is a first-cut transistor schematic, and the whole transmitter
+is checked at the typical corner. Only `SIGNOFF PASS` from `signoff run` is signed off. Until
+then every row that is not met, and every part of the specification not built yet, stands in
+`signoff/pending` with its reason, and CI prints that list.
+
+## Results
+
+Figures of the schematic (every leaf cell as transistors, the line with ideal inductors, estimated
+wire loads), as printed by `make sim BENCH=NAME CORNER=CORNER` on this release's cells. Nothing
+here comes from an extracted layout or from the model, neither of which exists yet. VTUNE is
+0.56 V and VPPM 0.54 V unless the row says otherwise. CI prints the same figures for every corner
+in its `signoff run`.
+
+| row | limit | typical | other corners run | bench |
+|---|---|---|---|---|
+| OOK slot errors, 32-bit PRBS | 0 | PRBS_OOK | not closed | `prbs_ook` |
+| PPM slot errors, 32-bit PRBS | 0 | PRBS_PPM | not closed | `prbs_ppm` |
+| OOK slot errors with VPPM at 0 V | 0 | PRBS_VPPM0 | | `prbs_ook` |
+| mean tap spacing after tuning | 98 to 102 ps | TAP_MEAN at VTUNE = TAP_VTUNE | | `tap_timing` |
+| spacing sigma, one part | at most 5 ps | TAP_SIGMA (no mismatch) | | `tap_timing` |
+| impulse FWHM, widest of taps 1 and 10 | at most 150 ps | 131 ps | 159 ps at fast_cold (VTUNE 0.49 V), no pulse at slow_hot | `impulse` |
+| single-tap peak, smallest | at least 80 mV | 98.7 mV | 112.8 mV at fast_cold, no pulse at slow_hot | `impulse` |
+| TRIG-to-pulse delay, positive less negative | at most 10 ps | 5.6 ps | 15.5 ps at fast_cold | `impulse` |
+| energy per OOK pulse at 100 MHz, all taps | at most 20 pJ | 19.6 pJ | | `energy` |
+| power-down supply current | at most 2 uA | | 4.3 uA at fast_hot | `powerdown` |
+| wake-up to within 5% | at most 100 ns | 62.9 ns | 42.7 ns at fast_hot, 132 ns at slow_cold | `wakeup` |
+| PPM offset at VPPM = VDD and 0 V (stretch) | 200 ps or less, 400 ps or more | 204.6 ps, 420.6 ps | | `ppm_range` |
+
+The energy counts the net energy from VDD and VTERM and the IREF supply, per pulse over ten
+pulses. Its typical figure has little margin, because the impulses are wider than the plan's
+100 to 130 ps. The rows that are not met at every corner stand in `signoff/pending`. The
+corner figures above were each run once at one corner while designing, and every one of them
+is run again by CI.
+
+## Using it
+
+The project needs the `signoff` command (the sign-off tool installed on this machine), ngspice 45,
+xschem, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. On a fresh machine:
+
+```
+make prbs            # the whole transmitter with a 32-bit PRBS in OOK and PPM at typical,
+                     # printing the slot check and writing build/plots/prbs_typical.png
+make check           # the tests: measurement scripts, netlists, signoff run on every configuration
+```
+
+`make sim BENCH=impulse CORNER=slow_hot` runs one bench at one corner, and `make block-NAME` runs a
+block testbench from `benches/blocks/` at typical.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics, netlisted into `build/xschem/` |
+| `spice/` | the line (`line10`) and the top level (`artpulse`) with estimated wire loads |
+| `benches/` | ngspice testbenches of the specification's rows and their Tcl measurements |
+| `benches/blocks/` | block testbenches, run by hand |
+| `tests/` | tests of the measurement scripts (`tclsh tests/run.tcl`) |
+| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `doc/` | design review table and design notes |

@@ -1,0 +1,112 @@
+# ppm_splitter
+
+## Design
+
+The splitter turns the bench trigger into one rising edge per period at TOUT. That edge comes either at the early slot or at the late slot, which is 300 ps later. All of the cell's logic is built from transistors in the one schematic. No standard cells are used, so the netlist needs nothing but the kit's MOS models.
+
+| port | direction | use |
+|---|---|---|
+| TRIG | input | trigger clock at the pulse rate, up to 500 MHz |
+| DATA | input | baseband bit, changes after the rising TRIG edge |
+| MODE | input | low for OOK, high for binary PPM |
+| GATE | input | trigger enable |
+| PD | input | power-down, active high |
+| VPPM | input | offset tuning, 0 to VDD, drives one gate only |
+| TOUT | output | delay line trigger |
+| VDD, VSS | supply | core supply |
+
+The signal path is as follows:
+
+- **Input gate.** TRIG enters a NAND with the inverted PD and then an inverter, which gives the early trigger. PD blocks TRIG at this first gate. GATE does not act here.
+- **Offset delay.** Two current-starved inverters, each followed by a static inverter, turn the early trigger into the late trigger. Both edges are starved. A diode pair sets the starving gates `vbp` and `vbn`. The pair's current is the sum of a fixed part (MNFIX, whose gate is at VDD while awake) and a part set by VPPM (MNVPPM). Because of the fixed part, the late trigger keeps toggling when VPPM is tied to VSS.
+- **Select and retiming.** We compute the two slot selects from DATA, MODE and GATE before the flops. The early select is GATE and (MODE xor DATA). The late select is GATE and MODE and DATA. Two master-slave transmission-gate flops retime the selects on the falling edge of the late trigger. At that moment both mux inputs are low, so a select can never change while the input it enables is high. With this arrangement the retiming delay is the clock-to-Q delay alone, because no select logic follows the flops.
+- **Mux and driver.** A NAND per slot and a NAND combining them form the mux, followed by two inverters that drive TOUT. In both modes the early edge passes through the same NAND, so its delay does not depend on MODE.
+
+GATE is retimed together with DATA, so opening GATE in the middle of a high TRIG can't release a partial or late edge. The first symbol after GATE opens always uses a bit that was retimed at the same edge. A bit presented during period n is retimed at the end of period n and sent on the rising TRIG edge of period n + 1. GATE has the same latency.
+
+### Key sizes
+
+| device | W / L (um) | reason |
+|---|---|---|
+| MNFIX | 0.5 / 5.8 | about 12 uA at typical, which gives the 420 ps offset at VPPM = 0 |
+| MNVPPM | 1 / 1 | brings the offset to 200 ps at VPPM = VDD at typical |
+| MPDIO, MPMIR, MPST1S, MPST2S | 4 / 0.5 | the starving PMOS mirrors its diode 1:1 and stays saturated up to the full current |
+| MNDIO, MNST1S, MNST2S | 2 / 0.5 | the same on the NMOS side |
+| MPST1, MNST1 (and stage 2) | 0.5, 0.3 / 0.13 | small switches keep the starved node capacitance low |
+| MPDRV2, MNDRV2 | 4, 2 / 0.13 | 32 ps TOUT rise into the delay line input |
+| MPCK, MNCK | 1.5, 0.75 / 0.13 | one inverter from the late trigger to the flop clock, to keep the retiming delay short |
+
+In power-down the bias branch is opened by MNSW. `vbp` is clamped to VDD and `vbn` to VSS. Small pull-ups hold the two starved nodes high, so no node floats. Both flops are cleared through the NAND in their master latch. The late trigger is low in power-down, so the slave is transparent and both selects read 0. TOUT is then held low by the input gate and by the selects.
+
+## Timing rule
+
+The TRIG low time must be longer than three things added together: the longest offset of the late falling edge, the retiming delay (flop clock and clock-to-Q), and the settling of the select at the mux. Otherwise a select is still moving when the next early edge arrives. The high time sets no limit. Note that this is a rule on the low time, not on the high time.
+
+We measured each corner at VPPM = 0, which gives the longest offset, with 200 MHz PPM and alternating data. The decks were written by our exploration script in the run folder and are not kept in the project. The last column is the TRIG low time at which the last select edge lands exactly on the next early rising edge, with no margin.
+
+| corner | late fall after early fall | select settled after late fall | low time needed |
+|---|---|---|---|
+| typical | 320 ps | 192 ps | 527 ps |
+| slow_hot | 562 ps | 323 ps | 895 ps |
+| slow_cold | 496 ps | 315 ps | 831 ps |
+| fast_cold | 197 ps | 123 ps | 328 ps |
+| fast_hot | 246 ps | 131 ps | 388 ps |
+
+slow_hot sets the rule. With a 10% margin, the TRIG low time must be at least 1.0 ns, so the highest pulse rate at 50% duty is 500 MHz. `ppm_splitter_500mhz.sp` runs exactly this case at typical, with a 2 ns period and a 1.0 ns low time.
+
+## Results at typical
+
+The block decks run at typical as `make block-NAME`. Each loads TOUT with an inverter of 2 um / 1 um plus 10 fF, which stands in for the delay line input. That inverter sits on its own supply, so the energy figure counts the splitter alone. Every input is driven through 50 ohm with 50 ps edges, and VPPM is driven through 1 kohm.
+
+| figure | value | deck |
+|---|---|---|
+| slot errors, OOK and PPM, 24 symbols after GATE opens | 0 and 0 | ppm_splitter.sp |
+| TOUT rising edges, OOK and PPM | 13 and 24, as expected | ppm_splitter.sp |
+| TRIG to TOUT, early slot, OOK and PPM | 216.4 ps and 216.6 ps | ppm_splitter.sp |
+| PPM offset at VPPM = 0.54 V | 298.5 ps | ppm_splitter.sp |
+| TOUT rise time, 20 to 80% | 31.7 ps | ppm_splitter.sp |
+| supply energy per trigger at 200 MHz, OOK and PPM | 0.43 pJ and 0.48 pJ | ppm_splitter.sp |
+| slot errors, OOK at VPPM = 0, 16 symbols | 0 (8 edges for 8 ones) | ppm_splitter_vppm0.sp |
+| slot errors, PPM at 500 MHz with 1.0 ns low time, 25 symbols | 0 | ppm_splitter_500mhz.sp |
+| PPM offset at 500 MHz | 302.6 ps | ppm_splitter_500mhz.sp |
+
+VPPM = 0.54 V gives 300 ps at typical. Every deck counts the rising TOUT edges in the early slot and in the late slot of each period and compares them with the slot that the data calls for. A period with an extra edge, a missing edge or an edge in the wrong slot counts as a slot error. In PPM, the alternating data sequence moves the select from 0 to 1 in every other period. That is the case in which a select retimed on the early falling edge would release a spurious edge, and it gives exactly one edge per period here.
+
+In `ppm_splitter.sp` the GATE-opening case comes first. DATA is held at 1 for four periods with GATE low. GATE then rises 1 ns into the TRIG high time of the period whose bit is the first 0. No edge appears before the symbol of the following bit, in OOK or in PPM. There is neither a shortened edge nor a late edge.
+
+As a check of the counting, we ran a copy of the 500 MHz deck with three expected slots changed. It reported exactly those three periods as errors.
+
+## Offset range
+
+These figures are the late slot minus the early slot at TOUT, at 200 MHz, from the exploration decks. The stretch goal is 200 ps or less at VPPM = VDD and 400 ps or more at VPPM = 0.
+
+| corner | VPPM = 0 | VPPM = VDD | early TRIG to TOUT |
+|---|---|---|---|
+| typical | 421 ps | 201 ps | 215 ps |
+| slow_hot | 758 ps | 335 ps | 336 ps |
+| slow_cold | 654 ps | 314 ps | 337 ps |
+| fast_cold | 250 ps | 127 ps | 148 ps |
+| fast_hot | 316 ps | 145 ps | 159 ps |
+
+At typical the long end is met, and the short end misses by 1 ps (201 ps against 200 ps). The range is not met at the other corners, because both bias currents follow the process and the supply. The slow corners stay above 300 ps at VPPM = VDD, and the fast corners stay below 400 ps at VPPM = 0, so the nominal 300 ps is out of reach at slow_hot, slow_cold and fast_cold. A bias that tracks the process less would be needed to meet the range everywhere.
+
+## Power-down and start-up
+
+The current in power-down at fast_hot was taken from a transient. The trigger ran for 20 ns, then PD rose and TRIG stopped low. The supply current averaged over 80 to 100 ns was 116 nA with VPPM at VDD and 115 nA with VPPM at 0, and the VPPM pin drew 0.1 nA. TOUT stayed below 6 uV. While awake at that corner with VPPM at VDD, the average was 217 uA. This deck lives in the run folder, not in the project.
+
+After PD falls, the offset bias takes about 2 ns at typical to charge the starving gates from their clamped levels. A trigger that arrives earlier loses its late edge. The flops then retime nothing, so no edge is sent in the next period, but no spurious edge appears either. The decks start TRIG 3.5 ns after PD falls. The wake-up sequencer will hold GATE for much longer than that.
+
+## Failures met during sizing
+
+- **Narrow offset range.** The first bias used L = 1 um mirrors with the starving devices matched to the diodes, and MNVPPM at 0.5 / 2 um. At typical the offset only reached 278 to 389 ps and flattened above VPPM = 0.8 V. The reason was that at high current the starving devices left saturation. We moved the bias and starving devices to L = 0.5 um at twice the width and made MNVPPM 1 / 1 um. We also lengthened MNFIX to 5.8 um so that VPPM = 0 still gives more than 400 ps.
+- **Select too slow behind the flops.** In the first retiming, DATA and GATE were flopped and the selects were then built after the flops, with an XNOR and two gating NORs. The select then settled 380 ps after the late falling edge at typical and 620 ps at slow_hot. The rule became 1.23 ns of low time at slow_hot, which would have kept 500 MHz out of reach. We moved the select logic ahead of the flops, so the flops hold the finished selects.
+- **Slow slave output and clock.** The flop's slave output was first a NOR with PD for the reset. The clock also passed through three inverters. The select then still took 323 to 347 ps at slow_hot. We now clear the flops through the master NAND alone, which works because the slave is transparent whenever the late trigger is low, as it is in power-down. The slave output became a plain inverter and the clock became one inverter plus its complement. This gave 192 ps at typical and 323 ps at slow_hot.
+- **Driver on the starved node.** We tried widening the inverter after the second starved stage to 2 / 1 um to sharpen the late trigger. It loaded the starved node, and the offset at VPPM = 0 grew by about 120 ps at typical. We kept 1 / 0.5 um.
+- **First symbol lost at 500 MHz.** In the first version of `ppm_splitter_500mhz.sp`, PD fell 0.45 ns before the first trigger. Period 1 came out empty, as described under start-up. The bench now waits 3.5 ns.
+
+## Not yet run
+
+- The block decks run at typical only. The corner figures above come from exploration decks at 200 MHz. The 500 MHz deck, the GATE-opening case and the VPPM = 0 case were not run at the other corners.
+- TOUT is loaded with the stand-in inverter, not with the delay line. The delay line's input is a starved inverter of 1.5 um / 1.5 um (its `TIN` stage), which is a lighter load than the stand-in.
+- There was no mismatch run and no check of metastability when GATE moves close to the retiming edge.
+- The power-down figure was measured at fast_hot only.

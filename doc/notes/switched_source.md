@@ -1,0 +1,76 @@
+# switched_source
+
+## First operating point at slow_hot
+
+Before the rest of the cell was sized, we built the stack with the cascode widths estimated in the design review (PMOS 250 um, NMOS 110 um, L = 0.13 um, with a 90 um PMOS switch, 250 um PMOS source, 100 um NMOS source and 40 um NMOS switch) and ran `benches/blocks/source_op.sp` at slow_hot (mos_ss, 1.08 V, 85 C, res_wcs, cap_wcs). The bench holds LINE with a voltage source, first at VTERM + 0.1 V with the PMOS switch on, then at VTERM - 0.1 V with the NMOS switch on. It bisects the source gate for 4 mA and the cascode gate for 0.2 V across the cascode. The tap capacitance is the imaginary part of the LINE current at 1 GHz. Each cascode's share comes from a copy of that device whose terminals follow the cell's nodes through unity-gain sources, so the copy carries no current of its own into LINE.
+
+| state | current | PMOS cascode drain | NMOS cascode drain | tap (both drains) |
+|---|---|---|---|---|
+| PMOS on, LINE 0.64 V | 4.00 mA | 243 fF | 67 fF | 310 fF |
+| NMOS on, LINE 0.44 V | 4.00 mA | 142 fF | 105 fF | 247 fF |
+| both off, LINE 0.54 V | 0 | 192 fF | 117 fF | 309 fF |
+
+With 20 fF of wiring the tap is 267 to 330 fF against the budget of 170 fF, so the review's estimate of about 250 fF was, if anything, optimistic. The stack did not fit its headroom either. The 90 um PMOS switch alone dropped 145 mV at 4 mA, leaving 95 mV for the source device.
+
+## Design
+
+Each side is a stack of three devices. The source device sits at the rail, the switch below it, and the cascode below that, with its drain on LINE. With the switch in the middle, the wide source device never has its own source node swung, so it doesn't need to be recharged when the switch closes. A first version with the switch at the rail had a full-drive switch, but the 500 um PMOS source then had to recharge its source node at every pulse. A 70 ps gate pulse reached only 3.2 mA (see the failures below). The cascode keeps both the switch and the source device off the line.
+
+| device | type | W / L (um) | fingers | gate | role |
+|---|---|---|---|---|---|
+| M2 | sg13_lv_pmos | 500 / 0.13 | 100 | VBP | PMOS source, at VDD |
+| M1 | sg13_lv_pmos | 130 / 0.13 | 40 | PG | PMOS switch |
+| M3 | sg13_lv_pmos | 120 / 0.13 | 40 | VBPC | PMOS cascode, drain on LINE |
+| M4 | sg13_lv_nmos | 56 / 0.13 | 20 | VBNC | NMOS cascode, drain on LINE |
+| M6 | sg13_lv_nmos | 56 / 0.13 | 20 | NG | NMOS switch |
+| M5 | sg13_lv_nmos | 150 / 0.13 | 50 | VBN | NMOS source, at VSS |
+
+The switch widths are set by the gate limits (200 fF on PG, 100 fF on NG). The cascode widths are set by the tap budget. The switches already take 85 to 105 mV at slow_hot, so we gave the cascode 0.29 V of the 0.44 V and made the PMOS source device wide enough to need only about 45 mV.
+
+## Operating point and tap capacitance
+
+Figures from `benches/blocks/source_op.sp`, which bisects the gates for 4 mA and for 0.15 V across switch and source. The typical and slow_cold runs are the same deck with that corner's sections, temperature and supply. The tap figures are device capacitance only, so 20 fF of wiring must be added for the line section.
+
+| corner | state | VBP | VBPC | VBN | VBNC | switch | source | cascode | tap |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | PMOS on | 0.280 V | 0.077 V | | | 106 mV | 44 mV | 290 mV | 131 fF |
+| slow_hot | NMOS on | | | 0.773 V | 0.984 V | 85 mV | 65 mV | 290 mV | 115 fF |
+| slow_hot | both off | | | | | | | | 164 fF |
+| slow_cold | PMOS on | 0.302 V | 0.058 V | | | 97 mV | 53 mV | 290 mV | 129 fF |
+| slow_cold | NMOS on | | | 0.782 V | 1.011 V | 77 mV | 73 mV | 290 mV | 114 fF |
+| slow_cold | both off | | | | | | | | 105 fF |
+| typical | PMOS on | 0.562 V | 0.273 V | | | 72 mV | 78 mV | 350 mV | 126 fF |
+| typical | NMOS on | | | 0.687 V | 0.931 V | 57 mV | 93 mV | 350 mV | 112 fF |
+| typical | both off | | | | | | | | 103 fF |
+
+With wiring, the tap is 123 to 146 fF at typical and 135 to 184 fF at slow_hot. The idle tap at slow_hot is the worst case. With VBPC only 77 mV above VSS and LINE at VTERM, the off PMOS cascode still conducts from the LINE side and shows its floating source node (the switch drain) to the line.
+
+## Pulse test
+
+`benches/blocks/switched_source.sp` runs at typical. Each gate is driven from a 50 ohm source with 25 ps edges through two tapered inverters (20/10 um and 48/24 um for PG, 10/5 um and 24/12 um for NG). The source widths are set so that PG and NG are 70 ps wide at their 50% points. LINE sees 25 ohm to VTERM (two 50 ohm resistors) and 20 fF of wiring. The bias rails are ideal sources at the typical operating point above.
+
+| quantity | PMOS pulse (PG) | NMOS pulse (NG) |
+|---|---|---|
+| gate width at 50% | 70.3 ps | 71.2 ps |
+| gate edge, 20 to 80% | 22.9 ps | 27.2 ps |
+| gate charge / VDD | 156 fF | 72 fF |
+| current peak | 4.86 mA | -4.43 mA |
+| current FWHM | 49 ps | 54 ps |
+| LINE peak from VTERM | 121 mV | -111 mV |
+| charge from VDD | 279 fC | 1.2 fC |
+
+The NMOS pulse draws its charge from VTERM through the line, so its VDD charge is only the leakage. Both peaks are above 4 mA because the charge stored on the node between source device and switch is dumped when the switch closes. The current pulse is also narrower than the gate pulse, so LINE peaks above the 95 to 100 mV aimed for, but with a FWHM of only about 50 ps. If the line needs a wider pulse, the gate pulse is the lever. A lower VBP (a smaller source device) would trade peak for width.
+
+## Design failures
+
+The review's cascode widths gave a tap of 247 to 310 fF at slow_hot (see above). The cure was a smaller cascode with most of the headroom and a wide PMOS source device.
+
+The first version of the operating-point bench tied the cascode copies' drains to LINE through zero-volt sources. The copies then carried as much current as the cell, and the bisection settled at 2 mA per cell. The drains are now driven by their own unity-gain sources, and every figure above is from the corrected bench.
+
+With the switch at the rail (first sizing, PMOS cascode 100 um) a 70 ps PG pulse gave only 3.23 mA and 81 mV on LINE at typical, because the switch had to recharge the source node of the 500 um source device. Moving the switch between source device and cascode gave 4.86 mA.
+
+The first gate-driver chain in the pulse bench (three inverters from 5/2.5 um) could not pass a 70 ps pulse and swallowed it. Two larger stages driven straight from the 50 ohm source fixed it.
+
+## Open points
+
+At slow_hot the PMOS side has almost no gate margin. VBPC sits 77 mV above VSS and the cascode's saturation voltage (0.34 V) is above the 0.29 V across it, so the PMOS current falls by about 5% as LINE rises by 0.1 V. The idle tap at slow_hot (164 fF, 184 fF with wiring) misses the 170 fF budget for the same reason. The pulse test has been run at typical only.
