@@ -15,6 +15,7 @@ RDATA high data 50
 RGATE high gate 50
 RMODE low mode 1k
 
+
 .tran 2p 172n 0 20p
 
 .control

@@ -57,8 +57,10 @@ covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse
        PD falls.
      - ``wakeup`` bench at every corner (row ``wakeup_time``), and the block bench
        ``bias_mirror`` with a ten-tap burst (taps within +0.4% and -1.1% of a single pulse
-       at typical). The first cut wakes in WAKE_TYP at typical and WAKE_FH at fast_hot, but
-       takes WAKE_SC at slow_cold, so the case is still open there. The boost is a 10x copy
+       at typical). The first cut woke in 62.9 ns at typical and 42.7 ns at fast_hot, but took
+       132 ns at slow_cold (runs made before the impulse
+       generator's starver was narrowed to 2.4 um), so the
+       case is still open there. The boost is a 10x copy
        of each branch, and the rails need far less than the 30 to 70 pF of the review,
        because the tap source gates themselves hold them.
    * - R6
@@ -66,7 +68,7 @@ covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse
      - serious
      - Spacing budget of 2.5 ps in total, 2.2 ps from the stage.
      - ``tap_mismatch`` bench, 30 fixed-seed parts (row ``tap_spacing_sigma``). The first
-       cut is far from it: MC_RESULT. The stage alone was estimated at 2.1 ps from the
+       cut is far from it: three samples read 4.1 to 8.9 ps, two of them over 5 ps. The stage alone was estimated at 2.1 ps from the
        kit's mismatch coefficients, so the impulse path is the suspect.
    * - R7
      - A starved inverter plus a loaded static inverter was about 130 ps at slow_hot with VTUNE

@@ -42,18 +42,24 @@ in its `signoff run`.
 
 | row | limit | typical | other corners run | bench |
 |---|---|---|---|---|
-| OOK slot errors, 32-bit PRBS | 0 | PRBS_OOK | not closed | `prbs_ook` |
-| PPM slot errors, 32-bit PRBS | 0 | PRBS_PPM | not closed | `prbs_ppm` |
-| OOK slot errors with VPPM at 0 V | 0 | PRBS_VPPM0 | | `prbs_ook` |
-| mean tap spacing after tuning | 98 to 102 ps | TAP_MEAN at VTUNE = TAP_VTUNE | | `tap_timing` |
-| spacing sigma, one part | at most 5 ps | TAP_SIGMA (no mismatch) | | `tap_timing` |
+| OOK slot errors, 32-bit PRBS | 0 | 0 | not run while designing | `prbs_ook` |
+| PPM slot errors, 32-bit PRBS | 0 | 0 (offset 299 ps) | not run while designing | `prbs_ppm` |
+| OOK slot errors with VPPM at 0 V | 0 | 0 | | `prbs_ook` |
+| mean tap spacing after tuning | 98 to 102 ps | 99.95 ps at VTUNE = 0.558 V | no pulse to time at slow_hot | `tap_timing` |
+| spacing sigma, one part | at most 5 ps | 0.71 ps without mismatch, 4.1 to 8.9 ps in three mismatch samples | | `tap_timing`, `tap_mismatch` |
 | impulse FWHM, widest of taps 1 and 10 | at most 150 ps | 131 ps | 159 ps at fast_cold (VTUNE 0.49 V), no pulse at slow_hot | `impulse` |
 | single-tap peak, smallest | at least 80 mV | 98.7 mV | 112.8 mV at fast_cold, no pulse at slow_hot | `impulse` |
 | TRIG-to-pulse delay, positive less negative | at most 10 ps | 5.6 ps | 15.5 ps at fast_cold | `impulse` |
 | energy per OOK pulse at 100 MHz, all taps | at most 20 pJ | 19.6 pJ | | `energy` |
-| power-down supply current | at most 2 uA | | 4.3 uA at fast_hot | `powerdown` |
-| wake-up to within 5% | at most 100 ns | 62.9 ns | 42.7 ns at fast_hot, 132 ns at slow_cold | `wakeup` |
+| power-down supply current | at most 2 uA | | 6.2 uA at fast_hot | `powerdown` |
+| wake-up to within 5% | at most 100 ns | 62.9 ns | 42.7 ns at fast_hot, 132 ns at slow_cold | `wakeup`, runs made before the impulse generator's starver was narrowed to 2.4 um |
 | PPM offset at VPPM = VDD and 0 V (stretch) | 200 ps or less, 400 ps or more | 204.6 ps, 420.6 ps | | `ppm_range` |
+
+![Output of the PRBS benches at typical](doc/plots/prbs_typical.png)
+
+The plot shows the output of both PRBS benches at typical over eight trigger periods, from
+`make prbs` (`benches/plot.tcl`) with the decks at reltol 1e-4. The decks now run at reltol
+1e-3 to save time (`doc/notes/top_level.md`), and gave the same slot check.
 
 The energy counts the net energy from VDD and VTERM and the IREF supply, per pulse over ten
 pulses. Its typical figure has little margin, because the impulses are wider than the plan's
