@@ -52,12 +52,5 @@ proc impulse::main {path} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/impulse.tcl WAVEFORM"
-        exit 2
-    }
-    if {[catch {impulse::main [lindex $argv 0]} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
+    measure::main $argv 1 "tclsh benches/impulse.tcl WAVEFORM" impulse::main
 }

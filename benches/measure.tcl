@@ -298,3 +298,18 @@ proc measure::figure {name value} {
 proc measure::report {name value} {
     puts [measure::figure $name $value]
 }
+
+# Command line
+# Runs command with the script's arguments; a wrong count or any error stops
+# the script with a message and a non-zero exit, before a figure is printed.
+
+proc measure::main {arguments count usage command} {
+    if {[llength $arguments] != $count} {
+        puts stderr "usage: $usage"
+        exit 2
+    }
+    if {[catch {{*}$command {*}$arguments} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}

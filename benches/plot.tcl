@@ -40,13 +40,6 @@ proc plot::main {corner png} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh benches/plot.tcl CORNER FILE.png"
-        exit 2
-    }
     file mkdir [file dirname [lindex $argv 1]]
-    if {[catch {plot::main {*}$argv} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
+    measure::main $argv 2 "tclsh benches/plot.tcl CORNER FILE.png" plot::main
 }

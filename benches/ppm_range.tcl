@@ -45,12 +45,5 @@ proc ppm_range::main {high low} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh benches/ppm_range.tcl WAVEFORM_AT_VDD WAVEFORM_AT_ZERO"
-        exit 2
-    }
-    if {[catch {ppm_range::main {*}$argv} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
+    measure::main $argv 2 "tclsh benches/ppm_range.tcl WAVEFORM_AT_VDD WAVEFORM_AT_ZERO" ppm_range::main
 }

@@ -135,12 +135,5 @@ proc slots::main {mode path} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh benches/slots.tcl ook|ppm WAVEFORM"
-        exit 2
-    }
-    if {[catch {slots::main {*}$argv} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
+    measure::main $argv 2 "tclsh benches/slots.tcl ook|ppm WAVEFORM" slots::main
 }

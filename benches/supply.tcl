@@ -89,12 +89,5 @@ proc supply::main {kind path} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh benches/supply.tcl energy|powerdown|wakeup WAVEFORM"
-        exit 2
-    }
-    if {[catch {supply::main {*}$argv} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
+    measure::main $argv 2 "tclsh benches/supply.tcl energy|powerdown|wakeup WAVEFORM" supply::main
 }

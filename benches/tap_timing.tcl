@@ -272,12 +272,5 @@ proc tap_timing::main {mode} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/tap_timing.tcl timing|mismatch"
-        exit 2
-    }
-    if {[catch {tap_timing::main [lindex $argv 0]} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
+    measure::main $argv 1 "tclsh benches/tap_timing.tcl timing|mismatch" tap_timing::main
 }
