@@ -3,7 +3,7 @@
 artpulse is a hard macro on IHP SG13G2 for an impulse-radio UWB transmitter: a 10-tap, 10 GS/s
 dual-polarity distributed waveform generator. A slow trigger runs down a current-starved delay
 line. Each of the ten taps fires a NAND/NOR impulse generator, which switches a cascoded 4 mA
-current source for about 70 ps. The sources inject straight into a ten-section lumped 50 ohm line,
+current source for about 100 ps. The sources inject straight into a ten-section lumped 50 ohm line,
 terminated at both ends, so the output is the sum of ten programmable impulses spaced 100 ps
 apart. Binary PPM and OOK act on the trigger before it enters the line. Every device is sg13_lv
 MOS on one 1.08 to 1.32 V supply, rated from -40 to 85 C.
@@ -31,6 +31,9 @@ This is release 0.1: every block is a first-cut transistor schematic, and the wh
 is checked at the typical corner. Only `SIGNOFF PASS` from `signoff run` is signed off. Until
 then every row that is not met, and every part of the specification not built yet, stands in
 `signoff/pending` with its reason, and CI prints that list.
+
+The macro has no feedback amplifier and no self-biased block. The bias mirror starts from the
+bench's IREF, and its start-up after power-down is the wake-up row.
 
 ## Results
 
@@ -62,8 +65,8 @@ The plot shows the output of both PRBS benches at typical over eight trigger per
 1e-3 to save time (`doc/notes/top_level.md`), and gave the same slot check.
 
 The energy counts the net energy from VDD and VTERM and the IREF supply, per pulse over ten
-pulses. Its typical figure has little margin, because the impulses are wider than the plan's
-100 to 130 ps. The rows that are not met at every corner stand in `signoff/pending`. The
+pulses: 21.9 pJ from VDD, -3.5 pJ from VTERM (which takes back the positive pulses' current) and
+1.2 pJ from IREF. It has little margin at typical. The rows that are not met at every corner stand in `signoff/pending`. The
 corner figures above were each run once at one corner while designing, and every one of them
 is run again by CI.
 
