@@ -39,8 +39,9 @@ covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse
        reflection counted in the peak budget.
      - ``impulse`` bench, tap 1 in both polarities, at fast_cold and slow_hot (rows
        ``single_tap_peak`` and ``impulse_width``). At fast_cold with VTUNE = 0.49 V tap 1
-       gives +129.6 mV and -112.8 mV. At slow_hot with VTUNE = 0.71 V no impulse generator
-       fires, so the case is not shown there yet.
+       gives +129.6 mV and -112.8 mV. At slow_hot the impulse generators give no pulse at
+       VTUNE = 0.71 V (the 100 ps setting there), and at 0.56 V tap 1 gives 79.9 mV, so the
+       case is not shown there yet.
    * - R4
      - Cascodes sized for 4 mA in 0.35 V put about 250 fF on the line against a 140 fF budget.
      - serious

@@ -38,23 +38,24 @@ bench's IREF, and its start-up after power-down is the wake-up row.
 ## Results
 
 Figures of the schematic (every leaf cell as transistors, the line with ideal inductors, estimated
-wire loads), as printed by `make sim BENCH=NAME CORNER=CORNER` on this release's cells. Nothing
-here comes from an extracted layout or from the model, neither of which exists yet. VTUNE is
-0.56 V and VPPM 0.54 V unless the row says otherwise. CI prints the same figures for every corner
-in its `signoff run`.
+wire loads), as printed by `signoff sim` (`make sim BENCH=NAME CORNER=CORNER`) or by the first
+`make check` on this release's cells. Nothing here comes from an extracted layout or from the
+model, neither of which exists yet. VTUNE is 0.56 V and VPPM 0.54 V at every corner unless the
+row says otherwise, so away from typical the taps are not at the 100 ps setting. CI prints the
+same figures for every corner in its `signoff run`.
 
 | row | limit | typical | other corners run | bench |
 |---|---|---|---|---|
-| OOK slot errors, 32-bit PRBS | 0 | 0 | not run while designing | `prbs_ook` |
-| PPM slot errors, 32-bit PRBS | 0 | 0 (offset 299 ps) | not run while designing | `prbs_ppm` |
+| OOK slot errors, 32-bit PRBS | 0 | 0 | 0 at the other four | `prbs_ook` |
+| PPM slot errors, 32-bit PRBS | 0 | 0 (offset 297 ps) | 0 at the other four (offset 187 to 492 ps) | `prbs_ppm` |
 | OOK slot errors with VPPM at 0 V | 0 | 0 | | `prbs_ook` |
-| mean tap spacing after tuning | 98 to 102 ps | 99.95 ps at VTUNE = 0.558 V | no pulse to time at slow_hot | `tap_timing` |
+| mean tap spacing after tuning | 98 to 102 ps | 99.95 ps at VTUNE = 0.558 V | no figure at slow_cold and slow_hot, where a pulse could not be timed | `tap_timing` |
 | spacing sigma, one part | at most 5 ps | 0.71 ps without mismatch, 4.1 to 8.9 ps in three mismatch samples | | `tap_timing`, `tap_mismatch` |
-| impulse FWHM, widest of taps 1 and 10 | at most 150 ps | 131 ps | 159 ps at fast_cold (VTUNE 0.49 V), no pulse at slow_hot | `impulse` |
-| single-tap peak, smallest | at least 80 mV | 98.7 mV | 112.8 mV at fast_cold, no pulse at slow_hot | `impulse` |
-| TRIG-to-pulse delay, positive less negative | at most 10 ps | 5.6 ps | 15.5 ps at fast_cold | `impulse` |
+| impulse FWHM, widest of taps 1 and 10 | at most 150 ps | 131 ps | 93.6 ps fast_cold, 98.4 ps fast_hot, 177 ps slow_hot, 226 ps slow_cold | `impulse` |
+| single-tap peak, smallest | at least 80 mV | 98.7 mV | 111.6 mV fast_cold, 104.0 mV fast_hot, 79.9 mV slow_hot, 56.4 mV slow_cold | `impulse` |
+| TRIG-to-pulse delay, positive less negative | at most 10 ps | 5.6 ps | 14.6 ps fast_cold, 11.5 ps fast_hot, 1.6 ps slow_hot, 5.6 ps slow_cold | `impulse` |
 | energy per OOK pulse at 100 MHz, all taps | at most 20 pJ | 19.6 pJ | | `energy` |
-| power-down supply current | at most 2 uA | | 6.2 uA at fast_hot | `powerdown` |
+| power-down supply current | at most 2 uA | | 6.2 uA fast_hot, 0.15 uA fast_cold, 0.12 uA slow_hot, 0.004 uA slow_cold | `powerdown` |
 | wake-up to within 5% | at most 100 ns | 62.9 ns | 42.7 ns at fast_hot, 132 ns at slow_cold | `wakeup`, runs made before the impulse generator's starver was narrowed to 2.4 um |
 | PPM offset at VPPM = VDD and 0 V (stretch) | 200 ps or less, 400 ps or more | 204.6 ps, 420.6 ps | | `ppm_range` |
 
@@ -66,9 +67,7 @@ The plot shows the output of both PRBS benches at typical over eight trigger per
 
 The energy counts the net energy from VDD and VTERM and the IREF supply, per pulse over ten
 pulses: 21.9 pJ from VDD, -3.5 pJ from VTERM (which takes back the positive pulses' current) and
-1.2 pJ from IREF. It has little margin at typical. The rows that are not met at every corner stand in `signoff/pending`. The
-corner figures above were each run once at one corner while designing, and every one of them
-is run again by CI.
+1.2 pJ from IREF. It has little margin at typical. The rows that are not met at every corner stand in `signoff/pending`.
 
 ## Using it
 
