@@ -56,7 +56,7 @@ same figures for every corner in its `signoff run`.
 | TRIG-to-pulse delay, positive less negative | at most 10 ps | 5.6 ps | 14.6 ps fast_cold, 11.5 ps fast_hot, 1.6 ps slow_hot, 5.6 ps slow_cold | `impulse` |
 | energy per OOK pulse at 100 MHz, all taps | at most 20 pJ | 19.6 pJ | | `energy` |
 | power-down supply current | at most 2 uA | | 6.2 uA fast_hot, 0.15 uA fast_cold, 0.12 uA slow_hot, 0.004 uA slow_cold | `powerdown` |
-| wake-up to within 5% | at most 100 ns | 62.9 ns | 42.7 ns at fast_hot, 132 ns at slow_cold | `wakeup`, runs made before the impulse generator's starver was narrowed to 2.4 um |
+| wake-up to within 5% | at most 100 ns | 62.9 ns (a run before the impulse width starver was narrowed to 2.4 um) | 73.4 ns slow_hot, 132 ns slow_cold | `wakeup` |
 | PPM offset at VPPM = VDD and 0 V (stretch) | 200 ps or less, 400 ps or more | 204.6 ps, 420.6 ps | | `ppm_range` |
 
 ![Output of the PRBS benches at typical](doc/plots/prbs_typical.png)
