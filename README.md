@@ -78,6 +78,7 @@ xschem, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. On a fresh machine:
 make prbs            # the whole transmitter with a 32-bit PRBS in OOK and PPM at typical,
                      # printing the slot check and writing build/plots/prbs_typical.png
 make check           # the tests: measurement scripts, netlists, signoff run on every configuration
+                     # (well over an hour on eight cores)
 ```
 
 `make sim BENCH=impulse CORNER=slow_hot` runs one bench at one corner, and `make block-NAME` runs a
