@@ -69,7 +69,8 @@ covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse
      - serious
      - Spacing budget of 2.5 ps in total, 2.2 ps from the stage.
      - ``tap_mismatch`` bench, 30 fixed-seed parts (row ``tap_spacing_sigma``). The first
-       cut is far from it: three samples read 4.1 to 8.9 ps, two of them over 5 ps. The stage alone was estimated at 2.1 ps from the
+       cut is far from it: 28 of the 30 samples of the first whole run read 4.0 to 13.6 ps,
+       only 4 of them under 5 ps. The stage alone was estimated at 2.1 ps from the
        kit's mismatch coefficients, so the impulse path is the suspect.
    * - R7
      - A starved inverter plus a loaded static inverter was about 130 ps at slow_hot with VTUNE

@@ -50,7 +50,7 @@ same figures for every corner in its `signoff run`.
 | PPM slot errors, 32-bit PRBS | 0 | 0 (offset 297 ps) | 0 at the other four (offset 187 to 492 ps) | `prbs_ppm` |
 | OOK slot errors with VPPM at 0 V | 0 | 0 | | `prbs_ook` |
 | mean tap spacing after tuning | 98 to 102 ps | 99.95 ps at VTUNE = 0.558 V | no figure at slow_cold and slow_hot, where a pulse could not be timed | `tap_timing` |
-| spacing sigma, one part | at most 5 ps | 0.71 ps without mismatch, 4.1 to 8.9 ps in three mismatch samples | | `tap_timing`, `tap_mismatch` |
+| spacing sigma, one part | at most 5 ps | 0.71 ps without mismatch, 4.0 to 13.6 ps in 28 of 30 mismatch samples (4 under 5 ps) | | `tap_timing`, `tap_mismatch` |
 | impulse FWHM, widest of taps 1 and 10 | at most 150 ps | 131 ps | 93.6 ps fast_cold, 98.4 ps fast_hot, 177 ps slow_hot, 226 ps slow_cold | `impulse` |
 | single-tap peak, smallest | at least 80 mV | 98.7 mV | 111.6 mV fast_cold, 104.0 mV fast_hot, 79.9 mV slow_hot, 56.4 mV slow_cold | `impulse` |
 | TRIG-to-pulse delay, positive less negative | at most 10 ps | 5.6 ps | 14.6 ps fast_cold, 11.5 ps fast_hot, 1.6 ps slow_hot, 5.6 ps slow_cold | `impulse` |
