@@ -68,8 +68,9 @@ proc tap_timing::deck {header netlist vtunes} {
 # Tap delays
 # The ten delays from TRIG to each pulse's leading half-height crossing, tap 1
 # first, for each VTUNE value: the odd taps in periods 3i + 1 and the even taps
-# in periods 3i + 2. The leading edge is set by the switch turning on, while the peak of
-# a flat-topped pulse wanders with its width, so the edge is the better mark.
+# in periods 3i + 2. The leading edge is set by the switch turning on, while
+# the peak of a flat-topped pulse wanders with its width, so the edge is the
+# better mark.
 
 # The last rise through half the lobe's own height before its peak. The lobe
 # lies above 40% of the period's highest pulse from begin to end, and a lower
