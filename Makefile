@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= typical
 
-.PHONY: all netlist test check prbs sim stimulus clean
+.PHONY: all netlist test check prbs sim stimulus tune crossings clean
 
 all: netlist
 
@@ -25,6 +25,22 @@ build/spiceinit/.spiceinit:
 	@mkdir -p $(@D)
 	{ echo "set num_threads=1"; echo "set ng_nomodcheck"; \
 	  for f in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f"; done; } > $@
+
+# Each corner's 100 ps setting, found by the tap search one corner a job and
+# written to benches/tuning.inc, which is committed. CI only checks the table.
+TUNE_CORNERS := typical,slow_hot,slow_cold,fast_cold,fast_hot
+
+tune: netlist
+	@mkdir -p build/tune
+	set -o pipefail; signoff sim benches/tune.toml tap_search --corner $(TUNE_CORNERS) -j 5 --out build/tune/signoff \
+	  | tee build/tune/search.txt
+	tclsh benches/tap_timing.tcl table signoff/artpulse.limits.toml build/tune/search.txt > build/tune/tuning.inc
+	mv build/tune/tuning.inc benches/tuning.inc
+
+# The crossings of the ranges, each with its own VTUNE, outside CI; the
+# figures go by hand into doc/notes/crossings.md
+crossings: netlist
+	tclsh benches/crossings.tcl build/crossings fast_hot_low slow_hot_bcs fast_cold_wcs
 
 # PRBS stimulus, generated and committed
 stimulus:

@@ -1,11 +1,24 @@
-* energy: OOK at 100 MHz with all ten taps on, ten pulses counted
+* energy: OOK at 100 MHz with all ten taps on, each polarity in turn
 
 .include harness.inc
 .include tuning.inc
 
+* Every tap is positive for the trigger edges 0 to 4 and negative from edge 5
+* on; POL moves halfway between edges 4 and 5, in a period that no count uses.
 .param tp=10n t0=2n edge=50p
+.param turn={t0 + 4.5*tp}
+VPOL pol_src 0 PWL(0 {vdd} {turn} {vdd} {turn + edge} 0)
+RPOL1 pol_src pol1 1k
+RPOL2 pol_src pol2 1k
+RPOL3 pol_src pol3 1k
+RPOL4 pol_src pol4 1k
+RPOL5 pol_src pol5 1k
+RPOL6 pol_src pol6 1k
+RPOL7 pol_src pol7 1k
+RPOL8 pol_src pol8 1k
+RPOL9 pol_src pol9 1k
+RPOL10 pol_src pol10 1k
 VHIGH high 0 {vdd}
-VLOW low 0 0
 REN1 high en1 1k
 REN2 high en2 1k
 REN3 high en3 1k
@@ -16,16 +29,7 @@ REN7 high en7 1k
 REN8 high en8 1k
 REN9 high en9 1k
 REN10 high en10 1k
-RPOL1 high pol1 1k
-RPOL2 high pol2 1k
-RPOL3 high pol3 1k
-RPOL4 high pol4 1k
-RPOL5 high pol5 1k
-RPOL6 high pol6 1k
-RPOL7 high pol7 1k
-RPOL8 high pol8 1k
-RPOL9 high pol9 1k
-RPOL10 high pol10 1k
+VLOW low 0 0
 
 VTRIG trig_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tp/2 - edge} {tp})
 RTRIG trig_src trig 50
@@ -34,7 +38,7 @@ RGATE high gate 50
 RMODE low mode 1k
 RPD low pd 1k
 
-.tran 2p {t0 + 12*tp} 0 20p
+.tran 2p {t0 + 8*tp + 1n} 0 20p
 
 .control
 set num_threads=1

@@ -24,3 +24,8 @@ XDUT vdd vss vterm trig data mode gate pd
 + en1 en2 en3 en4 en5 en6 en7 en8 en9 en10
 + pol1 pol2 pol3 pol4 pol5 pol6 pol7 pol8 pol9 pol10
 + iref vtune vppm out artpulse
+
+* PPM offset tuning through the bench's 1 kohm
+.param vppm_set=0.54
+VVPPM vppm_src 0 {vppm_set}
+RVPPM vppm_src vppm 1k

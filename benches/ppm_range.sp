@@ -2,7 +2,6 @@
 
 .include harness.inc
 .include tuning.inc
-.include doublet.inc
 
 .param tp=5n t0=2n edge=50p
 .param vppm_set={vdd}
@@ -13,6 +12,29 @@ VTRIG trig_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tp/2 - edge} {tp})
 RTRIG trig_src trig 50
 VHIGH high 0 {vdd}
 VLOW low 0 0
+
+* every tap off: the offset is read at TOUT, and pulses on the line would
+* only cost time
+REN1 low en1 1k
+REN2 low en2 1k
+REN3 low en3 1k
+REN4 low en4 1k
+REN5 low en5 1k
+REN6 low en6 1k
+REN7 low en7 1k
+REN8 low en8 1k
+REN9 low en9 1k
+REN10 low en10 1k
+RPOL1 high pol1 1k
+RPOL2 high pol2 1k
+RPOL3 high pol3 1k
+RPOL4 high pol4 1k
+RPOL5 high pol5 1k
+RPOL6 high pol6 1k
+RPOL7 high pol7 1k
+RPOL8 high pol8 1k
+RPOL9 high pol9 1k
+RPOL10 high pol10 1k
 RGATE high gate 50
 RMODE high mode 1k
 RPD low pd 1k

@@ -4,9 +4,10 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval supply {}
 
-# Energy drawn from the sources named, over the periods first to last, per period.
-# A source's current in ngspice flows into its positive node, so the power
-# that it delivers is -v * i.
+# Energy that each named source delivers, over the periods first to last, per
+# period. A source's current in ngspice flows into its positive node, so the
+# power that it delivers is -v * i. A supply that takes current back returns
+# nothing to the battery, so power flowing into a source counts zero.
 proc supply::energy_per_period {table supplies first last} {
     set times [measure::time_of $table]
     set half [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}]
@@ -20,11 +21,26 @@ proc supply::energy_per_period {table supplies first last} {
     foreach {node source} $supplies {
         set power {}
         foreach volts [measure::column $table v($node)] amps [measure::column $table i($source)] {
-            lappend power [expr {-$volts * $amps}]
+            lappend power [expr {max(0.0, -$volts * $amps)}]
         }
         lappend parts [expr {[measure::integral $times $power $from $to] / ($last - $first)}]
     }
     return $parts
+}
+
+# Energy per pulse of each program: trigger edges 1 to 4 fire every tap
+# positive and 5 to 8 every tap negative. The figure is the costlier program.
+proc supply::energy_figures {table} {
+    set figures {}
+    set totals {}
+    foreach {program first last} {positive 1 4 negative 5 8} {
+        lassign [supply::energy_per_period $table {vdd vvdd vterm vvterm vref vvref} $first $last] core line reference
+        lappend totals [expr {$core + $line + $reference}]
+        lappend figures ${program}_vdd_energy_pj [expr {1e12 * $core}] ${program}_vterm_energy_pj [expr {1e12 * $line}] \
+            ${program}_iref_energy_pj [expr {1e12 * $reference}] ${program}_energy_pj [expr {1e12 * [lindex $totals end]}]
+    }
+    lappend figures pulse_energy_pj [expr {1e12 * [measure::worst max $totals]}]
+    return $figures
 }
 
 # Mean current magnitude of each source over the second half of the run
@@ -65,11 +81,9 @@ proc supply::main {kind path} {
     switch -- $kind {
         energy {
             set table [measure::read_table $path {v(trig) v(vdd) v(vterm) v(vref) i(vvdd) i(vvterm) i(vvref)}]
-            lassign [supply::energy_per_period $table {vdd vvdd vterm vvterm vref vvref} 1 11] core line reference
-            measure::report vdd_energy_pj [expr {1e12 * $core}]
-            measure::report vterm_energy_pj [expr {1e12 * $line}]
-            measure::report iref_energy_pj [expr {1e12 * $reference}]
-            measure::report pulse_energy_pj [expr {1e12 * ($core + $line + $reference)}]
+            foreach {name value} [supply::energy_figures $table] {
+                measure::report $name $value
+            }
         }
         powerdown {
             set table [measure::read_table $path {i(vvdd) i(vvterm)}]

@@ -1,76 +1,24 @@
-# Tap timing: tune VTUNE to a mean output spacing of 100 ps, then report the spacings
+# Tap timing: the ten tap delays at each corner's 100 ps setting, and the search that finds it
 
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval tap_timing {
     variable target 100e-12
     variable tolerance 0.3e-12
-    variable iterations 5
-    variable period 10e-9
-    # VTUNE of the first step, as a share of VDD, and the gap to its partner
+    variable iterations 6
+    # first VTUNE of a search with no table value, as a share of VDD, and the
+    # gap to its partner; the spacing moves about 11 ps for 20 mV at typical
     variable start 0.47
     variable step 0.02
-    # half the gap of the interpolating pair; the spacing moves about 11 ps
-    # for 20 mV at typical
-    variable bracket 0.01
     variable root [file dirname [file dirname [file normalize [info script]]]]
-}
-
-# Deck
-# One transient tries several VTUNE values. Value i holds for three trigger
-# periods from period 3i: the first lets the tuned bias settle after VTUNE
-# steps (nothing fires in it), the odd taps fire in the second and the even
-# taps in the third, all positive, so neighbouring pulses at the output are
-# 200 ps apart and do not merge. Period 0 starts from the operating point.
-# With only 7 ns to settle, the first bench read odd and even taps about
-# 20 ps apart after each step.
-
-proc tap_timing::deck {header netlist vtunes} {
-    variable root
-    variable period
-    set lines [list "* tap_timing at VTUNE = $vtunes V" \
-        ".include \"$header\"" ".include \"$netlist\"" ".include \"$root/benches/harness.inc\"" \
-        ".param tp=$period t0=2n edge=50p"]
-    set tune [list 0 [lindex $vtunes 0]]
-    set odd [list 0 0]
-    set even [list 0 0]
-    set index 0
-    foreach vtune $vtunes {
-        set settle [expr {2e-9 + 3 * $index * $period}]
-        if {$index > 0} {
-            set step [expr {$settle - 7e-9}]
-            lappend tune $step [lindex $vtunes [expr {$index - 1}]] [expr {$step + 50e-12}] $vtune
-        }
-        foreach {signal offset} {odd 1 even 2} {
-            set on [expr {$settle + $offset * $period - 2e-9}]
-            lappend $signal $on 0 [expr {$on + 50e-12}] "{vdd}" [expr {$on + $period}] "{vdd}" [expr {$on + $period + 50e-12}] 0
-        }
-        incr index
-    }
-    lappend lines "VVTUNE_STEP vtune_step 0 PWL([join $tune { }])" \
-        "VODD odd 0 PWL([join $odd { }])" "VEVEN even 0 PWL([join $even { }])" \
-        "VHIGH high 0 {vdd}" "VLOW low 0 0"
-    for {set tap 1} {$tap <= 10} {incr tap} {
-        lappend lines "REN$tap [expr {$tap % 2 ? "odd" : "even"}] en$tap 1k" "RPOL$tap high pol$tap 1k"
-    }
-    set stop [expr {2e-9 + 3 * [llength $vtunes] * $period}]
-    lappend lines \
-        "RVTUNE vtune_step vtune 1k" "VVPPM vppm_src 0 {vdd/2}" "RVPPM vppm_src vppm 1k" \
-        "VTRIG trig_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tp/2 - edge} {tp})" \
-        "RTRIG trig_src trig 50" "RDATA high data 50" "RGATE high gate 50" "RMODE low mode 1k" "RPD low pd 1k" \
-        ".tran 1p $stop 0 10p" \
-        ".control" "set num_threads=1" "save v(out) v(vterm) v(trig) v(vdd)" "run" \
-        "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
-        "wrdata taps.txt v(out) v(vterm) v(trig) v(vdd)" ".endc" ".end"
-    return [join $lines "\n"]
 }
 
 # Tap delays
 # The ten delays from TRIG to each pulse's leading half-height crossing, tap 1
-# first, for each VTUNE value: the odd taps in periods 3i + 1 and the even taps
-# in periods 3i + 2. The leading edge is set by the switch turning on, while
-# the peak of a flat-topped pulse wanders with its width, so the edge is the
-# better mark.
+# first, for each VTUNE value i of a run: the odd taps fire in period 3i + 1
+# and the even taps in period 3i + 2, period 3i firing none. The leading edge
+# is set by the switch turning on, while the peak of a flat-topped pulse
+# wanders with its width, so the edge is the better mark.
 
 # The last rise through half the lobe's own height before its peak. The lobe
 # lies above 40% of the period's highest pulse from begin to end, and a lower
@@ -107,7 +55,6 @@ proc tap_timing::peaks {times values from to count} {
 }
 
 proc tap_timing::delays {table count} {
-    variable period
     set times [measure::time_of $table]
     set line [measure::difference [measure::column $table v(out)] [measure::column $table v(vterm)]]
     set half [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}]
@@ -115,6 +62,7 @@ proc tap_timing::delays {table count} {
     if {[llength $triggers] < 3 * $count} {
         error "found [llength $triggers] trigger edges, not [expr {3 * $count}]"
     }
+    set period [expr {[lindex $triggers 1] - [lindex $triggers 0]}]
     set result {}
     for {set index 0} {$index < $count} {incr index} {
         set merged {}
@@ -142,94 +90,6 @@ proc tap_timing::mean_spacing {delays} {
     return [expr {([lindex $delays end] - [lindex $delays 0]) / ([llength $delays] - 1.0)}]
 }
 
-# One transient
-
-proc tap_timing::simulate {vtunes} {
-    global env
-    set folder $env(SIGNOFF_DIR)
-    set deck [file join $folder taps.sp]
-    set handle [open $deck w]
-    puts $handle [tap_timing::deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vtunes]
-    close $handle
-    file delete [file join $folder taps.txt]
-    set log [file join $folder taps.log]
-    # ngspice writes taps.txt in its working folder
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck < /dev/null > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed at VTUNE = $vtunes V: $message (see $log)"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^(Error|ERROR).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text line]} {
-        error "ngspice failed at VTUNE = $vtunes V: $line"
-    }
-    return [tap_timing::delays [measure::read_table [file join $folder taps.txt] {v(out) v(vterm) v(trig) v(vdd)}] [llength $vtunes]]
-}
-
-# Search
-# Each step simulates two VTUNE values a little apart and moves to where the
-# straight line through their mean spacings meets the target. The step's
-# first value is the candidate, so its spacing is always a measured one.
-
-proc tap_timing::search {evaluate start} {
-    variable target
-    variable tolerance
-    variable iterations
-    variable step
-    set vtunes [list $start [expr {$start + $step}]]
-    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
-        lassign [{*}$evaluate $vtunes] delays_a delays_b
-        lassign $vtunes a b
-        set error_a [expr {[tap_timing::mean_spacing $delays_a] - $target}]
-        set error_b [expr {[tap_timing::mean_spacing $delays_b] - $target}]
-        if {abs($error_a) <= $tolerance} {
-            return [list $a $delays_a]
-        }
-        if {$error_b == $error_a} {
-            error "the spacing does not move with VTUNE between $a and $b V"
-        }
-        set next [expr {$a - $error_a * ($b - $a) / ($error_b - $error_a)}]
-        set vtunes [list $next [expr {$next + $step}]]
-    }
-    error "no VTUNE within [expr {$tolerance * 1e12}] ps of the target after $iterations steps (last $a V, [format %.2f [expr {$error_a * 1e12}]] ps off)"
-}
-
-# Interpolation
-# For a mismatch sample, the spacings at the target are interpolated between
-# two VTUNE values that bracket it, which saves a confirming run. A pair that
-# does not bracket the target is moved to the extrapolated point and run again.
-
-proc tap_timing::interpolate {evaluate start} {
-    variable target
-    variable iterations
-    variable bracket
-    set vtunes [list [expr {$start - $bracket}] [expr {$start + $bracket}]]
-    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
-        lassign [{*}$evaluate $vtunes] delays_a delays_b
-        lassign $vtunes a b
-        set error_a [expr {[tap_timing::mean_spacing $delays_a] - $target}]
-        set error_b [expr {[tap_timing::mean_spacing $delays_b] - $target}]
-        if {$error_b == $error_a} {
-            error "the spacing does not move with VTUNE between $a and $b V"
-        }
-        set fraction [expr {$error_a / ($error_a - $error_b)}]
-        set vtune [expr {$a + $fraction * ($b - $a)}]
-        if {$fraction >= 0 && $fraction <= 1} {
-            set spacings {}
-            foreach first [tap_timing::spacings $delays_a] second [tap_timing::spacings $delays_b] {
-                lappend spacings [expr {$first + $fraction * ($second - $first)}]
-            }
-            return [list $vtune $spacings]
-        }
-        set vtunes [list [expr {$vtune - $bracket}] [expr {$vtune + $bracket}]]
-    }
-    error "no pair of VTUNE values brackets the target after $iterations steps (last $a to $b V)"
-}
-
 proc tap_timing::odd_even_skew {spacings} {
     set odd {}
     set even {}
@@ -239,39 +99,228 @@ proc tap_timing::odd_even_skew {spacings} {
     return [expr {[tcl::mathop::+ {*}$odd] / double([llength $odd]) - [tcl::mathop::+ {*}$even] / double([llength $even])}]
 }
 
-# Entry
-# timing: tune to the target and report the measured spacings there;
-# mismatch: report the spacing sigma interpolated at the target.
+# Figures of one run of benches/tap_timing.sp, as a list of name and value
+proc tap_timing::figures {table} {
+    set vtune [lindex [measure::column $table v(vtune_src)] 0]
+    set supply [lindex [measure::column $table v(vdd)] 0]
+    if {$vtune <= 0} {
+        error "VTUNE is [format %.4g $vtune] V: the tuning table has no value for this condition, and the bench sets no vtune_set"
+    }
+    set delays [lindex [tap_timing::delays $table 1] 0]
+    set spacings [tap_timing::spacings $delays]
+    return [list mean_tap_ps [expr {1e12 * [tap_timing::mean_spacing $delays]}] \
+        first_tap_delay_ps [expr {1e12 * [lindex $delays 0]}] \
+        spacing_sigma_ps [expr {1e12 * [measure::sigma $spacings]}] \
+        odd_even_skew_ps [expr {1e12 * [tap_timing::odd_even_skew $spacings]}] \
+        vtune_v $vtune tune_margin_v [expr {min($vtune, $supply - $vtune)}]]
+}
 
-proc tap_timing::main {mode} {
+# One transient of benches/tap_timing.sp at a VTUNE of the search's choosing,
+# through the corner's models and cells
+proc tap_timing::simulate {vtunes} {
+    global env
+    variable root
+    if {[llength $vtunes] != 1} {
+        error "one transient takes one VTUNE value, not [llength $vtunes]"
+    }
+    set vtune [lindex $vtunes 0]
+    set folder $env(SIGNOFF_DIR)
+    set handle [open [file join $root benches tap_timing.sp]]
+    set lines [lrange [split [string trimright [read $handle]] "\n"] 1 end]
+    close $handle
+    set deck [list "* tap search at VTUNE = $vtune V" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+    foreach line $lines {
+        if {[regexp {^\.include\s+(\S+)$} $line -> name]} {
+            set line ".include \"[file join $root benches $name]\""
+        } elseif {$line eq ".end"} {
+            lappend deck ".param vtune_set=$vtune"
+        }
+        lappend deck $line
+    }
+    set path [file join $folder taps.sp]
+    set handle [open $path w]
+    puts $handle [join $deck "\n"]
+    close $handle
+    file delete [file join $folder taps.txt]
+    set log [file join $folder taps.log]
+    # ngspice writes taps.txt in its working folder
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $path < /dev/null > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed at VTUNE = $vtune V: $message (see $log)"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^(Error|ERROR).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text line]} {
+        error "ngspice failed at VTUNE = $vtune V: $line"
+    }
+    return [tap_timing::delays [measure::read_table [file join $folder taps.txt] {v(out) v(vterm) v(trig) v(vdd)}] 1]
+}
+
+# Search
+# Secant steps on the mean spacing, one transient a step, from start and a
+# partner step above it. Each step's value is run, so the answer's spacing is
+# always a measured one.
+
+proc tap_timing::search {evaluate start} {
+    variable target
+    variable tolerance
+    variable iterations
+    variable step
+    set a $start
+    set delays [lindex [{*}$evaluate [list $a]] 0]
+    set error_a [expr {[tap_timing::mean_spacing $delays] - $target}]
+    if {abs($error_a) <= $tolerance} {
+        return [list $a $delays]
+    }
+    set b [expr {$start + $step}]
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        set delays [lindex [{*}$evaluate [list $b]] 0]
+        set error_b [expr {[tap_timing::mean_spacing $delays] - $target}]
+        if {abs($error_b) <= $tolerance} {
+            return [list $b $delays]
+        }
+        if {$error_b == $error_a} {
+            error "the spacing does not move with VTUNE between $a and $b V"
+        }
+        set next [expr {$b - $error_b * ($b - $a) / ($error_b - $error_a)}]
+        set a $b
+        set error_a $error_b
+        set b $next
+    }
+    error "no VTUNE within [expr {$tolerance * 1e12}] ps of the target after $iterations steps (last $a V, [format %.2f [expr {$error_a * 1e12}]] ps off)"
+}
+
+# Tuning table
+# Corners come from the locked limits, with their supply and temperature; the
+# values come from the printed figures of the tap_search bench, one line a
+# corner as signoff sim prints them ("tap_search CORNER: vtune_v=...").
+
+proc tap_timing::corners {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set corners {}
+    foreach block [lrange [regexp -all -inline -line -indices {^\[\[corner\]\]} $text] 0 end] {
+        set from [lindex $block 1]
+        set rest [string range $text $from end]
+        set next [string first "\n\[" $rest 1]
+        set body [expr {$next < 0 ? $rest : [string range $rest 0 $next]}]
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $body -> name] ||
+            ![regexp -line {^vdd\s*=\s*([-0-9.eE+]+)} $body -> vdd] ||
+            ![regexp -line {^temp\s*=\s*([-0-9.eE+]+)} $body -> temperature]} {
+            error "a corner in $path lacks its name, vdd or temp"
+        }
+        lappend corners $name $vdd $temperature
+    }
+    if {[llength $corners] == 0} {
+        error "no corners in $path"
+    }
+    return $corners
+}
+
+proc tap_timing::table {limits results} {
+    set handle [open $results]
+    set text [read $handle]
+    close $handle
+    set corners [tap_timing::corners $limits]
+    set values {}
+    set choices {}
+    set pairs {}
+    foreach {name vdd temperature} $corners {
+        if {![regexp -line "^tap_search ${name}(?: \\S+)*: .*\\mvtune_v=(\[-0-9.eE+\]+)" $text -> vtune]} {
+            error "no tap_search result for corner $name in $results"
+        }
+        if {"$vdd $temperature" in $pairs} {
+            error "corner $name shares its supply and temperature with another corner, so a table keyed on them cannot tell them apart"
+        }
+        lappend pairs "$vdd $temperature"
+        lappend values "vtune_$name=$vtune"
+        set temperature_test [expr {$temperature < 0 ? "abs(temper + [expr {-$temperature}]) < 0.1" : "abs(temper - $temperature) < 0.1"}]
+        lappend choices "+ : abs(vdd - $vdd) < 1m && $temperature_test ? vtune_$name"
+    }
+    set lines [list "* Generated by benches/tap_timing.tcl (make tune); do not edit." \
+        "* VTUNE of each corner's 100 ps setting, picked by the corner's supply and" \
+        "* temperature. Any other condition sets vtune_set; without it VTUNE is 0 V" \
+        "* and no tap fires." \
+        ".param [join $values { }]" ".param vtune_set=0" \
+        "BVTUNE vtune_src 0 V=\{vtune_set > 0 ? vtune_set" {*}$choices "+ : 0\}" \
+        "RVTUNE vtune_src vtune 1k"]
+    return [join $lines "\n"]
+}
+
+# Starting value of a search: the table's value for the corner, if it has one
+proc tap_timing::table_value {corner} {
+    variable root
+    set path [file join $root benches tuning.inc]
+    if {![file exists $path]} {
+        return ""
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regexp "\\mvtune_$corner=(\[0-9.eE+-\]+)" $text -> value]} {
+        return $value
+    }
+    return ""
+}
+
+# Entry
+# measure WAVEFORM: figures of one run of the plain deck;
+# search: the command bench of make tune;
+# table LIMITS RESULTS: the tuning table, printed.
+
+proc tap_timing::main {mode args} {
     global env
     variable start
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-        if {![info exists env($name)]} {
-            error "$name is not set; this bench runs under signoff"
-        }
-    }
-    set supply $env(SIGNOFF_VDD)
     switch -- $mode {
-        timing {
-            lassign [tap_timing::search tap_timing::simulate [expr {$start * $supply}]] vtune delays
-            set spacings [tap_timing::spacings $delays]
-            measure::report mean_tap_ps [expr {1e12 * [tap_timing::mean_spacing $delays]}]
-            measure::report first_tap_delay_ps [expr {1e12 * [lindex $delays 0]}]
+        measure {
+            if {[llength $args] != 1} {
+                error "measure takes the waveform file"
+            }
+            set table [measure::read_table [lindex $args 0] {v(out) v(vterm) v(trig) v(vdd) v(vtune_src)}]
+            foreach {name value} [tap_timing::figures $table] {
+                measure::report $name $value
+            }
         }
-        mismatch {
-            lassign [tap_timing::interpolate tap_timing::simulate [expr {$start * $supply}]] vtune spacings
+        search {
+            foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+                if {![info exists env($name)]} {
+                    error "$name is not set; this bench runs under signoff"
+                }
+            }
+            set supply $env(SIGNOFF_VDD)
+            set first [tap_timing::table_value $env(SIGNOFF_CORNER)]
+            if {$first eq ""} {
+                set first [expr {$start * $supply}]
+            }
+            lassign [tap_timing::search tap_timing::simulate $first] vtune delays
+            measure::report vtune_v $vtune
+            measure::report mean_tap_ps [expr {1e12 * [tap_timing::mean_spacing $delays]}]
+            measure::report tune_margin_v [expr {min($vtune, $supply - $vtune)}]
+        }
+        table {
+            if {[llength $args] != 2} {
+                error "table takes the limits file and the search results"
+            }
+            puts [tap_timing::table {*}$args]
         }
         default {
-            error "mode must be timing or mismatch, not $mode"
+            error "mode must be measure, search or table, not $mode"
         }
     }
-    measure::report vtune_v $vtune
-    measure::report tune_margin_v [expr {min($vtune, $supply - $vtune)}]
-    measure::report spacing_sigma_ps [expr {1e12 * [measure::sigma $spacings]}]
-    measure::report odd_even_skew_ps [expr {1e12 * [tap_timing::odd_even_skew $spacings]}]
 }
 
 if {[info script] eq $argv0} {
-    measure::main $argv 1 "tclsh benches/tap_timing.tcl timing|mismatch" tap_timing::main
+    if {[llength $argv] < 1} {
+        puts stderr "usage: tclsh benches/tap_timing.tcl measure WAVEFORM | search | table LIMITS RESULTS"
+        exit 2
+    }
+    if {[catch {tap_timing::main {*}$argv} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
 }

@@ -29,27 +29,58 @@ proc trigger {t period} {
     return [expr {$phase < $period / 2 ? 1.2 : 0.0}]
 }
 
+# A logic pulse: high from begin for width, with 20 ps ramps centred on its
+# edges so that the mid-supply crossings are exact
+proc logic_pulse {t begin width} {
+    set rise [expr {min(1.0, max(0.0, ($t - $begin + 10e-12) / 20e-12))}]
+    set fall [expr {min(1.0, max(0.0, ($begin + $width - $t + 10e-12) / 20e-12))}]
+    return [expr {1.2 * min($rise, $fall)}]
+}
+
 # Impulse: periods 1 to 4 carry tap 1 +, tap 1 -, tap 10 +, tap 10 -, with
-# the given heights (V), sigmas (s) and delays (s) from the TRIG edge
-proc impulse_table {heights sigmas delays} {
+# the given heights (V), sigmas (s) and delays (s) from the TRIG edge; each
+# period's switch gate (PG low, NG high) is driven for the given gate width
+# from 100 ps before the pulse's delay
+proc impulse_table {heights sigmas delays {gates {60e-12 60e-12 60e-12 60e-12}} {iref 0.7}} {
     set times {}
     set out {}
     set trig {}
+    set gate(pg1) {}
+    set gate(ng1) {}
+    set gate(pg10) {}
+    set gate(ng10) {}
+    set nodes {pg1 ng1 pg10 ng10}
     for {set t 0.0} {$t < 27.5e-9} {set t [expr {$t + 2e-12}]} {
         set index [expr {int(($t - 2.5e-9 + 5e-9) / 5e-9) - 1}]
         set value 0.0
+        foreach node $nodes {
+            set level($node) [expr {[string match pg* $node] ? 1.2 : 0.0}]
+        }
         if {$index >= 1 && $index <= 4} {
             set start [expr {2.5e-9 + $index * 5e-9}]
             set k [expr {$index - 1}]
             set sign [expr {$index % 2 ? 1 : -1}]
-            set value [expr {$sign * [lindex $heights $k] * [gaussian $t [expr {$start + [lindex $delays $k]}] [lindex $sigmas $k]]}]
+            set delay [lindex $delays $k]
+            set value [expr {$sign * [lindex $heights $k] * [gaussian $t [expr {$start + $delay}] [lindex $sigmas $k]]}]
+            set node [lindex $nodes $k]
+            set drive [logic_pulse $t [expr {$start + $delay - 100e-12}] [lindex $gates $k]]
+            set level($node) [expr {$sign > 0 ? 1.2 - $drive : $drive}]
         }
         lappend times $t
         lappend out [expr {0.6 + $value}]
         lappend trig [trigger $t 5e-9]
+        foreach node $nodes {
+            lappend gate($node) $level($node)
+        }
     }
     set count [llength $times]
-    return [table_of {time v(out) v(vterm) v(trig) v(vdd)} [list $times $out [lrepeat $count 0.6] $trig [lrepeat $count 1.2]]]
+    return [table_of {time v(out) v(vterm) v(trig) v(vdd) v(iref) pg1 ng1 pg10 ng10} \
+        [list $times $out [lrepeat $count 0.6] $trig [lrepeat $count 1.2] [lrepeat $count $iref] \
+             $gate(pg1) $gate(ng1) $gate(pg10) $gate(ng10)]]
+}
+
+proc figure_of {figures name} {
+    return [dict get $figures $name]
 }
 
 check impulse_values {
@@ -73,15 +104,71 @@ check impulse_inverted_tap {
     fails {impulse::pulses $table} {no lobe}
 } failed
 
-# Supply: 10 mA for 1 ns in every 10 ns period from 1.2 V is 12 pJ a period;
-# the line supply takes 2 mA at 0.6 V for 1 ns (sinks, so -1.2 pJ)
-proc supply_table {} {
+# Tap 10 fires 900 ps after tap 1 in both polarities, so the spacing is 100 ps
+set impulse_sigmas {50e-12 50e-12 50e-12 50e-12}
+set impulse_delays {1e-9 1.005e-9 1.9e-9 1.905e-9}
+check impulse_gate_share {
+    # the narrowest gate first, then last
+    set first [impulse::figures [impulse_table {0.09 0.09 0.09 0.09} $impulse_sigmas $impulse_delays {60e-12 70e-12 65e-12 68e-12}]]
+    set last [impulse::figures [impulse_table {0.09 0.09 0.09 0.09} $impulse_sigmas $impulse_delays {70e-12 65e-12 68e-12 62e-12}]]
+    list [near [figure_of $first spacing_ps] 100 1e-3] [near [figure_of $first gate_share_min] 0.6 5e-3] \
+        [near [figure_of $first gate_share_max] 0.7 5e-3] [near [figure_of $last gate_share_min] 0.62 5e-3] \
+        [near [figure_of $last gate_share_max] 0.7 5e-3] [near [figure_of $last tap10_negative_gate_ps] 62 5e-3]
+} {1 1 1 1 1 1}
+check impulse_peak_ratio {
+    # tap 10 above tap 1 in the positive polarity, then in the negative one
+    set positive [impulse::figures [impulse_table {0.09 0.1 0.108 0.1} $impulse_sigmas $impulse_delays]]
+    set negative [impulse::figures [impulse_table {0.1 0.09 0.1 0.117} $impulse_sigmas $impulse_delays]]
+    list [near [figure_of $positive peak_ratio] 1.2 2e-3] [near [figure_of $negative peak_ratio] 1.3 2e-3] \
+        [near [figure_of $positive peak_mv] 90 2e-3]
+} {1 1 1}
+check impulse_polarity {
+    # the negative pulse of tap 1 is smaller, then the positive pulse of tap 10,
+    # with tap 10's negative pulse 12 ps late
+    set figures [impulse::figures [impulse_table {0.1 0.08 0.09 0.09} $impulse_sigmas {1e-9 1e-9 1.9e-9 1.912e-9}]]
+    set swapped [impulse::figures [impulse_table {0.09 0.09 0.08 0.1} $impulse_sigmas {1e-9 1.003e-9 1.9e-9 1.9e-9}]]
+    list [near [figure_of $figures polarity_ratio] 1.25 2e-3] [near [figure_of $figures polarity_skew_ps] 12 2e-2] \
+        [near [figure_of $swapped polarity_ratio] 1.25 2e-3] [near [figure_of $swapped polarity_skew_ps] 3 5e-2]
+} {1 1 1 1}
+check impulse_iref {
+    set figures [impulse::figures [impulse_table {0.09 0.09 0.09 0.09} $impulse_sigmas $impulse_delays {60e-12 60e-12 60e-12 60e-12} 0.73]]
+    list [near [figure_of $figures iref_pin_v] 0.73 1e-6] [near [figure_of $figures iref_headroom_v] 0.47 1e-6]
+} {1 1}
+check impulse_no_gate_pulse {
+    # a gate pulse of zero width never crosses mid-supply
+    set table [impulse_table {0.09 0.09 0.09 0.09} $impulse_sigmas $impulse_delays {60e-12 0 60e-12 60e-12}]
+    fails {impulse::figures $table} {ng1 pulse}
+} failed
+check impulse_gate_wrong_way {
+    # NG of tap 1 resting high and dropping: a gate of the wrong sense
+    set table [impulse_table {0.09 0.09 0.09 0.09} $impulse_sigmas $impulse_delays]
+    set flipped {}
+    foreach value [dict get $table column ng1] {
+        lappend flipped [expr {1.2 - $value}]
+    }
+    dict set table column ng1 $flipped
+    fails {impulse::figures $table} {ng1 pulse}
+} failed
+check impulse_missing_gate {
+    set table [impulse_table {0.09 0.09 0.09 0.09} $impulse_sigmas $impulse_delays]
+    dict unset table column pg10
+    fails {impulse::figures $table} {no vector pg10}
+} failed
+
+# Supply: in each 10 ns period VDD gives 10 mA for 1 ns at 1.2 V (12 pJ),
+# the IREF supply 50 uA throughout (0.6 pJ), and the line supply the given
+# current at 0.6 V for the first and second nanosecond of the pulse.
+# From trigger edge 5 on, VDD gives the second current instead.
+proc supply_table {{line {-2e-3 -2e-3}} {core {10e-3 10e-3}}} {
     set names {time v(trig) v(vdd) v(vterm) v(vref) i(vvdd) i(vvterm) i(vvref)}
     set columns [lrepeat 8 {}]
     for {set t 0.0} {$t < 125e-9} {set t [expr {$t + 10e-12}]} {
         set phase [expr {fmod($t + 10e-9 - 2.5e-9, 10e-9)}]
         set pulse [expr {$phase >= 1e-9 && $phase < 2e-9}]
-        set row [list $t [trigger $t 10e-9] 1.2 0.6 1.2 [expr {$pulse ? -10e-3 : 0.0}] [expr {$pulse ? 2e-3 : 0.0}] -50e-6]
+        set after [expr {$phase >= 2e-9 && $phase < 3e-9}]
+        set drawn [lindex $core [expr {$t >= 52.5e-9}]]
+        set term [expr {$pulse ? -[lindex $line 0] : ($after ? -[lindex $line 1] : 0.0)}]
+        set row [list $t [trigger $t 10e-9] 1.2 0.6 1.2 [expr {$pulse ? -$drawn : 0.0}] $term -50e-6]
         foreach value $row index {0 1 2 3 4 5 6 7} {
             lset columns $index end+1 $value
         }
@@ -89,9 +176,22 @@ proc supply_table {} {
     return [table_of $names $columns]
 }
 check supply_energy {
+    # the line supply only takes current back, so it delivers nothing
     lassign [supply::energy_per_period [supply_table] {vdd vvdd vterm vvterm vref vvref} 1 11] core line reference
-    list [near $core 12e-12 0.01] [near $line -1.2e-12 0.01] [near $reference 0.6e-12 0.01]
+    list [near $core 12e-12 0.01] [near $line 0 1e-15] [near $reference 0.6e-12 0.01]
 } {1 1 1}
+check supply_energy_both_ways {
+    # 2 mA out for 1 ns, then 2 mA back: 1.2 pJ delivered, none returned
+    lassign [supply::energy_per_period [supply_table {2e-3 -2e-3}] {vterm vvterm} 1 11] line
+    near $line 1.2e-12 0.01
+} 1
+check supply_energy_programs {
+    # the costlier program is the figure, in either order
+    set positive [supply::energy_figures [supply_table {2e-3 0} {10e-3 5e-3}]]
+    set negative [supply::energy_figures [supply_table {2e-3 0} {5e-3 10e-3}]]
+    list [near [dict get $positive pulse_energy_pj] 13.8 0.01] [near [dict get $positive negative_energy_pj] 7.8 0.01] \
+        [near [dict get $negative pulse_energy_pj] 13.8 0.01] [near [dict get $negative positive_energy_pj] 7.8 0.01]
+} {1 1 1 1}
 check supply_energy_too_few_periods {fails {supply::energy_per_period [supply_table] {vdd vvdd} 1 20} {fewer than}} failed
 check supply_quiescent {
     set times {0 1e-9 2e-9 3e-9 4e-9}
@@ -235,6 +335,19 @@ check search_linear {
     lassign [tap_timing::search {model_delays 80e-12} 0.6] vtune delays
     list [near $vtune 0.75 1e-3] [near [tap_timing::mean_spacing $delays] 100e-12 3e-3]
 } {1 1}
+proc counted_delays {slope vtunes} {
+    incr ::evaluations [llength $vtunes]
+    return [model_delays $slope $vtunes]
+}
+check search_transients {
+    # a start on the target costs one transient, a line two and the one that confirms
+    set ::evaluations 0
+    lassign [tap_timing::search {counted_delays 80e-12} 0.75] vtune
+    set on_target $::evaluations
+    set ::evaluations 0
+    tap_timing::search {counted_delays 80e-12} 0.6
+    list [near $vtune 0.75 1e-9] $on_target $::evaluations
+} {1 1 3}
 check search_flat {fails {tap_timing::search {model_delays 0} 0.6} {does not move}} failed
 check search_sign {
     # a line that slows as VTUNE rises is found too
@@ -253,28 +366,53 @@ check search_gives_up {
     fails {tap_timing::search jumpy 0.6} {no VTUNE within}
 } failed
 
-# Interpolation on the same model, with one tap slower than the rest
-proc skewed_delays {slope vtunes} {
-    set result {}
-    foreach delays [model_delays $slope $vtunes] {
-        lset delays 4 [expr {[lindex $delays 4] + 3e-12}]
-        lappend result $delays
-    }
-    return $result
-}
-check interpolate_bracketed {
-    lassign [tap_timing::interpolate {skewed_delays 80e-12} 0.75] vtune spacings
-    list [near $vtune 0.75 1e-3] [near [lindex $spacings 3] 103e-12 1e-3] [near [lindex $spacings 4] 97e-12 1e-3] \
-         [near [expr {1e12 * [measure::sigma $spacings]}] [measure::sigma {100 100 100 103 97 100 100 100 100}] 1e-3]
-} {1 1 1 1}
-check interpolate_moves {
-    # the first pair at 0.55 V is far from 0.75 V, so the pair is moved
-    lassign [tap_timing::interpolate {model_delays 80e-12} 0.55] vtune
-    near $vtune 0.75 1e-3
-} 1
-check interpolate_flat {fails {tap_timing::interpolate {model_delays 0} 0.6} {does not move}} failed
 check odd_even_skew_sign {
     list [expr {round(1e12 * [tap_timing::odd_even_skew {102e-12 98e-12 102e-12 98e-12 102e-12 98e-12 102e-12 98e-12 102e-12}])}] \
          [expr {round(1e12 * [tap_timing::odd_even_skew {98e-12 102e-12 98e-12 102e-12 98e-12 102e-12 98e-12 102e-12 98e-12}])}]
 } {4 -4}
-check tap_timing_bad_mode {fails {tap_timing::main nokit} {}} failed
+check tap_timing_bad_mode {fails {tap_timing::main nokit} {must be measure}} failed
+
+# Figures of one run: the table's VTUNE and its distance from the rails
+proc with_vtune {table vtune} {
+    dict set table column v(vtune_src) [lrepeat [llength [dict get $table column time]] $vtune]
+    dict lappend table names v(vtune_src)
+    return $table
+}
+check taps_figures {
+    set figures [tap_timing::figures [with_vtune [taps_table {101e-12}] 0.71]]
+    list [near [figure_of $figures mean_tap_ps] 101 1e-3] [near [figure_of $figures vtune_v] 0.71 1e-9] \
+        [near [figure_of $figures tune_margin_v] 0.49 1e-9]
+} {1 1 1}
+check taps_margin_low {
+    # near the lower rail the margin is VTUNE itself
+    near [figure_of [tap_timing::figures [with_vtune [taps_table {101e-12}] 0.3]] tune_margin_v] 0.3 1e-9
+} 1
+check taps_no_table_value {fails {tap_timing::figures [with_vtune [taps_table {100e-12}] 0]} {no value for this condition}} failed
+
+# Tuning table from the corners of a limits file and the search's printed results
+set tuning_limits [file join $root tests cases tuning_limits.toml]
+proc results_file {lines} {
+    set path [file join [file dirname $::tuning_limits] .. .. build tests tuning_results.txt]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return $path
+}
+check tuning_table {
+    set text [tap_timing::table $tuning_limits [results_file {
+        "tap_search warm: vtune_v=0.61, mean_tap_ps=100.1"
+        "noise line"
+        "tap_search cold: vtune_v=0.55, mean_tap_ps=99.9"}]]
+    list [regexp {vtune_warm=0.61 vtune_cold=0.55} $text] \
+        [regexp {abs\(vdd - 1.1\) < 1m && abs\(temper - 85\) < 0.1 \? vtune_warm} $text] \
+        [regexp {abs\(vdd - 1.3\) < 1m && abs\(temper \+ 40\) < 0.1 \? vtune_cold} $text]
+} {1 1 1}
+check tuning_table_missing_corner {
+    fails {tap_timing::table $tuning_limits [results_file {"tap_search warm: vtune_v=0.61"}]} {no tap_search result for corner cold}
+} failed
+check tuning_table_shared_pair {
+    fails {tap_timing::table [file join $root tests cases tuning_limits_shared.toml] [results_file {
+        "tap_search warm: vtune_v=0.61" "tap_search cold: vtune_v=0.55" "tap_search hot_low: vtune_v=0.7"}]} {shares its supply}
+} failed
+check tuning_table_no_corners {fails {tap_timing::corners [file join $root tests cases wave_good.txt]} {no corners}} failed
