@@ -47,12 +47,12 @@ RPD low pd 1k
 
 .control
 set num_threads=1
-save v(out) v(vterm) v(trig) v(vdd) v(iref) v(xdut.pg1) v(xdut.ng1) v(xdut.pg10) v(xdut.ng10)
+save v(out) v(vterm) v(trig) v(vdd) v(iref) v(xdut.xcore.pg1) v(xdut.xcore.ng1) v(xdut.xcore.pg10) v(xdut.xcore.ng10)
 run
-let pg1 = v(xdut.pg1)
-let ng1 = v(xdut.ng1)
-let pg10 = v(xdut.pg10)
-let ng10 = v(xdut.ng10)
+let pg1 = v(xdut.xcore.pg1)
+let ng1 = v(xdut.xcore.ng1)
+let pg10 = v(xdut.xcore.pg10)
+let ng10 = v(xdut.xcore.ng10)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

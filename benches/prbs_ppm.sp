@@ -23,9 +23,9 @@ RPD pd_src pd 1k
 .control
 set num_threads=1
 option reltol=1e-3
-save v(out) v(vterm) v(trig) v(xdut.tout) v(vdd)
+save v(out) v(vterm) v(trig) v(xdut.xcore.tout) v(vdd)
 run
-let tout = v(xdut.tout)
+let tout = v(xdut.xcore.tout)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

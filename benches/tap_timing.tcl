@@ -115,6 +115,38 @@ proc tap_timing::figures {table} {
         vtune_v $vtune tune_margin_v [expr {min($vtune, $supply - $vtune)}]]
 }
 
+# Core taps
+# benches/tap_mismatch.sp fires every tap positive in period 1, each source
+# into its own load, so each tap's delay is read on its own output t1 to t10:
+# the leading half-height crossing of its pulse, from the trigger edge.
+
+proc tap_timing::core_delays {table} {
+    set times [measure::time_of $table]
+    set triggers [measure::crossings $times [measure::column $table v(trig)] \
+        [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}] rise]
+    if {[llength $triggers] < 2} {
+        error "found [llength $triggers] trigger edges, not 2"
+    }
+    set start [lindex $triggers 1]
+    set end [expr {$start + [lindex $triggers 1] - [lindex $triggers 0]}]
+    set delays {}
+    for {set tap 1} {$tap <= 10} {incr tap} {
+        set line [measure::difference [measure::column $table v(t$tap)] [measure::column $table v(vterm)]]
+        lassign [measure::pulse $times $line $start $end 1] peak at width left
+        lappend delays [expr {$left - $start}]
+    }
+    return $delays
+}
+
+proc tap_timing::core_figures {table} {
+    set delays [tap_timing::core_delays $table]
+    set spacings [tap_timing::spacings $delays]
+    return [list core_spacing_ps [expr {1e12 * [tap_timing::mean_spacing $delays]}] \
+        spacing_sigma_ps [expr {1e12 * [measure::sigma $spacings]}] \
+        odd_even_skew_ps [expr {1e12 * [tap_timing::odd_even_skew $spacings]}] \
+        vtune_v [lindex [measure::column $table v(vtune_src)] 0]]
+}
+
 # One transient of benches/tap_timing.sp at a VTUNE of the search's choosing,
 # through the corner's models and cells
 proc tap_timing::simulate {vtunes} {
@@ -269,7 +301,8 @@ proc tap_timing::table_value {corner} {
 }
 
 # Entry
-# measure WAVEFORM: figures of one run of the plain deck;
+# measure WAVEFORM: figures of one run of benches/tap_timing.sp;
+# core WAVEFORM: figures of one run of benches/tap_mismatch.sp;
 # search: the command bench of make tune;
 # table LIMITS RESULTS: the tuning table, printed.
 
@@ -283,6 +316,18 @@ proc tap_timing::main {mode args} {
             }
             set table [measure::read_table [lindex $args 0] {v(out) v(vterm) v(trig) v(vdd) v(vtune_src)}]
             foreach {name value} [tap_timing::figures $table] {
+                measure::report $name $value
+            }
+        }
+        core {
+            if {[llength $args] != 1} {
+                error "core takes the waveform file"
+            }
+            set names {v(vterm) v(trig) v(vdd) v(vtune_src)}
+            for {set tap 1} {$tap <= 10} {incr tap} {
+                lappend names v(t$tap)
+            }
+            foreach {name value} [tap_timing::core_figures [measure::read_table [lindex $args 0] $names]] {
                 measure::report $name $value
             }
         }
@@ -309,14 +354,14 @@ proc tap_timing::main {mode args} {
             puts [tap_timing::table {*}$args]
         }
         default {
-            error "mode must be measure, search or table, not $mode"
+            error "mode must be measure, core, search or table, not $mode"
         }
     }
 }
 
 if {[info script] eq $argv0} {
     if {[llength $argv] < 1} {
-        puts stderr "usage: tclsh benches/tap_timing.tcl measure WAVEFORM | search | table LIMITS RESULTS"
+        puts stderr "usage: tclsh benches/tap_timing.tcl measure WAVEFORM | core WAVEFORM | search | table LIMITS RESULTS"
         exit 2
     }
     if {[catch {tap_timing::main {*}$argv} message]} {

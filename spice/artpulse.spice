@@ -1,6 +1,15 @@
-* artpulse: the transmitter, its blocks joined with estimated wire loads
+* artpulse: the transmitter, the drawn core and the line outside it
 
 .subckt artpulse VDD VSS VTERM TRIG DATA MODE GATE PD EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 POL9 POL10 IREF VTUNE VPPM OUT
+xcore VDD VSS TRIG DATA MODE GATE PD EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 POL9 POL10 IREF VTUNE VPPM
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 artpulse_core
+xline far t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 OUT VTERM VSS line10
+.ends artpulse
+
+* The core: its blocks joined with estimated wire loads, the sources' outputs
+* at T1 to T10
+.subckt artpulse_core VDD VSS TRIG DATA MODE GATE PD EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 POL9 POL10 IREF VTUNE VPPM
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10
 
 * trigger path
 xsplit TRIG DATA MODE GATE PD VPPM tout VDD VSS ppm_splitter
@@ -28,9 +37,8 @@ xsrc8 pg8 ng8 vbp vbpc vbn vbnc t8 VDD VSS switched_source
 xsrc9 pg9 ng9 vbp vbpc vbn vbnc t9 VDD VSS switched_source
 xsrc10 pg10 ng10 vbp vbpc vbn vbnc t10 VDD VSS switched_source
 
-* bias and line
+* bias
 xbias IREF PD vbn vbnc vbp vbpc VDD VSS bias_mirror
-xline far t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 OUT VTERM VSS line10
 
 * wire loads
 * Estimated from the floor plan: the delay line runs along the line with a
@@ -83,4 +91,4 @@ xwpg9 pg9 VSS cparasitic c=8f
 xwng9 ng9 VSS cparasitic c=8f
 xwpg10 pg10 VSS cparasitic c=8f
 xwng10 ng10 VSS cparasitic c=8f
-.ends artpulse
+.ends artpulse_core

@@ -389,6 +389,62 @@ check taps_margin_low {
 } 1
 check taps_no_table_value {fails {tap_timing::figures [with_vtune [taps_table {100e-12}] 0]} {no value for this condition}} failed
 
+# Core taps: every tap fires in period 1 (5 ns periods from 2.5 ns) on its
+# own output, with the given delays and heights
+proc core_table {delays {heights {}}} {
+    set names {time v(vterm) v(trig) v(vdd) v(vtune_src)}
+    for {set tap 1} {$tap <= 10} {incr tap} {
+        lappend names v(t$tap)
+    }
+    set columns [lrepeat [llength $names] {}]
+    for {set t 0.0} {$t < 12.5e-9} {set t [expr {$t + 2e-12}]} {
+        set row [list $t 0.6 [trigger $t 5e-9] 1.2 0.56]
+        foreach delay $delays index {0 1 2 3 4 5 6 7 8 9} {
+            set height [expr {[llength $heights] ? [lindex $heights $index] : 0.1}]
+            lappend row [expr {0.6 + $height * [gaussian $t [expr {7.5e-9 + $delay}] 40e-12]}]
+        }
+        foreach value $row index [lsearch -all $names *] {
+            lset columns $index end+1 $value
+        }
+    }
+    return [table_of $names $columns]
+}
+set core_spacings {100e-12 103e-12 97e-12 101e-12 99e-12 100e-12 104e-12 96e-12 100e-12}
+proc core_delays_of {spacings} {
+    set delays [list 0.8e-9]
+    foreach spacing $spacings {
+        lappend delays [expr {[lindex $delays end] + $spacing}]
+    }
+    return $delays
+}
+check core_figures {
+    # the leading half-height crossing is 1.1774 sigma before each peak
+    set figures [tap_timing::core_figures [core_table [core_delays_of $core_spacings]]]
+    list [near [figure_of $figures core_spacing_ps] 100 1e-3] \
+        [near [figure_of $figures spacing_sigma_ps] [expr {1e12 * [measure::sigma $core_spacings]}] 1e-2] \
+        [near [lindex [tap_timing::core_delays [core_table [core_delays_of $core_spacings]]] 0] [expr {0.8e-9 - 1.1774 * 40e-12}] 1e-3]
+} {1 1 1}
+check core_odd_even {
+    # odd spacings long, then short: the skew changes sign
+    set long [tap_timing::core_figures [core_table [core_delays_of {104e-12 96e-12 104e-12 96e-12 104e-12 96e-12 104e-12 96e-12 104e-12}]]]
+    set short [tap_timing::core_figures [core_table [core_delays_of {96e-12 104e-12 96e-12 104e-12 96e-12 104e-12 96e-12 104e-12 96e-12}]]]
+    list [near [figure_of $long odd_even_skew_ps] 8 1e-2] [near [figure_of $short odd_even_skew_ps] -8 1e-2]
+} {1 1}
+check core_unequal_heights {
+    # taps of 60 to 130 mV keep their spacing, since each is timed at its own half height
+    set figures [tap_timing::core_figures [core_table [core_delays_of $core_spacings] {0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.125 0.13 0.13}]]
+    near [figure_of $figures spacing_sigma_ps] [expr {1e12 * [measure::sigma $core_spacings]}] 1e-2
+} 1
+check core_dead_tap {
+    set table [core_table [core_delays_of $core_spacings] {0.1 0.1 0.1 0.1 0 0.1 0.1 0.1 0.1 0.1}]
+    fails {tap_timing::core_figures $table} {no lobe}
+} failed
+check core_missing_tap {
+    set table [core_table [core_delays_of $core_spacings]]
+    dict unset table column v(t7)
+    fails {tap_timing::core_figures $table} {no vector v(t7)}
+} failed
+
 # Tuning table from the corners of a limits file and the search's printed results
 set tuning_limits [file join $root tests cases tuning_limits.toml]
 proc results_file {lines} {
