@@ -3,10 +3,10 @@
 .include harness.inc
 .include tuning.inc
 
-* Every tap is positive for the trigger edges 0 to 4 and negative from edge 5
-* on; POL moves halfway between edges 4 and 5, in a period that no count uses.
+* Every tap is positive for the trigger edges 0 to 3 and negative from edge 4
+* on; POL moves halfway between edges 3 and 4, in a period that no count uses.
 .param tp=10n t0=2n edge=50p
-.param turn={t0 + 4.5*tp}
+.param turn={t0 + 3.5*tp}
 VPOL pol_src 0 PWL(0 {vdd} {turn} {vdd} {turn + edge} 0)
 RPOL1 pol_src pol1 1k
 RPOL2 pol_src pol2 1k
@@ -38,7 +38,7 @@ RGATE high gate 50
 RMODE low mode 1k
 RPD low pd 1k
 
-.tran 2p {t0 + 8*tp + 1n} 0 20p
+.tran 2p {t0 + 6*tp + 1n} 0 20p
 
 .control
 set num_threads=1

@@ -28,12 +28,12 @@ proc supply::energy_per_period {table supplies first last} {
     return $parts
 }
 
-# Energy per pulse of each program: trigger edges 1 to 4 fire every tap
-# positive and 5 to 8 every tap negative. The figure is the costlier program.
+# Energy per pulse of each program: trigger edges 1 to 3 fire every tap
+# positive and 4 to 6 every tap negative. The figure is the costlier program.
 proc supply::energy_figures {table} {
     set figures {}
     set totals {}
-    foreach {program first last} {positive 1 4 negative 5 8} {
+    foreach {program first last} {positive 1 3 negative 4 6} {
         lassign [supply::energy_per_period $table {vdd vvdd vterm vvterm vref vvref} $first $last] core line reference
         lappend totals [expr {$core + $line + $reference}]
         lappend figures ${program}_vdd_energy_pj [expr {1e12 * $core}] ${program}_vterm_energy_pj [expr {1e12 * $line}] \

@@ -158,7 +158,7 @@ check impulse_missing_gate {
 # Supply: in each 10 ns period VDD gives 10 mA for 1 ns at 1.2 V (12 pJ),
 # the IREF supply 50 uA throughout (0.6 pJ), and the line supply the given
 # current at 0.6 V for the first and second nanosecond of the pulse.
-# From trigger edge 5 on, VDD gives the second current instead.
+# From trigger edge 4 on, VDD gives the second current instead.
 proc supply_table {{line {-2e-3 -2e-3}} {core {10e-3 10e-3}}} {
     set names {time v(trig) v(vdd) v(vterm) v(vref) i(vvdd) i(vvterm) i(vvref)}
     set columns [lrepeat 8 {}]
@@ -166,7 +166,7 @@ proc supply_table {{line {-2e-3 -2e-3}} {core {10e-3 10e-3}}} {
         set phase [expr {fmod($t + 10e-9 - 2.5e-9, 10e-9)}]
         set pulse [expr {$phase >= 1e-9 && $phase < 2e-9}]
         set after [expr {$phase >= 2e-9 && $phase < 3e-9}]
-        set drawn [lindex $core [expr {$t >= 52.5e-9}]]
+        set drawn [lindex $core [expr {$t >= 42.5e-9}]]
         set term [expr {$pulse ? -[lindex $line 0] : ($after ? -[lindex $line 1] : 0.0)}]
         set row [list $t [trigger $t 10e-9] 1.2 0.6 1.2 [expr {$pulse ? -$drawn : 0.0}] $term -50e-6]
         foreach value $row index {0 1 2 3 4 5 6 7} {
