@@ -72,9 +72,9 @@ C {lab_pin.sym} 20 170 0 1 {name=l49 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -20 200 0 0 {name=l50 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 20 230 0 1 {name=l51 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 20 200 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {opens the IREF path in power-down} -60 245 0 0 0.15 0.15 {}
+T {gate-drain switch, carries no DC current, so the pin sits one VGS above VSS} -60 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 200 0 0 {name=MR1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 170 0 1 {name=l53 sig_type=std_logic lab=NREF}
+C {lab_pin.sym} 240 170 0 1 {name=l53 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 200 200 0 0 {name=l54 sig_type=std_logic lab=NREF}
 C {lab_pin.sym} 240 230 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 200 0 1 {name=l56 sig_type=std_logic lab=VSS}

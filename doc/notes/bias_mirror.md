@@ -15,6 +15,24 @@ The replicas are scaled from the tap devices and then trimmed at typical for 4 m
 
 Decoupling is MOS capacitance (m = 40 copies of a 10 x 1 um device on each rail, NMOS on VBN and VBNC, PMOS on VBP and VBPC). That is about ten times denser than cap_cmim, and all four rails stay above threshold at every corner we ran. The tap source gates add to it (the ten PMOS source devices alone are about 10 pF on VBP). The 1 um length keeps the channel time constant near 0.1 ns.
 
+## IREF input
+
+The reference diode MR1 now has its drain on the IREF pin at all times. The power-down switch MS1 sits between the pin and the diode's gate (node NREF), so it carries no DC current and the pin sits one VGS of MR1 above VSS. In power-down MS1 opens and MR2 pulls NREF to VSS, which turns MR1 off. The pin then floats up to the bench reference's supply and the bench mirror stops.
+
+In release 0.1 the switch was in series with the diode. With its gate at VDD and its source on the diode it dropped 0.57 V at slow_cold, the pin sat at 1.03 V of 1.08 V, and the bench mirror (40/0.5 um PMOS pair, 50 uA) delivered only 28.6 uA.
+
+We ran an operating point of the cell alone, fed from the harness's PMOS mirror on its own supply at the cell's VDD (scratch copies of one deck, that corner's model sections, supply and temperature). Figures are from the schematic.
+
+| corner | IREF pin | VDD less pin | IREF delivered | IREF with PD high | cell VDD current, awake |
+|---|---|---|---|---|---|
+| slow_cold | 0.506 V | 0.574 V | 50.3 uA | 4.8 pA | 212 uA |
+| typical | 0.444 V | 0.756 V | 51.8 uA | 2.4 nA | 260 uA |
+| slow_hot | 0.476 V | 0.604 V | 50.7 uA | 6.2 nA | 218 uA |
+| fast_cold | 0.417 V | 0.903 V | 53.3 uA | 0.34 nA | 294 uA |
+| fast_hot | 0.385 V | 0.935 V | 53.0 uA | 105 nA | 294 uA |
+
+The release 0.1 cell in the same deck at slow_cold gave a pin of 1.032 V and 28.6 uA. The pin is now at least 0.57 V below VDD at every corner, against the 0.35 V that the board reference needs. The bench mirror delivers 50 to 53 uA, because its output device sees a much larger drain voltage than its diode; that error is the bench's own. In power-down the IREF current is leakage of the off diode MR1 (91 nA of the 105 nA at fast_hot), about 0.2% of the reference, so the mirror is stopped.
+
 ## Start-up boost
 
 When PD falls, PDB charges the timer node through RT1 (rppd, 20 kohm) into CT1 (cap_cmim, 31 x 31 um, about 1.4 pF). DLY follows through two inverters and goes high about 20 ns later. BOOST = NOR(PD, DLY) is high in between. During BOOST each rail gets a ten-times copy of its own branch (MB5 to MB9, MC3 to MC6 with RC2, MP5 to MP9, MQ3 to MQ6 with RQ2), fed from the same NREF and PREF nodes, so the boosted rail sits at the settled rail voltage and the 1x branch only has to hold it.
