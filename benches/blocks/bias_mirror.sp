@@ -32,7 +32,6 @@ rfar line vterm 50
 .ends
 
 .param vsupply=1.2 vterm={vsupply/2}
-.param rset=10k
 .param tpd=100n tsingle=300n tburst=310n tlongp=330n tlongn=345n
 
 * supplies: the cells, the gate drivers and the bench reference on separate sources
@@ -41,10 +40,10 @@ vdrive vdrv 0 {vsupply}
 vterm vterm 0 {vterm}
 vref vref 0 {vsupply}
 
-* bench reference: 50 uA from a PMOS mirror on its own supply
-xref1 rd rd vref vref sg13_lv_pmos w=10u l=1u
-rset rd 0 {rset}
-xref2 irefout rd vref vref sg13_lv_pmos w=10u l=1u
+* bench reference: the harness's PMOS mirror on its own supply
+irefsrc rd 0 50u
+xref1 rd rd vref vref sg13_lv_pmos w=40u l=0.5u ng=4
+xref2 irefout rd vref vref sg13_lv_pmos w=40u l=0.5u ng=4
 viref irefout iref 0
 
 * power-down released at tpd
