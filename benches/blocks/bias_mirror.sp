@@ -83,9 +83,22 @@ xtap9 in9 nglow vbp vbpc vbn vbnc vdd vdrv vterm 0 tap
 vin10 in10 0 pulse({vsupply} 0 {tburst+900p} 25p 25p 50p 1)
 xtap10 in10 nglow vbp vbpc vbn vbnc vdd vdrv vterm 0 tap
 
+* probes: one PMOS and one NMOS source held on from their own supply, each into
+* 25 ohm, so the tap current can be followed through the wake-up
+vprobe vddprobe 0 {vsupply}
+vpgon pgon 0 0
+vngon ngon 0 {vsupply}
+vpgoff pgoff 0 {vsupply}
+xprobep pgon 0 vbp vbpc vbn vbnc plinep vddprobe 0 switched_source
+vprobep plinep plp 0
+rprobep plp vterm 25
+xproben pgoff ngon vbp vbpc vbn vbnc plinen vddprobe 0 switched_source
+vproben plinen pln 0
+rproben pln vterm 25
+
 .control
 set num_threads=1
-save v(vbn) v(vbnc) v(vbp) v(vbpc) i(vdd) i(vddbias) i(vterm) i(viref) v(pd)
+save i(vprobep) i(vproben) v(vbn) v(vbnc) v(vbp) v(vbpc) i(vdd) i(vddbias) i(vterm) i(viref) v(pd)
 + i(v.xtap1.vsense) i(v.xtap2.vsense) i(v.xtap3.vsense) i(v.xtap4.vsense) i(v.xtap5.vsense)
 + i(v.xtap6.vsense) i(v.xtap7.vsense) i(v.xtap8.vsense) i(v.xtap9.vsense) i(v.xtap10.vsense)
 tran 2p 356n 0 0.5n
@@ -140,6 +153,16 @@ meas tran vbnc_pre find v(vbnc) at=309.9n
 meas tran vbp_pre find v(vbp) at=309.9n
 meas tran vbpc_pre find v(vbpc) at=309.9n
 
+* probes: last time each source current leaves 5% and 2% of its final value
+meas tran ipp_final find i(vprobep) at=299n
+meas tran ipn_final find i(vproben) at=299n
+let pp_error = abs(i(vprobep)/ipp_final - 1)
+let pn_error = abs(i(vproben)/ipn_final - 1)
+meas tran tpp5 when pp_error=0.05 cross=last from=100n to=299n
+meas tran tpn5 when pn_error=0.05 cross=last from=100n to=299n
+meas tran tpp2 when pp_error=0.02 cross=last from=100n to=299n
+meas tran tpn2 when pn_error=0.02 cross=last from=100n to=299n
+
 echo "results"
 let ipd_total = -(ipd_vdd + ipd_vterm)
 let ipd_cell = ipd_bias
@@ -153,6 +176,11 @@ let twake_vbnc = tbnc - 100n
 let twake_vbp = tbp - 100n
 let twake_vbpc = tbpc - 100n
 print twake_vbn twake_vbnc twake_vbp twake_vbpc
+let probe_p5 = tpp5 - 100n
+let probe_n5 = tpn5 - 100n
+let probe_p2 = tpp2 - 100n
+let probe_n2 = tpn2 - 100n
+print ipp_final ipn_final probe_p5 probe_n5 probe_p2 probe_n2
 print ipeak_single
 print ipeak1/ipeak_single-1 ipeak2/ipeak_single-1 ipeak3/ipeak_single-1 ipeak4/ipeak_single-1 ipeak5/ipeak_single-1
 print ipeak6/ipeak_single-1 ipeak7/ipeak_single-1 ipeak8/ipeak_single-1 ipeak9/ipeak_single-1 ipeak10/ipeak_single-1
