@@ -85,7 +85,7 @@ What is left is about 4% of mirror error at the slow corners (the self-cascode's
 
 ## Whole transmitter
 
-`signoff sim signoff/artpulse.toml wakeup --corner slow_cold`, run once with the IREF fix and release 0.1's replicas, gave 141.98 ns. A copy of that deck with internal nodes saved shows why. One pulse comes out 16 ns after PD falls and the next only 153 ns after it, because tap 1 of the delay line stays high in between. The delay line's own starving gate VBPD starts at VDD and takes about 150 ns to fall to its final 0.55 V. In the same run VBN was within 1% of its final value 30 ns after PD fell. The row at slow_cold is therefore set by the delay line's bias and not by this cell.
+`signoff sim signoff/artpulse.toml wakeup --corner slow_cold`, run once with the IREF fix and release 0.1's replicas, gave 141.98 ns. A copy of that deck with internal nodes saved shows why. One pulse comes out 16 ns after PD falls and the next only 153 ns after it, because tap 1 of the delay line stays high in between. The delay line's own starving gate VBPD starts at VDD and takes about 150 ns to fall to its final 0.55 V. In the same run VBN was within 1% of its final value 30 ns after PD fell. The row at slow_cold is therefore set by the delay line's bias and not by this cell. The same command with the cell as it is now gave 142.09 ns. That run saved no internal nodes, but a change of 0.1 ns points to the same limit.
 
 ## Design failures
 
@@ -107,10 +107,10 @@ With the switch and source share at 0.13 V (drop resistors of 3.5 um), VBP fell 
 
 ## Not run and open
 
-The tap current is within -9% and +7% of 4 mA over corners and line swing, not at 4 mA. The slow corners lose up to 9% on the NMOS side (3.63 mA at slow_hot with LINE at VTERM - 0.1 V). A replica whose cascode drain sits at the line voltage, or a longer self-cascode, are the next levers.
+The tap current is within -9% and +7% of 4 mA over corners and line swing, not at 4 mA. The slow corners lose up to 9% on the NMOS side (3.63 mA at slow_hot with LINE at VTERM - 0.1 V). A 1.7 kohm resistor that brought the NMOS replica's cascode drain 70 mV closer to the line moved every corner up by about 0.7% and did not narrow the spread, so the replica drain is not the main cause. A wider PMOS self-cascode (40 um instead of 16 um) lifted the slow NMOS corners by 1.5% but slowed the NMOS tap current's wake-up to 63 ns at slow_cold, so it was left out. A longer self-cascode is the next lever.
 
 VBNC sits 0.09 to 0.11 V below VDD and VBPC 0.07 to 0.10 V above VSS at the slow corners, where their 40 uA feeds are in triode. That moves the headroom split but not the tap current, because the replicas see the same cascode gates.
 
 The cell draws 484 nA in power-down at fast_hot, half of the macro's 1 uA design target and more than release 0.1's 402 nA. It is subthreshold leakage of the off NMOS sinks against the clamps that hold VBP and VBPC at VDD: MQ10 carries 127 nA and MP10 95 nA, fed by the ten-times sinks (MQ3 94 nA, MP5 83 nA), their disconnect gates and the 1x sinks. Stacking or lengthening those sinks is the lever, at some cost in boost accuracy.
 
-The whole-transmitter wake-up with this version of the cell at slow_cold is recorded below once its run ends. The other corners of that bench were not run. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there.
+The whole-transmitter wake-up was run at slow_cold only, and it stays at 142 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there.
