@@ -27,13 +27,13 @@ We ran an operating point of the cell fed from the harness's PMOS mirror (40/0.5
 
 | corner | IREF pin | VDD less pin | IREF delivered | IREF with PD high |
 |---|---|---|---|---|
-| typical | 0.488 V | 0.712 V | 51.6 uA | 0.9 nA |
-| slow_hot | 0.527 V | 0.553 V | 50.4 uA | 1.8 nA |
-| slow_cold | 0.557 V | 0.523 V | 49.9 uA | 4.7 pA |
-| fast_cold | 0.453 V | 0.867 V | 53.1 uA | 0.3 nA |
-| fast_hot | 0.422 V | 0.898 V | 52.8 uA | 56 nA |
+| typical | 0.491 V | 0.710 V | 51.6 uA | 0.5 nA |
+| slow_hot | 0.531 V | 0.549 V | 50.4 uA | 0.6 nA |
+| slow_cold | 0.560 V | 0.520 V | 49.8 uA | 4.2 pA |
+| fast_cold | 0.456 V | 0.864 V | 53.1 uA | 0.25 nA |
+| fast_hot | 0.425 V | 0.895 V | 52.8 uA | 34 nA |
 
-The release 0.1 cell in the same deck at slow_cold gave a pin of 1.032 V and 28.6 uA. The pin is now at least 0.52 V below VDD at every corner, against the 0.35 V that the board reference needs. The bench mirror delivers up to 53 uA at the fast corners, because its output device sees a much larger drain voltage than its diode. That error belongs to the bench. In power-down the IREF current is leakage of the off diode, about 0.1% of the reference at fast_hot, so the mirror is stopped.
+The release 0.1 cell in the same deck at slow_cold gave a pin of 1.032 V and 28.6 uA. The slow_cold row comes from a transient 380 ns after PD falls, because the operating point there does not converge. The pin is now at least 0.52 V below VDD at every corner, against the 0.35 V that the board reference needs. The bench mirror delivers up to 53 uA at the fast corners, because its output device sees a much larger drain voltage than its diode. That error belongs to the bench. In power-down the IREF current is leakage of the off diode, about 0.1% of the reference at fast_hot, so the mirror is stopped.
 
 ## Start-up boost
 
@@ -47,7 +47,7 @@ During BOOST each rail gets a ten-times copy of its own branch (MB5 to MB9, MC3 
 
 ## Power-down
 
-PD high opens MS1 and MS2, and MR2 and MR5 clamp NREF to VSS and PREF to VDD. MR1 is then off, so no current flows into IREF and the bench reference stops, and every feed and sink is off. MB10 and MC10 pull VBN and VBNC to VSS, and MP10 and MQ10 pull VBP and VBPC to VDD, so every tap source is off whatever PG and NG do. NREFB and VBNCB are held at VSS and PREFB and VBPCB at VDD outside the boost. The timer node discharges through RT1 while PD is high.
+PD high opens MS1 and MS2, and MR2 and MR5 clamp NREF to VSS and PREF to VDD. MR1 is then off, so no current flows into IREF and the bench reference stops, and every feed and sink is off. The sources of the NMOS mirror devices (MR1, MR3, MP1, MQ1, MP5, MQ3) share the node NFOOT, which the footer MF1 joins to VSS while PD is low. Because they share it, the footer's few millivolts do not change the mirror ratio. In power-down MF1 opens, so the leakage of the off sinks against the clamps MP10 and MQ10 has to pass a second off device. MB10 and MC10 pull VBN and VBNC to VSS, and MP10 and MQ10 pull VBP and VBPC to VDD, so every tap source is off whatever PG and NG do. NREFB and VBNCB are held at VSS and PREFB and VBPCB at VDD outside the boost. The timer node discharges through RT1 while PD is high.
 
 ## Results
 
@@ -55,37 +55,37 @@ PD high opens MS1 and MS2, and MR2 and MR5 clamp NREF to VSS and PREF to VDD. MR
 
 | quantity | typical | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| IREF delivered by the bench | 51.6 uA | 50.4 uA | 49.9 uA | 53.1 uA | 52.8 uA |
+| IREF delivered by the bench | 51.6 uA | 50.4 uA | 49.8 uA | 53.1 uA | 52.8 uA |
 | PMOS tap current, LINE through 25 ohm | 4.06 mA | 3.62 mA | 3.70 mA | 4.36 mA | 4.36 mA |
 | NMOS tap current, LINE through 25 ohm | 4.07 mA | 3.65 mA | 3.65 mA | 4.42 mA | 4.42 mA |
-| rail wake-up to 5%, VBN / VBNC / VBP / VBPC | 30 / 32 / 19 / 22 ns | 41 / 33 / 44 / 21 ns | 39 / 34 / 41 / 27 ns | 25 / 31 / 15 / 19 ns | 27 / 33 / 17 / 20 ns |
-| probe current within 5%, PMOS / NMOS | 26 / 40 ns | 42 / 48 ns | 50 / 48 ns | 21 / 38 ns | 23 / 43 ns |
-| probe current within 2%, PMOS / NMOS | 29 / 55 ns | 55 / 66 ns | 95 / 70 ns | 23 / 56 ns | 27 / 62 ns |
+| rail wake-up to 5%, VBN / VBNC / VBP / VBPC | 31 / 33 / 20 / 23 ns | 44 / 35 / 46 / 23 ns | 40 / 36 / 45 / 30 ns | 27 / 33 / 18 / 22 ns | 30 / 35 / 20 / 22 ns |
+| probe current within 5%, PMOS / NMOS | 27 / 41 ns | 50 / 51 ns | 59 / 51 ns | 24 / 43 ns | 26 / 49 ns |
+| probe current within 2%, PMOS / NMOS | 31 / 56 ns | 77 / 79 ns | 105 / 80 ns | 26 / 60 ns | 30 / 67 ns |
 | awake VDD current of the cell | 232 uA | 196 uA | 193 uA | 260 uA | 259 uA |
-| power-down VDD current of the cell | 11 nA | 18 nA | 0.4 nA | 13 nA | 484 nA |
-| tap 10 in the burst against tap 1 alone | -0.3% | | | -0.3% | -0.3% |
+| power-down VDD current of the cell | 7 nA | 10 nA | 0.4 nA | 12 nA | 273 nA |
+| tap 10 in the burst against tap 1 alone | -0.3% | | | -0.4% | -0.6% |
 
 Rail wake-up is the last time a rail leaves a band of 5% of its final value, the band being taken from its own supply rail (VSS for VBN and VBNC, VDD for VBP and VBPC). The probe figures are the better measure, because a 5% band on VBP is about 35 mV, which moves the tap current by far more than 5%. Final values are read at 299 ns. The burst figure is meaningless at the slow corners, where the bench's 50 ps drive pulse does not get through the two inverters. The largest rail step in the burst is 16 mV on VBPC at fast_cold, with the other rails moving under 1 mV.
 
 ## Tap current over corners
 
-`benches/blocks/bias_mirror_op.sp` takes operating points of the cell with nine idle switched_sources on its rails and a tenth whose LINE is held by a source. For the table its scratch copies drive IREF from an ideal 50 uA source and sweep LINE, so the figures show the cell's own ratio. At slow_cold the operating point with the PMOS side on does not converge, so that row comes from a transient of the same circuit, 380 ns after PD falls at each LINE voltage.
+`benches/blocks/bias_mirror_op.sp` takes operating points of the cell with nine idle switched_sources on its rails and a tenth whose LINE is held by a source. For the table its scratch copies drive IREF from an ideal 50 uA source and sweep LINE, so the figures show the cell's own ratio. At slow_cold the operating point does not converge, so that row comes from a transient of the same circuit, 380 ns after PD falls at each LINE voltage.
 
 | corner | PMOS, LINE at VTERM - 0.1 / VTERM / + 0.1 V | NMOS, LINE at VTERM - 0.1 / VTERM / + 0.1 V |
 |---|---|---|
 | typical | 4.07 / 4.01 / 3.92 mA | 3.93 / 3.98 / 4.02 mA |
-| slow_hot | 3.97 / 3.85 / 3.69 mA | 3.63 / 3.73 / 3.80 mA |
-| slow_cold | 4.05 / 3.94 / 3.80 mA | 3.66 / 3.73 / 3.78 mA |
+| slow_hot | 3.96 / 3.85 / 3.68 mA | 3.63 / 3.73 / 3.80 mA |
+| slow_cold | 4.05 / 3.94 / 3.80 mA | 3.65 / 3.73 / 3.78 mA |
 | fast_cold | 4.14 / 4.10 / 4.05 mA | 4.13 / 4.16 / 4.19 mA |
 | fast_hot | 4.21 / 4.16 / 4.10 mA | 4.17 / 4.22 / 4.26 mA |
 
 Release 0.1's replicas gave 3.47 to 4.97 mA in the same deck (with the new IREF input). The deck at typical with the harness mirror (51.6 uA in) gives 4.03 to 4.19 mA (PMOS) and 4.04 to 4.13 mA (NMOS).
 
-What is left is about 4% of mirror error at the slow corners (the self-cascode's wide device is itself only a 0.5 um cascode, and VBP at 0.31 V leaves the VBP sink little room) and a replica ratio that moves from about 96 at the slow corners to 101 at the fast ones on the NMOS side, because the replica's cascode drain sits at VBN and the tap's at the line.
+What is left is about 4% of mirror error at the slow corners (the self-cascode's wide device is itself only a 0.5 um cascode, and VBP at 0.31 V leaves the VBP sink little room) and an NMOS replica ratio that moves from about 96 at the slow corners to 101 at the fast ones.
 
 ## Whole transmitter
 
-`signoff sim signoff/artpulse.toml wakeup --corner slow_cold`, run once with the IREF fix and release 0.1's replicas, gave 141.98 ns. A copy of that deck with internal nodes saved shows why. One pulse comes out 16 ns after PD falls and the next only 153 ns after it, because tap 1 of the delay line stays high in between. The delay line's own starving gate VBPD starts at VDD and takes about 150 ns to fall to its final 0.55 V. In the same run VBN was within 1% of its final value 30 ns after PD fell. The row at slow_cold is therefore set by the delay line's bias and not by this cell. The same command with the cell as it is now gave 142.09 ns. That run saved no internal nodes, but a change of 0.1 ns points to the same limit.
+`signoff sim signoff/artpulse.toml wakeup --corner slow_cold`, run once with the IREF fix and release 0.1's replicas, gave 141.98 ns. A copy of that deck with internal nodes saved shows why. One pulse comes out 16 ns after PD falls and the next only 153 ns after it, because tap 1 of the delay line stays high in between. The delay line's own starving gate VBPD starts at VDD and takes about 150 ns to fall to its final 0.55 V. In the same run VBN was within 1% of its final value 30 ns after PD fell. The row at slow_cold is therefore set by the delay line's bias and not by this cell. The same command with the cell of this release, before the power-down footer MF1 was added, gave 142.09 ns. That run saved no internal nodes, but a change of 0.1 ns points to the same limit. The command was not run again with the footer, which slows the cell's own wake-up at slow_cold by 9 ns in the block bench.
 
 ## Design failures
 
@@ -107,10 +107,10 @@ With the switch and source share at 0.13 V (drop resistors of 3.5 um), VBP fell 
 
 ## Not run and open
 
-The tap current is within -9% and +7% of 4 mA over corners and line swing, not at 4 mA. The slow corners lose up to 9% on the NMOS side (3.63 mA at slow_hot with LINE at VTERM - 0.1 V). A 1.7 kohm resistor that brought the NMOS replica's cascode drain 70 mV closer to the line moved every corner up by about 0.7% and did not narrow the spread, so the replica drain is not the main cause. A wider PMOS self-cascode (40 um instead of 16 um) lifted the slow NMOS corners by 1.5% but slowed the NMOS tap current's wake-up to 63 ns at slow_cold, so it was left out. A longer self-cascode is the next lever.
+The tap current is within -9% and +7% of 4 mA over corners and line swing, not at 4 mA. The slow corners lose up to 9% on the NMOS side (3.63 mA at slow_hot with LINE at VTERM - 0.1 V). We tried two trims. A 1.7 kohm resistor that brought the NMOS replica's cascode drain 70 mV closer to the line moved every corner up by about 0.7% and did not narrow the spread, so the replica drain is not the main cause. A wider PMOS self-cascode (40 um instead of 16 um) lifted the slow NMOS corners by 1.5% but slowed the NMOS tap current's wake-up to 63 ns at slow_cold, so it was left out. A longer self-cascode is the next lever.
 
 VBNC sits 0.09 to 0.11 V below VDD and VBPC 0.07 to 0.10 V above VSS at the slow corners, where their 40 uA feeds are in triode. That moves the headroom split but not the tap current, because the replicas see the same cascode gates.
 
-The cell draws 484 nA in power-down at fast_hot, half of the macro's 1 uA design target and more than release 0.1's 402 nA. It is subthreshold leakage of the off NMOS sinks against the clamps that hold VBP and VBPC at VDD: MQ10 carries 127 nA and MP10 95 nA, fed by the ten-times sinks (MQ3 94 nA, MP5 83 nA), their disconnect gates and the 1x sinks. Stacking or lengthening those sinks is the lever, at some cost in boost accuracy.
+The cell draws 273 nA in power-down at fast_hot (release 0.1: 402 nA), about a quarter of the macro's 1 uA design target. Without the footer it was 484 nA, mostly the off NMOS sinks leaking against the clamps of VBP and VBPC. What remains is spread over the footer, the boost drivers (MI4 and MI6, about 50 nA each) and the boost copies. A 120 um footer cut the slow_cold wake-up back by 6 ns but left 361 nA, and a matching header for the PMOS mirrors (237 nA in all) starved the VBNC boost copy at slow_cold, whose feed has only 86 mV, and slowed VBNC to 57 ns. Both were left out.
 
 The whole-transmitter wake-up was run at slow_cold only, and it stays at 142 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there.
