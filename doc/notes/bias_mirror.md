@@ -111,6 +111,6 @@ The tap current is within -9% and +7% of 4 mA over corners and line swing, not a
 
 VBNC sits 0.09 to 0.11 V below VDD and VBPC 0.07 to 0.10 V above VSS at the slow corners, where their 40 uA feeds are in triode. That moves the headroom split but not the tap current, because the replicas see the same cascode gates.
 
-The cell draws 273 nA in power-down at fast_hot (release 0.1: 402 nA), about a quarter of the macro's 1 uA design target. Without the footer it was 484 nA, mostly the off NMOS sinks leaking against the clamps of VBP and VBPC. What remains is spread over the footer, the boost drivers (MI4 and MI6, about 50 nA each) and the boost copies. A 120 um footer cut the slow_cold wake-up back by 6 ns but left 361 nA, and a matching header for the PMOS mirrors (237 nA in all) starved the VBNC boost copy at slow_cold, whose feed has only 86 mV, and slowed VBNC to 57 ns. Both were left out.
+The cell draws 273 nA in power-down at fast_hot (release 0.1: 402 nA), about a quarter of the macro's 1 uA design target. Without the footer it was 484 nA, mostly the off NMOS sinks leaking against the clamps of VBP and VBPC. What remains is spread over the footer, the BOOSTB driver MI4 (about 50 nA) and the boost copies. A 120 um footer cut the slow_cold wake-up back by 6 ns but left 361 nA, and a matching header for the PMOS mirrors (237 nA in all) starved the VBNC boost copy at slow_cold, whose feed has only 86 mV, and slowed VBNC to 57 ns. Both were left out.
 
 The whole-transmitter wake-up was run at slow_cold only, and it stays at 142 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there.
