@@ -7,16 +7,16 @@ xsplit TRIG DATA MODE GATE PD VPPM tout VDD VSS ppm_splitter
 xdelay tout VTUNE PD tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 vbnd vbpd VDD VSS delay_line
 
 * taps
-ximp1 tap1 EN1 POL1 vbnd vbpd pg1 ng1 VDD VSS impulse_gen
-ximp2 tap2 EN2 POL2 vbnd vbpd pg2 ng2 VDD VSS impulse_gen
-ximp3 tap3 EN3 POL3 vbnd vbpd pg3 ng3 VDD VSS impulse_gen
-ximp4 tap4 EN4 POL4 vbnd vbpd pg4 ng4 VDD VSS impulse_gen
-ximp5 tap5 EN5 POL5 vbnd vbpd pg5 ng5 VDD VSS impulse_gen
-ximp6 tap6 EN6 POL6 vbnd vbpd pg6 ng6 VDD VSS impulse_gen
-ximp7 tap7 EN7 POL7 vbnd vbpd pg7 ng7 VDD VSS impulse_gen
-ximp8 tap8 EN8 POL8 vbnd vbpd pg8 ng8 VDD VSS impulse_gen
-ximp9 tap9 EN9 POL9 vbnd vbpd pg9 ng9 VDD VSS impulse_gen
-ximp10 tap10 EN10 POL10 vbnd vbpd pg10 ng10 VDD VSS impulse_gen
+ximp1 tap1 EN1 POL1 PD vbnd vbpd pg1 ng1 VDD VSS impulse_gen
+ximp2 tap2 EN2 POL2 PD vbnd vbpd pg2 ng2 VDD VSS impulse_gen
+ximp3 tap3 EN3 POL3 PD vbnd vbpd pg3 ng3 VDD VSS impulse_gen
+ximp4 tap4 EN4 POL4 PD vbnd vbpd pg4 ng4 VDD VSS impulse_gen
+ximp5 tap5 EN5 POL5 PD vbnd vbpd pg5 ng5 VDD VSS impulse_gen
+ximp6 tap6 EN6 POL6 PD vbnd vbpd pg6 ng6 VDD VSS impulse_gen
+ximp7 tap7 EN7 POL7 PD vbnd vbpd pg7 ng7 VDD VSS impulse_gen
+ximp8 tap8 EN8 POL8 PD vbnd vbpd pg8 ng8 VDD VSS impulse_gen
+ximp9 tap9 EN9 POL9 PD vbnd vbpd pg9 ng9 VDD VSS impulse_gen
+ximp10 tap10 EN10 POL10 PD vbnd vbpd pg10 ng10 VDD VSS impulse_gen
 xsrc1 pg1 ng1 vbp vbpc vbn vbnc t1 VDD VSS switched_source
 xsrc2 pg2 ng2 vbp vbpc vbn vbnc t2 VDD VSS switched_source
 xsrc3 pg3 ng3 vbp vbpc vbn vbnc t3 VDD VSS switched_source

@@ -1,121 +1,148 @@
 # impulse_gen
 
-The impulse generator turns a rising tap edge A into one low-going pulse on PG or one high-going pulse on NG. Both outputs come from one true and complement pair of A and one of its delayed copy Ad, built the same way. The fast pair is made by an inverter from A (ab), then an inverter from ab for the true copy (at) and an always-on pass gate from ab for the complement (an), so at and an switch together. The delayed copy comes from one starved inverter (sd) on VBND, squared by a static inverter (ad). A second, identical pair from ad gives dt and dn. The skew between the polarities and the pulse width are therefore set by the starved stage and not by differences in gate depth.
+The impulse generator turns the rising edge of a tap (A) into one low-going pulse on PG when POL is high, or one high-going pulse on NG when POL is low. From release 0.2 the pulse is formed only in the output stage. A and its delayed copy Ad each travel as a full-swing step through a short taper of their own, and the output stage is the NAND (PG) or the NOR (NG) of the two steps. A step cannot be swallowed by a slow taper the way a narrow pulse can, which is what killed release 0.1's generator at slow_hot.
 
-PG is NAND(at, dn, enp) followed by four tapered inverters, and NG is NOR(an, dt, ennb) followed by four tapered inverters, so both polarities have the same depth from A. The leading input sits next to the output in each core gate, and the static enable device sits at the rail and is made wider, since its gate never switches. EN and POL are decoded into enp = EN and POL, and ennb = not (EN and not POL).
+## Operation
 
-The width follows the tap spacing because the falling edge of sd is the same edge that sets the delay line's rising stage delay, made by an NMOS starver on the same VBND. The starver here is 2.4/0.4 um against the delay line's 3/0.4 um (see below for why it is not the 3.6/0.4 um of the block bench results). VBPD is not used inside the cell, because a falling A makes no pulse and only the falling edge of sd sets the width.
+A first passes two inverters (ab, at), which give the width delay and the second pair a sharp edge. From at we take one true and complement pair (at2 from an inverter, an from an always-on pass gate), so both polarities start from the same rising edge through equal paths. The width delay runs from at to Ad, and a second pair built the same way gives dt and dn.
 
-At rest, and whenever A is low or EN is low, PG is high and NG is low. In power-down VBND at VSS turns the starver off. With A low the starved node sd is held high by its own PMOS switch, so no node floats.
+| step | PG side (POL high) | NG side (POL low) |
+|---|---|---|
+| start step | pgx1 = NAND(at2, pgon), pgx = NOR(pgx1, pgoff), pgx rises with A | ngx1 = NOR(an, ngoff), ngx = NAND(ngx1, ngon), ngx falls with A |
+| end step | pgy1 = NAND(dn, pgon), pgy = NOR(pgy1, pgoff), pgy falls with Ad | ngy1 = NOR(dt, ngoff), ngy = NAND(ngy1, ngon), ngy rises with Ad |
+| output stage | PG = NAND(pgx, pgy) | NG = NOR(ngx, ngy) |
+
+So PG is low from the rising edge of A until the rising edge of Ad, and NG is high over the same window. The two sides are mirror images of each other. Each step is a fan-out of about three to four per gate.
+
+Every taper gate has the enable as its second input, so pgon = EN and POL and not PD, and ngon = EN and not POL and not PD, hold the tapers of the polarity not in use still. The end steps have their timing edges on single devices. The start steps have theirs through the signal device in series with a wide enable device at the rail, whose gate never moves. We take that cost on the start step because the disabled state has to leave both devices of every stack off, in the taper and in the output stage alike (see Power-down).
+
+On the falling edge of A the start step must return before the end step does, or the output stage would see both inputs active for a moment. It does, since the end step returns only after the width delay's falling edge, and no pulse appears on the falling edge at any corner run.
+
+## Width delay
+
+The width delay is a delay_line stage scaled up and driven from at: a starved inverter on VBND and VBPD, then a static inverter, loaded by the Ad pair. Both its halves scale with the tuning voltage and the process the way the stage does, so the gate pulse is a share of the tap spacing rather than a fixed time.
+
+The sizes differ from the plan's first guess (starver about 1.5 times the stage's, static load about 0.65 of the stage's). Driven from a real tap, the starved half follows the input ramp, and a 1.5 times starver left the width delay at 0.9 to 1.0 of the stage at slow_hot. We now scale the whole starved inverter (switches and starvers) by 3.3 and the static inverter by 2.9, against a load of about 0.4 of the scaled stage's. The width delay follows the delay_line stage of release 0.1 (switches 1.5 um, starvers 3/0.4 and 6/0.4 um, static inverter 0.7/2.5 um). If the delay line's stage changes, this copy must change with it.
+
+## Power-down and disabled state
+
+A disabled or powered-down generator holds PG high and NG low. In that state every enable drives its gate to the level that the gate would take after a firing, for the end steps, or at rest, for the start steps, and the signal inputs then leave both devices of each output stack off: pgx and pgy both low (both NMOS of the PG stage off), ngx and ngy both high (both PMOS of the NG stage off). PD is a port from this release, because EN and POL may sit high in power-down and the rest state alone would leave one device of the output stack on. In power-down the delay line holds A low, VBND at VSS and VBPD at VDD, and a 0.3 um keeper (gate not PD) holds the PMOS starver's drain at VDD so that no node floats.
 
 ## Ports
 
 | port | direction | notes |
 |---|---|---|
-| A | input | tap edge, rising edge fires, 8.1 um of gate |
+| A | input | tap edge, rising edge fires, 4.7 um of gate (ab, 1.5/3.15 um) |
 | EN, POL | input | static CMOS, POL high selects PG |
-| VBND | input | tuned NMOS starver bias from delay_line |
-| VBPD | input | not connected inside the cell |
-| PG | output | PMOS switch gate, active low, about 156 fF |
-| NG | output | NMOS switch gate, active high, about 72 fF |
+| PD | input | power-down, active high, new in release 0.2 |
+| VBND, VBPD | input | tuned starver bias from delay_line, one 10/0.4 um NMOS and one 20/0.4 um PMOS gate each |
+| PG | output | PMOS switch gate, active low |
+| NG | output | NMOS switch gate, active high |
 | VDD, VSS | supply | |
+
+The A input is now 4.7 um of gate against 8.1 um in release 0.1, so the tap buffer sees a lighter load than the delay line was sized for. The replica no longer hangs on A.
 
 ## Sizes
 
-All lengths are 0.13 um except the starver.
+All lengths are 0.13 um except the width delay's starvers (0.4 um).
 
-| device | W (um) N / P | reason |
+| group | W (um) | reason |
 |---|---|---|
-| F1, D1 (A to ab, ad to adb) | 2 / 4 | drive the second inverter and the pass gate with its core-gate load |
-| F2, D2 (at, dt) | 2 / 4 | |
-| F3, D3 pass gate (an, dn) | 3 / 3 | matches the second inverter, sets the PG/NG start skew |
-| starved inverter switches | 1.5 / 0.6 | |
-| starver | 2.4/0.4 N | sets the width, chosen in the whole transmitter at typical |
-| squaring inverter | 1.2 / 3.6 | gives ad about the edge of a tap |
-| NAND3 at, dn | 9 / 6 | the three-high stack must pull pgc down inside a 70 ps pulse |
-| NAND3 enp | 12 / 0.6 | static |
-| NOR3 an, dt | 3 / 6 | |
-| NOR3 ennb | 0.6 / 8 | static |
-| PG taper PT1 to PT4 | 2/3, 5/10, 12/24, 24/48 | fan-out about two, PT1 PMOS (3 um) left from a width trim |
-| NG taper NT1 to NT4 | 1.2/3.2, 3/6, 6/12, 12/24 | fan-out about two, NT1 skewed to trim the NG width |
+| ab, at | 1.5 / 3.15, 3 / 6 (N / P) | light on A, sharp edge for the width delay |
+| pairs of A and Ad | inverter 1.5 / 3.15, then 2 / 4 and a 2 / 2 pass gate | the same on both, so the start and end steps see the same edges |
+| width delay | switches 5 / 5, starvers 10 N and 20 P, static inverter 2 / 7.2 | about 0.8 to 0.9 of the stage with this load |
+| PG start step | NAND signal 7 N over a 14 N enable; NOR signal 24 P under a 48 P enable | timing edges through the signal device, enable twice as wide |
+| PG end step | NAND 12 P; NOR 24 N; restore stacks 1.5 / 1 N and 4 / 4 P | timing edges on single devices |
+| PG output stage | NMOS stack 44 / 44, closing PMOS 40, PMOS on pgx 3 | opens the 130 um switch in about 40 ps at typical |
+| NG start step | NOR signal 10 P under a 20 P enable; NAND signal 15 N over a 30 N enable | |
+| NG end step | NOR 5 N; NAND 20 P; restore stacks 2 / 1 P and 3 / 3 N | |
+| NG output stage | PMOS stack 60 / 60, closing NMOS 16, NMOS on ngx 2 | |
+| enable decode, keeper | 0.5, keeper 0.3 P | static |
 
 ## Results
 
-The figures in this section were taken with a 3.6/0.4 um starver, before the change described
-under "In the whole transmitter". The block bench was not run again with 2.4/0.4 um.
+All figures are from the schematic. The block testbench `benches/blocks/impulse_gen.sp` runs the release 0.1 delay line with VTUNE through 1 kohm and a generator on every tap. Tap 5 fires PG and tap 6 fires NG, each into a real switched_source with 8 fF on the gate, 20 fF on LINE and 25 ohm to VTERM. Tap 7 is enabled with PD high. The source biases are ideal sources at the corner's operating point from the switched_source notes (typical, slow_hot, slow_cold), and at the fast corners at the typical values, so the peaks at the fast corners only show that a pulse is there. Stage is the tap 5 to tap 6 delay. Share is the gate pulse width at VDD/2 over the stage. Energy is the charge from the generator's own supply over one 5 ns trigger cycle times VDD, static current removed.
 
-The impulse_gen testbench runs the delay line with VTUNE through 1 kohm and an impulse_gen on every tap. Tap 5 fires PG, tap 6 fires NG, and tap 7 is disabled. PG and NG of taps 5, 6 and 7 each drive a real switched_source, whose bias rails come from ideal sources at its typical operating point and whose LINE sees 25 ohm to VTERM. The slow_hot and fast_cold columns are the same deck with that corner's model sections, supply, temperature and VTUNE, run from the working area. At slow_hot the source bias is that corner's operating point, and at fast_cold the typical one, since only the gate load matters here. Energy is the charge from the generator's own supply times VDD with the static current removed, over the rising tap edge (1.2 to 3.2 ns) and over the whole trigger cycle (0.5 to 5.5 ns).
+The typical column comes from the committed testbench (`make block-impulse_gen`). The other corners come from the same deck with the corner's sections, supply, temperature, VTUNE and biases, run from the working area on a hand netlist identical to the schematic except for the width delay's static PMOS (7.14 um against 7.2 um).
 
-| figure | typical (0.56 V) | fast_cold (0.49 V) | slow_hot (0.71 V) |
-|---|---|---|---|
-| tap 5 to tap 6 (ps) | 108.5 | 110.3 | 109.0 |
-| A rising to PG falling (ps) | 277.2 | 186.4 | no pulse |
-| A rising to NG rising (ps) | 277.1 | 187.0 | no pulse |
-| NG less PG start (ps) | -0.2 | 0.6 | |
-| PG width at VDD/2 (ps) | 84.7 | 113.7 | |
-| NG width at VDD/2 (ps) | 74.5 | 100.1 | |
-| PG fall / rise 10-90% (ps) | 35.2 / 36.4 | 27.1 / 25.8 | |
-| NG rise / fall 10-90% (ps) | 39.6 / 31.6 | 29.0 / 22.4 | |
-| PG low / NG high level (V) | -0.013 / 1.191 | -0.039 / 1.380 | 1.080 / 0.0006 |
-| PG firing, rising edge / cycle (pJ) | 0.81 / 0.95 | 1.10 / | |
-| NG firing, rising edge / cycle (pJ) | 0.48 / 0.62 | 0.65 / | |
+| figure | typical | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| VTUNE (V) | 0.56 | 0.71 | 0.68 | 0.49 | 0.47 |
+| stage (ps) | 108.0 | 108.9 | 110.2 | 108.9 | 107.1 |
+| PG width, share | 95.0 ps, 0.88 | 87.5 ps, 0.80 | 89.4 ps, 0.81 | 100.4 ps, 0.92 | 97.7 ps, 0.91 |
+| NG width, share | 91.8 ps, 0.85 | 78.1 ps, 0.72 | 71.2 ps, 0.65 | 98.1 ps, 0.90 | 99.3 ps, 0.93 |
+| NG start less PG start (ps) | 6.3 | 9.2 | 10.8 | 4.3 | 3.1 |
+| PG low, NG high level (V) | -0.01, 1.21 | 0.12, 0.89 | 0.09, 0.87 | -0.03, 1.36 | -0.02, 1.35 |
+| peak into 25 ohm, PG / NG (mV) | 121.1 / -108.7 | 92.8 / -79.9 | 95.2 / -68.6 | | |
+| energy a cycle, PG / NG (pJ) | 1.22 / 1.06 | | | 1.59 / 1.37 | 1.62 / 1.40 |
 
-At typical there is no pulse on the falling edge of A (PG stays above 1.1999 V and NG below 25 uV), none on the unselected output, and none from the disabled generator.
+No corner shows a pulse on the falling tap edge, on the unselected output, or from the generator in power-down. The slow_cold and fast_hot VTUNE values were set by hand until the stage in this deck came within 2 ps of 109 ps, and were not searched further.
 
-In power-down at fast_hot (PD high, TIN low, VTUNE at 0.6 V, EN high, POL alternating), ten impulse generators on their own supply drew 4.07 uA from VDD, averaged over 10 to 20 ns of a transient. VBND sat at 0 V, VBPD at 1.32 V, PG at 1.32 V and NG at 0 V. This was run from the working area.
+### Whole transmitter
 
-## Status
+`signoff sim signoff/artpulse.toml impulse` runs taps 1 and 10 alone in both polarities.
 
-The second cut fires both polarities from the rising edge at typical and fast_cold with full-swing gate pulses, and its start skew is within 1 ps at both. It still misses several targets.
+| figure | typical (VTUNE 0.56 V) | slow_hot (VTUNE 0.71 V) |
+|---|---|---|
+| tap 1 peak, positive / negative (mV) | 100.8 / -97.0 | |
+| tap 10 peak, positive / negative (mV) | 129.8 / -113.2 | |
+| tap 10 over tap 1, positive / negative | 1.29 / 1.17 | |
+| FWHM, widest (ps) | 77.1 | |
+| TRIG-to-pulse, positive less negative, worst tap (ps) | 3.6 | |
 
-- The gate pulse is 84.7 ps (PG) and 74.5 ps (NG) at typical against 65 to 75 ps. A wider starver should narrow it, but the PG pulse collapses to a runt once the width at the core gate falls below about 75 ps (see below), so PG is left wide.
-- The edges are 32 to 40 ps at typical against 20 to 30 ps. They meet the target at fast_cold.
-- No pulse gets through at slow_hot. At fast_cold the width is 104% (PG) and 91% (NG) of the stage delay, against 60 to 70%. The width does not yet track the spacing, because the internal edges of the tapers are a large part of it.
-- A firing costs 0.81 pJ (PG) and 0.48 pJ (NG) over the rising edge at typical, against about 0.4 pJ. The 24/48 um PG driver and its 12/24 um predriver take most of it, next to the 0.22 pJ of the switch gate itself.
-- Ten generators leak 4.07 uA in power-down at fast_hot, against 0.5 uA. The off devices of the tapers at rest (the NMOS of PT4 and NT2, the PMOS of PT3 and NT4 and so on) leak about 2.3 nA/um (NMOS) and 3.7 nA/um (PMOS) at fast_hot. A longer NMOS leaks more in this kit (6.4 nA/um at 0.2 um), so only stacking helps the NMOS. A two-high NMOS stack leaks 0.47 nA/um and a two-high PMOS stack 1.0 nA/um. These figures came from single-device operating points at fast_hot in the working area.
+The slow_hot run held VTUNE at 0.71 V through a local copy of the tuning table, which was not committed.
 
-The next step is a taper with fewer and stronger stages, or a faster core, so that a 65 ps pulse passes without loss. That would let the starver be widened for the width, and the same margin is what slow_hot needs. Cutting the energy and the leakage both mean a smaller PG driver, and the switch gate itself sets the floor.
+Note that the output FWHM at typical is 77 ps with a gate pulse of 0.88 of the stage. The current only flows while PG is well below VDD less the PMOS threshold, so the current pulse is narrower than the gate pulse at VDD/2. A gate pulse of 60 to 70% of the stage would give an output FWHM well under 100 ps, not the 100 to 130 ps that the plan expects from it.
 
-## In the whole transmitter
+## Energy
 
-In the top level the pulse turned out to die a little above the typical 100 ps setting. With the
-3.6/0.4 um starver the `impulse` bench at typical gave 90.5 mV at VTUNE = 0.56 V, but only
-feedthrough at 0.60 V, where the first `tap_timing` search started. A stronger VBND shortens the
-width delay until the tapers swallow the pulse. We ran the `impulse` deck at typical with the
-starver at three widths (ngspice on copies of the bench's run folder, all other sizes as above):
+Split by group with a zero-volt source in each group's supply (typical, a 5 ns cycle, the sizes of the committed cell but with the PG output stage's closing PMOS at 48 um and a slightly different width delay), one PG firing costs:
 
-| starver | VTUNE 0.56 V | VTUNE 0.60 V | VTUNE 0.66 V |
-|---|---|---|---|
-| 3.6 um | 90.5 mV, FWHM 61.6 ps | no pulse | not run |
-| 3.0 um | 97.4 mV, FWHM 96.0 ps | 62.7 mV, FWHM 57.5 ps | not run |
-| 2.4 um | 98.7 mV, FWHM 131.4 ps | 97.4 mV, FWHM 100.3 ps | no pulse |
-| 1.8 um | 98.8 mV, FWHM 181.4 ps | not run | 97.5 mV, FWHM 100.0 ps |
+| group | pJ |
+|---|---|
+| pair of A (ab, at, at2, an) | 0.17 |
+| width delay | 0.06 |
+| pair of Ad | 0.10 |
+| PG start step | 0.16 |
+| PG end step | 0.30 |
+| PG output stage, PG itself included | 0.46 |
+| total | 1.24 |
 
-The peak is the smallest of taps 1 and 10 in both polarities, and the FWHM the widest. The
-starver is now 2.4/0.4 um, which keeps the pulse over the widest window around the typical
-setting. At slow_hot with VTUNE = 0.71 V neither 2.4 um nor 1.8 um gives a pulse, so the
-slow_hot failure is not the width alone.
+The switch gate alone is 156 fF, about 0.22 pJ. The output stage takes about twice that, and the end step's driver about as much again, mostly as crowbar current while the slow restore edges pass through wide gates and while pgy falls against the closing PMOS. The new form as cut here therefore costs more than release 0.1's generator (0.95 pJ a PG cycle and 0.62 pJ an NG cycle at typical), and it misses the roughly 0.45 pJ per generator that the macro's 18 pJ design target leaves for it.
 
-The cause is that the width delay is a starved inverter with a light load, while the stage it
-should track is a starved inverter driving the large static inverter of the delay line, and the
-tapers add a fixed delay and edge that do not scale with VTUNE. The fix we expect to work is a
-width delay that is a copy of the first half of a delay line stage (the same starver, switches
-and static inverter load), so that the width is a fixed share of the stage at every corner, with
-shorter tapers. That is left for the corner work.
+## Power-down current
+
+Ten generators in power-down at fast_hot (PD high, A low, VBND at 0 V, VBPD at 1.32 V, EN and POL in all four combinations, PG and NG loaded with 160 fF and 80 fF), averaged over 20 to 30 ns of a transient from the working area, draw 2.92 uA, against 4.07 uA in release 0.1. Per generator:
+
+| group | nA |
+|---|---|
+| enable decode | 10 |
+| pair of A | 44 |
+| width delay | 36 |
+| pair of Ad | 18 |
+| PG start step / end step / output stage | 44 / 14 / 26 |
+| NG start step / end step / output stage | 29 / 13 / 58 |
+
+The stacks that are both off leak about 0.6 nA/um (NMOS) and 1 nA/um (PMOS) at fast_hot, so the 44 um and 60 um output stacks alone cost 84 nA a generator. The ungated inverters of the two pairs and the width delay, with one device off each, cost about the same again.
+
+## Open points
+
+- The gate pulse is 0.65 to 0.93 of the stage against 60 to 70%, and the NG pulse is narrower than the PG pulse at the slow corners. A narrower pulse does not reach full swing at slow_hot with these output stages, and a faster output stage costs more energy. Since the output FWHM at typical is already 77 ps, the 60 to 70% target itself needs checking against the FWHM row before the width delay is narrowed.
+- Energy (1.22 pJ PG, 1.06 pJ NG a cycle at typical) is above release 0.1 and far above the share that the 18 pJ target leaves. The restore stacks and the end step's output are the first places to look.
+- Power-down current (2.92 uA for ten at fast_hot) is over the whole macro's 1 uA design target. A power-down footer under the tapers, with the output stages' stacks kept off, is the next step.
+- The closing spike (tap 10 over tap 1 at 1.29 for the positive pulse at typical) is not addressed yet. The end step pgy falls exactly when PG rises, so a half-size dummy switch on the node between switch and cascode driven by pgy (and by ngy on the NMOS side) would cancel the closing charge. It needs a port on both cells.
+- No Monte Carlo was run. The ab inverter, the pass gates and the small restore devices are under 0.5 um2 of gate.
+- The width delay copies the release 0.1 stage and was run only on the release 0.1 delay line.
 
 ## Design failures
 
-These are from the first cut.
+These were met while cutting the new form, all in the block testbench from the working area.
 
-- The first cut took both Ad and not Ad from one starved inverter through a pass gate, with 0.5 um inverters in front. PG never fired, because at rose so slowly that the starved node fell with it. We made the input inverters larger.
-- Squaring the starved ramp with two inverters gave a width floor of about 140 ps, because the end path was three gates longer than the start path. We changed to one starved inverter per polarity feeding the core gate directly, with the PMOS starver for NG.
-- The first cut's width was 148 ps (PG) and 112 ps (NG) at a 108 ps stage delay. Widening its starvers made a runt below about 110 to 120 ps, because the taper's edges (60 to 90 ps at typical) swallowed the pulse. It gave no pulse at slow_hot, and its PG width grew to 204 ps at fast_cold.
-- The first cut's start skew of 10.8 ps at typical came from its ab pass gate, its energy of 0.60 pJ was measured into 200 fF and 100 fF stand-ins, and its ten generators leaked 2.16 uA at fast_hot.
+- The first cut put the enable into both devices of every start and end step stack, so every timing edge passed a two-high stack. At slow_hot the start step took 320 ps from A to pgx and the NG pulse reached only 0.18 V. We moved the end steps' timing edges onto single devices and widened the start steps' enable devices to twice the signal device.
+- A three-high PG stage with a static footer and a three-high PMOS NG stage with a header gave a weak NG pulse (0.40 V at slow_hot). Both stages are now two-high, and the disabled state leaves both devices off instead.
+- With the width delay driven from A, its starved half followed the tap's slow edge (about 80 ps at slow_hot) and stayed near 100 ps whatever the starver. Driving it from at and adding the second pair of A removed the tap edge from the width.
+- An Ad pair of 0.8/1.6 um inverters (a static load of 0.62 of the stage's) was 90 ps slower than the pair of A at slow_hot, which widened the pulse by that much. Both pairs are now the same size.
+- A closing PMOS of 24 um on PG made the slow_hot pulse a runt (PG only down to 0.15 V) for 0.07 pJ less energy. It is 40 um.
+- Upsizing the restore devices to cut crowbar current raised the energy at typical from 1.11 to 1.18 pJ, so they stay small.
 
-These are from the second cut, all at typical in the working area unless named.
-
-- A first set of sizes (1/2 um inverters, a 3/0.4 um starver, two-stage tapers of 5/10 and 16/32 um) gave no pulse in a unit bench, where A came through a copy of the tap buffer and the bias was ideal. The internal edges were 50 to 150 ps, so the 74 ps pulse at the core gate never reached full swing. We raised the front-end sizes and went to four-stage tapers with a fan-out of about two.
-- In the first netlist the enable decode had an internal node named en, which ngspice reads as the port EN because it ignores case. ennb could not go low, so NG never fired. The internal nodes were renamed.
-- A starver of 8/0.4 um made the width at the core gate only 30 ps in the unit bench, and nothing reached PG or NG in the delay line bench.
-- With a 4/5 um NAND3 (NMOS/PMOS) PG was still 99.5 ps wide with a 3.05/0.4 um starver in the delay line bench, and with 3.4/0.4 um it collapsed to a runt. The three-high stack could not pull pgc far enough down inside the pulse, and the taper then stretched what got through. A 7/5 um NAND3 passed PG at 3.4/0.4 um (92.5 ps) and nearly lost it at 3.8/0.4 um (PG down to only 0.14 V). The final 9/6 um NAND3 gives 84.7 ps at 3.6/0.4 um. A wider starver with it was not run.
-- NG came out about 20 ps wider than PG with equal tapers in the unit bench. We skewed NT1 (1.2/3.2 um) to narrow NG. A stronger skew (1/4 um with NT3 at 4.5/15 um) removed the NG pulse altogether.
+Release 0.1's generator formed the pulse from at, dn and the enable in a NAND3 (NOR3) and passed it through four fan-out-two inverters. No pulse reached PG or NG at slow_hot's 100 ps setting, the width was 104% (PG) and 91% (NG) of the stage at fast_cold, and ten generators leaked 4.07 uA at fast_hot.
