@@ -36,82 +36,82 @@ C {lab_pin.sym} -580 -600 0 1 {name=l13 sig_type=std_logic lab=polb}
 C {lab_pin.sym} -620 -570 0 0 {name=l14 sig_type=std_logic lab=POL}
 C {lab_pin.sym} -580 -540 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 -570 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -440 0 0 {name=MPB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -440 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -410 0 1 {name=l17 sig_type=std_logic lab=pgoff}
 C {lab_pin.sym} -820 -440 0 0 {name=l18 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -780 -470 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -780 -440 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -440 0 0 {name=MPB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -440 0 0 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -410 0 1 {name=l21 sig_type=std_logic lab=pgoff}
 C {lab_pin.sym} -620 -440 0 0 {name=l22 sig_type=std_logic lab=POL}
 C {lab_pin.sym} -580 -470 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -580 -440 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -310 0 0 {name=MPB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -310 0 0 {name=MPB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -280 0 1 {name=l25 sig_type=std_logic lab=pgoff}
 C {lab_pin.sym} -820 -310 0 0 {name=l26 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} -780 -340 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -780 -310 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -310 0 0 {name=MNB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -310 0 0 {name=MNB1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -340 0 1 {name=l29 sig_type=std_logic lab=pgoff}
 C {lab_pin.sym} -620 -310 0 0 {name=l30 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -580 -280 0 1 {name=l31 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} -580 -310 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -180 0 0 {name=MNB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -180 0 0 {name=MNB2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -210 0 1 {name=l33 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} -820 -180 0 0 {name=l34 sig_type=std_logic lab=POL}
 C {lab_pin.sym} -780 -150 0 1 {name=l35 sig_type=std_logic lab=pb2}
 C {lab_pin.sym} -780 -180 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -180 0 0 {name=MNB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -180 0 0 {name=MNB3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -210 0 1 {name=l37 sig_type=std_logic lab=pb2}
 C {lab_pin.sym} -620 -180 0 0 {name=l38 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} -580 -150 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 -180 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -50 0 0 {name=MPB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -50 0 0 {name=MPB4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -20 0 1 {name=l41 sig_type=std_logic lab=pgon}
 C {lab_pin.sym} -820 -50 0 0 {name=l42 sig_type=std_logic lab=pgoff}
-C {lab_pin.sym} -780 -80 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -780 -80 0 1 {name=l43 sig_type=std_logic lab=pbs}
 C {lab_pin.sym} -780 -50 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -50 0 0 {name=MNB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -50 0 0 {name=MNB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -80 0 1 {name=l45 sig_type=std_logic lab=pgon}
 C {lab_pin.sym} -620 -50 0 0 {name=l46 sig_type=std_logic lab=pgoff}
 C {lab_pin.sym} -580 -20 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 -50 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 80 0 0 {name=MPC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 80 0 0 {name=MPC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 110 0 1 {name=l49 sig_type=std_logic lab=ngoff}
 C {lab_pin.sym} -820 80 0 0 {name=l50 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -780 50 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -780 80 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 80 0 0 {name=MPC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 80 0 0 {name=MPC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 110 0 1 {name=l53 sig_type=std_logic lab=ngoff}
 C {lab_pin.sym} -620 80 0 0 {name=l54 sig_type=std_logic lab=polb}
 C {lab_pin.sym} -580 50 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -580 80 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 210 0 0 {name=MPC3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 210 0 0 {name=MPC3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 240 0 1 {name=l57 sig_type=std_logic lab=ngoff}
 C {lab_pin.sym} -820 210 0 0 {name=l58 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} -780 180 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -780 210 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 210 0 0 {name=MNC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 210 0 0 {name=MNC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 180 0 1 {name=l61 sig_type=std_logic lab=ngoff}
 C {lab_pin.sym} -620 210 0 0 {name=l62 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -580 240 0 1 {name=l63 sig_type=std_logic lab=nb1}
 C {lab_pin.sym} -580 210 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 340 0 0 {name=MNC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 340 0 0 {name=MNC2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 310 0 1 {name=l65 sig_type=std_logic lab=nb1}
 C {lab_pin.sym} -820 340 0 0 {name=l66 sig_type=std_logic lab=polb}
 C {lab_pin.sym} -780 370 0 1 {name=l67 sig_type=std_logic lab=nb2}
 C {lab_pin.sym} -780 340 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 340 0 0 {name=MNC3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 340 0 0 {name=MNC3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 310 0 1 {name=l69 sig_type=std_logic lab=nb2}
 C {lab_pin.sym} -620 340 0 0 {name=l70 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} -580 370 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 340 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 470 0 0 {name=MPC4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 470 0 0 {name=MPC4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 500 0 1 {name=l73 sig_type=std_logic lab=ngon}
 C {lab_pin.sym} -820 470 0 0 {name=l74 sig_type=std_logic lab=ngoff}
-C {lab_pin.sym} -780 440 0 1 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -780 440 0 1 {name=l75 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} -780 470 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 470 0 0 {name=MNC4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 470 0 0 {name=MNC4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 440 0 1 {name=l77 sig_type=std_logic lab=ngon}
 C {lab_pin.sym} -620 470 0 0 {name=l78 sig_type=std_logic lab=ngoff}
 C {lab_pin.sym} -580 500 0 1 {name=l79 sig_type=std_logic lab=VSS}
@@ -170,7 +170,7 @@ C {lab_pin.sym} -160 -210 0 1 {name=l119 sig_type=std_logic lab=ab2}
 C {lab_pin.sym} -160 -180 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {width delay} 40 -820 0 0 0.3 0.3 {}
 T {a delay_line stage scaled up: starved inverter 3.3 times, static inverter 2.9 times, so the width is a share of the tap spacing} 40 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -700 0 0 {name=MPW1 l=0.4u w=20u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -700 0 0 {name=MPW1 l=0.4u w=16u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -670 0 1 {name=l121 sig_type=std_logic lab=wp}
 C {lab_pin.sym} 20 -700 0 0 {name=l122 sig_type=std_logic lab=VBPD}
 C {lab_pin.sym} 60 -730 0 1 {name=l123 sig_type=std_logic lab=VDD}
@@ -180,27 +180,27 @@ C {lab_pin.sym} 260 -670 0 1 {name=l125 sig_type=std_logic lab=wp}
 C {lab_pin.sym} 220 -700 0 0 {name=l126 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 260 -730 0 1 {name=l127 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 260 -700 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -570 0 0 {name=MPW2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -570 0 0 {name=MPW2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -540 0 1 {name=l129 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 20 -570 0 0 {name=l130 sig_type=std_logic lab=at}
 C {lab_pin.sym} 60 -600 0 1 {name=l131 sig_type=std_logic lab=wp}
 C {lab_pin.sym} 60 -570 0 1 {name=l132 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -570 0 0 {name=MNW2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -570 0 0 {name=MNW2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -600 0 1 {name=l133 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 220 -570 0 0 {name=l134 sig_type=std_logic lab=at}
 C {lab_pin.sym} 260 -540 0 1 {name=l135 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 260 -570 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -440 0 0 {name=MNW1 l=0.4u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -440 0 0 {name=MNW1 l=0.4u w=8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -470 0 1 {name=l137 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 20 -440 0 0 {name=l138 sig_type=std_logic lab=VBND}
 C {lab_pin.sym} 60 -410 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 -440 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -440 0 0 {name=MPW3 l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -440 0 0 {name=MPW3 l=0.13u w=5.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -410 0 1 {name=l141 sig_type=std_logic lab=ad}
 C {lab_pin.sym} 220 -440 0 0 {name=l142 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 260 -470 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 260 -440 0 1 {name=l144 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -310 0 0 {name=MNW3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -310 0 0 {name=MNW3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -340 0 1 {name=l145 sig_type=std_logic lab=ad}
 C {lab_pin.sym} 20 -310 0 0 {name=l146 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 60 -280 0 1 {name=l147 sig_type=std_logic lab=VSS}
@@ -407,7 +407,7 @@ C {lab_pin.sym} 2780 -540 0 1 {name=l297 sig_type=std_logic lab=nns3}
 C {lab_pin.sym} 2740 -570 0 0 {name=l298 sig_type=std_logic lab=ngoff}
 C {lab_pin.sym} 2780 -600 0 1 {name=l299 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 -570 0 1 {name=l300 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -440 0 0 {name=MPN7 l=0.13u w=20u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -440 0 0 {name=MPN7 l=0.13u w=16u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -410 0 1 {name=l301 sig_type=std_logic lab=ngy}
 C {lab_pin.sym} 2540 -440 0 0 {name=l302 sig_type=std_logic lab=ngy1}
 C {lab_pin.sym} 2580 -470 0 1 {name=l303 sig_type=std_logic lab=VDD}
@@ -449,3 +449,14 @@ C {lab_pin.sym} 3200 -600 0 1 {name=l329 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 3160 -570 0 0 {name=l330 sig_type=std_logic lab=ngx}
 C {lab_pin.sym} 3200 -540 0 1 {name=l331 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3200 -570 0 1 {name=l332 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 1350 0 0 {name=MPB5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 1380 0 1 {name=l333 sig_type=std_logic lab=pbs}
+C {lab_pin.sym} -820 1350 0 0 {name=l334 sig_type=std_logic lab=PD}
+C {lab_pin.sym} -780 1320 0 1 {name=l335 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -780 1350 0 1 {name=l336 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 1870 0 0 {name=MPC5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 1900 0 1 {name=l337 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} -820 1870 0 0 {name=l338 sig_type=std_logic lab=PD}
+C {lab_pin.sym} -780 1840 0 1 {name=l339 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -780 1870 0 1 {name=l340 sig_type=std_logic lab=VDD}
+T {PD in series with the enable inverters, so they leak as a stack in power-down} -800 720 0 0 0.2 0.2 {}

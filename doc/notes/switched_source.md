@@ -74,3 +74,9 @@ The first gate-driver chain in the pulse bench (three inverters from 5/2.5 um) c
 ## Open points
 
 At slow_hot the PMOS side has almost no gate margin. VBPC sits 77 mV above VSS and the cascode's saturation voltage (0.34 V) is above the 0.29 V across it, so the PMOS current falls by about 5% as LINE rises by 0.1 V. The idle tap at slow_hot (164 fF, 184 fF with wiring) misses the 170 fF budget for the same reason. The pulse test has been run at typical only.
+
+## Closing spike
+
+The cell is unchanged in release 0.2 so far. With the release 0.2 impulse generator the `impulse` bench at typical (schematic, VTUNE 0.56 V) still shows the spike at the end of every pulse. Tap 10's positive pulse has a flat top of 86 to 92 mV and peaks at 129.8 mV in the last 20 ps, and tap 1's flat top of about 92 mV peaks at 100.8 mV, so tap 10 over tap 1 is 1.29 (positive) and 1.17 (negative) against at most 1.2.
+
+The dummy-switch fix must not add to the idle tap. At slow_hot the PMOS cascode conducts from the line side at rest and shows PC to the line, so a PMOS dummy on PC driven by an inverted PG (on at rest) would add its channel, about 70 fF, to the idle tap. A dummy that is off at rest needs a gate signal that is high at rest and falls as PG rises, which is the impulse generator's end step (pgy, and ngy on the NMOS side). That takes a port on both cells and was not tried.
