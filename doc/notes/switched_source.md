@@ -77,6 +77,6 @@ At slow_hot the PMOS side has almost no gate margin. VBPC sits 77 mV above VSS a
 
 ## Closing spike
 
-The cell is unchanged in release 0.2 so far. With the release 0.2 impulse generator the `impulse` bench at typical (schematic, VTUNE 0.56 V) still shows the spike at the end of every pulse. Tap 10's positive pulse has a flat top of 86 to 92 mV and peaks at 129.8 mV in the last 20 ps, and tap 1's flat top of about 92 mV peaks at 100.8 mV, so tap 10 over tap 1 is 1.29 (positive) and 1.17 (negative) against at most 1.2.
+The cell is unchanged in release 0.2 so far. With the release 0.2 impulse generator the `impulse` bench at typical (schematic, VTUNE 0.56 V) still shows the spike at the end of every pulse. Tap 10 peaks at 131.5 mV and tap 1 at 103.2 mV, so tap 10 over tap 1 is 1.27 for the positive pulse and 1.18 for the negative one, against at most 1.2. In the waveform of an earlier run with a slightly narrower gate pulse (1.29 and 1.17), tap 10's positive pulse had a flat top of 86 to 92 mV and the spike sat in its last 20 ps. At slow_hot (VTUNE 0.71 V) the ratio is 1.11 and 0.99, because the slower closing edge leaves less of a spike.
 
-The dummy-switch fix must not add to the idle tap. At slow_hot the PMOS cascode conducts from the line side at rest and shows PC to the line, so a PMOS dummy on PC driven by an inverted PG (on at rest) would add its channel, about 70 fF, to the idle tap. A dummy that is off at rest needs a gate signal that is high at rest and falls as PG rises, which is the impulse generator's end step (pgy, and ngy on the NMOS side). That takes a port on both cells and was not tried.
+A half-size dummy switch on PC in antiphase is the fix we would try first, but it must not add to the idle tap. At slow_hot the PMOS cascode conducts from the line side at rest and shows PC to the line. A PMOS dummy driven by an inverted PG is on at rest and would add its channel, about 70 fF, to the idle tap. The impulse generator's end step (pgy, and ngy on the NMOS side) is high at rest and falls as PG rises, so it would keep an enabled dummy off at rest, but a disabled generator holds pgy low, and its overlap capacitance (about 40 fF for 65 um) still reaches the line. The dummy therefore only fits once the PMOS cascode is off at rest at slow_hot, which is the bias mirror's case D9. It also needs a port on both cells. It was not tried.
