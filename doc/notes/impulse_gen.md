@@ -85,13 +85,13 @@ The gate pulse is 0.80 to 1.0 of the stage, against the plan's 60 to 70%. An ear
 
 `signoff sim signoff/artpulse.toml impulse` runs taps 1 and 10 alone in both polarities. Away from typical VTUNE was set through a local copy of the tuning table, which was not committed.
 
-| figure | typical (VTUNE 0.56 V) | slow_hot (0.71 V) | fast_cold (0.49 V) |
-|---|---|---|---|
-| tap 1 peak, positive / negative (mV) | 103.2 / -97.2 | 78.7 / -78.3 | 125.4 / -112.0 |
-| tap 10 peak, positive / negative (mV) | 131.5 / -114.7 | 87.2 / -77.5 | 178.0 / -146.2 |
-| tap 10 over tap 1, positive / negative | 1.27 / 1.18 | 1.11 / 0.99 | 1.42 / 1.31 |
-| FWHM, widest (ps) | 85.0 | 65.4 | 96.8 |
-| TRIG-to-pulse, positive less negative, worst tap (ps) | 3.7 | 1.3 | 11.1 |
+| figure | typical (VTUNE 0.56 V) | slow_hot (0.71 V) | fast_cold (0.49 V) | fast_hot (0.47 V) |
+|---|---|---|---|---|
+| tap 1 peak, positive / negative (mV) | 103.2 / -97.2 | 78.7 / -78.3 | 125.4 / -112.0 | 117.9 / -104.8 |
+| tap 10 peak, positive / negative (mV) | 131.5 / -114.7 | 87.2 / -77.5 | 178.0 / -146.2 | 167.1 / -135.8 |
+| tap 10 over tap 1, positive / negative | 1.27 / 1.18 | 1.11 / 0.99 | 1.42 / 1.31 | 1.42 / 1.30 |
+| FWHM, widest (ps) | 85.0 | 65.4 | 96.8 | 100.0 |
+| TRIG-to-pulse, positive less negative, worst tap (ps) | 3.7 | 1.3 | 11.1 | 8.7 |
 
 At fast_cold the positive pulse leaves 11.1 ps after the negative one at tap 10 (6.5 ps at tap 1), against at most 10 ps, although PG starts 4.2 ps before NG at the switch gates in the block testbench. The rest of the difference comes from the two halves of the switched source, whose response differs more at the fast corners, so it has to be trimmed at the gates per corner pair or found in the source. The positive pulse is also 12% larger than the negative one there (125.4 against 112.0 mV at tap 1).
 
@@ -133,8 +133,8 @@ The stacks that are both off leak about 0.6 nA/um (NMOS) and 1 nA/um (PMOS) at f
 - The gate pulse is 0.80 to 1.0 of the stage against the plan's 60 to 70%, kept wide on purpose (see Results). The slow_hot peak is 77.5 mV against 80 mV.
 - Energy (1.21 pJ PG, 1.03 pJ NG a cycle at typical) is above release 0.1 and far above the share that the 18 pJ target leaves. The restore stacks and the end step's output are the first places to look.
 - Power-down current (2.91 uA for ten at fast_hot) is over the whole macro's 1 uA design target. A power-down footer under the pairs and the width delay, with the output stacks kept off as now, is the next step.
-- The closing spike is not addressed yet (tap 10 over tap 1 at 1.27 for the positive pulse at typical and 1.42 at fast_cold). See the switched_source notes for the fix we propose, which needs a port on both cells.
-- The polarity skew is 11.1 ps at fast_cold on the whole transmitter, against at most 10 ps, and 1.3 to 3.7 ps at slow_hot and typical. At the switch gates NG starts 10.9 ps after PG at slow_cold in the block testbench. slow_cold was not run on the whole transmitter.
+- The closing spike is not addressed yet (tap 10 over tap 1 at 1.27 for the positive pulse at typical and 1.42 at both fast corners). See the switched_source notes for the fix we propose, which needs a port on both cells.
+- The polarity skew is 11.1 ps at fast_cold on the whole transmitter, against at most 10 ps, and 1.3 to 8.7 ps at the other corners run. At the switch gates NG starts 10.9 ps after PG at slow_cold in the block testbench. slow_cold was not run on the whole transmitter.
 - No Monte Carlo was run. The ab inverter, the pass gates and the small restore devices are under 0.5 um2 of gate.
 - The width delay copies the release 0.1 stage and was run only on the release 0.1 delay line.
 
