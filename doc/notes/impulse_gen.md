@@ -148,6 +148,7 @@ These were met while cutting the new form, all in the block testbench from the w
 - An Ad pair of 0.8/1.6 um inverters (a static load of 0.62 of the stage's) was 90 ps slower than the pair of A at slow_hot, which widened the pulse by that much. Both pairs are now the same size.
 - A closing PMOS of 24 um on PG made the slow_hot pulse a runt (PG only down to 0.15 V) for 0.07 pJ less energy. It is 40 um.
 - Upsizing the restore devices to cut crowbar current raised the energy at typical from 1.11 to 1.18 pJ, so they stay small.
+- To pull the positive pulse earlier at fast_cold we widened the at2 inverter to 2.5/5 um. In the block testbench the gate skew (NG start less PG start) went from 6.2 to 13.4 ps at typical and to 20.5 and 21.8 ps at slow_hot and slow_cold, and NG narrowed to 0.77 and 0.71 of the stage there, with its peak into 25 ohm down to -79.8 and -69.3 mV. Widening the pass gate's inverter side also made ab2 and so an later. We kept the 2/4 um inverter. From the runs above, the switched source's own positive-less-negative delay is about 10 ps at typical and slow_hot but 15 ps at fast_cold, while the gate skew shrinks at the fast corners, so no single gate trim fits every corner.
 - In the whole transmitter at slow_hot the taps whose EN or POL had changed 1 ns before fired at 33 mV and 14.6 mV, while the others gave 73 to 76 mV. The enable decode was built from 0.5 um devices and drove the 48 um enable PMOS of the PG start step, so the enable nets took about a nanosecond to settle. The NAND3 now has 3 um NMOS and 1 um PMOS, and the inverters 2 um NMOS under 3 um PMOS.
 
 Release 0.1's generator formed the pulse from at, dn and the enable in a NAND3 (NOR3) and passed it through four fan-out-two inverters. No pulse reached PG or NG at slow_hot's 100 ps setting, the width was 104% (PG) and 91% (NG) of the stage at fast_cold, and ten generators leaked 4.07 uA at fast_hot.
