@@ -61,3 +61,11 @@ block-%: build/spiceinit/.spiceinit $(patsubst xschem/%.sch,build/xschem/%.spice
 
 clean:
 	rm -rf build
+
+# Monte Carlo of delay_line or impulse_gen alone, outside CI: make mc-delay_line MC_GROUP=buffer
+MC_GROUP ?= all
+MC_SAMPLES ?= 30
+MC_JOBS ?= 2
+mc-%: build/spiceinit/.spiceinit build/xschem/delay_line.spice build/xschem/impulse_gen.spice
+	@mkdir -p build/mc
+	set -o pipefail; tclsh benches/blocks/montecarlo.tcl $* -group $(MC_GROUP) -samples $(MC_SAMPLES) -jobs $(MC_JOBS) | tee build/mc/$*_$(MC_GROUP).txt
