@@ -4,7 +4,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 .option method=gear reltol=1e-4
-.param vsup=1.2 vtune=0.56
+.param vsup=1.2 vtune=0.516
 
 * the netlists are written flat, so each is wrapped here in its port order
 .subckt delay_line TIN VTUNE PD TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VBND VBPD VDD VSS

@@ -41,3 +41,48 @@ Every device that carries the rising timing edge has at least 0.5 um2 of gate, s
 | VDD, VSS | supply | |
 
 ## Results
+Every figure below is from the schematic netlist with ten impulse_gen instances as the tap loads (the release 0.1 impulse_gen, EN and POL high, PG and NG loaded with 200 fF and 100 fF), run by `benches/blocks/delay_tuning.tcl`. It writes one deck a corner and VTUNE under `build/tuning/`, with the corner's model sections, supply and temperature. The stage delay is the tap 2 to tap 10 time divided by eight, and the 100 ps setting is the VTUNE that gives a rising stage delay of 109 ps (100 ps at the output plus one 9 ps line section), found by the script's secant search.
+
+| corner | VTUNE of the 100 ps setting (V) | rising (ps) | falling (ps) | falling less rising (ps) | VBPD (V) |
+|---|---|---|---|---|---|
+| typical | 0.516 | 109.1 | 113.0 | 3.9 | 0.611 |
+| slow_hot | 0.641 | 109.0 | 121.6 | 12.6 | 0.406 |
+| slow_cold | 0.632 | 109.0 | 134.9 | 25.9 | 0.404 |
+| fast_cold | 0.463 | 109.0 | 101.8 | -7.2 | 0.768 |
+| fast_hot | 0.440 | 108.7 | 94.0 | -14.7 | 0.799 |
+
+The stage delay against VTUNE, from the same runs:
+
+| corner | VTUNE (V) | rising (ps) | falling (ps) |
+|---|---|---|---|
+| typical | 0.500 | 118.3 | 121.1 |
+| typical | 0.530 | 101.9 | 106.7 |
+| slow_hot | 0.620 | 112.9 | 126.0 |
+| slow_hot | 0.700 | 101.5 | 113.2 |
+| slow_hot | 1.08 (VDD) | 86.4 | 99.9 |
+| slow_cold | 0.620 | 112.6 | 140.4 |
+| slow_cold | 0.700 | 96.3 | 115.4 |
+| slow_cold | 1.08 (VDD) | 81.6 | 97.4 |
+| fast_cold | 0.440 | 130.6 | 117.8 |
+| fast_cold | 0.470 | 103.9 | 97.9 |
+| fast_cold | 0.485 | 94.1 | 90.3 |
+| fast_hot | 0.430 | 114.9 | 98.1 |
+| fast_hot | 0.450 | 103.0 | 90.3 |
+
+Near the 100 ps setting the tuning slope is about 5.5 ps per 10 mV at typical and 1.4 ps per 10 mV at slow_hot, so a tuning search needs millivolt steps. Every 100 ps setting lies at least 0.44 V inside the supply.
+
+The stage delay at slow_hot with VTUNE at VDD is 86.4 ps against the 90 ps budget. At fast_cold the starver's threshold (the gate voltage for 100 nA per square at VDS = VDD/2, from a DC sweep of one 20/0.4 um starver) is 0.235 V, and at 0.25 V above it (VTUNE = 0.485 V) the stage takes 94.1 ps against the 130 ps budget (see Design failures).
+
+In power-down at fast_hot (PD high, TIN low, VTUNE at 0.47 V, a 20 ns transient read over its last 5 ns) the line draws 1.03 uA from VDD, every tap is below 10 uV, VBND sits at 0 V and VBPD at VDD, and the VTUNE source delivers 0.9 nA. This deck was run from the working area and not kept.
+
+## Mismatch
+
+The Monte Carlo runs are in the mismatch notes. With every device drawn, 30 parts of the delay line alone at typical read 1.07 to 2.27 ps of spacing sigma (rms 1.65 ps), against 2.38 to 9.20 ps (rms 5.43 ps) for release 0.1. The tap buffers give 0.95 ps rms and the starvers 0.80 ps.
+
+## Design failures
+
+- Release 0.1's tap buffer (0.3/0.6 um, then 2/1 um at 0.13 um) gave 5.1 ps of spacing sigma on its own, through the 19.7 mV threshold sigma of the first NMOS and the 2 nm length sigma of the PMOS that drives the tap. Both are now at least 0.5 um2 and the PMOS is three times wider, for 0.95 ps.
+- The first resized stage (switches 4 um, static inverter 10/4 um, starvers 16/0.4 and 32/0.4 um, one finger each) met 90 ps at slow_hot with VTUNE at VDD (85.6 ps) but fell in 159 ps. Raising the PMOS starver's share did nothing there, because at slow_hot's 100 ps setting VBPD already sits near 0.1 V to 0.4 V and the PMOS starver is nearly fully on. The falling delay was set by the PMOS switch and the static NMOS, and every width added to them slowed the rising edge past 90 ps (106 ps with an 8 um PMOS switch and a 6 um static NMOS). The cause was the drain junctions of single-finger devices. A sizing with 6 and 8 um switches, a 14/7 um static inverter and 24/0.4 and 48/0.4 um starvers went from 88.6 ps rising and 143 ps falling to 78.8 and 108 ps when the switches and the static inverter got two fingers and the starvers four, which left room for the stronger falling path.
+- The falling delay is within 15 ps of the rising one at four corners but not at slow_cold, where it is 25.9 ps longer. At slow_cold the PMOS starver still limits (VBPD 0.40 V with a cold threshold), but a larger PMOS share would push fast_hot, already at -14.7 ps, out of the window on the other side. An 11 um PMOS switch with a 10 um static NMOS closed slow_cold to about 14 ps at VTUNE = 0.632 V but slowed the rising edge by 11 ps at the same VTUNE, so slow_hot at VTUNE = VDD would land near or over 90 ps (not run). Ten stages now stretch the trigger's high time by about 0.13 ns at slow_hot and 0.26 ns at slow_cold (0.7 ns at slow_hot in release 0.1).
+- The slow-side tuning margin at fast_cold is not met, and it is worse than in release 0.1 (94.1 ps against 110 ps, budget 130 ps at 0.25 V above the starver's threshold). The fast_cold 100 ps setting sits only 0.23 V above the threshold. A weaker starver would move the setting up, but slow_hot at VTUNE = VDD has only 3.6 ps of margin. What the row needs is a bias transfer whose gain is below one near threshold and which still reaches VDD at the top, so that the starver sees less overdrive than VTUNE near the slow end. It has not been tried.
+- The power-down current at fast_hot rose from 0.26 to 1.03 uA with the wider devices, against a design target of 1 uA for the whole macro. It is the off-state leakage of the static inverters' PMOS and of the tap buffers, which have no starver in series. A header or footer switched by PD would stop it, but it would sit in series with a timing device, so its cost in delay and matching must be checked first.

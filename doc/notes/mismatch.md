@@ -21,3 +21,28 @@ Because the L sigma is absolute, a 0.13 um device keeps 1.5% of current sigma th
 `make mc-impulse_gen` runs the same deck with mismatch on the ten impulse generators only and prints, for each part, the sigma over the ten tap paths of the delay from A to the falling PG edge (POL high, first trigger edge) and to the rising NG edge (POL low, second edge).
 
 ## Results
+All figures are from the schematic, at typical, from `make mc-delay_line` with the group named. The release 0.1 cell was run at VTUNE = 0.558 V, its 100 ps setting. The release 0.2 cell was run at VTUNE = 0.516 V, its own 100 ps setting (109.1 ps a stage from `benches/blocks/delay_tuning.tcl typical search`). The rms is taken over the parts' sigmas.
+
+| cell | mismatch on | seeds | sigma of nine spacings, range over parts (ps) | rms (ps) | odd-even skew, mean and sigma over parts (ps) |
+|---|---|---|---|---|---|
+| release 0.1 | every device | 30 | 2.38 to 9.20 | 5.43 | -0.21, 4.05 (14 of 30 negative) |
+| release 0.1 | tap buffers | 15 | 3.37 to 7.02 | 5.09 | -0.50, 3.82 |
+| release 0.1 | starvers | 15 | 1.38 to 2.68 | 2.14 | 0.09, 1.48 |
+| release 0.1 | static inverters | 15 | 0.91 to 2.27 | 1.50 | 0.22, 1.31 |
+| release 0.1 | starved inverters' switches | 15 | 0.44 to 0.93 | 0.75 | 0.12, 0.38 |
+| release 0.2 | every device | 30 | 1.07 to 2.27 | 1.65 | 0.03, 1.36 (11 of 30 negative) |
+| release 0.2 | tap buffers | 10 | 0.66 to 1.32 | 0.95 | 0.09, 0.85 |
+
+Release 0.1's tap buffers were the largest term by far. Their first NMOS was 0.3/0.13 um (19.7 mV of threshold sigma) and drove 3 um of gate, so a 1 mV shift moved its tap by 0.14 ps, and the 2/0.13 um PMOS after it, driving one impulse_gen input, moved its tap by 0.52 ps for 1 nm of channel length. Both figures come from a least-squares fit of the 135 spacings of the 15 tap-buffer parts against each part's draws (R2 = 0.79), which were read back from the decks with `@n.xline.xmnta1.nsg13_lv_nmos[delvto]` and the like. In release 0.2 every device on the rising edge has at least 0.5 um2 of gate, the PMOS that drives the tap is three times as wide, and the wide devices have two or four fingers (see the delay_line notes).
+
+## The odd-and-even pattern
+
+In release 0.1's whole-transmitter mismatch run, 8 of the first 11 parts had their odd spacings shorter than their even ones, and part 1 read 110, 117, 105, 119, 100, 114, 107, 113 and 107 ps between its taps. We checked both places where a cause could sit.
+
+The circuit has none. Every stage is the same and non-inverting, so every stage passes the rising trigger the same way, and the nominal part's skew is -0.15 ps. With mismatch, 30 parts of the delay line alone give a skew of -0.21 ps on average with 4.05 ps of sigma, and 14 of them are negative.
+
+The draws have none either. We read the four draws of every delay-line device back from ngspice for 100 seeds of the delay line alone and for 60 seeds of the whole transmitter's tap_mismatch netlist (parse only, no analysis). For each of the 40 pairs of device group and parameter, the mean over seeds of the odd stages' average less the even stages' average lay within 2.3 standard errors of zero, the correlation between neighbouring stages matched that of independent values (-0.11 for ten values about their own mean), and the draws of different seeds were uncorrelated (|r| < 0.1 for seeds 1 to 12). The draws follow the netlist order from the seed, one set a device instance.
+
+The pattern is the signature of tap-path mismatch. A slow tap lengthens the spacing before it and shortens the one after, so one tap's offset shows up in two neighbouring spacings with opposite signs, and a handful of large offsets looks like alternation. In the whole transmitter at seed 1, the thresholds of the tap buffers' first NMOS were drawn at +15.5, -11.8, +19.0, -15.1, +11.6, -23.8, -5.3, -5.0, +33.2 and -0.8 mV for taps 1 to 10. With the fitted sensitivities, the tap buffers alone predict an odd-even skew of -7.3 ps for part 1 (measured about -10 ps, with the stages and the impulse generators on top), and spacing offsets of -0.6, +5.1, -7.1, +4.3, -5.2, +4.4, -0.8, +2.3 and -2.7 ps, which follow the measured ones (-0.8, +6.2, -5.8, +8.2, -10.8, +3.2, -3.8, +2.2 and -3.8 ps about their mean). The same prediction is negative for 8 of seeds 1 to 11 and for 30 of seeds 1 to 60 (mean -0.53 ps). So the lean of the first 11 parts is how their draws happened to fall, and it disappears over more seeds. The impulse generators' paths add to the same alternation, since they also sit between a stage and the output.
+
+A fixed-seed run of 30 parts therefore does not average the pattern out, and the cure is the one for the sigma itself: smaller tap-path mismatch. In release 0.2 the delay line alone reads 0.03 ps of mean skew with 1.36 ps of sigma.
