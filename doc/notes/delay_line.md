@@ -73,6 +73,8 @@ Near the 100 ps setting the tuning slope is about 5.5 ps per 10 mV at typical an
 
 The stage delay at slow_hot with VTUNE at VDD is 86.4 ps against the 90 ps budget. At fast_cold the starver's threshold (the gate voltage for 100 nA per square at VDS = VDD/2, from a DC sweep of one 20/0.4 um starver) is 0.235 V, and at 0.25 V above it (VTUNE = 0.485 V) the stage takes 94.1 ps against the 130 ps budget (see Design failures).
 
+The delay_line testbench (`make block-delay_line`, typical, VTUNE = 0.516 V) gives 108.9 ps rising and 112.8 ps falling a stage, nine spacings from 108.8 to 109.5 ps (the first is the longest because stage 1 is driven by the testbench's 50 ohm edge), tap edges of 23.6 ps rising and 57.9 ps falling (10 to 90%), and 25.5 fF on TIN. The line draws 2.42 pJ per trigger (rising and falling edge) from VDD and 8.8 uA of static current in the replica, against 0.64 pJ and 11 uA for release 0.1.
+
 In power-down at fast_hot (PD high, TIN low, VTUNE at 0.47 V, a 20 ns transient read over its last 5 ns) the line draws 1.03 uA from VDD, every tap is below 10 uV, VBND sits at 0 V and VBPD at VDD, and the VTUNE source delivers 0.9 nA. This deck was run from the working area and not kept.
 
 ## Mismatch
@@ -85,4 +87,5 @@ The Monte Carlo runs are in the mismatch notes. With every device drawn, 30 part
 - The first resized stage (switches 4 um, static inverter 10/4 um, starvers 16/0.4 and 32/0.4 um, one finger each) met 90 ps at slow_hot with VTUNE at VDD (85.6 ps) but fell in 159 ps. Raising the PMOS starver's share did nothing there, because at slow_hot's 100 ps setting VBPD already sits near 0.1 V to 0.4 V and the PMOS starver is nearly fully on. The falling delay was set by the PMOS switch and the static NMOS, and every width added to them slowed the rising edge past 90 ps (106 ps with an 8 um PMOS switch and a 6 um static NMOS). The cause was the drain junctions of single-finger devices. A sizing with 6 and 8 um switches, a 14/7 um static inverter and 24/0.4 and 48/0.4 um starvers went from 88.6 ps rising and 143 ps falling to 78.8 and 108 ps when the switches and the static inverter got two fingers and the starvers four, which left room for the stronger falling path.
 - The falling delay is within 15 ps of the rising one at four corners but not at slow_cold, where it is 25.9 ps longer. At slow_cold the PMOS starver still limits (VBPD 0.40 V with a cold threshold), but a larger PMOS share would push fast_hot, already at -14.7 ps, out of the window on the other side. An 11 um PMOS switch with a 10 um static NMOS closed slow_cold to about 14 ps at VTUNE = 0.632 V but slowed the rising edge by 11 ps at the same VTUNE, so slow_hot at VTUNE = VDD would land near or over 90 ps (not run). Ten stages now stretch the trigger's high time by about 0.13 ns at slow_hot and 0.26 ns at slow_cold (0.7 ns at slow_hot in release 0.1).
 - The slow-side tuning margin at fast_cold is not met, and it is worse than in release 0.1 (94.1 ps against 110 ps, budget 130 ps at 0.25 V above the starver's threshold). The fast_cold 100 ps setting sits only 0.23 V above the threshold. A weaker starver would move the setting up, but slow_hot at VTUNE = VDD has only 3.6 ps of margin. What the row needs is a bias transfer whose gain is below one near threshold and which still reaches VDD at the top, so that the starver sees less overdrive than VTUNE near the slow end. It has not been tried.
+- The energy per trigger rose from 0.64 to 2.42 pJ at typical, because every timing device now has 0.5 um2 of gate and the stage was widened around them to keep slow_hot under 90 ps. At 100 MHz with every tap on that is 1.8 pJ more per pulse against the 20 pJ energy row. The stage has not been shrunk back toward the 0.5 um2 floor (a 3.9 um NMOS switch and a smaller static inverter), which would give back part of it.
 - The power-down current at fast_hot rose from 0.26 to 1.03 uA with the wider devices, against a design target of 1 uA for the whole macro. It is the off-state leakage of the static inverters' PMOS and of the tap buffers, which have no starver in series. A header or footer switched by PD would stop it, but it would sit in series with a timing device, so its cost in delay and matching must be checked first.

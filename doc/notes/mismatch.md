@@ -32,6 +32,9 @@ All figures are from the schematic, at typical, from `make mc-delay_line` with t
 | release 0.1 | starved inverters' switches | 15 | 0.44 to 0.93 | 0.75 | 0.12, 0.38 |
 | release 0.2 | every device | 30 | 1.07 to 2.27 | 1.65 | 0.03, 1.36 (11 of 30 negative) |
 | release 0.2 | tap buffers | 10 | 0.66 to 1.32 | 0.95 | 0.09, 0.85 |
+| release 0.2 | starvers | 10 | 0.58 to 1.09 | 0.80 | 0.06, 0.60 |
+| release 0.2 | static inverters | 10 | 0.54 to 1.48 | 1.21 | -0.18, 0.71 |
+| release 0.2 | starved inverters' switches | 10 | 0.27 to 0.53 | 0.41 | 0.08, 0.26 |
 
 Release 0.1's tap buffers were the largest term by far. Their first NMOS was 0.3/0.13 um (19.7 mV of threshold sigma) and drove 3 um of gate, so a 1 mV shift moved its tap by 0.14 ps, and the 2/0.13 um PMOS after it, driving one impulse_gen input, moved its tap by 0.52 ps for 1 nm of channel length. Both figures come from a least-squares fit of the 135 spacings of the 15 tap-buffer parts against each part's draws (R2 = 0.79), which were read back from the decks with `@n.xline.xmnta1.nsg13_lv_nmos[delvto]` and the like. In release 0.2 every device on the rising edge has at least 0.5 um2 of gate, the PMOS that drives the tap is three times as wide, and the wide devices have two or four fingers (see the delay_line notes).
 
