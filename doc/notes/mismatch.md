@@ -49,3 +49,15 @@ The draws have none either. We read the four draws of every delay-line device ba
 The pattern is the signature of tap-path mismatch. A slow tap lengthens the spacing before it and shortens the one after, so one tap's offset shows up in two neighbouring spacings with opposite signs, and a handful of large offsets looks like alternation. In the whole transmitter at seed 1, the thresholds of the tap buffers' first NMOS were drawn at +15.5, -11.8, +19.0, -15.1, +11.6, -23.8, -5.3, -5.0, +33.2 and -0.8 mV for taps 1 to 10. With the fitted sensitivities, the tap buffers alone predict an odd-even skew of -7.3 ps for part 1 (measured about -10 ps, with the stages and the impulse generators on top), and spacing offsets of -0.6, +5.1, -7.1, +4.3, -5.2, +4.4, -0.8, +2.3 and -2.7 ps, which follow the measured ones (-0.8, +6.2, -5.8, +8.2, -10.8, +3.2, -3.8, +2.2 and -3.8 ps about their mean). The same prediction is negative for 8 of seeds 1 to 11 and for 30 of seeds 1 to 60 (mean -0.53 ps). So the lean of the first 11 parts is how their draws happened to fall, and it disappears over more seeds. The impulse generators' paths add to the same alternation, since they also sit between a stage and the output.
 
 A fixed-seed run of 30 parts therefore does not average the pattern out, and the cure is the one for the sigma itself: smaller tap-path mismatch. In release 0.2 the delay line alone reads 0.03 ps of mean skew with 1.36 ps of sigma.
+
+Against the budget, the stage's three groups add to 1.51 ps in quadrature (starvers 0.80, static inverters 1.21, switches 0.41 ps) against 1.6 ps, and the tap buffers give 0.95 ps against the 1.0 ps for each tap's whole path, which leaves little for the impulse generator's front end and output stage. The static inverters are now the largest stage term. Their 0.13 um channels keep 1.5% of length sigma, so a longer channel there is the next lever, at a cost in speed at slow_hot. Every one of the 30 parts of the delay line alone is under 2.3 ps.
+
+## impulse_gen alone
+
+`make mc-impulse_gen MC_SAMPLES=10 MC_VTUNE=0.516` was run on the impulse_gen of release 0.1 (the cell is being redesigned), driven by the release 0.2 delay line without mismatch. The spread is taken over the ten tap paths of one part, from A at VDD/2 to PG or NG at VDD/2.
+
+| seeds | A to PG, sigma over paths (ps) | A to PG, mean (ps) | A to NG, sigma over paths (ps) | A to NG, mean (ps) |
+|---|---|---|---|---|
+| 10 | 2.03 to 3.55 | 264.6 to 268.2 | 1.45 to 3.26 | 268.4 to 269.8 |
+
+A path sigma of 2.9 ps gives about 4 ps of spacing sigma, since each spacing takes the difference of two paths, so the release 0.1 impulse generator alone would use most of the 5 ps row.
