@@ -66,7 +66,7 @@ clean:
 MC_GROUP ?= all
 MC_SAMPLES ?= 30
 MC_JOBS ?= 2
-MC_VTUNE ?= 0.558
+MC_VTUNE ?= 0.516
 mc-%: build/spiceinit/.spiceinit build/xschem/delay_line.spice build/xschem/impulse_gen.spice
 	@mkdir -p build/mc
 	set -o pipefail; tclsh benches/blocks/montecarlo.tcl $* -group $(MC_GROUP) -samples $(MC_SAMPLES) -jobs $(MC_JOBS) -vtune $(MC_VTUNE) | tee build/mc/$*_$(MC_GROUP).txt

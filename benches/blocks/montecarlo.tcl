@@ -4,7 +4,7 @@ namespace eval montecarlo {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     variable supply 1.2
-    variable vtune 0.558
+    variable vtune 0.516
     variable samples 30
     variable jobs 2
     variable group all
@@ -13,9 +13,7 @@ namespace eval montecarlo {
         delay_line {TIN VTUNE PD TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VBND VBPD VDD VSS}
         impulse_gen {A EN POL VBND VBPD PG NG VDD VSS}
     }
-    # Device groups of a split run, as patterns on the instance name. The
-    # stage is the starver, the switches and the static inverter; the tap path
-    # is the tap buffer.
+    # device groups of a split run, as patterns on the instance name
     variable groups
     array set groups {
         delay_line,starver {XMNS* XMPS*}
