@@ -1,32 +1,39 @@
 # delay_line
 
-The delay line is a chain of ten non-inverting stages plus one dummy stage. Each stage is a current-starved inverter followed by a static inverter, and each tap is taken from the stage output through a two-inverter buffer, so the line sees only the next stage and the buffer's small first inverter. The dummy stage (stage 11) and its buffer, loaded with one impulse_gen input, give stage 10 the same load as the others.
+The delay line is a chain of ten non-inverting stages plus one dummy stage. Each stage is a current-starved inverter followed by a static inverter, and each tap is taken from the stage output through a two-inverter buffer, so the line sees only the next stage and the buffer's first inverter. The dummy stage (stage 11) and its buffer give stage 10 the same load as the others. Every stage and every buffer is the same, so the cell can be drawn later as a common-centroid array with dummies at both ends.
 
-Only the rising edge of the trigger fires the impulse generators, and it passes each starved inverter as a falling edge. The stage is therefore skewed for that edge: the starved inverter has equal 1.5 um switches (so the NMOS leads) and the static inverter has a 2.5 um PMOS over a 0.7 um NMOS. With VTUNE at VDD this is what brings the slow_hot stage delay under 90 ps.
+Only the rising edge of the trigger fires the impulse generators. It passes each starved inverter as a falling edge (NMOS starver and NMOS switch) and each static inverter as a rising one (PMOS), while the falling trigger edge uses the PMOS starver, the PMOS switch and the static NMOS. The falling edge matters too, because every stage stretches the trigger's high time by its falling delay less its rising one. Release 0.2 holds the two within 15 ps of each other at the 100 ps setting of four corners, while slow_cold is 25.9 ps apart (see Design failures).
 
 ## Bias
 
-VTUNE reaches VBND through a pass gate, so the VTUNE pin sees only gates and the pass gate's junctions. The NMOS starvers therefore run directly on the tuning voltage. VBPD comes from a replica: an NMOS at one sixth of a starver (0.5/0.4 um) on VBND pulls current from a diode-connected PMOS at one twelfth of a PMOS starver (0.5/0.4 um), so each PMOS starver carries twice the NMOS starver current. The factor of two makes up for the weaker PMOS switch on the falling edge of the trigger. A 20 x 20 um MIM capacitor on each rail holds it against the stages' kickback.
+VTUNE reaches VBND through a pass gate, so the VTUNE pin sees only gates and the pass gate's junctions, and the NMOS starvers run directly on the tuning voltage. VBPD comes from a replica: an NMOS at 1/40 of an NMOS starver (0.5/0.4 um) on VBND pulls its current from a diode-connected PMOS at 1/40 of a PMOS starver (1.2/0.25 um), so both starvers carry the same current while they are current-limited. A 20 x 20 um MIM capacitor on each rail holds it against the stages' kickback.
+
+The two rails keep their meaning for the impulse generator's width replica: VBND is the NMOS starver gate, and VBPD is the gate voltage at which a PMOS starver of W/L 192 carries the current of an NMOS starver of W/L 50 on VBND.
+
+At slow_hot the 100 ps setting sits high enough (VBPD at 0.41 V) that the PMOS starver is nearly fully on. There the falling delay is set by the strength of the PMOS switch and the static NMOS, not by the replica ratio, which is why those two devices are large.
 
 In power-down the pass gate opens, VBND is clamped to VSS and VBPD to VDD, and the replica carries no current. A 0.3 um keeper PMOS on each stage's starved PMOS node pulls that node up, so with TIN low every tap sits low and no node floats.
 
 ## Sizes
 
-| device | W/L (um) | reason |
+Every device that carries the rising timing edge has at least 0.5 um2 of gate, so its threshold sigma is at most 5.5 mV (NMOS). Wide devices use two or four fingers, which halves their drain junctions. That alone took the slow_hot stage from 88.6 to 78.8 ps rising and from 143 to 108 ps falling at VTUNE = VDD on one trial sizing.
+
+| device | W/L (um), fingers | reason |
 |---|---|---|
-| NMOS starver | 3/0.4 | W/L 7.5 keeps VTUNE for 109 ps near 0.56 V at typical and still gives 87 ps at slow_hot with VTUNE at VDD; the small drain keeps charge sharing on the starved node low |
-| PMOS starver | 6/0.4 | twice the NMOS current through the replica ratio |
-| starved inverter switches | 1.5 N, 1.5 P | skewed for the rising trigger edge |
-| static inverter | 0.7 N, 2.5 P | skewed for the rising trigger edge |
-| tap buffer | 0.3/0.6 then 1/2 | light load on the line, drives one impulse_gen input |
-| replica | 0.5/0.4 N, 0.5/0.4 P | 9 to 22 uA of static current over the corners run |
+| NMOS starver | 20/0.4, 4 | W/L 50 sets the typical 100 ps setting near 0.52 V; 8 um2 gives 1.4 mV of threshold sigma |
+| PMOS starver | 48/0.25, 4 | nearly fully on at the slow corners, so it is made short and wide; its mismatch does not reach the rising edge |
+| starved inverter switches | 6/0.13 N, 8/0.13 P, 2 each | the PMOS switch sets the falling delay at the slow corners |
+| static inverter | 9/0.13 N, 13/0.13 P, 2 each | drives the next stage (14 um) and the tap buffer (4.9 um); the strong NMOS balances the falling edge |
+| tap buffer, first inverter | 3.9/0.13 N, 1/0.13 P | the NMOS carries the timing edge, so it gets 0.5 um2; the PMOS only resets the tap |
+| tap buffer, second inverter | 6/0.13 P in 2 fingers, 2/0.13 N | the PMOS drives one impulse_gen input (8.1 um of gate) with the timing edge |
+| replica | 0.5/0.4 N, 1.2/0.25 P | 1/40 of each starver |
 | keeper | 0.3/0.13 P | power-down level only |
 
 ## Ports
 
 | port | direction | notes |
 |---|---|---|
-| TIN | input | 6.2 fF at typical (5.8 to 6.5 fF over the corners run) |
+| TIN | input | starved inverter of stage 1 (14 um of gate, 25.5 fF at typical) |
 | VTUNE | input | gates and one pass gate only |
 | PD | input | active high |
 | TAP1 to TAP10 | output | rising edge is the timing edge |
@@ -35,46 +42,51 @@ In power-down the pass gate opens, VBND is clamped to VSS and VBPD to VDD, and t
 
 ## Results
 
-Every figure below comes from the schematic netlist with ten impulse_gen instances as the tap loads (PG and NG loaded with 200 fF and 100 fF). The typical figures come from the delay_line testbench. The other corners come from the same deck with the corner's model sections, supply and temperature swapped in, run from the working area and not kept as testbenches. The stage delay is the tap 2 to tap 10 time divided by eight.
+Every figure below is from the schematic netlist with ten impulse_gen instances as the tap loads (the release 0.1 impulse_gen, EN and POL high, PG and NG loaded with 200 fF and 100 fF), run by `benches/blocks/delay_tuning.tcl`. It writes one deck a corner and VTUNE under `build/tuning/`, with the corner's model sections, supply and temperature. The stage delay is the tap 2 to tap 10 time divided by eight, and the 100 ps setting is the VTUNE that gives a rising stage delay of 109 ps (100 ps at the output plus one 9 ps line section), found by the script's secant search.
 
-| corner | VTUNE (V) | rising stage delay (ps) | falling stage delay (ps) | tap rise / fall 10-90% (ps) |
-|---|---|---|---|---|
-| typical | 0.53 | 124.4 | 136.8 | 53 / 49 |
-| typical | 0.55 | 113.2 | 131.4 | 53 / 49 |
-| typical | 0.56 | 108.3 | 129.2 | 53 / 49 |
-| slow_hot | 0.70 | 110.5 | 181.0 | 78 / 72 |
-| slow_hot | 1.08 (VDD) | 87.4 | 173.8 | 77 / 72 |
-| slow_cold | 1.08 (VDD) | 81.6 | 169.5 | 70 / 68 |
-| fast_cold | 0.49 | 109.9 | 105.1 | 37 / 35 |
-| fast_cold | 0.60 | 64.5 | 82.7 | 37 / 35 |
+| corner | VTUNE of the 100 ps setting (V) | rising (ps) | falling (ps) | falling less rising (ps) | VBPD (V) |
+|---|---|---|---|---|---|
+| typical | 0.516 | 109.1 | 113.0 | 3.9 | 0.611 |
+| slow_hot | 0.641 | 109.0 | 121.6 | 12.6 | 0.406 |
+| slow_cold | 0.632 | 109.0 | 134.9 | 25.9 | 0.404 |
+| fast_cold | 0.463 | 109.0 | 101.8 | -7.2 | 0.768 |
+| fast_hot | 0.440 | 108.7 | 94.0 | -14.7 | 0.799 |
 
-So VTUNE for 109 ps is about 0.56 V at typical, 0.71 V at slow_hot and 0.49 V at fast_cold. At typical the nine spacings at VTUNE = 0.56 V (delay_line testbench) ran from 108.0 to 109.7 ps. The first two are about 1.5 ps longer than the rest because stage 1 is driven by the testbench's 50 ohm edge. Near 109 ps the tuning slope at typical is about 5.6 ps per 10 mV, so the tuning search needs millivolt steps.
+The stage delay against VTUNE, from the same runs:
 
-The line draws 0.64 pJ per trigger (rising and falling edge) from VDD at typical, and 0.51 pJ at slow_hot and 0.82 pJ at fast_cold. Its static current is the replica, 11 uA at typical. When these figures were taken, the load on VBND was the 0.6 pF MIM capacitor, eleven 3/0.4 um starver gates, the replica gate, and the first impulse_gen's 4/0.4 and 1.5/0.4 um starvers (about 35 um^2 of gate in all), and VBPD carried its own 0.6 pF capacitor, eleven 6/0.4 um starvers and that impulse_gen's 3/0.4 and 8/0.4 um starvers (about 70 um^2 of gate). The impulse_gen now puts one 2.4/0.4 um starver on VBND and nothing on VBPD, and each tap buffer drives 8.1 um of its gate. The delay line figures were not taken again with it. The gate capacitance was not measured.
+| corner | VTUNE (V) | rising (ps) | falling (ps) |
+|---|---|---|---|
+| typical | 0.500 | 118.3 | 121.1 |
+| typical | 0.530 | 101.9 | 106.7 |
+| slow_hot | 0.620 | 112.9 | 126.0 |
+| slow_hot | 0.700 | 101.5 | 113.2 |
+| slow_hot | 1.08 (VDD) | 86.4 | 99.9 |
+| slow_cold | 0.620 | 112.6 | 140.4 |
+| slow_cold | 0.700 | 96.3 | 115.4 |
+| slow_cold | 1.08 (VDD) | 81.6 | 97.4 |
+| fast_cold | 0.440 | 130.6 | 117.8 |
+| fast_cold | 0.470 | 103.9 | 97.9 |
+| fast_cold | 0.485 | 94.1 | 90.3 |
+| fast_hot | 0.430 | 114.9 | 98.1 |
+| fast_hot | 0.450 | 103.0 | 90.3 |
 
-In power-down at fast_hot (PD high, TIN low, VTUNE at 0.6 V) the line draws 0.26 uA from VDD, every tap is at 0 V, VBND is at 0 V and VBPD at VDD. Checked with a transient from the working area.
+Near the 100 ps setting the tuning slope is about 5.5 ps per 10 mV at typical and 1.4 ps per 10 mV at slow_hot, so a tuning search needs millivolt steps. Every 100 ps setting lies at least 0.44 V inside the supply.
 
-## Mismatch estimate
+The stage delay at slow_hot with VTUNE at VDD is 86.4 ps against the 90 ps budget. At fast_cold the starver's threshold (the gate voltage for 100 nA per square at VDS = VDD/2, from a DC sweep of one 20/0.4 um starver) is 0.235 V, and at 0.25 V above it (VTUNE = 0.485 V) the stage takes 94.1 ps against the 130 ps budget (see Design failures).
 
-No Monte Carlo was run. The estimate uses the kit's mismatch coefficients (3.9 mV um for the NMOS threshold) and the measured tuning slope. A starver threshold shift acts like a VBND shift, so the 3.6 mV sigma of a 3/0.4 um starver gives 3.6 mV x 0.56 ps/mV = 2.0 ps of stage delay sigma. The switches, static inverter and tap buffers add about 0.6 ps in quadrature, so the adjacent spacing sigma from the stage is about 2.1 ps against the 2.2 ps budget. The margin is thin, and a Monte Carlo with the kit's mismatch section should be run before the layout.
+The delay_line testbench (`make block-delay_line`, typical, VTUNE = 0.516 V) gives 108.9 ps rising and 112.8 ps falling a stage, nine spacings from 108.8 to 109.5 ps (the first is the longest because stage 1 is driven by the testbench's 50 ohm edge), tap edges of 23.6 ps rising and 57.9 ps falling (10 to 90%), and 25.5 fF on TIN. The line draws 2.42 pJ per trigger (rising and falling edge) from VDD and 8.8 uA of static current in the replica, against 0.64 pJ and 11 uA for release 0.1.
 
-## First run: two gates per stage at slow_hot
+In power-down at fast_hot (PD high, TIN low, VTUNE at 0.47 V, a 20 ns transient read over its last 5 ns) the line draws 1.03 uA from VDD, every tap is below 10 uV, VBND sits at 0 V and VBPD at VDD, and the VTUNE source delivers 0.9 nA. This deck was run from the working area and not kept.
 
-The design review expected about 130 ps per stage at slow_hot with VTUNE at VDD against the 90 ps budget, so this was run first. The first check was a hand-written deck in the working area (one stage among five, tap buffer driving a 1/2 um inverter as the impulse_gen input, starver gates at the rails) at slow_hot:
+## Mismatch
 
-| stage sizes | rising stage delay (ps) |
-|---|---|
-| 2:1 inverters, starvers 2/0.5 um and 4/0.5 um | 124.8 |
-| 2:1 inverters, starvers 4/0.13 um and 8/0.13 um | 96.9 |
-| skewed 1.5/1.5 starved and 0.7/2.5 static, starvers 8/0.3 um | 73.8 |
-| same, slow_cold | 71.9 |
-
-The skewed two-gate stage met the budget, so the one-inverter-per-tap fallback was not needed. With the drawn cell, the bias replica and real impulse_gen loads, the delay_stage testbench gives 87.4 ps at slow_hot with VTUNE at VDD, and the same deck at slow_cold gives 81.6 ps.
+The Monte Carlo runs are in the mismatch notes. With every device drawn, 30 parts of the delay line alone at typical read 1.07 to 2.27 ps of spacing sigma (rms 1.65 ps), against 2.38 to 9.20 ps (rms 5.43 ps) for release 0.1. With mismatch on one group at a time, the tap buffers give 0.95 ps rms, the static inverters 1.21 ps, the starvers 0.80 ps and the switches 0.41 ps.
 
 ## Design failures
 
-- The first stage sizes (2:1 inverters, 0.5 um starvers) gave 124.8 ps at slow_hot even with the starver gates at the rails. The cause was the four-high stack driving a full 2:1 static inverter. We skewed both gates toward the rising trigger edge, which gave 73.8 ps in the hand deck.
-- A wide starver (8/0.5 um and 8/1 um) put 109 ps at typical below VTUNE = 0.45 V, in the steep region near threshold, and a 4/1 um starver gave 95 ps at slow_hot with VTUNE at VDD. The 3/0.4 um starver sits between the two.
-- The slow-side margin at fast_cold is not met. The starver's threshold there is 0.24 V (the gate voltage for 100 nA x W/L at VDS = VDD/2), and at 0.25 V above it (VTUNE = 0.49 V) the stage delay is 109.9 ps against the 130 ps target. So at fast_cold the tuning point sits right at threshold plus 0.25 V. A smaller starver W/L would fix fast_cold but costs the slow_hot fast end, which has only 2.6 ps of margin. The likely fix is a bias mirror with a steeper transfer (for example a source-degenerated VTUNE input), which has not been tried.
-- The falling stage delay is longer than the rising one (129 against 108 ps at typical, 181 against 111 ps at slow_hot). Each stage stretches the trigger's high time by the difference, about 0.7 ns over ten stages at slow_hot. At a 500 MHz trigger this leaves about 0.3 ns of low time at tap 10. A larger PMOS starver ratio in the replica would reduce it.
-- The power-down current of 0.26 uA at fast_hot is inside the 0.3 uA share, but only just.
+- Release 0.1's tap buffer (0.3/0.6 um, then 2/1 um at 0.13 um) gave 5.1 ps of spacing sigma on its own, through the 19.7 mV threshold sigma of the first NMOS and the 2 nm length sigma of the PMOS that drives the tap. Both are now at least 0.5 um2 and the PMOS is three times wider, for 0.95 ps.
+- The first resized stage (switches 4 um, static inverter 10/4 um, starvers 16/0.4 and 32/0.4 um, one finger each) met 90 ps at slow_hot with VTUNE at VDD (85.6 ps) but fell in 159 ps. Raising the PMOS starver's share does little there. Doubling it in release 0.1's cell (replica PMOS 0.25/0.4 um) moved the slow_hot falling delay at VTUNE = 0.7 V only from 181.1 to 175.2 ps, because VBPD already sat at 0.16 V and the PMOS starver was nearly fully on. The falling delay was set by the PMOS switch and the static NMOS, and every width added to them slowed the rising edge past 90 ps (106 ps with an 8 um PMOS switch and a 6 um static NMOS). Much of the load turned out to be the drain junctions of single-finger devices. A sizing with 6 and 8 um switches, a 14/7 um static inverter and 24/0.4 and 48/0.4 um starvers went from 88.6 ps rising and 143 ps falling to 78.8 and 108 ps when the switches and the static inverter got two fingers and the starvers four, which left room for the stronger falling path.
+- The falling delay is within 15 ps of the rising one at four corners but not at slow_cold, where it is 25.9 ps longer. At slow_cold the PMOS starver still limits (VBPD 0.40 V with a cold threshold), but a larger PMOS share would push fast_hot, already at -14.7 ps, out of the window on the other side. An 11 um PMOS switch with a 10 um static NMOS closed slow_cold to about 14 ps at VTUNE = 0.632 V but slowed the rising edge by 11 ps at the same VTUNE, so slow_hot at VTUNE = VDD would land near or over 90 ps (not run). Ten stages now stretch the trigger's high time by about 0.13 ns at slow_hot and 0.26 ns at slow_cold (0.7 ns at slow_hot in release 0.1).
+- The slow-side tuning margin at fast_cold is not met, and it is worse than in release 0.1 (94.1 ps against 109.9 ps, budget 130 ps at 0.25 V above the starver's threshold). The fast_cold 100 ps setting sits only 0.23 V above the threshold. A weaker starver would move the setting up, but slow_hot at VTUNE = VDD has only 3.6 ps of margin. What the row needs is a bias transfer whose gain is below one near threshold and which still reaches VDD at the top, so that the starver sees less overdrive than VTUNE near the slow end. It has not been tried.
+- The energy per trigger rose from 0.64 to 2.42 pJ at typical, because every timing device now has 0.5 um2 of gate and the stage was widened around them to keep slow_hot under 90 ps. At 100 MHz with every tap on that is 1.8 pJ more per pulse against the 20 pJ energy row. The stage has not been shrunk back toward the 0.5 um2 floor (a 3.9 um NMOS switch and a smaller static inverter), which would give back part of it.
+- The power-down current at fast_hot rose from 0.26 to 1.03 uA with the wider devices, against a design target of 1 uA for the whole macro. It is the off-state leakage of the static inverters' PMOS and of the tap buffers, which have no starver in series. A header or footer switched by PD would stop it, but it would sit in series with a timing device, so its cost in delay and matching must be checked first.
