@@ -70,3 +70,13 @@ MC_VTUNE ?= 0.558
 mc-%: build/spiceinit/.spiceinit build/xschem/delay_line.spice build/xschem/impulse_gen.spice
 	@mkdir -p build/mc
 	set -o pipefail; tclsh benches/blocks/montecarlo.tcl $* -group $(MC_GROUP) -samples $(MC_SAMPLES) -jobs $(MC_JOBS) -vtune $(MC_VTUNE) | tee build/mc/$*_$(MC_GROUP).txt
+
+# drawn delay line: batch Magic with the kit's generators, GDS under build/layout
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/delay_line.gds
+build/layout/delay_line.gds: layout/delay_line.tcl layout/geometry.tcl build/xschem/delay_line.spice
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/delay_line.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -E '^delay_line:|rror' $(@D)/magic.log || true
+	@test -s $@

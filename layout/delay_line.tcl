@@ -1,0 +1,562 @@
+# Layout of delay_line, drawn by batch Magic with the kit's device generators.
+# Device sizes come from the schematic's netlist, so a resize there redraws here.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set netlist $root/build/xschem/delay_line.spice
+set outdir $root/build/layout
+
+source $here/geometry.tcl
+
+# Device sizes
+
+set sizes [read_sizes $netlist]
+set stages 11
+check_stages $sizes $stages
+
+set starver_n [dict get $sizes MNS1]
+set starver_p [dict get $sizes MPS1]
+set keeper    [dict get $sizes MPK1]
+set switch_n  [dict get $sizes MNI1]
+set switch_p  [dict get $sizes MPI1]
+set static_n  [dict get $sizes MNO1]
+set static_p  [dict get $sizes MPO1]
+set buffer_an [dict get $sizes MNTA1]
+set buffer_ap [dict get $sizes MPTA1]
+set buffer_bn [dict get $sizes MNTB1]
+set buffer_bp [dict get $sizes MPTB1]
+set replica_n [dict get $sizes MNREP]
+set replica_p [dict get $sizes MPREP]
+set load_n    [dict get $sizes MNDUMMY]
+set load_p    [dict get $sizes MPDUMMY]
+set pd_n      [dict get $sizes MNPD]
+set pd_p      [dict get $sizes MPPD]
+set clamp_n   [dict get $sizes MNCLAMP]
+set clamp_p   [dict get $sizes MPCLAMP]
+set tune_n    [dict get $sizes MNTUNE]
+set tune_p    [dict get $sizes MPTUNE]
+set cap_bnd   [dict get $sizes CBND]
+set cap_bpd   [dict get $sizes CBPD]
+
+# Each stage's starver is drawn as two halves, one in its own column and one in
+# the mirrored column, so every stage has its centroid on the array's centre.
+foreach dev [list $starver_n $starver_p] {
+    if {[dict get $dev ng] % 2 != 0 || [dict get $dev ng] > 4} {
+        error "starvers need 2 or 4 fingers to split into two halves"
+    }
+}
+foreach dev [list $switch_n $switch_p $static_n $static_p $buffer_an $buffer_ap \
+                 $buffer_bn $buffer_bp $keeper $replica_n $replica_p] {
+    if {[dict get $dev ng] > 2} {error "logic devices are drawn with at most 2 fingers"}
+}
+
+# Vertical plan, bottom to top
+
+set y(bnd0)   0.20
+set y(sn0)    0.60
+set y(sn1)    [snap [expr {$y(sn0) + [finger $starver_n]}]]
+set y(vss0)   [snap [expr {$y(sn1) + 0.5}]]
+set y(vss1)   [snap [expr {$y(vss0) + 1.0}]]
+set y(nn0)    [snap [expr {$y(vss1) + 0.4}]]
+set y(nn1)    [snap [expr {$y(nn0) + 0.26}]]
+set wn_max [max_finger [list $switch_n $static_n $buffer_an $buffer_bn $load_n $pd_n $clamp_n $tune_n]]
+set wp_max [max_finger [list $keeper $switch_p $static_p $buffer_ap $buffer_bp $load_p $pd_p $clamp_p $tune_p]]
+set y(nt) [snap [expr {max($y(vss1) + 0.45 + $wn_max, $y(nn1) + 0.25 + [finger $switch_n])}]]
+set y(1)  [snap [expr {$y(nt) + 0.66}]]
+set y(2)  [snap [expr {$y(1) + 0.5}]]
+set y(3)  [snap [expr {$y(2) + 0.56}]]
+set y(pb) [snap [expr {$y(3) + 0.66}]]
+set y(pt) [snap [expr {$y(pb) + $wp_max}]]
+set y(np0)  [snap [expr {$y(pt) + 0.3}]]
+set y(np1)  [snap [expr {$y(np0) + 0.26}]]
+set y(vdd0) [snap [expr {$y(np1) + 0.36}]]
+set y(vdd1) [snap [expr {$y(vdd0) + 1.0}]]
+set y(sp0)  [snap [expr {$y(vdd1) + 0.5}]]
+set y(sp1)  [snap [expr {$y(sp0) + [finger $starver_p]}]]
+set y(bpd1) [snap [expr {$y(sp1) + 0.40}]]
+set y(top)  [snap [expr {$y(bpd1) + 0.4}]]
+
+# one track a stage over each starver row
+set pitch_n [snap [expr {max(0.44, ($y(sn1) - $y(sn0) - 0.6) / ($stages - 1))}]]
+set pitch_p [snap [expr {max(0.44, min(1.0, ($y(sp1) - $y(sp0) - 0.6) / ($stages - 1)))}]]
+for {set s 1} {$s <= $stages} {incr s} {
+    set track_n($s) [snap [expr {$y(sn0) + 0.3 + ($s - 1) * $pitch_n}]]
+    set track_p($s) [snap [expr {$y(sp0) + 0.3 + ($s - 1) * $pitch_p}]]
+}
+
+# Horizontal plan of one column
+
+set x(in)  0.5
+set x(pdb) 1.1
+set slots {}
+set start 1.6
+foreach {slot ndev pdev} [list K {} $keeper I $switch_n $switch_p O $static_n $static_p \
+                              A $buffer_an $buffer_ap B $buffer_bn $buffer_bp] {
+    set width 0
+    foreach dev [list $ndev $pdev] {
+        if {$dev ne {}} {set width [expr {max($width, [device_width $dev])}]}
+    }
+    if {$ndev ne {} && $pdev ne {} && [dict get $ndev l] != [dict get $pdev l]} {
+        error "slot $slot needs equal lengths to join its gates in poly"
+    }
+    set slot_start($slot) $start
+    set start [snap [expr {$start + $width + 0.6}]]
+    lappend slots $slot
+}
+set logic_end [expr {$start - 0.6}]
+
+# strips and gates of a device placed at the left of its slot
+proc strip_x {slot dev i} {
+    global slot_start
+    return [snap [expr {$slot_start($slot) + 0.15 + $i * [strip_pitch $dev]}]]
+}
+proc gate_x {slot dev j} {
+    global slot_start
+    return [snap [expr {$slot_start($slot) + 0.15 + ($j + 0.5) * [strip_pitch $dev]}]]
+}
+proc center_x {slot dev} {
+    global slot_start
+    return [snap [expr {$slot_start($slot) + 0.15 + [dict get $dev ng] * [strip_pitch $dev] / 2.0}]]
+}
+
+# starver halves: the left half drains below the switch, the replica sits in
+# the channel under the static inverter's source strip
+set x(nn) [strip_x I $switch_n 0]
+set x(ch) [strip_x O $static_n 0]
+foreach {kind dev rep} [list n $starver_n $replica_n p $starver_p $replica_p] {
+    set half [dict create w [expr {[dict get $dev w] / 2.0}] l [dict get $dev l] ng [expr {[dict get $dev ng] / 2}]]
+    set halfdev($kind) $half
+    set pitch [strip_pitch $half]
+    set nfh [dict get $half ng]
+    set x(${kind}left) [snap [expr {$x(nn) - (1 - $nfh / 2.0) * $pitch}]]
+    set left_end [expr {$x(${kind}left) + $nfh * $pitch / 2.0 + 0.15}]
+    set rep_start [expr {$x(ch) - 0.15}]
+    if {$rep_start - $left_end < 0.6} {error "starver half too wide for the replica channel"}
+    set x(${kind}rep) [snap [expr {$x(ch) + [strip_pitch $rep] / 2.0}]]
+    set rep_end [expr {$x(ch) + [strip_pitch $rep] + 0.15}]
+    set x(${kind}right) [snap [expr {$rep_end + 0.84 + $nfh * $pitch / 2.0}]]
+    set x(${kind}right_end) [expr {$x(${kind}right) + $nfh * $pitch / 2.0 + 0.15}]
+    set x(${kind}left_start) [expr {$x(${kind}left) - $nfh * $pitch / 2.0 - 0.15}]
+}
+set column_end [expr {max($logic_end, $x(nright_end), $x(pright_end))}]
+set pitch [expr {ceil(($column_end + 0.5) * 10.0) / 10.0}]
+
+proc column_x {c} {
+    global pitch
+    return [snap [expr {($c - 1) * $pitch}]]
+}
+
+# Draw
+
+file mkdir $outdir
+cd $outdir
+cellname create delay_line
+load delay_line
+box values 0 0 0 0
+units microns
+set via_list {}
+
+# Stage columns
+
+for {set c 1} {$c <= $stages} {incr c} {
+    set x0 [column_x $c]
+    set mirror [expr {$stages + 1 - $c}]
+
+    # starver halves: left half for this stage, right half for the mirrored one
+    foreach {kind dev rows} {n starver_n {sn0 sn1} p starver_p {sp0 sp1}} {
+        set half $halfdev($kind)
+        foreach {side stage} [list left $c right $mirror] {
+            set xc [snap [expr {$x0 + $x(${kind}${side})}]]
+            if {$kind eq "n"} {
+                place_mos MNS${stage}_$side n $half $xc $y(sn0) bottom
+                set track $track_n($stage)
+            } else {
+                place_mos MPS${stage}_$side p $half $xc $y(sp0) top
+                set track $track_p($stage)
+            }
+            set nf [dict get $half ng]
+            set sp [strip_pitch $half]
+            for {set i 0} {$i <= $nf} {incr i} {
+                set sx [snap [expr {$xc + ($i - $nf / 2.0) * $sp}]]
+                if {$i % 2 == 0} {
+                    if {$kind eq "n"} {
+                        rect metal1 [expr {$sx - 0.13}] [expr {$y(sn1) - 0.07}] [expr {$sx + 0.13}] $y(vss0)
+                    } else {
+                        rect metal1 [expr {$sx - 0.13}] $y(vdd1) [expr {$sx + 0.13}] [expr {$y(sp0) + 0.07}]
+                    }
+                    continue
+                }
+                set y0 $y([lindex $rows 0])
+                set y1 $y([lindex $rows 1])
+                set low [expr {min($y0 + 0.07, $track - 0.15)}]
+                set high [expr {max($y1 - 0.07, $track + 0.15)}]
+                rect metal2 [expr {$sx - 0.1}] $low [expr {$sx + 0.1}] $high
+                via via1 [expr {$sx - 0.1}] [expr {$y0 + 0.2}] [expr {$sx + 0.1}] [expr {$y1 - 0.2}]
+                via via2 [expr {$sx - 0.1}] [expr {$track - 0.1}] [expr {$sx + 0.1}] [expr {$track + 0.1}]
+
+                # the own half also drops to its switch's source strap
+                if {$side eq "left"} {
+                    if {$kind eq "n"} {
+                        rect metal2 [expr {$sx - 0.1}] $low [expr {$sx + 0.1}] [expr {$y(nn1) + 0.05}]
+                        via via1 [expr {$sx - 0.1}] [expr {$y(nn0) + 0.03}] [expr {$sx + 0.1}] [expr {$y(nn1) - 0.03}]
+                    } else {
+                        rect metal2 [expr {$sx - 0.1}] [expr {$y(np0) - 0.05}] [expr {$sx + 0.1}] $high
+                        via via1 [expr {$sx - 0.1}] [expr {$y(np0) + 0.03}] [expr {$sx + 0.1}] [expr {$y(np1) - 0.03}]
+                    }
+                }
+            }
+        }
+    }
+
+    # logic devices
+    foreach {slot ndev pdev nname pname} [list K {} $keeper {} MPK I $switch_n $switch_p MNI MPI \
+                                              O $static_n $static_p MNO MPO A $buffer_an $buffer_ap MNTA MPTA \
+                                              B $buffer_bn $buffer_bp MNTB MPTB] {
+        if {$ndev ne {}} {
+            place_mos ${nname}$c n $ndev [expr {$x0 + [center_x $slot $ndev]}] \
+                [snap [expr {$y(nt) - [finger $ndev]}]] top
+            pad_bar $ndev [expr {$x0 + [gate_x $slot $ndev 0]}] [expr {$y(nt) + 0.14}] [expr {$y(nt) + 0.30}]
+        }
+        if {$pdev ne {}} {
+            place_mos ${pname}$c p $pdev [expr {$x0 + [center_x $slot $pdev]}] $y(pb) bottom
+            pad_bar $pdev [expr {$x0 + [gate_x $slot $pdev 0]}] [expr {$y(pb) - 0.30}] [expr {$y(pb) - 0.14}]
+        }
+        if {$ndev ne {} && $pdev ne {}} {
+            set common [expr {min([dict get $ndev ng], [dict get $pdev ng])}]
+            for {set j 0} {$j < $common} {incr j} {
+                set gx [expr {$x0 + [gate_x $slot $ndev $j]}]
+                rect poly [expr {$gx - 0.065}] [expr {$y(nt) + 0.07}] [expr {$gx + 0.065}] [expr {$y(pb) - 0.07}]
+            }
+        }
+    }
+
+    # sources to the rails and the starved nodes
+    foreach {slot dev} [list O $static_n A $buffer_an B $buffer_bn] {
+        for {set i 0} {$i <= [dict get $dev ng]} {incr i 2} {
+            set sx [expr {$x0 + [strip_x $slot $dev $i]}]
+            rect metal1 [expr {$sx - 0.13}] $y(vss1) [expr {$sx + 0.13}] [expr {$y(nt) - [finger $dev] + 0.07}]
+        }
+    }
+    foreach {slot dev} [list O $static_p A $buffer_ap B $buffer_bp] {
+        for {set i 0} {$i <= [dict get $dev ng]} {incr i 2} {
+            set sx [expr {$x0 + [strip_x $slot $dev $i]}]
+            rect metal1 [expr {$sx - 0.13}] [expr {$y(pb) + [finger $dev] - 0.07}] [expr {$sx + 0.13}] $y(vdd0)
+        }
+    }
+    set sx [expr {$x0 + [strip_x K $keeper 0]}]
+    rect metal1 [expr {$sx - 0.13}] [expr {$y(pb) + [finger $keeper] - 0.07}] [expr {$sx + 0.13}] $y(vdd0)
+    set sx [expr {$x0 + [strip_x K $keeper 1]}]
+    rect metal1 [expr {$sx - 0.13}] [expr {$y(pb) + [finger $keeper] - 0.07}] [expr {$sx + 0.13}] $y(np1)
+    set nfi [dict get $switch_n ng]
+    for {set i 0} {$i <= $nfi} {incr i 2} {
+        set sx [expr {$x0 + [strip_x I $switch_n $i]}]
+        rect metal1 [expr {$sx - 0.13}] $y(nn0) [expr {$sx + 0.13}] [expr {$y(nt) - [finger $switch_n] + 0.07}]
+    }
+    rect metal1 [expr {$x0 + $x(nn) - 0.15}] $y(nn0) [expr {$x0 + [strip_x I $switch_n $nfi] + 0.13}] $y(nn1)
+    set nfi [dict get $switch_p ng]
+    for {set i 0} {$i <= $nfi} {incr i 2} {
+        set sx [expr {$x0 + [strip_x I $switch_p $i]}]
+        rect metal1 [expr {$sx - 0.13}] [expr {$y(pb) + [finger $switch_p] - 0.07}] [expr {$sx + 0.13}] $y(np1)
+    }
+    rect metal1 [expr {$x0 + [strip_x K $keeper 1] - 0.13}] $y(np0) [expr {$x0 + [strip_x I $switch_p $nfi] + 0.13}] $y(np1)
+
+    # drains joined in metal2 across the gap
+    foreach {slot ndev pdev} [list I $switch_n $switch_p O $static_n $static_p A $buffer_an $buffer_ap B $buffer_bn $buffer_bp] {
+        set dx [expr {$x0 + [strip_x $slot $ndev 1]}]
+        drain_join $dx $ndev $pdev
+        set drain($slot) $dx
+    }
+
+    # gap wiring: xb and tb on y1, out on y2, the stage input on y2, PDB on y3
+    link_y1 $drain(I) [expr {$x0 + [gate_x O $static_n 0]}]
+    link_y1 $drain(A) [expr {$x0 + [gate_x B $buffer_bn 0]}]
+    via_pad $drain(O) $y(2)
+    rect metal1 [expr {$drain(O) - 0.15}] [expr {$y(2) - 0.1}] [expr {$x0 + [gate_x A $buffer_an 0] + 0.08}] [expr {$y(2) + 0.1}]
+    stub_up [expr {$x0 + [gate_x A $buffer_an 0]}] $y(2)
+    if {[dict get $buffer_an ng] == 1} {
+        lone_pad [expr {$x0 + [gate_x A $buffer_an 0]}] [expr {$y(nt) + 0.14}] [expr {$y(nt) + 0.30}]
+    }
+    if {$c < $stages} {
+        via via2 [expr {$drain(O) - 0.1}] [expr {$y(2) - 0.1}] [expr {$drain(O) + 0.1}] [expr {$y(2) + 0.1}]
+        rect metal3 [expr {$drain(O) - 0.15}] [expr {$y(2) - 0.1}] [expr {[column_x [expr {$c + 1}]] + $x(in) + 0.15}] [expr {$y(2) + 0.1}]
+    }
+
+    set xin [expr {$x0 + $x(in)}]
+    stack_13 $xin $y(2)
+    rect metal1 [expr {$xin - 0.15}] [expr {$y(2) - 0.1}] [expr {$x0 + [gate_x I $switch_p 0] + 0.08}] [expr {$y(2) + 0.1}]
+    stub_up [expr {$x0 + [gate_x I $switch_p 0]}] $y(2)
+
+    set xpdb [expr {$x0 + $x(pdb)}]
+    stack_13 $xpdb $y(3)
+    rect metal1 [expr {$xpdb - 0.15}] [expr {$y(3) - 0.1}] [expr {$x0 + [gate_x K $keeper 0] + 0.08}] [expr {$y(3) + 0.1}]
+    stub_up [expr {$x0 + [gate_x K $keeper 0]}] $y(3)
+
+    if {$c < $stages} {
+        port_label TAP$c metal2 [expr {$drain(B) - 0.1}] [expr {$y(2) - 0.1}] [expr {$drain(B) + 0.1}] [expr {$y(2) + 0.1}]
+    } else {
+        set tap11_x $drain(B)
+    }
+}
+
+# Replica in the centre column
+
+set centre [expr {($stages + 1) / 2}]
+set x0 [column_x $centre]
+set xr [expr {$x0 + $x(ch)}]
+place_mos MNREP n $replica_n [expr {$x0 + $x(nrep)}] $y(sn0) bottom
+place_mos MPREP p $replica_p [expr {$x0 + $x(prep)}] [snap [expr {$y(sp1) - [finger $replica_p]}]] top
+set sx [expr {$x0 + $x(nrep) + [strip_pitch $replica_n] / 2.0}]
+rect metal1 [expr {$sx - 0.13}] [expr {$y(sn0) + [finger $replica_n] - 0.07}] [expr {$sx + 0.13}] $y(vss0)
+set sx [expr {$x0 + $x(prep) + [strip_pitch $replica_p] / 2.0}]
+rect metal1 [expr {$sx - 0.13}] $y(vdd1) [expr {$sx + 0.13}] [expr {$y(sp1) - [finger $replica_p] + 0.07}]
+rect metal2 [expr {$xr - 0.1}] [expr {$y(sn0) + 0.07}] [expr {$xr + 0.1}] [expr {$y(bpd1) + 0.05}]
+strip_via $xr $y(sn0) [expr {$y(sn0) + [finger $replica_n]}] up
+strip_via $xr [expr {$y(sp1) - [finger $replica_p]}] $y(sp1) down
+via_pad $xr [snap [expr {($y(sp1) + 0.14 + $y(bpd1)) / 2.0}]]
+
+# Bias rails of the array
+
+set bar_left [expr {[column_x 1] + $x(nleft_start) - 0.3}]
+set bar_right [expr {[column_x $stages] + $x(nright_end) + 0.6}]
+rect metal1 $bar_left $y(bnd0) $bar_right [expr {$y(sn0) - 0.14}]
+set bar_left_p [expr {[column_x 1] + $x(pleft_start) - 0.3}]
+set bar_right_p [expr {[column_x $stages] + $x(pright_end) + 0.6}]
+rect metal1 $bar_left_p [expr {$y(sp1) + 0.14}] $bar_right_p $y(bpd1)
+
+for {set s 1} {$s <= $stages} {incr s} {
+    set x1 [expr {[column_x 1] + $x(nleft) - 0.3}]
+    set x2 [expr {[column_x $stages] + $x(nright) + 0.3}]
+    rect metal3 $x1 [expr {$track_n($s) - 0.1}] $x2 [expr {$track_n($s) + 0.1}]
+    set x1 [expr {[column_x 1] + $x(pleft) - 0.3}]
+    set x2 [expr {[column_x $stages] + $x(pright) + 0.3}]
+    rect metal3 $x1 [expr {$track_p($s) - 0.1}] $x2 [expr {$track_p($s) + 0.1}]
+}
+
+# Dummies flanking every row, all terminals on their rail
+
+set dummy_columns [list 0 [expr {$stages + 1}]]
+set dummy_edges {}
+foreach c $dummy_columns {
+    set x0 [column_x $c]
+    if {$c == 0} {
+        set sides {right}
+        set logic_slot B
+    } else {
+        set sides {left}
+        set logic_slot I
+    }
+    foreach side $sides {
+        set xc [expr {$x0 + $x(n$side)}]
+        place_mos DMNS$c n $halfdev(n) $xc $y(sn0) bottom
+        set half [expr {[device_width $halfdev(n)] / 2.0}]
+        rect metal1 [expr {$xc - $half}] [expr {$y(sn0) - 0.30}] [expr {$xc + $half}] $y(vss0)
+        lappend dummy_edges [expr {$xc - $half}] [expr {$xc + $half}]
+        set xc [expr {$x0 + $x(p$side)}]
+        place_mos DMPS$c p $halfdev(p) $xc $y(sp0) top
+        set half [expr {[device_width $halfdev(p)] / 2.0}]
+        rect metal1 [expr {$xc - $half}] $y(vdd1) [expr {$xc + $half}] [expr {$y(sp1) + 0.30}]
+        lappend dummy_edges [expr {$xc - $half}] [expr {$xc + $half}]
+    }
+    set xc [expr {$x0 + [center_x $logic_slot $switch_n]}]
+    place_mos DMN$c n $switch_n $xc [snap [expr {$y(nt) - [finger $switch_n]}]] top
+    set half [expr {[device_width $switch_n] / 2.0}]
+    rect metal1 [expr {$xc - $half}] $y(vss1) [expr {$xc + $half}] [expr {$y(nt) + 0.30}]
+    lappend dummy_edges [expr {$xc - $half}] [expr {$xc + $half}]
+    set xc [expr {$x0 + [center_x $logic_slot $switch_p]}]
+    place_mos DMP$c p $switch_p $xc $y(pb) bottom
+    set half [expr {[device_width $switch_p] / 2.0}]
+    rect metal1 [expr {$xc - $half}] [expr {$y(pb) - 0.30}] [expr {$xc + $half}] $y(vdd0)
+    lappend dummy_edges [expr {$xc - $half}] [expr {$xc + $half}]
+}
+set cell_left [snap [expr {floor(([lmin $dummy_edges] - 0.8) * 10.0) / 10.0}]]
+set array_right [expr {[lmax $dummy_edges] + 0.8}]
+
+# Bias block: tap 11 load, PD inverter, clamps and the VTUNE pass gate
+
+set xb [snap [expr {ceil($array_right * 10.0) / 10.0}]]
+set bias_slots {}
+set start [expr {$xb + 1.6}]
+foreach {slot ndev pdev} [list LOAD $load_n $load_p PDINV $pd_n $pd_p CLAMPN $clamp_n $tune_p TUNEN $tune_n $clamp_p] {
+    if {[dict get $ndev l] != [dict get $pdev l] || [dict get $ndev ng] != 1 || [dict get $pdev ng] != 1} {
+        error "bias slot $slot expects single-finger devices of equal length"
+    }
+    set slot_start($slot) [snap $start]
+    set start [expr {$start + max([device_width $ndev], [device_width $pdev]) + 1.2}]
+    set dev_n($slot) $ndev
+    set dev_p($slot) $pdev
+}
+set bias_end [snap [expr {$start + 0.6}]]
+
+foreach {slot nname pname} {LOAD MNDUMMY MPDUMMY PDINV MNPD MPPD CLAMPN MNCLAMP MPTUNE TUNEN MNTUNE MPCLAMP} {
+    set ndev $dev_n($slot)
+    set pdev $dev_p($slot)
+    place_mos $nname n $ndev [center_x $slot $ndev] [snap [expr {$y(nt) - [finger $ndev]}]] top
+    place_mos $pname p $pdev [center_x $slot $pdev] $y(pb) bottom
+    set gx [gate_x $slot $ndev 0]
+    rect poly [expr {$gx - 0.065}] [expr {$y(nt) + 0.07}] [expr {$gx + 0.065}] [expr {$y(pb) - 0.07}]
+    set gate($slot) $gx
+    lone_pad $gx [expr {$y(nt) + 0.14}] [expr {$y(nt) + 0.30}]
+    set strip0($slot) [strip_x $slot $ndev 0]
+    set strip1($slot) [strip_x $slot $ndev 1]
+}
+
+# sources on the rails
+foreach slot {LOAD PDINV CLAMPN} {
+    set sx $strip0($slot)
+    rect metal1 [expr {$sx - 0.13}] $y(vss1) [expr {$sx + 0.13}] [expr {$y(nt) - [finger $dev_n($slot)] + 0.07}]
+}
+foreach slot {LOAD PDINV TUNEN} {
+    set sx $strip0($slot)
+    rect metal1 [expr {$sx - 0.13}] [expr {$y(pb) + [finger $dev_p($slot)] - 0.07}] [expr {$sx + 0.13}] $y(vdd0)
+}
+
+# tap 11 into the load inverter, whose output stays open as in the schematic
+drain_join $strip1(LOAD) $dev_n(LOAD) $dev_p(LOAD)
+via via2 [expr {$tap11_x - 0.1}] [expr {$y(2) - 0.1}] [expr {$tap11_x + 0.1}] [expr {$y(2) + 0.1}]
+set xin [expr {$xb + 0.5}]
+rect metal3 [expr {$tap11_x - 0.15}] [expr {$y(2) - 0.1}] [expr {$xin + 0.15}] [expr {$y(2) + 0.1}]
+stack_13 $xin $y(2)
+rect metal1 [expr {$xin - 0.15}] [expr {$y(2) - 0.1}] [expr {$gate(LOAD) + 0.08}] [expr {$y(2) + 0.1}]
+stub_up $gate(LOAD) $y(2)
+
+# PD into the inverter and the gates of MNCLAMP and MPTUNE
+drain_join $strip1(PDINV) $dev_n(PDINV) $dev_p(PDINV)
+rect metal1 [expr {$gate(PDINV) - 0.08}] [expr {$y(2) - 0.1}] [expr {$gate(CLAMPN) + 0.08}] [expr {$y(2) + 0.1}]
+stub_up $gate(PDINV) $y(2)
+stub_up $gate(CLAMPN) $y(2)
+port_label PD metal1 [expr {$gate(PDINV) + 0.3}] [expr {$y(2) - 0.1}] [expr {$gate(PDINV) + 0.5}] [expr {$y(2) + 0.1}]
+
+# PDB from the inverter to every keeper and to MNTUNE and MPCLAMP
+set xs $strip1(PDINV)
+via via2 [expr {$xs - 0.1}] [expr {$y(3) - 0.1}] [expr {$xs + 0.1}] [expr {$y(3) + 0.1}]
+set xland [expr {$strip1(TUNEN) + 0.9}]
+rect metal3 [expr {[column_x 1] + $x(pdb) - 0.15}] [expr {$y(3) - 0.1}] [expr {$xland + 0.15}] [expr {$y(3) + 0.1}]
+stack_13 $xland $y(3)
+rect metal1 [expr {$gate(TUNEN) - 0.08}] [expr {$y(3) - 0.1}] [expr {$xland + 0.15}] [expr {$y(3) + 0.1}]
+stub_up $gate(TUNEN) $y(3)
+
+# VBND: MNCLAMP and MPTUNE drains, MNTUNE, down to the metal2 bar
+set bnd_bar_top [expr {$y(sn0) - 0.14}]
+set xs $strip1(CLAMPN)
+drain_join $xs $dev_n(CLAMPN) $dev_p(CLAMPN)
+rect metal2 [expr {$xs - 0.1}] $y(bnd0) [expr {$xs + 0.1}] [expr {$y(nt) - 0.2}]
+set xs $strip1(TUNEN)
+strip_via $xs [expr {$y(nt) - [finger $dev_n(TUNEN)]}] $y(nt)
+rect metal2 [expr {$xs - 0.1}] $y(bnd0) [expr {$xs + 0.1}] [expr {$y(nt) - 0.15}]
+via via1 [expr {$bar_right - 0.3}] [expr {$y(bnd0) + 0.03}] [expr {$bar_right - 0.1}] [expr {$bnd_bar_top - 0.03}]
+rect metal2 [expr {$bar_right - 0.35}] $y(bnd0) [expr {$strip1(TUNEN) + 0.1}] $bnd_bar_top
+
+# VTUNE: MPTUNE and MNTUNE sources joined on y1
+set xs $strip0(CLAMPN)
+strip_via $xs $y(pb) [expr {$y(pb) + [finger $dev_p(CLAMPN)]}]
+rect metal2 [expr {$xs - 0.1}] [expr {$y(1) - 0.15}] [expr {$xs + 0.1}] [expr {$y(pb) + [finger $dev_p(CLAMPN)] - 0.15}]
+via_pad $xs $y(1)
+set xt $strip0(TUNEN)
+strip_via $xt [expr {$y(nt) - [finger $dev_n(TUNEN)]}] $y(nt)
+rect metal2 [expr {$xt - 0.1}] [expr {$y(nt) - [finger $dev_n(TUNEN)] + 0.15}] [expr {$xt + 0.1}] [expr {$y(1) + 0.15}]
+via_pad $xt $y(1)
+rect metal1 $xs [expr {$y(1) - 0.1}] $xt [expr {$y(1) + 0.1}]
+port_label VTUNE metal1 [expr {$xs + 0.3}] [expr {$y(1) - 0.1}] [expr {$xs + 0.5}] [expr {$y(1) + 0.1}]
+
+# VBPD: MPCLAMP drain up to the metal2 bar
+set xs $strip1(TUNEN)
+strip_via $xs $y(pb) [expr {$y(pb) + [finger $dev_p(TUNEN)]}]
+rect metal2 [expr {$xs - 0.1}] [expr {$y(pb) + 0.15}] [expr {$xs + 0.1}] $y(bpd1)
+via via1 [expr {$bar_right_p - 0.3}] [expr {$y(sp1) + 0.17}] [expr {$bar_right_p - 0.1}] [expr {$y(bpd1) - 0.03}]
+rect metal2 [expr {$bar_right_p - 0.35}] [expr {$y(sp1) + 0.14}] [expr {$xs + 0.1}] $y(bpd1)
+
+# Decoupling capacitors beside the bias block
+
+set cap_half [expr {[dict get $cap_bnd w] / 2.0 + 0.6}]
+set ycap [snap [expr {($y(vss1) + $y(bpd1)) / 2.0 + 1.0}]]
+set xcap1 [snap [expr {$bias_end + 1.0 + $cap_half}]]
+set xcap2 [snap [expr {$xcap1 + 2 * $cap_half + 3.0}]]
+place_cap CBND $cap_bnd $xcap1 $ycap
+place_cap CBPD $cap_bpd $xcap2 $ycap
+
+# CBND bottom plate to VSS through a tab onto the rail
+set tab 7.0
+rect metal5 [expr {$xcap1 - $tab}] $y(vss0) [expr {$xcap1 + $tab}] [expr {$ycap - $cap_half + 0.5}]
+foreach layer {metal2 metal3 metal4} {
+    rect $layer [expr {$xcap1 - $tab}] $y(vss0) [expr {$xcap1 + $tab}] $y(vss1)
+}
+foreach cut {via1 via2 via3 via4} {
+    via $cut [expr {$xcap1 - $tab + 0.3}] [expr {$y(vss0) + 0.25}] [expr {$xcap1 + $tab - 0.3}] [expr {$y(vss1) - 0.25}]
+}
+
+# CBND top plate to VBND through TopMetal1 down to the bar
+set x1 [expr {$xcap1 - 4.0}]
+set x2 [expr {$xcap1 + 4.0}]
+rect metal2 [expr {$strip1(TUNEN)}] $y(bnd0) $x2 $bnd_bar_top
+foreach layer {metal2 metal3 metal4 metal5} {
+    rect $layer $x1 $y(bnd0) $x2 [expr {$y(bnd0) + 2.8}]
+}
+foreach cut {via2 via3 via4} {
+    via $cut [expr {$x1 + 0.4}] [expr {$y(bnd0) + 0.4}] [expr {$x2 - 0.4}] [expr {$y(bnd0) + 2.4}]
+}
+via via5 [expr {$x1 + 0.6}] [expr {$y(bnd0) + 0.6}] [expr {$x2 - 0.6}] [expr {$y(bnd0) + 2.2}]
+rect metal6 $x1 $y(bnd0) $x2 $ycap
+
+# CBPD bottom plate to VBPD through a tab onto the top bar
+rect metal5 [expr {$xcap2 - $tab}] [expr {$ycap + $cap_half - 0.5}] [expr {$xcap2 + $tab}] $y(bpd1)
+rect metal2 [expr {$bar_right_p - 0.35}] [expr {$y(sp1) + 0.14}] [expr {$xcap2 + $tab}] $y(bpd1)
+foreach layer {metal2 metal3 metal4} {
+    rect $layer [expr {$xcap2 - $tab}] [expr {$y(bpd1) - 1.0}] [expr {$xcap2 + $tab}] $y(bpd1)
+}
+foreach cut {via2 via3 via4} {
+    via $cut [expr {$xcap2 - $tab + 0.3}] [expr {$y(bpd1) - 0.75}] [expr {$xcap2 + $tab - 0.3}] [expr {$y(bpd1) - 0.25}]
+}
+
+# CBPD top plate to VDD beside the capacitor
+set x1 [expr {$xcap2 + $cap_half + 0.8}]
+set x2 [expr {$x1 + 3.0}]
+foreach layer {metal2 metal3 metal4} {
+    rect $layer $x1 $y(vdd0) $x2 $y(vdd1)
+}
+foreach cut {via1 via2 via3 via4} {
+    via $cut [expr {$x1 + 0.3}] [expr {$y(vdd0) + 0.25}] [expr {$x2 - 0.3}] [expr {$y(vdd1) - 0.25}]
+}
+rect metal5 $x1 [expr {$y(vdd0) - 0.5}] $x2 [expr {$y(vdd1) + 0.5}]
+via via5 [expr {$x1 + 0.5}] [expr {$y(vdd0) - 0.1}] [expr {$x2 - 0.5}] [expr {$y(vdd1) + 0.1}]
+rect metal6 [expr {$xcap2 + $cap_half - 2.0}] [expr {$y(vdd0) - 1.0}] $x2 [expr {$y(vdd1) + 1.0}]
+set cell_right [expr {$x2 + 0.6}]
+
+# Rails, taps and well
+
+rect metal1 $cell_left $y(vss0) $cell_right $y(vss1)
+rect psd [expr {$cell_left + 0.2}] [expr {$y(vss0) + 0.2}] [expr {$cell_right - 0.2}] [expr {$y(vss1) - 0.2}]
+rect psc [expr {$cell_left + 0.3}] [expr {$y(vss0) + 0.42}] [expr {$cell_right - 0.3}] [expr {$y(vss1) - 0.42}]
+set well_right [expr {$bias_end + 0.4}]
+rect nwell $cell_left [expr {$y(pb) - 0.6}] $well_right $y(top)
+rect metal1 $cell_left $y(vdd0) $cell_right $y(vdd1)
+rect nsd [expr {$cell_left + 0.4}] [expr {$y(vdd0) + 0.2}] [expr {$well_right - 0.4}] [expr {$y(vdd1) - 0.2}]
+rect nsc [expr {$cell_left + 0.5}] [expr {$y(vdd0) + 0.42}] [expr {$well_right - 0.5}] [expr {$y(vdd1) - 0.42}]
+
+# TIN from the left edge
+set xin [expr {[column_x 1] + $x(in)}]
+rect metal3 $cell_left [expr {$y(2) - 0.1}] [expr {$xin + 0.15}] [expr {$y(2) + 0.1}]
+
+# Cuts last, so that no later paint replaces them
+
+foreach item $via_list {
+    lassign $item cut x1 y1 x2 y2
+    box values $x1 $y1 $x2 $y2
+    paint $cut
+}
+
+# Ports
+
+port_label TIN metal3 $cell_left [expr {$y(2) - 0.1}] [expr {$cell_left + 0.2}] [expr {$y(2) + 0.1}]
+port_label VBND metal1 [expr {$bar_left}] $y(bnd0) [expr {$bar_left + 0.2}] $bnd_bar_top
+port_label VBPD metal1 [expr {$bar_left_p}] [expr {$y(sp1) + 0.14}] [expr {$bar_left_p + 0.2}] $y(bpd1)
+port_label VDD metal1 $cell_left $y(vdd0) [expr {$cell_left + 0.2}] $y(vdd1)
+port_label VSS metal1 $cell_left $y(vss0) [expr {$cell_left + 0.2}] $y(vss1)
+
+# Write
+
+select top cell
+puts "delay_line: [format %.2f [expr {$cell_right - $cell_left}]] x [format %.2f [expr {$y(top) - $y(bnd0)}]] um, column pitch $pitch um"
+save delay_line
+writeall force
+gds write delay_line.gds
+quit -noprompt
