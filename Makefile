@@ -73,10 +73,15 @@ mc-%: build/spiceinit/.spiceinit build/xschem/delay_line.spice build/xschem/impu
 
 # drawn delay line: batch Magic with the kit's generators, GDS under build/layout
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout
+.PHONY: layout layout-plot
 layout: build/layout/delay_line.gds
 build/layout/delay_line.gds: layout/delay_line.tcl layout/geometry.tcl build/xschem/delay_line.spice
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/delay_line.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -E '^delay_line:|rror' $(@D)/magic.log || true
 	@test -s $@
+
+# picture of the drawn cell for doc/notes/layout.md
+PYTHON_EXE ?= python3
+layout-plot: build/layout/delay_line.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/delay_line_layout.png
