@@ -76,12 +76,15 @@ set y(sp1)  [snap [expr {$y(sp0) + [finger $starver_p]}]]
 set y(bpd1) [snap [expr {$y(sp1) + 0.40}]]
 set y(top)  [snap [expr {$y(bpd1) + 0.4}]]
 
-# one track a stage over each starver row
-set pitch_n [snap [expr {max(0.44, ($y(sn1) - $y(sn0) - 0.6) / ($stages - 1))}]]
-set pitch_p [snap [expr {max(0.44, min(1.0, ($y(sp1) - $y(sp0) - 0.6) / ($stages - 1)))}]]
+# One track a stage joins the two halves of each starver. The tracks spread
+# over the starvers and the logic row next to them, because their coupling to
+# each other at minimum pitch added about 40 fF to every starved node and took
+# most of the starving away at low VTUNE.
+set pitch_n [snap [expr {max(0.44, ($y(nt) - $y(sn0) - 0.75) / ($stages - 1))}]]
+set pitch_p [snap [expr {max(0.44, ($y(sp1) - $y(pb) - 0.7) / ($stages - 1))}]]
 for {set s 1} {$s <= $stages} {incr s} {
     set track_n($s) [snap [expr {$y(sn0) + 0.3 + ($s - 1) * $pitch_n}]]
-    set track_p($s) [snap [expr {$y(sp0) + 0.3 + ($s - 1) * $pitch_p}]]
+    set track_p($s) [snap [expr {$y(pb) + 0.4 + ($s - 1) * $pitch_p}]]
 }
 
 # Horizontal plan of one column
@@ -120,9 +123,11 @@ proc center_x {slot dev} {
 }
 
 # starver halves: the left half drains below the switch, the replica sits in
-# the channel under the static inverter's source strip
+# the channel under the static inverter's source strip, and the right half
+# drains under the last buffer's source strip, where metal2 passes the logic row
 set x(nn) [strip_x I $switch_n 0]
 set x(ch) [strip_x O $static_n 0]
+set x(right_drain) [strip_x B $buffer_bn 0]
 foreach {kind dev rep} [list n $starver_n $replica_n p $starver_p $replica_p] {
     set half [dict create w [expr {[dict get $dev w] / 2.0}] l [dict get $dev l] ng [expr {[dict get $dev ng] / 2}]]
     set halfdev($kind) $half
@@ -134,7 +139,8 @@ foreach {kind dev rep} [list n $starver_n $replica_n p $starver_p $replica_p] {
     if {$rep_start - $left_end < 0.6} {error "starver half too wide for the replica channel"}
     set x(${kind}rep) [snap [expr {$x(ch) + [strip_pitch $rep] / 2.0}]]
     set rep_end [expr {$x(ch) + [strip_pitch $rep] + 0.15}]
-    set x(${kind}right) [snap [expr {$rep_end + 0.84 + $nfh * $pitch / 2.0}]]
+    set x(${kind}right) [snap [expr {$x(right_drain) - (1 - $nfh / 2.0) * $pitch}]]
+    if {$x(${kind}right) - $nfh * $pitch / 2.0 - 0.15 - $rep_end < 0.6} {error "starver half meets the replica"}
     set x(${kind}right_end) [expr {$x(${kind}right) + $nfh * $pitch / 2.0 + 0.15}]
     set x(${kind}left_start) [expr {$x(${kind}left) - $nfh * $pitch / 2.0 - 0.15}]
 }
