@@ -320,6 +320,15 @@ strip_via $xr $y(sn0) [expr {$y(sn0) + [finger $replica_n]}] up
 strip_via $xr [expr {$y(sp1) - [finger $replica_p]}] $y(sp1) down
 via_pad $xr [snap [expr {($y(sp1) + 0.14 + $y(bpd1)) / 2.0}]]
 
+# The replica's metal2 runs beside the centre stage's output, so every other
+# column gets the same line on VSS to keep the outputs' wiring equal.
+for {set c 1} {$c <= $stages} {incr c} {
+    if {$c == $centre} {continue}
+    set xr [expr {[column_x $c] + $x(ch)}]
+    rect metal2 [expr {$xr - 0.1}] [expr {$y(sn0) + 0.07}] [expr {$xr + 0.1}] [expr {$y(sp1) - 0.2}]
+    strip_via $xr [expr {$y(nt) - [finger $static_n]}] $y(nt)
+}
+
 # Bias rails of the array
 
 set bar_left [expr {[column_x 1] + $x(nleft_start) - 0.3}]
