@@ -1,0 +1,166 @@
+# delay_line layout
+
+The delay line is drawn by `layout/delay_line.tcl`, which batch Magic runs with the kit's rcfile
+(`make layout`). Every transistor and both MIM capacitors come from the kit's generators, and the
+script draws only wiring, taps, well and labels. It reads every device size from the schematic's
+netlist (`build/xschem/delay_line.spice`), so a resize there redraws the cell. Widths, lengths
+and finger counts follow the netlist. Starvers need 2 or 4 fingers, logic devices at most 2, and
+every stage must match stage 1, otherwise the script stops with a message. The connections of the
+bias block are drawn by hand in the script's bias section, so moving a clamp to the other rail
+needs an edit there, and LVS will refuse the old drawing until it is made.
+
+The cell is 180.8 x 36.0 um (6501 um2), of which the two 20 x 20 um decoupling capacitors and the
+bias block take the right 61 um.
+
+![delay_line layout](../plots/delay_line_layout.png)
+
+## Floor plan
+
+The eleven stages (ten taps and the dummy stage 11) stand side by side in columns at a 10.1 um
+pitch, stage 1 on the left. A column holds one stage's logic and two starver halves, and the rows
+run across the whole array:
+
+| row, bottom to top | y (um) | contents |
+|---|---|---|
+| VBND bar | 0.20 to 0.46 | Metal1 on every NMOS starver gate contact |
+| NMOS starvers | 0.60 to 5.60 | two 2-finger halves a column, the NMOS replica in column 6 |
+| VSS rail | 6.10 to 7.10 | Metal1 over a p+ substrate tap |
+| lower logic row | 7.50 to 12.05 | switch NMOS on its own source strap, static NMOS, both tap buffer NMOS |
+| gate gap | 12.05 to 14.43 | poly links from each NMOS gate to the PMOS gate above, three routing lines |
+| upper logic row | 14.43 to 21.49 | keeper, switch PMOS on its source strap, static PMOS, both tap buffer PMOS |
+| VDD rail | 21.85 to 22.85 | Metal1 over an n+ well tap |
+| PMOS starvers | 23.35 to 35.35 | two 2-finger halves a column, the PMOS replica in column 6 |
+| VBPD bar | 35.49 to 35.75 | Metal1 on every PMOS starver gate contact |
+
+The NMOS and PMOS of each inverter sit one above the other with their gates joined in poly across
+the gap, and their drains joined by a Metal2 line. In the gap, the line nearest the NMOS row (y1)
+takes each drain to the next inverter's gate, the middle line (y2) carries the static output to
+the next column in Metal3, and the top line (y3) carries PDB to every keeper in Metal3. Metal1 is
+used for device straps, rails and bars, Metal2 runs vertically and Metal3 horizontally. Metal5 and
+TopMetal1 appear only at the capacitors.
+
+To the right of the array sit the tap 11 load inverter, the PD inverter, the VBND and VBPD clamps
+and the VTUNE pass gate, each as an NMOS and PMOS pair in the logic rows, and then the capacitors.
+CBND's top plate reaches the VBND bar through a TopMetal1 strap and a via stack, and CBPD's top
+plate goes to the VDD rail the same way beside it.
+
+## Common centroid
+
+Each stage's starver (4 fingers, NMOS and PMOS alike) is split into two halves. Column c holds the
+left half of stage c and the right half of stage 12 - c, so stage 3, for example, has a half in
+column 3 and one in column 9, and stage 6 has both in column 6. Every stage's starver therefore has
+its centroid on the centre of the array, and a linear gradient along the row shifts all stages
+alike. The replicas sit between the two halves of column 6, within 0.4 um of that centre.
+
+The two halves of a stage meet on a Metal3 track of their own. Every track runs the full width of
+the array, whatever the distance between its halves, so that every starved node carries the same
+wire. The left half also drops in Metal2 to its own switch's source strap. The NMOS tracks are
+spread over the starvers and the lower logic row (1.075 um pitch), and the PMOS tracks over the
+starvers and the upper logic row (2.0 um pitch); see the failures below for why.
+
+The replica's drain runs the whole column height in Metal2 beside the static inverter's output.
+Every other column gets the same Metal2 line, tied to VSS, so that all ten outputs see the same
+wiring.
+
+## Dummies
+
+Every row of matched devices ends in a dummy at both sides: a starver half in each starver row
+and a switch-sized device in each logic row, placed where the next column's device would be.
+Their gates, sources and drains are covered in Metal1 down to their own rail (VSS for NMOS, VDD
+for PMOS), so they never conduct. The LVS comparison drops them as shorted devices, and no
+schematic change is needed. They stay in the extracted netlist, where all their terminals sit on
+one rail.
+
+## Ports
+
+| port | layer | place |
+|---|---|---|
+| TIN | Metal3 | left edge, y = 13.21 um |
+| VTUNE | Metal1 | bias block, y1 line |
+| PD | Metal1 | bias block, y2 line |
+| TAP1 to TAP10 | Metal2 | drain line of each column's last buffer, x = 8.92 + 10.1 (k - 1) um |
+| VBND, VBPD | Metal1 | left end of their bars |
+| VDD, VSS | Metal1 | left end of their rails |
+
+## Checks
+
+`signoff run signoff/delay_line.toml` on the last commit: DRC clean in the kit's KLayout deck
+(one thread, density and antenna rules not run), LVS match ("Circuits match uniquely", 150
+devices a side after merging), extraction (capacitance only) and the row below, SIGNOFF PASS.
+`signoff extract signoff/delay_line.toml delay_line` shows the LVS match alone in a few seconds.
+
+Extracted wiring capacitance of the main nets, summed over every capacitor that touches the net
+(coupling included), from that run:
+
+| net | fF | notes |
+|---|---|---|
+| TAP1 to TAP10 | 2.15 to 2.30 | inside the cell only; the route to impulse_gen is outside |
+| out (stage output) | 9.84 | every stage alike |
+| xb (starved output) | 5.0 to 5.4 | |
+| nn (NMOS starved node) | 16.8 to 18.3 | stages 2 to 10; 14.8 for stage 1 and 16.9 for stage 11, on the edge tracks |
+| np (PMOS starved node) | 19.3 to 21.1 | stages 2 to 10; 24.2 for stage 1 |
+| VBND | 50 | besides the 0.6 pF capacitor |
+| VBPD | 65 | besides the 0.6 pF capacitor |
+| whole cell | 605 | signoff figure delay_line.wiring_fF |
+
+Stages 1 and 11 have the edge tracks, which have one neighbour instead of two. Neither stage's
+delay enters a tap spacing (tap 1 to tap 2 is stage 2), so we placed the tracks in stage order.
+
+## Stage delay row
+
+The configuration's one row is the mean stage delay at VTUNE = VDD, at most 90 ps, measured by
+`benches/delay_line_alone.sp` as the time from TAP1 to TAP10 on the rising edge over nine (stages
+2 to 10). TIN is driven through 50 ohm with 50 ps edges and VTUNE through 1 kohm. Each tap drives
+an inverter of 4.6 um PMOS and 3.5 um NMOS at 0.13 um, which is the gate area and split of
+impulse_gen's A input, in place of the impulse generator itself.
+
+| corner | extracted (ps) | schematic (ps) |
+|---|---|---|
+| typical | 52.8 | 55.3 |
+| slow_hot | 84.2 | 86.4 |
+| fast_cold | 34.9 | 37.3 |
+
+Extracted figures come from the `signoff run` above, schematic ones from `signoff sim
+signoff/delay_line.toml alone --corner CORNER --schematic`. The deck runs 1.8 ns and took about
+20 s a corner.
+
+## Extracted against schematic at low VTUNE
+
+At VTUNE = VDD the extracted stage is about 2.5 ps faster than the schematic. At lower VTUNE the
+gap is much wider: at typical with VTUNE = 0.5 V the extracted stage takes 97.4 ps and the
+schematic 119.2 ps (the same deck with VTUNE set by a parameter, run in a scratch copy of the
+configuration). Most of it is not wiring. Magic writes every extracted device with
+`pre_layout=0`, which makes the kit's model drop its own estimate of gate overlap and contact
+fringe capacitance (it shortens lov and dlq), on the assumption that the extraction adds them.
+Magic's extraction here adds wiring only. The starved nodes' wiring is worth 9 ps of it (106.7 ps
+with their capacitors removed). With every wiring capacitor removed, the extracted
+netlist gives 94.0 ps with `pre_layout=0` and 131.7 ps with `pre_layout=1`. Note that the 100 ps
+setting of every corner (benches/tuning.inc) will move down once the top level simulates the
+extracted delay line, and the slow end of the tuning range will shrink with it.
+
+## Failures met
+
+**Metal1 area (M1.d), 16 errors.** A single-finger gate reached only from its PMOS side leaves a
+0.26 x 0.16 um contact pad on its NMOS side, and the via pad on the 0.3 um drain of MNPD was
+0.3 x 0.21 um, both under the 0.09 um2 minimum. Lone pads are now drawn 0.6 um wide, and a via pad
+on a narrow strip grows away from the gate contacts.
+
+**Metal2 endcap of Via1 (M2.c1), 1 error.** The replica's Metal2 line ended flush with its via on
+the VBPD bar. It now runs 0.05 um past the via.
+
+**Starved-node tracks at minimum pitch.** The first cut packed the eleven NMOS tracks over the
+NMOS starvers at 0.44 um pitch. Each starved node then carried 46 fF of wiring, 20 fF of it to
+each neighbouring track, and at typical with VTUNE = 0.5 V the stage took 81.4 ps, against 106.1
+ps with those capacitors removed from the same extraction. The node holds the charge that the
+switch dumps before the starver limits the current, so its capacitance takes the starving away at
+low VTUNE. The tracks now spread over the logic rows as well, which brought the NMOS nodes to
+16.8 to 18.3 fF and the stage to 96.9 ps. The PMOS nodes went from 24 to about 19.5 fF, most of
+it to VDD along the starver's own drain strips.
+
+**Unequal stage outputs.** The replica's Metal2 line beside stage 6's output added 1.3 fF there
+(9.84 against 8.51 fF). The VSS line in every other column evens it out.
+
+## Not covered
+
+Only the rising edge is measured. The falling edge, mismatch, slow_cold and fast_hot were not run
+on the extracted cell, and the top level still simulates the schematic of delay_line.
