@@ -338,12 +338,10 @@ set bar_left_p [expr {[column_x 1] + $x(pleft_start) - 0.3}]
 set bar_right_p [expr {[column_x $stages] + $x(pright_end) + 0.6}]
 rect metal1 $bar_left_p [expr {$y(sp1) + 0.14}] $bar_right_p $y(bpd1)
 
+set x1 [expr {[column_x 1] + $x(nn) - 0.3}]
+set x2 [expr {[column_x $stages] + $x(right_drain) + 0.3}]
 for {set s 1} {$s <= $stages} {incr s} {
-    set x1 [expr {[column_x 1] + $x(nleft) - 0.3}]
-    set x2 [expr {[column_x $stages] + $x(nright) + 0.3}]
     rect metal3 $x1 [expr {$track_n($s) - 0.1}] $x2 [expr {$track_n($s) + 0.1}]
-    set x1 [expr {[column_x 1] + $x(pleft) - 0.3}]
-    set x2 [expr {[column_x $stages] + $x(pright) + 0.3}]
     rect metal3 $x1 [expr {$track_p($s) - 0.1}] $x2 [expr {$track_p($s) + 0.1}]
 }
 
