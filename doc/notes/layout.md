@@ -162,5 +162,11 @@ it to VDD along the starver's own drain strips.
 
 ## Not covered
 
-Only the rising edge is measured. The falling edge, mismatch, slow_cold and fast_hot were not run
-on the extracted cell, and the top level still simulates the schematic of delay_line.
+The row measures the rising edge only. A scratch copy of the deck with a 1.2 ns trigger pulse also
+timed the falling edge at VTUNE = VDD: 59.4 ps extracted against 64.1 ps on the schematic at
+typical, and 94.7 against 99.9 ps at slow_hot. Mismatch, slow_cold and fast_hot were not run on
+the extracted cell, and the top level still simulates the schematic of delay_line.
+
+The script was also run on two edited copies of the netlist (starvers at 24/0.5 and 40/0.3 um with
+wider switch, static and buffer devices, and a second one with 2-finger NMOS starvers and
+2-finger tap buffers), and both came out DRC clean with an LVS match.
