@@ -157,6 +157,11 @@ low VTUNE. The tracks now spread over the logic rows as well, which brought the 
 16.8 to 18.3 fF and the stage to 96.9 ps. The PMOS nodes went from 24 to about 19.5 fF, most of
 it to VDD along the starver's own drain strips.
 
+**Track ends (M3.c1), found on a resize trial.** With 2-finger starvers each half has one finger
+on each side of its drain, so the drain sits off the half's centre, and the tracks, which ended
+0.3 um past the centres, left the last via2 without its Metal3 endcap. The tracks now end 0.3 um
+past the drains.
+
 **Unequal stage outputs.** The replica's Metal2 line beside stage 6's output added 1.3 fF there
 (9.84 against 8.51 fF). The VSS line in every other column evens it out.
 
