@@ -30,7 +30,7 @@ build/spiceinit/.spiceinit:
 # written to benches/tuning.inc, which is committed. CI only checks the table.
 TUNE_CORNERS := typical,slow_hot,slow_cold,fast_cold,fast_hot
 
-tune: netlist
+tune: netlist layout
 	@mkdir -p build/tune
 	set -o pipefail; signoff sim benches/tune.toml tap_search --corner $(TUNE_CORNERS) -j 5 --out build/tune/signoff \
 	  | tee build/tune/search.txt
@@ -39,7 +39,7 @@ tune: netlist
 
 # The crossings of the ranges, each with its own VTUNE, outside CI; the
 # figures go by hand into doc/notes/crossings.md
-crossings: netlist
+crossings: netlist layout
 	tclsh benches/crossings.tcl build/crossings fast_hot_low slow_hot_bcs fast_cold_wcs
 
 # PRBS stimulus, generated and committed
@@ -51,7 +51,7 @@ test:
 	tclsh tests/run.tcl
 
 # the whole check that CI runs
-check: test netlist
+check: test netlist layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
@@ -60,13 +60,13 @@ check: test netlist
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
 # the main job: the whole transmitter with the PRBS at one corner, and its plot
-prbs: netlist
+prbs: netlist layout
 	signoff sim signoff/artpulse.toml prbs_ook --corner $(CORNER)
 	signoff sim signoff/artpulse.toml prbs_ppm --corner $(CORNER)
 	tclsh benches/plot.tcl $(CORNER) build/plots/prbs_$(CORNER).png
 
 # one bench at one corner while designing: make sim BENCH=impulse CORNER=slow_hot
-sim: netlist
+sim: netlist layout
 	@test -n "$(BENCH)" || { echo "error: name the bench, as in make sim BENCH=impulse CORNER=slow_hot" >&2; exit 2; }
 	signoff sim signoff/artpulse.toml $(BENCH) --corner $(CORNER)
 

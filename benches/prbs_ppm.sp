@@ -2,6 +2,7 @@
 
 .include harness.inc
 .include tuning.inc
+.include awake.inc
 .include doublet.inc
 .include prbs_stimulus.inc
 

@@ -2,6 +2,7 @@
 
 .include harness.inc
 .include tuning.inc
+.include awake.inc
 
 * Period 0 lets the first edge through with every tap off, the odd taps fire
 * in period 1 and the even taps in period 2, all positive, so that neighbouring

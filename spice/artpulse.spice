@@ -44,6 +44,7 @@ xbias IREF PD vbn vbnc vbp vbpc VDD VSS bias_mirror
 * Estimated from the floor plan: the delay line runs along the line with a
 * 30 um tap pitch, the bias rails and tuned bias span all ten taps (about 300 um
 * at 0.2 fF/um), and each tap to its impulse generator and source is short.
+* The drawn delay line brings its own tap wiring, extracted.
 xwtout tout VSS cparasitic c=15f
 xwt1 t1 VSS cparasitic c=20f
 xwt2 t2 VSS cparasitic c=20f
@@ -61,16 +62,6 @@ xwvbn vbn VSS cparasitic c=60f
 xwvbnc vbnc VSS cparasitic c=60f
 xwvbp vbp VSS cparasitic c=60f
 xwvbpc vbpc VSS cparasitic c=60f
-xwtap1 tap1 VSS cparasitic c=5f
-xwtap2 tap2 VSS cparasitic c=5f
-xwtap3 tap3 VSS cparasitic c=5f
-xwtap4 tap4 VSS cparasitic c=5f
-xwtap5 tap5 VSS cparasitic c=5f
-xwtap6 tap6 VSS cparasitic c=5f
-xwtap7 tap7 VSS cparasitic c=5f
-xwtap8 tap8 VSS cparasitic c=5f
-xwtap9 tap9 VSS cparasitic c=5f
-xwtap10 tap10 VSS cparasitic c=5f
 xwpg1 pg1 VSS cparasitic c=8f
 xwng1 ng1 VSS cparasitic c=8f
 xwpg2 pg2 VSS cparasitic c=8f
