@@ -116,3 +116,139 @@ covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse
        the low time must be at least 1.0 ns and 500 MHz is the highest rate at 50% duty.
      - Block bench ``ppm_splitter_500mhz`` at the shortest allowed low time (1.0 ns) at
        typical: no slot error in 25 symbols. The corners of that case are not run yet.
+
+Review of release 0.1
+---------------------
+
+Release 0.1 was reviewed from its netlists, its notes and the waveforms and figures of a whole
+clean-clone run, and the plan was revised (cases D1 to D11). The revision was read once more
+(cases N1 to N6). Figures below are from the schematic unless they say extracted, and each
+names the run that made it. Figures of the whole sign-off run are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - At slow_cold the IREF pin sat at 1.03 V of 1.08 V, because the power-down switch in
+       series with the reference diode dropped 0.57 V, and the bench's mirror gave 28.6 uA.
+     - serious
+     - The reference diode stays on the pin and the power-down switch moved into its gate
+       connection, with a footer under the NMOS mirrors (``doc/notes/bias_mirror.md``).
+     - Project row ``iref_headroom`` (VDD less the pin at least 0.35 V) from the ``impulse``
+       bench at every corner. The block bench put the pin 0.52 to 0.90 V below VDD.
+   * - D2
+     - The pulse was formed before four tapers and shrank in each, so slow_hot's 100 ps
+       setting gave no pulse, and the width did not track the stage.
+     - serious
+     - The pulse is formed in the output stage from two full-swing steps, each through its
+       own taper, with a width delay built as a scaled delay stage on VBND and VBPD
+       (``doc/notes/impulse_gen.md``).
+     - Project row ``gate_width_share`` (narrowest gate pulse over the spacing, at least 0.6)
+       from the ``impulse`` bench at every corner. The gate pulse is wider than the plan's
+       70%, because a narrower one lost peak at slow_hot; that end is listed as open.
+   * - D3
+     - Every bench held VTUNE at the typical 0.56 V.
+     - serious
+     - ``benches/tuning.inc`` holds each corner's 100 ps setting, found by ``make tune`` and
+       picked by the corner's supply and temperature.
+     - Rows ``tap_delay`` and ``tap_delay_tuning`` at every corner, measured at the table's
+       value, so a stale table fails.
+   * - D4
+     - CI took about 620 core-minutes.
+     - serious
+     - No search in CI, the mismatch parts on the core without the line in one period,
+       ``ppm_range`` on the splitter and delay line alone, shorter ``energy`` and ``wakeup``
+       decks (``doc/notes/ci_time.md``).
+     - The time of each bench in a whole run, recorded in ``doc/notes/ci_time.md``.
+   * - D5
+     - 28 of 30 parts read 4.0 to 13.6 ps of spacing sigma, most with odd spacings short.
+     - serious
+     - The odd-and-even lean is tap-path mismatch of the first parts' draws, not the circuit
+       or the generator (``doc/notes/mismatch.md``). The delay line was resized with every
+       timing device at 0.5 um2 of gate or more: 1.07 to 2.27 ps alone (``make mc-delay_line``).
+     - ``make mc-delay_line`` and ``make mc-impulse_gen`` (30 seeds), then row
+       ``tap_spacing_sigma`` on the extracted delay line.
+   * - D6
+     - The energy bench took a 3.5 pJ credit for the current that VTERM takes back.
+     - serious
+     - Each supply counts the energy it delivers, power flowing back counting zero, for all
+       taps positive and all taps negative, and the costlier program is the figure.
+     - Row ``ook_energy`` at typical.
+   * - D7
+     - Power-down drew 6.2 uA at fast_hot, 4 uA of it in the tapers.
+     - minor
+     - The generator has a PD input and holds both devices of every output stack off; the
+       bias mirror has a footer. Ten generators draw 2.91 uA at fast_hot on their own bench.
+     - Row ``powerdown_current`` at every corner.
+   * - D8
+     - Wake-up took 132 ns at slow_cold.
+     - minor
+     - The bias rails now settle within 46 ns at every corner on the block bench. The
+       whole-transmitter figure is set by the delay line's VBPD, which starts at VDD and is
+       pulled down by the 1/40 replica alone (``doc/notes/top_level.md``).
+     - Row ``wakeup_time`` at every corner.
+   * - D9
+     - The idle tap is 184 fF at slow_hot with wiring, and the tap current spread from 4.11 to
+       4.87 mA because the replicas' fingers did not match the taps'.
+     - minor
+     - Replicas built from the tap's own fingers at 1/100, with self-cascoded mirrors:
+       3.63 to 4.26 mA over corners and line swing on the block bench.
+     - ``impulse`` bench at every corner (peak rows). The tap capacitance and the cascode
+       bias at slow_hot are listed as open.
+   * - D10
+     - Every pulse ends in a spike of its own polarity, so tap 10 peaked 31 to 44% above tap 1.
+     - serious
+     - Not fixed yet. A half-size dummy switch would add 40 to 70 fF to the idle tap at
+       slow_hot, because the off PMOS cascode conducts from the line side at rest.
+     - Project row ``peak_ratio`` (at most 1.2) at every corner.
+   * - D11
+     - The polarities differed in amplitude and delay at the fast corners.
+     - minor
+     - The two sides are built as mirror images from one true and complement pair. The
+       source's own positive-less-negative delay grows at the fast corners while the gates'
+       skew shrinks, so no single trim fits every corner yet.
+     - ``impulse`` bench prints ``polarity_skew_ps`` and ``polarity_ratio`` at every corner;
+       row ``polarity_skew`` holds typical.
+   * - N1
+     - The stage's slow falling edge ate the trigger's low time at 500 MHz.
+     - serious
+     - The PMOS starver now carries the NMOS starver's current (it carried twice), with wider
+       switches: fall less rise is within 15 ps at four corners, +25.9 ps at slow_cold.
+     - A 500 MHz PPM run at slow_hot with every tap enabled, listed as open.
+   * - N2
+     - The CI table left out the PRBS benches, the faults and the drawn core.
+     - serious
+     - As D4.
+     - As D4.
+   * - N3
+     - With delivered energy counted, 16 pJ was out of reach and the new generator has two
+       tapers a firing.
+     - serious
+     - Design target 18 pJ; EN and POL hold the idle polarity's tapers still. The new
+       generator costs 1.21 pJ (PG) and 1.03 pJ (NG) a firing at typical, more than release
+       0.1's, and the resized delay line 2.42 pJ a trigger.
+     - Row ``ook_energy`` at typical.
+   * - N4
+     - A sequencer raising GATE on a rising TRIG edge would fire a late first edge.
+     - serious
+     - Already handled by case P1.
+     - ``prbs_ook`` and ``prbs_ppm`` open GATE while TRIG is high.
+   * - N5
+     - A width delay copying only the starved half of a stage drifts from 60% to 80% over
+       corners.
+     - minor
+     - The width delay is a whole stage, scaled, on VBND and VBPD.
+     - Row ``gate_width_share`` at every corner.
+   * - N6
+     - The crossing fast and hot at low supply shares slow_hot's supply and temperature.
+     - minor
+     - The table covers the five corners only, its generator refuses two corners with one
+       pair, and every other condition passes ``vtune_set`` after its own search
+       (``benches/crossings.toml``).
+     - ``tests/test_benches.tcl`` (case ``tuning_table_shared_pair``), and ``make crossings``.

@@ -72,26 +72,30 @@ pulses: 21.9 pJ from VDD, -3.5 pJ from VTERM (which takes back the positive puls
 ## Using it
 
 The project needs the `signoff` command (the sign-off tool installed on this machine), ngspice 45,
-xschem, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. On a fresh machine:
+xschem, Magic, netgen, KLayout, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. On a fresh machine:
 
 ```
 make prbs            # the whole transmitter with a 32-bit PRBS in OOK and PPM at typical,
                      # printing the slot check and writing build/plots/prbs_typical.png
-make check           # the tests: measurement scripts, netlists, signoff run on every configuration
-                     # (well over an hour on eight cores)
+make check           # the tests: measurement scripts, netlists, layout, signoff run on every
+                     # configuration (see doc/notes/ci_time.md for its length)
 ```
 
 `make sim BENCH=impulse CORNER=slow_hot` runs one bench at one corner, and `make block-NAME` runs a
-block testbench from `benches/blocks/` at typical.
+block testbench from `benches/blocks/` at typical. Outside CI, `make tune` finds each corner's
+100 ps setting and rewrites `benches/tuning.inc`, `make crossings` runs the crossings of the
+ranges with their own VTUNE, `make mc-delay_line` and `make mc-impulse_gen` run 30 fixed-seed
+Monte Carlo parts of one block alone, and `make layout` draws the delay line into `build/layout/`.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, netlisted into `build/xschem/` |
-| `spice/` | the line (`line10`) and the top level (`artpulse`) with estimated wire loads |
-| `benches/` | ngspice testbenches of the specification's rows and their Tcl measurements |
-| `benches/blocks/` | block testbenches, run by hand |
-| `tests/` | tests of the measurement scripts (`tclsh tests/run.tcl`) |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design review table and design notes |
+| `layout/` | the Magic Tcl script that draws the delay line |
+| `spice/` | the line (`line10`) and the top level (`artpulse`, the core `artpulse_core` and the line) with estimated wire loads |
+| `benches/` | ngspice testbenches of the specification's rows, their Tcl measurements, the tuning table and its search |
+| `benches/blocks/` | block testbenches and the Monte Carlo script, run by hand |
+| `tests/` | tests of the measurement scripts (`tclsh tests/run.tcl`), their inputs, and the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
+| `doc/` | design review table, design notes and plots |

@@ -1,10 +1,44 @@
 # Top level and testbenches
 
-The top level (`spice/artpulse.spice`) joins the five leaf cells, the line (`spice/line10.spice`)
-and the estimated wire loads, which are the kit's `cparasitic` so they follow the capacitance
-corner. The benches drive the pins through 50 ohm (TRIG, DATA, GATE) or 1 kohm (static pins and
-the tuning inputs) with 50 ps edges, load OUT with the 50 ohm antenna to VTERM, and feed IREF from
-a PMOS mirror on its own supply (`benches/harness.inc`).
+The top level (`spice/artpulse.spice`) is the drawn core (`artpulse_core`: the five leaf cells and
+the estimated wire loads between them, which are the kit's `cparasitic` so they follow the
+capacitance corner) and the line around it (`spice/line10.spice`). The delay line is simulated
+as extracted from its layout, so its own tap wiring comes from the extraction. The benches drive
+the pins through 50 ohm (TRIG, DATA, GATE) or 1 kohm (static pins and the tuning inputs) with
+50 ps edges, load OUT with the 50 ohm antenna to VTERM, and feed IREF from a PMOS mirror on its
+own supply (`benches/supplies.inc`, `benches/harness.inc`).
+
+## Each corner's 100 ps setting
+
+Every bench takes VTUNE from `benches/tuning.inc`, which holds one value a corner and picks it
+by the corner's supply and temperature in a behavioural source. Any other condition gets 0 V
+(no tap fires, so every pulse measurement fails) unless the run sets `vtune_set`, as the
+crossings and the tap search do. `make tune` runs the secant search of `benches/tap_timing.tcl`
+at the five corners, one job each (`benches/tune.toml`, outside CI), and rewrites the table.
+The search starts from the table's value and stops within 0.3 ps of 100 ps, so a current table
+costs one transient a corner. In CI `tap_timing` runs the same deck once at the table's value,
+so a stale table fails `tap_delay`.
+
+## Mismatch deck
+
+`tap_mismatch` runs the core without the line: each source drives 25 ohm to VTERM (the line seen
+both ways) and every tap fires in one period. The line adds one section to every tap of every
+part alike, so the spacing sigma is the core's. The core follows the bench's reference in both
+decks, so a seed draws the same devices in both. With release 0.1's cells at typical, seeds 1
+and 2 read 8.33 and 6.45 ps on the whole transmitter (3.6 minutes a part) and 8.31 and 6.91 ps
+on the core deck (1.6 minutes a part), both from `signoff sim ... --samples 2`. At reltol 1e-3
+the whole-transmitter deck moved seed 2 by 0.86 ps, so the mismatch runs stay at 1e-4.
+
+## Operating point of an awake bench
+
+With release 0.2's bias mirror and impulse generator, the operating point of the whole
+transmitter with PD low fails at slow_cold: gmin stepping, source stepping and the transient
+operating point all give up, the bias mirror alone fails the same way, and neither nodesets on
+the reference nor a 1 Gohm shunt on the boost copies' nodes helped. A shunt of 1 Gohm on every
+node (`.option rshunt=1e9`, `benches/awake.inc`) lets it converge. In power-down at fast_hot the
+shunt added 1.17 uA (7.04 against 5.87 uA, `signoff sim ... powerdown --corner fast_hot`, with
+and without), so the power-down and wake-up benches, which start with PD high and converge
+without it, leave it out. In an awake bench it adds about 0.01 pJ to a 10 ns period.
 
 ## Line section
 
@@ -51,6 +85,24 @@ convergence margin. The wake-up bench at reltol 1e-3 stopped with 'timestep too 
 slow_cold, so it stays at 1e-4.
 
 ## Design failures
+
+The merged release 0.2 cells at slow_cold stopped every awake bench at its operating point (see
+above). The benches that start awake now include the shunt.
+
+The whole-transmitter wake-up at typical fired its first pulse 12 ns after PD fell and then none
+until 52 ns (`wakeup` deck cut to 60 ns, internal nodes saved). Tap 1 stays high after the first
+pulse because the stage's falling edge waits for the delay line's VBPD. In power-down VBPD sits
+at VDD, and after PD falls only the replica's 1/40 current pulls it down through 0.6 pF of MIM
+and the starver gates, which took until about 90 ns to come within 5% on the delay line's own
+block bench. Holding VBPD at VSS in power-down instead let the diode pull it up in a few
+nanoseconds, and the taps toggled from the first period on the block bench, but the whole
+transmitter then drew 147 uA in power-down at fast_hot (VBPD at 0.10 V), so the clamp went back
+to VDD and the row stays open. The drawn delay line also places that clamp by hand.
+
+A narrower width delay (starvers 12/0.4 and 28/0.25 um) put the gate pulse at 0.86 of the
+spacing at typical, as the plan asks, but tap 1 then peaked at 78.8 mV at typical and 70.2 mV at
+slow_hot (`impulse` bench at each corner's setting from the delay-line notes). The generator's
+own sizes went back.
 
 The first bench reference, a 10/1 um PMOS mirror, gave only 28 uA at slow_cold, because the IREF
 pin sits high there and the mirror ran out of drain voltage. It is now 40/0.5 um, whose
