@@ -192,6 +192,11 @@ proc tap_timing::simulate {vtunes} {
     return [tap_timing::delays [measure::read_table [file join $folder taps.txt] {v(out) v(vterm) v(trig) v(vdd)}] 1]
 }
 
+# Each step of a search, on standard error for the command's log
+proc tap_timing::progress {vtune error} {
+    puts stderr [format "VTUNE %.5f V: mean spacing %+.2f ps from the target" $vtune [expr {$error * 1e12}]]
+}
+
 # Search
 # Secant steps on the mean spacing, one transient a step, from start and a
 # partner step above it. Each step's value is run, so the answer's spacing is
@@ -205,6 +210,7 @@ proc tap_timing::search {evaluate start} {
     set a $start
     set delays [lindex [{*}$evaluate [list $a]] 0]
     set error_a [expr {[tap_timing::mean_spacing $delays] - $target}]
+    tap_timing::progress $a $error_a
     if {abs($error_a) <= $tolerance} {
         return [list $a $delays]
     }
@@ -212,6 +218,7 @@ proc tap_timing::search {evaluate start} {
     for {set iteration 0} {$iteration < $iterations} {incr iteration} {
         set delays [lindex [{*}$evaluate [list $b]] 0]
         set error_b [expr {[tap_timing::mean_spacing $delays] - $target}]
+        tap_timing::progress $b $error_b
         if {abs($error_b) <= $tolerance} {
             return [list $b $delays]
         }

@@ -5,6 +5,9 @@ source [file join $root benches supply.tcl]
 source [file join $root benches ppm_range.tcl]
 source [file join $root benches tap_timing.tcl]
 
+# the search's progress lines belong to a command's log, not to the test output
+proc tap_timing::progress {vtune error} {}
+
 proc table_of {names columns} {
     set table [dict create names $names]
     foreach name $names column $columns {
