@@ -27,47 +27,77 @@ section (about 9 ps).
 
 ## Status
 
-This is release 0.1: every block is a first-cut transistor schematic, and the whole transmitter
-is checked at the typical corner. Only `SIGNOFF PASS` from `signoff run` is signed off. Until
+Release 0.2 is under way. Every block is a transistor schematic except the delay line, which is
+drawn by a Magic Tcl script (`layout/`), passes DRC and LVS in its own configuration
+(`signoff/delay_line.toml`) and is simulated as extracted in every bench of the transmitter.
+Every bench runs at its corner's 100 ps setting from the committed tuning table
+(`benches/tuning.inc`, `make tune`). Only `SIGNOFF PASS` from `signoff run` is signed off. Until
 then every row that is not met, and every part of the specification not built yet, stands in
 `signoff/pending` with its reason, and CI prints that list.
 
 The macro has no feedback amplifier and no self-biased block. The bias mirror starts from the
 bench's IREF, and its start-up after power-down is the wake-up row.
 
+## Pins
+
+| pin | direction | level | use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | core supply |
+| VTERM | supply | VDD/2 | line termination supply |
+| TRIG | input | CMOS | trigger at the pulse rate; its low time must be at least 1.0 ns, so 500 MHz at 50% duty is the highest rate (the splitter's rule; the 500 MHz run at slow_hot through the whole transmitter is not done yet) |
+| DATA | input | CMOS | baseband bit, changes after the rising TRIG edge |
+| MODE | input | CMOS | low for OOK, high for binary PPM |
+| GATE | input | CMOS | trigger enable |
+| PD | input | CMOS | power-down, active high |
+| EN1 to EN10, POL1 to POL10 | input | CMOS, static | tap enable and polarity (high is a positive pulse) |
+| IREF | input | 50 uA into the pin | amplitude reference; the pin sits at least 0.35 V below VDD |
+| VTUNE | input | 0 to VDD | tap spacing, set to each corner's 100 ps value |
+| VPPM | input | 0 to VDD | PPM offset |
+| OUT | output | VTERM +-100 mV | line output into the 50 ohm antenna |
+
 ## Results
 
-Figures of the schematic (every leaf cell as transistors, the line with ideal inductors, estimated
-wire loads), as printed by `signoff sim` (`make sim BENCH=NAME CORNER=CORNER`) or by the first
-`make check` on this release's cells. Nothing here comes from an extracted layout or from the
-model, neither of which exists yet. VTUNE is 0.56 V and VPPM 0.54 V at every corner unless the
-row says otherwise, so away from typical the taps are not at the 100 ps setting. CI prints the
-same figures for every corner in its `signoff run`.
+Figures of the first whole run of release 0.2 (`.ci/run` in a fresh clone of commit 880e9e9,
+doc/notes/ci_time.md), with the delay line extracted from its layout and every other block as a
+schematic, each corner at its 100 ps setting from `benches/tuning.inc`. That run had VPPM
+floating, which the next commit fixed, so its PPM offsets were those of VPPM at 0 V. A dash is a
+run that stopped at its operating point. Nothing here comes from the model, which does not exist
+yet.
 
-| row | limit | typical | other corners run | bench |
-|---|---|---|---|---|
-| OOK slot errors, 32-bit PRBS | 0 | 0 | 0 at the other four | `prbs_ook` |
-| PPM slot errors, 32-bit PRBS | 0 | 0 (offset 297 ps) | 0 at the other four (offset 187 to 492 ps) | `prbs_ppm` |
-| OOK slot errors with VPPM at 0 V | 0 | 0 | | `prbs_ook` |
-| mean tap spacing after tuning | 98 to 102 ps | 99.95 ps at VTUNE = 0.558 V | no figure at slow_cold and slow_hot, where a pulse could not be timed | `tap_timing` |
-| spacing sigma, one part | at most 5 ps | 0.71 ps without mismatch, 4.0 to 13.6 ps in 28 of 30 mismatch samples (4 under 5 ps) | | `tap_timing`, `tap_mismatch` |
-| impulse FWHM, widest of taps 1 and 10 | at most 150 ps | 131 ps | 93.6 ps fast_cold, 98.4 ps fast_hot, 177 ps slow_hot, 226 ps slow_cold | `impulse` |
-| single-tap peak, smallest | at least 80 mV | 98.7 mV | 111.6 mV fast_cold, 104.0 mV fast_hot, 79.9 mV slow_hot, 56.4 mV slow_cold | `impulse` |
-| TRIG-to-pulse delay, positive less negative | at most 10 ps | 5.6 ps | 14.6 ps fast_cold, 11.5 ps fast_hot, 1.6 ps slow_hot, 5.6 ps slow_cold | `impulse` |
-| energy per OOK pulse at 100 MHz, all taps | at most 20 pJ | 19.6 pJ | | `energy` |
-| power-down supply current | at most 2 uA | | 6.2 uA fast_hot, 0.15 uA fast_cold, 0.12 uA slow_hot, 0.004 uA slow_cold | `powerdown` |
-| wake-up to within 5% | at most 100 ns | 62.9 ns (a run before the impulse width starver was narrowed to 2.4 um) | 73.4 ns slow_hot, 132 ns slow_cold | `wakeup` |
-| PPM offset at VPPM = VDD and 0 V (stretch) | 200 ps or less, 400 ps or more | 204.6 ps, 420.6 ps | | `ppm_range` |
+| row | limit | typical | slow_hot | slow_cold | fast_cold | fast_hot | bench |
+|---|---|---|---|---|---|---|---|
+| OOK slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | - | 0 | `prbs_ook` |
+| PPM slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ppm` |
+| mean tap spacing (extracted delay line) | 98 to 102 ps | 99.71 | 99.94 | 99.91 | 100.2 | 100.2 | `tap_timing` |
+| VTUNE distance from the nearer rail | at least 0 V | 0.474 | 0.478 | 0.469 | 0.422 | 0.384 | `tap_timing` |
+| spacing sigma, 30 parts at typical | at most 5 ps | 2.17 to 5.49 ps in 24 parts, four over 5 ps, six stopped | | | | | `tap_mismatch` |
+| impulse FWHM, widest | at most 150 ps | 151.4 | 94.3 | 93.0 | - | 167.7 | `impulse` |
+| single-tap peak, smallest | at least 80 mV | 86.6 | 78.1 | 91.6 | - | 98.1 | `impulse` |
+| tap 10 over tap 1 | at most 1.2 | 1.43 | 1.24 | 1.16 | - | 1.52 | `impulse` |
+| switch-gate pulse over the spacing | at least 0.6 | 1.61 | 1.25 | 1.25 | - | 1.64 | `impulse` |
+| VDD less the IREF pin | at least 0.35 V | 0.710 | 0.549 | 0.520 | - | 0.895 | `impulse` |
+| TRIG-to-pulse delay, positive less negative | at most 10 ps at typical | 4.9 | 0.4 | 4.6 | - | 24.8 | `impulse` |
+| power-down supply current | at most 2 uA | 0.107 | 0.112 | 0.005 | 0.197 | 5.87 | `powerdown` |
+| PPM offset, VPPM at VDD and 0 V (stretch) | 200 ps or less, 400 ps or more | 204.5, 421.1 | 337.2, 757.4 | 317.4, 654.1 | 129.2, 249.7 | 147.5, 316.8 | `ppm_range` |
+
+Energy and wake-up have no figure from that run. Release 0.1's cells gave 23.2 pJ per OOK pulse
+at typical on the new count (each supply's delivered energy, all taps positive being the
+costlier program: 21.9 pJ from VDD, 1.2 pJ from IREF), from `make sim BENCH=energy` before the
+new cells were merged. The delay line alone gives a spacing sigma of 1.07 to 2.27 ps over 30
+parts (`make mc-delay_line`, doc/notes/mismatch.md). The drawn delay line passes DRC and LVS, and
+its stage at VTUNE = VDD takes 52.8, 84.2 and 34.9 ps at typical, slow_hot and fast_cold as
+extracted (`signoff run signoff/delay_line.toml`, row at most 90 ps).
 
 ![Output of the PRBS benches at typical](doc/plots/prbs_typical.png)
 
-The plot shows the output of both PRBS benches at typical over eight trigger periods, from
-`make prbs` (`benches/plot.tcl`) with the decks at reltol 1e-4. The decks now run at reltol
-1e-3 to save time (`doc/notes/top_level.md`), and gave the same slot check.
+The plot shows release 0.1's output of both PRBS benches at typical over eight trigger periods,
+from `make prbs` (`benches/plot.tcl`). It has not been drawn again for release 0.2.
 
-The energy counts the net energy from VDD and VTERM and the IREF supply, per pulse over ten
-pulses: 21.9 pJ from VDD, -3.5 pJ from VTERM (which takes back the positive pulses' current) and
-1.2 pJ from IREF. It has little margin at typical. The rows that are not met at every corner stand in `signoff/pending`.
+![The drawn delay line](doc/plots/delay_line_layout.png)
+
+The drawn delay line, from `make layout-plot`: eleven stage columns with the starvers split
+across mirrored columns, dummies at both ends of every row, the bias block and the two MIM
+capacitors on the right (doc/notes/layout.md).
 
 ## Using it
 
