@@ -61,7 +61,9 @@ Figures of the first whole run of release 0.2 (`.ci/run` in a fresh clone of com
 doc/notes/ci_time.md), with the delay line extracted from its layout and every other block as a
 schematic, each corner at its 100 ps setting from `benches/tuning.inc`. That run had VPPM
 floating, which the next commit fixed, so its PPM offsets were those of VPPM at 0 V. A dash is a
-run that stopped at its operating point. Nothing here comes from the model, which does not exist
+run that stopped at its operating point; with VPPM driven, the operating points of `prbs_ook` and
+`impulse` at fast_cold, `wakeup` at slow_cold and mismatch part 8 converged (copies of those run
+decks). Nothing here comes from the model, which does not exist
 yet.
 
 | row | limit | typical | slow_hot | slow_cold | fast_cold | fast_hot | bench |
