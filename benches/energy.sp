@@ -20,16 +20,19 @@ RPOL8 pol_src pol8 1k
 RPOL9 pol_src pol9 1k
 RPOL10 pol_src pol10 1k
 VHIGH high 0 {vdd}
-REN1 high en1 1k
-REN2 high en2 1k
-REN3 high en3 1k
-REN4 high en4 1k
-REN5 high en5 1k
-REN6 high en6 1k
-REN7 high en7 1k
-REN8 high en8 1k
-REN9 high en9 1k
-REN10 high en10 1k
+* The taps are enabled 0.5 ns into the run, because the operating point with
+* every tap enabled does not converge; edge 0 at 2 ns is not counted.
+VEN en_src 0 PWL(0 0 0.5n 0 0.55n {vdd})
+REN1 en_src en1 1k
+REN2 en_src en2 1k
+REN3 en_src en3 1k
+REN4 en_src en4 1k
+REN5 en_src en5 1k
+REN6 en_src en6 1k
+REN7 en_src en7 1k
+REN8 en_src en8 1k
+REN9 en_src en9 1k
+REN10 en_src en10 1k
 VLOW low 0 0
 
 VTRIG trig_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tp/2 - edge} {tp})
