@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= typical
 
-.PHONY: all netlist test check prbs sim stimulus tune crossings clean
+.PHONY: all netlist test check prbs sim stimulus tune crossings rate clean
 
 all: netlist
 
@@ -45,6 +45,11 @@ crossings: netlist layout
 # PRBS stimulus, generated and committed
 stimulus:
 	tclsh benches/prbs.tcl stimulus > benches/prbs_stimulus.inc
+	tclsh benches/prbs.tcl stimulus 2e-9 > benches/prbs_stimulus_500mhz.inc
+
+# PPM at 500 MHz with every tap enabled, outside CI: make rate CORNER=slow_hot
+rate: netlist layout
+	signoff sim benches/rate.toml ppm_500mhz --corner $(CORNER) --out build/rate/$(CORNER)
 
 # measurement script tests
 test:

@@ -4,12 +4,22 @@ namespace eval prbs {
     variable period 5e-9
     variable first_edge 2e-9
     variable edge 50e-12
-    variable data_delay 0.5e-9
+    # DATA moves this share of a period after the rising TRIG edge
+    variable data_share 0.1
     variable bits 32
     # GATE opens while TRIG is high in this period, to show that the first
     # symbol is neither late nor taken from a stale DATA bit
     variable gate_period 2
-    variable gate_delay 1e-9
+    variable gate_share 0.2
+}
+
+# The 500 MHz run uses the same schedule with a 2 ns period
+proc prbs::set_period {value} {
+    variable period
+    if {![string is double -strict $value] || $value < 1e-9 || $value > 100e-9} {
+        error "the trigger period must be a time from 1 ns to 100 ns in seconds, not '$value'"
+    }
+    set period $value
 }
 
 # PRBS7 (x^7 + x^6 + 1)
@@ -82,9 +92,11 @@ proc prbs::pwl_line {name node points} {
 proc prbs::stimulus {} {
     variable period
     variable edge
-    variable data_delay
+    variable data_share
     variable gate_period
-    variable gate_delay
+    variable gate_share
+    set data_delay [expr {$data_share * $period}]
+    set gate_delay [expr {$gate_share * $period}]
 
     # DATA is high before GATE opens, so a stale retimed bit would send a
     # pulse for the first symbol, which is a zero
@@ -113,5 +125,13 @@ proc prbs::stimulus {} {
 }
 
 if {[info script] eq $argv0 && [lindex $argv 0] eq "stimulus"} {
-    puts [prbs::stimulus]
+    if {[llength $argv] > 2 || [catch {
+        if {[llength $argv] == 2} {
+            prbs::set_period [lindex $argv 1]
+        }
+        puts [prbs::stimulus]
+    } message]} {
+        puts stderr [expr {[llength $argv] > 2 ? "usage: tclsh benches/prbs.tcl stimulus ?PERIOD?" : "error: $message"}]
+        exit 2
+    }
 }

@@ -16,14 +16,16 @@ VPD pd_src 0 0
 RPD pd_src pd 1k
 
 * The slot check needs the first lobe within 150 ps and above 40 mV, so this
-* deck runs at reltol 1e-3, which is 3.6 times faster than 1e-4. At typical it
-* moved the output peak by about 4% and its timing by about 11 ps.
+* deck runs at reltol 1e-3 and trtol 12 with a 100 ps step limit. On the first
+* 42 ns of prbs_ppm at typical that took 30% fewer iterations than reltol 1e-3
+* alone, and moved the doublet peaks by 3 to 8% and the first 40 mV crossing
+* by 1 to 8 ps. Reltol 1e-3 alone is 3.6 times faster than 1e-4.
 
-.tran 2p {tstop} 0 20p
+.tran 2p {tstop} 0 100p
 
 .control
 set num_threads=1
-option reltol=1e-3
+option reltol=1e-3 trtol=12
 save v(out) v(vterm) v(trig) v(xdut.xcore.tout) v(vdd)
 run
 let tout = v(xdut.xcore.tout)

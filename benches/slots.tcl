@@ -134,6 +134,14 @@ proc slots::main {mode path} {
     }
 }
 
+# A third word sets the trigger period in seconds (2e-9 for the 500 MHz run)
 if {[info script] eq $argv0} {
-    measure::main $argv 2 "tclsh benches/slots.tcl ook|ppm WAVEFORM" slots::main
+    if {[llength $argv] == 3} {
+        if {[catch {prbs::set_period [lindex $argv 2]} message]} {
+            puts stderr "error: $message"
+            exit 1
+        }
+        set argv [lrange $argv 0 1]
+    }
+    measure::main $argv 2 "tclsh benches/slots.tcl ook|ppm WAVEFORM ?PERIOD?" slots::main
 }

@@ -96,6 +96,42 @@ check prbs_stimulus_committed {
     expr {$committed eq [string trim [prbs::stimulus]]}
 } 1
 
+# The 500 MHz run: the same decoding and schedule at a 2 ns period
+
+check slots_2ns_clean {
+    lassign [render {{early 1 0.09} {late 1 0.09} {none 1 0} {late 1 0.09}} 2e-9 0.8e-9] times values triggers
+    dict get [slots::decode [slots::lobes $times $values $triggers 2e-9] {early late none late} 1] errors
+} 0
+check slots_2ns_wrong_slot {
+    lassign [render {{early 1 0.09} {early 1 0.09} {none 1 0} {late 1 0.09}} 2e-9 0.8e-9] times values triggers
+    dict get [slots::decode [slots::lobes $times $values $triggers 2e-9] {early late none late} 1] errors
+} 1
+check prbs_period_garbled {fails {prbs::set_period 2ns} {from 1 ns to 100 ns}} failed
+check prbs_period_negative {fails {prbs::set_period -2e-9} {from 1 ns to 100 ns}} failed
+check prbs_stimulus_500mhz_committed {
+    set handle [open [file join $root benches prbs_stimulus_500mhz.inc]]
+    set committed [string trim [read $handle]]
+    close $handle
+    set saved $prbs::period
+    prbs::set_period 2e-9
+    set generated [string trim [prbs::stimulus]]
+    set prbs::period $saved
+    expr {$committed eq $generated}
+} 1
+check prbs_stimulus_2ns_schedule {
+    set saved $prbs::period
+    prbs::set_period 2e-9
+    set lines [split [prbs::stimulus] "\n"]
+    set prbs::period $saved
+    # TRIG high for half of 2 ns less one edge, GATE opening 0.4 ns into period 2
+    list [regexp {PULSE\(0 \{vdd\} 2e-09 5e-11 5e-11 9.5e-10 2e-09\)} [lindex $lines 1]] \
+         [regexp {6.4e-09 0 6.45e-09} [lindex $lines 3]]
+} {1 1}
+check slots_script_bad_period {
+    catch {exec tclsh [file join $root benches slots.tcl] ppm /nonexistent 2ns 2>@1} output
+    regexp {from 1 ns to 100 ns} $output
+} 1
+
 # Whole script on a written waveform
 # Period 0 is a lead-in with TRIG already high, so the rising edges that the
 # script finds start at 5 ns, one a judged period.
