@@ -62,7 +62,9 @@ VLOW low 0 0
 RMODE low mode 1k
 RPD low pd 1k
 
-.tran 1p {t0 + 2*tp} 0 10p
+* The run stops once tap 10's pulse is over (about 1.9 ns after the edge at
+* typical), so the trailing edge of the trigger is not simulated.
+.tran 1p {t0 + tp + 2.5n} 0 10p
 
 .control
 set num_threads=1
