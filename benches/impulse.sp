@@ -44,7 +44,9 @@ VLOW low 0 0
 RMODE low mode 1k
 RPD low pd 1k
 
-.tran 1p {t0 + 5*tp} 0 10p
+* The run stops before the last trigger edge falls, since tap 10 has fired
+* about 2 ns after its rising edge at every corner.
+.tran 1p {t0 + 4*tp + 2.5n} 0 10p
 
 .control
 set num_threads=1
