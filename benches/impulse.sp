@@ -34,12 +34,15 @@ RPOL7 en_off pol7 1k
 RPOL8 en_off pol8 1k
 RPOL9 en_off pol9 1k
 
-* OOK with DATA and GATE held high
+* OOK with DATA held high
+* GATE opens while TRIG is high in period 0, so that edge only retimes GATE
+* and DATA and never enters the line.
 VTRIG trig_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tp/2 - edge} {tp})
 RTRIG trig_src trig 50
 VHIGH high 0 {vdd}
 RDATA high data 50
-RGATE high gate 50
+VGATE gate_src 0 PWL(0 0 {t0 + tp/4} 0 {t0 + tp/4 + edge} {vdd})
+RGATE gate_src gate 50
 VLOW low 0 0
 RMODE low mode 1k
 RPD low pd 1k

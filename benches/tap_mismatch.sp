@@ -26,8 +26,9 @@ RT8 t8 vterm 25
 RT9 t9 vterm 25
 RT10 t10 vterm 25
 
-* Period 0 lets the first edge through with every tap off, and every tap
-* fires positive in period 1. The enables move 2 ns before that edge.
+* GATE opens while TRIG is high in period 0, so that edge only retimes GATE
+* and DATA and never enters the line, and every tap fires positive in
+* period 1. The enables move 2 ns before that edge.
 .param tp=5n t0=2n edge=50p
 .param taps_on={t0 + tp - 2n}
 VEN en_src 0 PWL(0 0 {taps_on} 0 {taps_on + edge} {vdd})
@@ -53,11 +54,14 @@ RPOL8 high pol8 1k
 RPOL9 high pol9 1k
 RPOL10 high pol10 1k
 
-* OOK with DATA and GATE held high
+* OOK with DATA held high
+* Sending period 0's edge down the line as well cost 60% more iterations and
+* moved seed 1's sigma by 0.05 ps.
 VTRIG trig_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tp/2 - edge} {tp})
 RTRIG trig_src trig 50
 RDATA high data 50
-RGATE high gate 50
+VGATE gate_src 0 PWL(0 0 {t0 + tp/4} 0 {t0 + tp/4 + edge} {vdd})
+RGATE gate_src gate 50
 VLOW low 0 0
 RMODE low mode 1k
 RPD low pd 1k

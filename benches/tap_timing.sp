@@ -4,7 +4,7 @@
 .include tuning.inc
 .include awake.inc
 
-* Period 0 lets the first edge through with every tap off, the odd taps fire
+* Period 0 sends no edge down the line, the odd taps fire
 * in period 1 and the even taps in period 2, all positive, so that neighbouring
 * pulses at the output are 200 ps apart and do not merge. Each enable moves
 * 2 ns before its trigger edge, while every tap is low.
@@ -34,11 +34,14 @@ RPOL8 high pol8 1k
 RPOL9 high pol9 1k
 RPOL10 high pol10 1k
 
-* OOK with DATA and GATE held high
+* OOK with DATA held high
+* GATE opens while TRIG is high in period 0, so that edge only retimes GATE
+* and DATA and never enters the line.
 VTRIG trig_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tp/2 - edge} {tp})
 RTRIG trig_src trig 50
 RDATA high data 50
-RGATE high gate 50
+VGATE gate_src 0 PWL(0 0 {t0 + tp/4} 0 {t0 + tp/4 + edge} {vdd})
+RGATE gate_src gate 50
 VLOW low 0 0
 RMODE low mode 1k
 RPD low pd 1k

@@ -77,12 +77,33 @@ copy of the bench's run folder:
 | reltol 1e-3 | 152 s | 3,032 | +154 / -92 mV | 11 ps later |
 | reltol 1e-3, trtol 20 | 121 s | 2,397 | +144 / -89 mV | 15 ps later |
 
-The PRBS benches now set reltol 1e-3 in their control section. The slot check needs the first
+The PRBS benches set reltol 1e-3 in their control section. The slot check needs the first
 lobe above 40 mV and within half the 300 ps PPM offset of its slot, so it does not depend on a
 few percent of amplitude or 11 ps of delay. Every other bench, in particular those that time the
 taps and measure the impulses, keeps gear with reltol 1e-4, which also gives this kit its
 convergence margin. The wake-up bench at reltol 1e-3 stopped with 'timestep too small' at
 slow_cold, so it stays at 1e-4.
+
+For release 0.2 we ran the same
+42 ns of `prbs_ppm` at typical again on the new cells, counting Newton iterations, which track
+the time on a shared machine better than seconds do:
+
+| setting | iterations | points | doublet peaks | first crossing of 40 mV |
+|---|---|---|---|---|
+| reltol 1e-3, step limit 20 ps (release 0.1's deck) | 11,608 | 3,057 | +134 / -75 mV | reference |
+| the same, trapezoidal | 13,102 | 3,529 | +137 / -79 mV | within 6 ps |
+| step limit 100 ps | 10,234 | 2,094 | +131 to +133 mV | within 8 ps |
+| step limit 100 ps, trtol 12 | 8,076 | 1,575 | +124 to +131 mV | within 8 ps |
+| step limit 100 ps, trtol 20 | 6,000 | 1,125 | +118 to +131 mV | 3 to 16 ps later |
+
+Bypass on top of the 100 ps step limit gave exactly the same iterations. The PRBS benches now
+use the 100 ps step limit with trtol 12. The operating point of the same
+deck took 4,116 iterations, because gmin stepping failed before source stepping found it, and
+853 with gmin stepping left out (`gminsteps=0`, which every bench now sets). Source stepping
+alone also found the operating point of `prbs_ook` at the other four corners. The tap, mismatch
+and impulse decks stop before the last trigger edge falls, and GATE opens during period 0, so
+that period's edge retimes GATE and DATA without entering the line. On mismatch seed 1 that took
+the deck from 8,770 to 5,506 iterations and moved its sigma from 3.11 to 3.16 ps.
 
 ## Design failures
 
