@@ -99,7 +99,7 @@ the time on a shared machine better than seconds do:
 Bypass on top of the 100 ps step limit gave exactly the same iterations. The PRBS benches now
 use the 100 ps step limit with trtol 12. The operating point of the same
 deck took 4,116 iterations, because gmin stepping failed before source stepping found it, and
-853 with gmin stepping left out (`gminsteps=0`). With the bias mirror of the second pass,
+853 with gmin stepping left out (`gminsteps=0`). With the cells of the second pass,
 though, dynamic gmin stepping converges and source stepping fails, on the impulse deck at
 typical and the wake-up deck at slow_cold, so the option was taken out again. The tap, mismatch
 and impulse decks stop before the last trigger edge falls, and GATE opens during period 0, so
