@@ -2,7 +2,6 @@
 
 .include harness.inc
 .include tuning.inc
-.include awake.inc
 
 * Every tap is positive for the trigger edges 0 to 3 and negative from edge 4
 * on; POL moves halfway between edges 3 and 4, in a period that no count uses.

@@ -2,7 +2,6 @@
 
 .include harness.inc
 .include tuning.inc
-.include awake.inc
 
 .param tp=5n t0=2n edge=50p
 * tap program: period 1 tap 1 positive, 2 tap 1 negative, 3 tap 10 positive,

@@ -2,7 +2,6 @@
 
 .include harness.inc
 .include tuning.inc
-.include awake.inc
 .include prbs_stimulus_500mhz.inc
 
 * pins through a real source impedance

@@ -2,7 +2,6 @@
 
 .include harness.inc
 .include tuning.inc
-.include awake.inc
 .include doublet.inc
 .include prbs_stimulus.inc
 

@@ -9,7 +9,6 @@
 .include ../spice/line10.spice
 .include ../spice/artpulse.spice
 .include tuning.inc
-.include awake.inc
 
 XCORE vdd vss trig data mode gate pd
 + en1 en2 en3 en4 en5 en6 en7 en8 en9 en10

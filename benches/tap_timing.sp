@@ -2,7 +2,6 @@
 
 .include harness.inc
 .include tuning.inc
-.include awake.inc
 
 * Period 0 sends no edge down the line, the odd taps fire
 * in period 1 and the even taps in period 2, all positive, so that neighbouring

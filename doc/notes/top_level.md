@@ -31,85 +31,21 @@ the whole-transmitter deck moved seed 2 by 0.86 ps, so the mismatch runs stay at
 
 ## Operating point of an awake bench
 
-With release 0.2's bias mirror and impulse generator, the operating point of the whole
-transmitter with PD low fails at slow_cold: gmin stepping, source stepping and the transient
-operating point all give up, the bias mirror alone fails the same way, and neither nodesets on
-the reference nor a 1 Gohm shunt on the boost copies' nodes helped. A shunt of 1 Gohm on every
-node (`.option rshunt=1e9`, `benches/awake.inc`) lets it converge. In power-down at fast_hot the
-shunt added 1.17 uA (7.04 against 5.87 uA, `signoff sim ... powerdown --corner fast_hot`, with
-and without), so the power-down and wake-up benches, which start with PD high and converge
-without it, leave it out. In an awake bench it adds about 0.01 pJ to a 10 ns period.
-
-## Line section
-
-The idle tap is 103 fF of devices at typical (`benches/blocks/source_op.sp`) plus 20 fF of
-wiring, so a 6.1 um square MIM (57 fF) makes the 180 fF section, and L = 2500 x C = 0.45 nH gives
-50 ohm. The far termination is an rppd of w = 10 um and l = 1.655 um, which measured 49.99 ohm at
-typical, 54.29 ohm at wcs and 45.69 ohm at bcs (operating point at 27 C).
-
-Note that the idle tap is 164 fF at slow_hot, so the section is heavier there and the line
-drops to about 43 ohm. That corner is not closed yet.
-
-## Simulation time
-
-The whole transmitter is about 850 PSP transistors, and a timepoint costs about 45 ms, most of it
-in device evaluation. We first tried the usual options on the impulse bench at typical (27 ns,
-about 4,500 points, 227 s):
-
-| change | time |
-|---|---|
-| KLU solver | within 10% |
-| reltol 1e-3 | about 15% faster, 10% fewer points |
-| bypass | about 10% faster |
-| maximum step 25 ps or 50 ps instead of 10 ps | no change |
-| no maximum step | slower |
-
-The PRBS benches were much slower than that suggests. At reltol 1e-4 a PPM period with a
-doublet took about 1,700 timepoints, most of them 1 ps steps while the pulses ring through the
-lumped line, and the whole 35-period PPM bench did not finish within an hour of one core. We
-ran the first 42 ns of `prbs_ppm` at typical (five doublets) with three settings, ngspice on a
-copy of the bench's run folder:
-
-| setting | time | points | doublet peaks | first crossing of 40 mV |
-|---|---|---|---|---|
-| reltol 1e-4 (reference) | 542 s | 10,192 | +160 / -97 mV | reference |
-| reltol 1e-4, trtol 20 | 353 s | 6,036 | +160 / -94 mV | 5 ps later |
-| reltol 1e-3 | 152 s | 3,032 | +154 / -92 mV | 11 ps later |
-| reltol 1e-3, trtol 20 | 121 s | 2,397 | +144 / -89 mV | 15 ps later |
-
-The PRBS benches set reltol 1e-3 in their control section. The slot check needs the first
-lobe above 40 mV and within half the 300 ps PPM offset of its slot, so it does not depend on a
-few percent of amplitude or 11 ps of delay. Every other bench, in particular those that time the
-taps and measure the impulses, keeps gear with reltol 1e-4, which also gives this kit its
-convergence margin. The wake-up bench at reltol 1e-3 stopped with 'timestep too small' at
-slow_cold, so it stays at 1e-4.
-
-For release 0.2 we ran the same
-42 ns of `prbs_ppm` at typical again on the new cells, counting Newton iterations, which track
-the time on a shared machine better than seconds do:
-
-| setting | iterations | points | doublet peaks | first crossing of 40 mV |
-|---|---|---|---|---|
-| reltol 1e-3, step limit 20 ps (release 0.1's deck) | 11,608 | 3,057 | +134 / -75 mV | reference |
-| the same, trapezoidal | 13,102 | 3,529 | +137 / -79 mV | within 6 ps |
-| step limit 100 ps | 10,234 | 2,094 | +131 to +133 mV | within 8 ps |
-| step limit 100 ps, trtol 12 | 8,076 | 1,575 | +124 to +131 mV | within 8 ps |
-| step limit 100 ps, trtol 20 | 6,000 | 1,125 | +118 to +131 mV | 3 to 16 ps later |
-
-Bypass on top of the 100 ps step limit gave exactly the same iterations. The PRBS benches now
-use the 100 ps step limit with trtol 12. The operating point of the same
-deck took 4,116 iterations, because gmin stepping failed before source stepping found it, and
-853 with gmin stepping left out (`gminsteps=0`). With the cells of the second pass,
-though, dynamic gmin stepping converges and source stepping fails, on the impulse deck at
-typical and the wake-up deck at slow_cold, so the option was taken out again. The tap, mismatch
-and impulse decks stop before the last trigger edge falls, and GATE opens during period 0, so
-that period's edge retimes GATE and DATA without entering the line. On mismatch seed 1 that took
-the deck from 8,770 to 5,506 iterations and moved its sigma from 3.11 to 3.16 ps.
+With the first pass of release 0.2, the operating point of the whole transmitter with PD low
+failed at slow_cold: gmin stepping, source stepping and the transient operating point all gave
+up, and the bias mirror alone failed the same way. A shunt of 1 Gohm on every node
+(`.option rshunt=1e9`) let it converge, so the awake benches carried one for a while. The cause
+was in the bias mirror: after the start-up boost, about twenty nodes of its boost copies were
+held only by off devices (doc/notes/bias_mirror.md). With those nodes held while awake, the
+impulse deck converged at slow_cold without the shunt, and at fast_cold, with the second pass's
+impulse generator, the shunt itself stopped the operating point of `impulse` and `prbs_ook`
+(source stepping failed with it and completed without it, on copies of those run decks). The
+benches therefore carry no shunt.
 
 ## Design failures
 
-The merged release 0.2 cells at slow_cold stopped every awake bench at its operating point (see
-above). The benches that start awake now include the shunt.
+The merged cells of the first pass of release 0.2 stopped every awake bench at its operating
+point at slow_cold (see above).
 
 The whole-transmitter wake-up at typical fired its first pulse 12 ns after PD fell and then none
 until 52 ns (`wakeup` deck cut to 60 ns, internal nodes saved). Tap 1 stays high after the first
