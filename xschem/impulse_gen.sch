@@ -118,12 +118,12 @@ C {lab_pin.sym} -580 500 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 470 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {true and complement of A} -380 -820 0 0 0.3 0.3 {}
 T {at and an switch together and feed both polarities, at also fires the width delay} -380 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -700 0 0 {name=MPF1 l=0.13u w=3.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -700 0 0 {name=MPF1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -360 -670 0 1 {name=l81 sig_type=std_logic lab=ab}
 C {lab_pin.sym} -400 -700 0 0 {name=l82 sig_type=std_logic lab=A}
 C {lab_pin.sym} -360 -730 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -360 -700 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -700 0 0 {name=MNF1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -700 0 0 {name=MNF1 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -160 -730 0 1 {name=l85 sig_type=std_logic lab=ab}
 C {lab_pin.sym} -200 -700 0 0 {name=l86 sig_type=std_logic lab=A}
 C {lab_pin.sym} -160 -670 0 1 {name=l87 sig_type=std_logic lab=VSS}
@@ -143,34 +143,34 @@ C {lab_pin.sym} -360 -410 0 1 {name=l97 sig_type=std_logic lab=ab2}
 C {lab_pin.sym} -400 -440 0 0 {name=l98 sig_type=std_logic lab=at}
 C {lab_pin.sym} -360 -470 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -360 -440 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -440 0 0 {name=MNF4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -440 0 0 {name=MNF4 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -160 -470 0 1 {name=l101 sig_type=std_logic lab=ab2}
 C {lab_pin.sym} -200 -440 0 0 {name=l102 sig_type=std_logic lab=at}
 C {lab_pin.sym} -160 -410 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -160 -440 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -310 0 0 {name=MPF5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -310 0 0 {name=MPF5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -360 -280 0 1 {name=l105 sig_type=std_logic lab=at2}
 C {lab_pin.sym} -400 -310 0 0 {name=l106 sig_type=std_logic lab=ab2}
 C {lab_pin.sym} -360 -340 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -360 -310 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -310 0 0 {name=MNF5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -310 0 0 {name=MNF5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -160 -340 0 1 {name=l109 sig_type=std_logic lab=at2}
 C {lab_pin.sym} -200 -310 0 0 {name=l110 sig_type=std_logic lab=ab2}
 C {lab_pin.sym} -160 -280 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -160 -310 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 -180 0 0 {name=MNF3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 -180 0 0 {name=MNF3 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -360 -210 0 1 {name=l113 sig_type=std_logic lab=an}
 C {lab_pin.sym} -400 -180 0 0 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -360 -150 0 1 {name=l115 sig_type=std_logic lab=ab2}
 C {lab_pin.sym} -360 -180 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -180 0 0 {name=MPF3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -180 0 0 {name=MPF3 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -150 0 1 {name=l117 sig_type=std_logic lab=an}
 C {lab_pin.sym} -200 -180 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -160 -210 0 1 {name=l119 sig_type=std_logic lab=ab2}
 C {lab_pin.sym} -160 -180 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {width delay} 40 -820 0 0 0.3 0.3 {}
 T {a delay_line stage scaled up: starved inverter 3.3 times, static inverter 2.9 times, so the width is a share of the tap spacing} 40 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -700 0 0 {name=MPW1 l=0.4u w=16u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -700 0 0 {name=MPW1 l=0.25u w=56u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -670 0 1 {name=l121 sig_type=std_logic lab=wp}
 C {lab_pin.sym} 20 -700 0 0 {name=l122 sig_type=std_logic lab=VBPD}
 C {lab_pin.sym} 60 -730 0 1 {name=l123 sig_type=std_logic lab=VDD}
@@ -180,27 +180,27 @@ C {lab_pin.sym} 260 -670 0 1 {name=l125 sig_type=std_logic lab=wp}
 C {lab_pin.sym} 220 -700 0 0 {name=l126 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 260 -730 0 1 {name=l127 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 260 -700 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -570 0 0 {name=MPW2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -570 0 0 {name=MPW2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -540 0 1 {name=l129 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 20 -570 0 0 {name=l130 sig_type=std_logic lab=at}
 C {lab_pin.sym} 60 -600 0 1 {name=l131 sig_type=std_logic lab=wp}
 C {lab_pin.sym} 60 -570 0 1 {name=l132 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -570 0 0 {name=MNW2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -570 0 0 {name=MNW2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -600 0 1 {name=l133 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 220 -570 0 0 {name=l134 sig_type=std_logic lab=at}
 C {lab_pin.sym} 260 -540 0 1 {name=l135 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 260 -570 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -440 0 0 {name=MNW1 l=0.4u w=8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -440 0 0 {name=MNW1 l=0.4u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -470 0 1 {name=l137 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 20 -440 0 0 {name=l138 sig_type=std_logic lab=VBND}
 C {lab_pin.sym} 60 -410 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 -440 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -440 0 0 {name=MPW3 l=0.13u w=5.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -440 0 0 {name=MPW3 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -410 0 1 {name=l141 sig_type=std_logic lab=ad}
 C {lab_pin.sym} 220 -440 0 0 {name=l142 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 260 -470 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 260 -440 0 1 {name=l144 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -310 0 0 {name=MNW3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -310 0 0 {name=MNW3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -340 0 1 {name=l145 sig_type=std_logic lab=ad}
 C {lab_pin.sym} 20 -310 0 0 {name=l146 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 60 -280 0 1 {name=l147 sig_type=std_logic lab=VSS}
@@ -212,27 +212,27 @@ C {lab_pin.sym} 480 -670 0 1 {name=l149 sig_type=std_logic lab=adb}
 C {lab_pin.sym} 440 -700 0 0 {name=l150 sig_type=std_logic lab=ad}
 C {lab_pin.sym} 480 -730 0 1 {name=l151 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 -700 0 1 {name=l152 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -700 0 0 {name=MND1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -700 0 0 {name=MND1 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -730 0 1 {name=l153 sig_type=std_logic lab=adb}
 C {lab_pin.sym} 640 -700 0 0 {name=l154 sig_type=std_logic lab=ad}
 C {lab_pin.sym} 680 -670 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 -700 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -570 0 0 {name=MPD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -570 0 0 {name=MPD2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -540 0 1 {name=l157 sig_type=std_logic lab=dt}
 C {lab_pin.sym} 440 -570 0 0 {name=l158 sig_type=std_logic lab=adb}
 C {lab_pin.sym} 480 -600 0 1 {name=l159 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 -570 0 1 {name=l160 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -570 0 0 {name=MND2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -570 0 0 {name=MND2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -600 0 1 {name=l161 sig_type=std_logic lab=dt}
 C {lab_pin.sym} 640 -570 0 0 {name=l162 sig_type=std_logic lab=adb}
 C {lab_pin.sym} 680 -540 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 -570 0 1 {name=l164 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -440 0 0 {name=MND3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -440 0 0 {name=MND3 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -470 0 1 {name=l165 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 440 -440 0 0 {name=l166 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 -410 0 1 {name=l167 sig_type=std_logic lab=adb}
 C {lab_pin.sym} 480 -440 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -440 0 0 {name=MPD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -440 0 0 {name=MPD3 l=0.13u w=3.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -410 0 1 {name=l169 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 640 -440 0 0 {name=l170 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 -470 0 1 {name=l171 sig_type=std_logic lab=adb}
@@ -338,14 +338,14 @@ C {lab_pin.sym} 1740 -540 0 1 {name=l245 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1700 -570 0 0 {name=l246 sig_type=std_logic lab=pgx}
 C {lab_pin.sym} 1740 -600 0 1 {name=l247 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1740 -570 0 1 {name=l248 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -570 0 0 {name=MPG10 l=0.13u w=40u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -570 0 0 {name=MPG10 l=0.13u w=10u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 -540 0 1 {name=l249 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1900 -570 0 0 {name=l250 sig_type=std_logic lab=pgy}
 C {lab_pin.sym} 1940 -600 0 1 {name=l251 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1940 -570 0 1 {name=l252 sig_type=std_logic lab=VDD}
 T {NG start step} 2140 -820 0 0 0.3 0.3 {}
 T {mirror of the PG start step} 2140 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -700 0 0 {name=MPN1 l=0.13u w=10u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -700 0 0 {name=MPN1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2160 -670 0 1 {name=l253 sig_type=std_logic lab=ngx1}
 C {lab_pin.sym} 2120 -700 0 0 {name=l254 sig_type=std_logic lab=an}
 C {lab_pin.sym} 2160 -730 0 1 {name=l255 sig_type=std_logic lab=nns1}
@@ -439,7 +439,7 @@ C {lab_pin.sym} 3200 -670 0 1 {name=l321 sig_type=std_logic lab=nns5}
 C {lab_pin.sym} 3160 -700 0 0 {name=l322 sig_type=std_logic lab=ngy}
 C {lab_pin.sym} 3200 -730 0 1 {name=l323 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3200 -700 0 1 {name=l324 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2980 -570 0 0 {name=MNN9 l=0.13u w=16u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 -570 0 0 {name=MNN9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3000 -600 0 1 {name=l325 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 2960 -570 0 0 {name=l326 sig_type=std_logic lab=ngy}
 C {lab_pin.sym} 3000 -540 0 1 {name=l327 sig_type=std_logic lab=VSS}
