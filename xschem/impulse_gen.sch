@@ -117,7 +117,7 @@ C {lab_pin.sym} -620 470 0 0 {name=l78 sig_type=std_logic lab=ngoff}
 C {lab_pin.sym} -580 500 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 470 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {true and complement of A} -380 -820 0 0 0.3 0.3 {}
-T {at and an switch together and feed both polarities, at also fires the width delay} -380 -790 0 0 0.2 0.2 {}
+T {at and an switch together and feed both polarities, at also fires the width delay; every rising-edge device has 0.5 um2 of gate} -380 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 -700 0 0 {name=MPF1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -360 -670 0 1 {name=l81 sig_type=std_logic lab=ab}
 C {lab_pin.sym} -400 -700 0 0 {name=l82 sig_type=std_logic lab=A}
@@ -169,7 +169,7 @@ C {lab_pin.sym} -200 -180 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -160 -210 0 1 {name=l119 sig_type=std_logic lab=ab2}
 C {lab_pin.sym} -160 -180 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {width delay} 40 -820 0 0 0.3 0.3 {}
-T {a delay_line stage scaled up: starved inverter 3.3 times, static inverter 2.9 times, so the width is a share of the tap spacing} 40 -790 0 0 0.2 0.2 {}
+T {the resized delay_line stage scaled: starvers 1.2 times, switches and static inverter a half and a third, loaded by the Ad pair} 40 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -700 0 0 {name=MPW1 l=0.25u w=56u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -670 0 1 {name=l121 sig_type=std_logic lab=wp}
 C {lab_pin.sym} 20 -700 0 0 {name=l122 sig_type=std_logic lab=VBPD}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 1100 -280 0 1 {name=l203 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 -310 0 1 {name=l204 sig_type=std_logic lab=VSS}
 T {PG end step} 1300 -820 0 0 0.3 0.3 {}
 T {pgy falls with Ad, critical edges on single devices, small restore devices} 1300 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPG5 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPG5 l=0.13u w=8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -670 0 1 {name=l205 sig_type=std_logic lab=pgy1}
 C {lab_pin.sym} 1280 -700 0 0 {name=l206 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1320 -730 0 1 {name=l207 sig_type=std_logic lab=VDD}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 1520 -600 0 1 {name=l217 sig_type=std_logic lab=pgs3}
 C {lab_pin.sym} 1480 -570 0 0 {name=l218 sig_type=std_logic lab=pgon}
 C {lab_pin.sym} 1520 -540 0 1 {name=l219 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -570 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -440 0 0 {name=MNG7 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -440 0 0 {name=MNG7 l=0.13u w=16u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -470 0 1 {name=l221 sig_type=std_logic lab=pgy}
 C {lab_pin.sym} 1280 -440 0 0 {name=l222 sig_type=std_logic lab=pgy1}
 C {lab_pin.sym} 1320 -410 0 1 {name=l223 sig_type=std_logic lab=VSS}
@@ -322,7 +322,7 @@ C {lab_pin.sym} 1480 -310 0 0 {name=l234 sig_type=std_logic lab=pgoff}
 C {lab_pin.sym} 1520 -340 0 1 {name=l235 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -310 0 1 {name=l236 sig_type=std_logic lab=VDD}
 T {PG output stage} 1720 -820 0 0 0.3 0.3 {}
-T {the pulse is formed here only: pgx opens the switch, pgy closes it} 1720 -790 0 0 0.2 0.2 {}
+T {the pulse is formed here only: pgx opens the switch, pgy closes it through a small PMOS, so the closing edge is slow and the switch's channel charge leaves it gradually} 1720 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -700 0 0 {name=MNG9 l=0.13u w=44u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 -730 0 1 {name=l237 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1700 -700 0 0 {name=l238 sig_type=std_logic lab=pgx}
@@ -344,7 +344,7 @@ C {lab_pin.sym} 1900 -570 0 0 {name=l250 sig_type=std_logic lab=pgy}
 C {lab_pin.sym} 1940 -600 0 1 {name=l251 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1940 -570 0 1 {name=l252 sig_type=std_logic lab=VDD}
 T {NG start step} 2140 -820 0 0 0.3 0.3 {}
-T {mirror of the PG start step} 2140 -790 0 0 0.2 0.2 {}
+T {mirror of the PG start step, with a narrower signal PMOS so NG starts later than PG by the sources' own skew} 2140 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -700 0 0 {name=MPN1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2160 -670 0 1 {name=l253 sig_type=std_logic lab=ngx1}
 C {lab_pin.sym} 2120 -700 0 0 {name=l254 sig_type=std_logic lab=an}
@@ -428,7 +428,7 @@ C {lab_pin.sym} 2740 -310 0 0 {name=l314 sig_type=std_logic lab=ngon}
 C {lab_pin.sym} 2780 -280 0 1 {name=l315 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 -310 0 1 {name=l316 sig_type=std_logic lab=VSS}
 T {NG output stage} 2980 -820 0 0 0.3 0.3 {}
-T {NOR of the two steps, PMOS stack opens the NMOS switch} 2980 -790 0 0 0.2 0.2 {}
+T {NOR of the two steps, PMOS stack opens the NMOS switch, a small NMOS closes it slowly} 2980 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -700 0 0 {name=MPN9 l=0.13u w=60u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3000 -670 0 1 {name=l317 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 2960 -700 0 0 {name=l318 sig_type=std_logic lab=ngx}

@@ -42,6 +42,9 @@ proc collect {pipe} {
     fconfigure $pipe -blocking 1
     catch {close $pipe}
     unset running($pipe)
+    set out [open [file join $::folder seed_$seed.log] w]
+    puts -nonewline $out $log
+    close $out
     if {![regexp -line {^delays (.*)$} $log -> values] || [llength $values] != 20
             || [llength [lsearch -all -not -regexp $values {^[0-9.eE+-]+$}]] > 0} {
         set results($seed) error
