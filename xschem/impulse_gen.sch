@@ -117,7 +117,7 @@ C {lab_pin.sym} -620 470 0 0 {name=l78 sig_type=std_logic lab=ngoff}
 C {lab_pin.sym} -580 500 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 470 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {true and complement of A} -380 -820 0 0 0.3 0.3 {}
-T {at and an switch together and feed both polarities, at also fires the width delay; every rising-edge device has 0.5 um2 of gate} -380 -790 0 0 0.2 0.2 {}
+T {at and an switch together and feed both polarities, at also fires the width delay. Every rising-edge device has 0.5 um2 of gate} -380 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 -700 0 0 {name=MPF1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -360 -670 0 1 {name=l81 sig_type=std_logic lab=ab}
 C {lab_pin.sym} -400 -700 0 0 {name=l82 sig_type=std_logic lab=A}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 1100 -280 0 1 {name=l203 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 -310 0 1 {name=l204 sig_type=std_logic lab=VSS}
 T {PG end step} 1300 -820 0 0 0.3 0.3 {}
 T {pgy falls with Ad, critical edges on single devices, small restore devices} 1300 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPG5 l=0.13u w=8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPG5 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -670 0 1 {name=l205 sig_type=std_logic lab=pgy1}
 C {lab_pin.sym} 1280 -700 0 0 {name=l206 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1320 -730 0 1 {name=l207 sig_type=std_logic lab=VDD}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 1520 -600 0 1 {name=l217 sig_type=std_logic lab=pgs3}
 C {lab_pin.sym} 1480 -570 0 0 {name=l218 sig_type=std_logic lab=pgon}
 C {lab_pin.sym} 1520 -540 0 1 {name=l219 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -570 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -440 0 0 {name=MNG7 l=0.13u w=16u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -440 0 0 {name=MNG7 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -470 0 1 {name=l221 sig_type=std_logic lab=pgy}
 C {lab_pin.sym} 1280 -440 0 0 {name=l222 sig_type=std_logic lab=pgy1}
 C {lab_pin.sym} 1320 -410 0 1 {name=l223 sig_type=std_logic lab=VSS}

@@ -22,7 +22,7 @@ Vdd vdd 0 {vsup}
 Vpd pd 0 0
 Ven en 0 {vsup}
 
-* starver bias as the delay line makes it: VBND at VTUNE, VBPD from the 1/40 replica
+* starver bias as the delay line makes it, VBND at VTUNE and VBPD from the 1/40 replica
 Vbnd vbnd 0 {vtune}
 XMNREP vbpd vbnd 0 0 sg13_lv_nmos w=0.5u l=0.4u ng=1 m=1 mm_ok=0
 XMPREP vbpd vbpd vdd vdd sg13_lv_pmos w=1.2u l=0.25u ng=1 m=1 mm_ok=0

@@ -1,9 +1,10 @@
-# Tap-to-gate delay spread of impulse_gen: tclsh benches/blocks/impulse_gen_mc.tcl ?SAMPLES? ?JOBS?
-# Runs benches/blocks/impulse_gen_mc.sp once a seed (1 to SAMPLES) under build/mc/impulse_gen_paths
+# Tap-to-gate delay spread of impulse_gen: tclsh benches/blocks/impulse_gen_mc.tcl ?SAMPLES? ?JOBS? ?FIRST?
+# Runs benches/blocks/impulse_gen_mc.sp once a seed (FIRST onwards, 1 by default) under build/mc/impulse_gen_paths
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set samples [expr {$argc > 0 ? [lindex $argv 0] : 30}]
 set jobs [expr {$argc > 1 ? [lindex $argv 1] : 2}]
+set first [expr {$argc > 2 ? [lindex $argv 2] : 1}]
 set folder [file join $root build mc impulse_gen_paths]
 file mkdir $folder
 set handle [open [file join $root benches blocks impulse_gen_mc.sp]]
@@ -56,7 +57,7 @@ proc collect {pipe} {
 
 cd $root
 set active 0
-for {set seed 1} {$seed <= $samples} {incr seed} {
+for {set seed $first} {$seed < $first + $samples} {incr seed} {
     while {$active >= $jobs} {
         vwait active
     }
@@ -76,9 +77,9 @@ foreach seed [lsort -integer [array names results]] {
     }
     set pg {}
     set ng {}
-    foreach {first second} $results($seed) {
-        lappend pg [expr {1e12 * $first}]
-        lappend ng [expr {1e12 * $second}]
+    foreach {pgdelay ngdelay} $results($seed) {
+        lappend pg [expr {1e12 * $pgdelay}]
+        lappend ng [expr {1e12 * $ngdelay}]
     }
     lassign [sigma $pg] pg_sigma pg_mean
     lassign [sigma $ng] ng_sigma ng_mean
@@ -87,5 +88,5 @@ foreach seed [lsort -integer [array names results]] {
 }
 if {[llength $all] > 0} {
     set rms [expr {sqrt([tcl::mathop::+ {*}[lmap value $all {expr {$value ** 2}}]] / [llength $all])}]
-    puts [format "rms %.3f ps, largest %.3f ps over %d paths sets" $rms [tcl::mathfunc::max {*}$all] [llength $all]]
+    puts [format "rms %.3f ps, largest %.3f ps over %d sets of ten paths" $rms [tcl::mathfunc::max {*}$all] [llength $all]]
 }

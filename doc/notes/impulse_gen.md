@@ -1,10 +1,10 @@
 # impulse_gen
 
-The impulse generator turns the rising edge of a tap (A) into one low-going pulse on PG when POL is high, or one high-going pulse on NG when POL is low. From release 0.2 the pulse is formed only in the output stage. A and its delayed copy Ad each travel as a full-swing step through a short taper of their own, and the output stage is the NAND (PG) or the NOR (NG) of the two steps. A step cannot be swallowed by a slow taper the way a narrow pulse can, which is what killed release 0.1's generator at slow_hot.
+The impulse generator turns the rising edge of a tap (A) into one low-going pulse on PG when POL is high, or one high-going pulse on NG when POL is low. The pulse is formed only in the output stage. A and its delayed copy Ad each travel as a full-swing step through a short taper of their own, and the output stage is the NAND (PG) or the NOR (NG) of the two steps. A step cannot be swallowed by a slow taper the way a narrow pulse can, which is what killed release 0.1's generator at slow_hot.
 
 ## Operation
 
-A first passes two inverters (ab, at), which give the width delay and the pair of A a sharp edge. From at an inverter (ab2) drives one true and complement pair (at2 from an inverter, an from an always-on pass gate), so both polarities start from the same rising edge through equal paths. The width delay runs from at to Ad, and a second pair built the same way gives dt and dn.
+A first passes two inverters (ab, at). From at an inverter (ab2) drives one true and complement pair (at2 from an inverter, an from an always-on pass gate), so both polarities start from the same rising edge. The width delay runs from at to Ad, and a second pair built the same way gives dt and dn.
 
 | step | PG side (POL high) | NG side (POL low) |
 |---|---|---|
@@ -12,143 +12,215 @@ A first passes two inverters (ab, at), which give the width delay and the pair o
 | end step | pgy1 = NAND(dn, pgon), pgy = NOR(pgy1, pgoff), pgy falls with Ad | ngy1 = NOR(dt, ngoff), ngy = NAND(ngy1, ngon), ngy rises with Ad |
 | output stage | PG = NAND(pgx, pgy) | NG = NOR(ngx, ngy) |
 
-So PG is low from the rising edge of A until the rising edge of Ad, and NG is high over the same window. The two sides are mirror images of each other. Each step is a fan-out of about three to four per gate.
+So PG is low from the rising edge of A until the rising edge of Ad, and NG is high over the same window. Every taper gate has the enable as its second input, so pgon = EN and POL and not PD, and ngon = EN and not POL and not PD, hold the tapers of the polarity not in use still. The end steps have their timing edges on single devices. The start steps have theirs through the signal device in series with a wide enable device at the rail, whose gate never moves.
 
-Every taper gate has the enable as its second input, so pgon = EN and POL and not PD, and ngon = EN and not POL and not PD, hold the tapers of the polarity not in use still. The end steps have their timing edges on single devices. The start steps have theirs through the signal device in series with a wide enable device at the rail, whose gate never moves. We take that cost on the start step because the disabled state has to leave both devices of every stack off, in the taper and in the output stage alike (see Power-down).
+The two output stages are not mirror images any more. The opening devices (the 44/44 um NMOS stack on PG, the 60/60 um PMOS stack on NG) are fast, while the closing devices are small on purpose (a 10 um PMOS on PG, a 4 um NMOS on NG), so the switch is closed by a slow ramp (see Closing edge).
 
-On the falling edge of A the start step must return before the end step does, or the output stage would see both inputs active for a moment. It does, since the end step returns only after the width delay's falling edge, and no pulse appears on the falling edge at any corner run.
+On the falling edge of A the start step returns before the end step does, since the end step returns only after the width delay's falling edge, and no pulse appears on the falling edge at any corner run.
 
 ## Width delay
 
-The width delay is a delay_line stage scaled up and driven from at: a starved inverter on VBND and VBPD, then a static inverter, loaded by the Ad pair. Both its halves scale with the tuning voltage and the process the way the stage does, so the gate pulse is a share of the tap spacing rather than a fixed time.
+The width delay is a scaled copy of the resized delay_line stage, driven from at and loaded by the Ad pair. Both its starved and its static half are copies of the stage's, so the gate pulse follows the tap spacing over corners rather than the process.
 
-The sizes differ from the plan's first guess (starver about 1.5 times the stage's, static load about 0.65 of the stage's). Driven from a real tap, the starved half follows the input ramp, and a 1.5 times starver left the width delay at 0.9 to 1.0 of the stage at slow_hot. We now scale the whole starved inverter (switches and starvers) by 2.7 and the static inverter by 2.3, against a load (the Ad pair) of about half the scaled stage's. The width delay follows the delay_line stage of release 0.1 (switches 1.5 um, starvers 3/0.4 and 6/0.4 um, static inverter 0.7/2.5 um). If the delay line's stage changes, this copy must change with it.
+| device | stage (delay_line) | width delay | ratio |
+|---|---|---|---|
+| NMOS starver | 20/0.4 um, 4 fingers | 24/0.4 um, 4 fingers | 1.2 |
+| PMOS starver | 48/0.25 um, 4 fingers | 56/0.25 um, 4 fingers | 1.17 |
+| switches, N / P | 6 / 8 um | 3 / 4 um | 0.5 |
+| static inverter, N / P | 9 / 13 um | 3 / 4.5 um | 0.35 |
+| load | next stage and tap buffer, 18.9 um | Ad pair, 7 um | 0.37 |
+
+The plan asked for a starver of about 1.5 times the stage's with the static part scaled with it. A whole stage at 1.5 times would need 1.5 times the stage's load as well, about 28 um of gate, and would cost about 0.3 pJ a firing, half of the generator's energy budget. We scaled the static half and its load down instead and put the starver ratio (starver width over static gate width) at 2.2 times the stage's. At typical the starved half then takes 34 ps and the static half 29 ps, against 110 ps for a stage, and the Ad pair and the end step add their own delay on top.
+
+An earlier cut with narrower starvers (15/0.4 and 36/0.25 um) and the first pass's fast closing edge (a 40 um PMOS) gave a gate pulse of 0.93 to 1.06 of the spacing at all five corners, which shows that the copy tracks. The slow closing edge adds a ramp that is longer at the slow corners, so the committed cell's gate pulse at VDD/2 is 1.11 to 1.27 of the spacing at the fast corners, 1.36 to 1.42 at typical and 1.56 to 1.78 at the slow ones. The row asks for at least 0.6. We chose this width because the output rows did not improve with a wider gate pulse (the single-tap peak at slow_hot was 75.1 mV with a share of 1.04 and 75.4 mV with 1.7), while the FWHM grew with it.
+
+## Closing edge
+
+Every pulse used to end in a spike of its own polarity (the design review, case D10). The waveforms show where it comes from. The 130 um PMOS switch holds about 170 fF of channel charge while it is on, and when PG rises the channel charge leaves through both ends. The half that reaches PC runs through the cascode into the line as an extra current of one to two milliamps for 20 to 30 ps. At fast_hot tap 10's positive pulse sat at 92 mV and rose to 131 mV while PG went from 0 to 0.4 V, with the switch still conducting. Tap 1's spike is mostly filtered by the nine sections of line between it and OUT, so tap 10 grows against tap 1.
+
+The channel charge cannot be removed, but it can be spread out. The closing PMOS on PG is now 10 um (it was 40 um), so PG ramps up over about 100 ps and the switch current falls over the same time. The NG side has a 4 um closing NMOS (it was 16 um). The opening edges are unchanged. A dummy switch was not used, because its junctions would sit on PC, which the line sees through the PMOS cascode whenever the cascode conducts at rest, and the idle tap is already over its budget at slow_hot.
+
+## Polarity skew
+
+The switched source's own positive pulse leaves later than its negative one, by 7 to 10 ps at typical and slow_hot and by 11 to 16 ps at the fast corners, because the PMOS side must raise PC by about half a volt before current reaches the line and its source device runs with little overdrive at the fast corners. We start NG later than PG at the gates to balance it. The NG start step's signal PMOS is 5 um in one finger (it was 10 um in three), which puts NG's start 10 ps after PG's at typical, 6 ps at the fast corners and 16 ps at slow_hot. The gate skew grows at the slow corners while the source's grows at the fast ones, so the residue spreads from -8.5 ps (slow_cold) to +9.6 ps (fast_cold) and cannot be centred with one device.
 
 ## Power-down and disabled state
 
-A disabled or powered-down generator holds PG high and NG low. In that state every enable drives its gate to the level that the gate would take after a firing, for the end steps, or at rest, for the start steps, and the signal inputs then leave both devices of each output stack off: pgx and pgy both low (both NMOS of the PG stage off), ngx and ngy both high (both PMOS of the NG stage off). PD is a port from this release, because EN and POL may sit high in power-down and the rest state alone would leave one device of the output stack on. In power-down the delay line holds A low, VBND at VSS and VBPD at VDD, and a 0.3 um keeper (gate not PD) holds the PMOS starver's drain at VDD so that no node floats.
+A disabled or powered-down generator holds PG high and NG low. In that state every enable drives its gate to the level that the gate would take after a firing, for the end steps, or at rest, for the start steps, and the signal inputs then leave both devices of each output stack off: pgx and pgy both low (both NMOS of the PG stage off), ngx and ngy both high (both PMOS of the NG stage off). PD is needed because EN and POL may sit high in power-down and the rest state alone would leave one device of the output stack on. In power-down the delay line holds A low, VBND at VSS and VBPD at VDD, and a 0.3 um keeper (gate not PD) holds the PMOS starver's drain at VDD so that no node floats.
 
 ## Ports
 
 | port | direction | notes |
 |---|---|---|
-| A | input | tap edge, rising edge fires, 4.7 um of gate (ab, 1.5/3.15 um) |
+| A | input | tap edge, rising edge fires, 5.9 um of gate (ab, 3.9 um NMOS and 2 um PMOS) |
 | EN, POL | input | static CMOS, POL high selects PG |
-| PD | input | power-down, active high, new in release 0.2 |
-| VBND, VBPD | input | tuned starver bias from delay_line, one 8/0.4 um NMOS and one 16/0.4 um PMOS gate |
+| PD | input | power-down, active high |
+| VBND, VBPD | input | tuned starver bias from delay_line, one 24/0.4 um NMOS and one 56/0.25 um PMOS gate |
 | PG | output | PMOS switch gate, active low |
 | NG | output | NMOS switch gate, active high |
 | VDD, VSS | supply | |
 
-The A input is now 4.7 um of gate against 8.1 um in release 0.1, so the tap buffer sees a lighter load than the delay line was sized for. The width delay no longer hangs on A.
+The A input is 5.9 um of gate, against 4.7 um in the first pass of release 0.2 and 8.1 um in release 0.1. The ports and the instance lines in spice/artpulse.spice are unchanged.
 
 ## Sizes
 
-All lengths are 0.13 um except the width delay's starvers (0.4 um).
+All lengths are 0.13 um except the width delay's starvers. Every device that carries the rising edge from A to PG or NG has at least 0.5 um2 of gate (3.9 um at 0.13 um).
 
 | group | W (um) | reason |
 |---|---|---|
-| ab, at | 1.5 / 3.15, 3 / 6 (N / P) | light on A, sharp edge for the width delay |
-| pairs of A and Ad | inverter 1.5 / 3.15, then 2 / 4 and a 2 / 2 pass gate | the same on both, so the start and end steps see the same edges |
-| width delay | switches 4 / 4, starvers 8 N and 16 P, static inverter 1.6 / 5.7 | gate pulse of 0.80 to 1.0 of the stage |
+| ab, at | 3.9 / 2, 3 / 6 (N / P) | the NMOS of ab carries the timing edge, its PMOS only resets |
+| ab2, at2, pass gate to an | 3.9 / 3.15, 3 / 6, 3.9 and 3.9 | 0.5 um2 on the rising path, at2 strong enough to match the pass gate |
+| pair of Ad | the same as the pair of A | the end edges match the start edges |
+| width delay | see Width delay | |
 | PG start step | NAND signal 7 N over a 14 N enable; NOR signal 24 P under a 48 P enable | timing edges through the signal device, enable twice as wide |
 | PG end step | NAND 12 P; NOR 24 N; restore stacks 1.5 / 1 N and 4 / 4 P | timing edges on single devices |
-| PG output stage | NMOS stack 44 / 44, closing PMOS 40, PMOS on pgx 3 | opens the 130 um switch in about 40 ps at typical |
-| NG start step | NOR signal 10 P under a 20 P enable; NAND signal 15 N over a 30 N enable | |
-| NG end step | NOR 5 N; NAND 16 P; restore stacks 2 / 1 P and 3 / 3 N | a little slower than the PG end step, so NG is as wide as PG |
-| NG output stage | PMOS stack 60 / 60, closing NMOS 16, NMOS on ngx 2 | |
+| PG output stage | NMOS stack 44 / 44, closing PMOS 10, PMOS on pgx 3 | fast opening, slow closing |
+| NG start step | NOR signal 5 P in one finger under a 20 P enable; NAND signal 15 N over a 30 N enable | the narrow signal PMOS delays NG against PG (see Polarity skew) |
+| NG end step | NOR 5 N; NAND 16 P; restore stacks 2 / 1 P and 3 / 3 N | |
+| NG output stage | PMOS stack 60 / 60, closing NMOS 4, NMOS on ngx 2 | fast opening, slow closing |
 | enable decode | NAND3 1 P and 3 N, inverter 2 N under two 3 P in series (the second on PD) | settles within 1 ns of an EN or POL change at slow_hot |
 | PD and POL inverters, keeper | 0.5, keeper 0.3 P | static |
 
 ## Results
 
-All figures are from the schematic. The block testbench `benches/blocks/impulse_gen.sp` runs the release 0.1 delay line with VTUNE through 1 kohm and a generator on every tap. Tap 5 fires PG and tap 6 fires NG, each into a real switched_source with 8 fF on the gate, 20 fF on LINE and 25 ohm to VTERM. Tap 7 is enabled with PD high. The source biases are ideal sources at the corner's operating point from the switched_source notes (typical, slow_hot, slow_cold), and at the typical values at the fast corners, so the peaks at the fast corners only show that a pulse is there. Stage is the tap 5 to tap 6 delay. Share is the gate pulse width at VDD/2 over the stage. Energy is the charge from the generator's own supply over one 5 ns trigger cycle times VDD, static current removed.
-
-The typical column comes from `make block-impulse_gen`, the others from copies of the same deck with the corner's sections, temperature, supply, VTUNE and biases swapped in, run from the working area.
+All figures are from the schematic. The line testbench `benches/blocks/impulse_line.sp` fires taps 1 and 10 positive in one trigger period and negative in the next, each into its own switched_source on the ten-section line, with the other eight sources idle on the line, the core's wire loads and 50 ohm at OUT. The delay line is the extracted netlist of the drawn cell (from a clean CI run of commit a636f12, not committed) at the corner's VTUNE from benches/tuning.inc, the other taps are loaded by the first two inverters of a generator, and the source biases are ideal at the switched_source's 4 mA operating point (typical, slow_hot and slow_cold from the switched_source notes, fast_hot 0.804 / 0.498 / 0.609 / 0.849 V and fast_cold 0.748 / 0.457 / 0.645 / 0.891 V for VBP / VBPC / VBN / VBNC, from copies of `benches/blocks/source_op.sp`). `benches/blocks/impulse_line.tcl` measures the waveform the way the impulse bench does. Skew is the positive pulse's delay from the trigger less the negative one's. Energy is the charge a firing draws from the tap 1 generator's own supply over one trigger period, static current removed, times VDD. Every column is a copy of the committed deck with the extracted delay line and the corner's sections, temperature, supply, VTUNE and biases, run from the working area.
 
 | figure | typical | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| VTUNE (V) | 0.56 | 0.71 | 0.68 | 0.49 | 0.47 |
-| stage (ps) | 108.2 | 108.9 | 110.2 | 109.3 | 107.4 |
-| PG width, share | 101.4 ps, 0.94 | 96.3 ps, 0.88 | 98.7 ps, 0.90 | 106.4 ps, 0.97 | 102.7 ps, 0.96 |
-| NG width, share | 103.0 ps, 0.95 | 93.8 ps, 0.86 | 87.8 ps, 0.80 | 107.5 ps, 0.98 | 107.6 ps, 1.00 |
-| NG start less PG start at the gates (ps) | 6.2 | 9.3 | 10.9 | 4.2 | 3.1 |
-| PG low, NG high level (V) | -0.02, 1.21 | 0.08, 0.94 | 0.05, 0.93 | -0.03, 1.36 | -0.02, 1.35 |
-| peak into 25 ohm, PG / NG (mV) | 121.9 / -108.3 | 97.9 / -87.2 | 101.1 / -81.6 | | |
-| energy a cycle, PG / NG (pJ) | 1.21 / 1.03 | 0.81 / 0.64 | 0.82 / 0.63 | 1.57 / 1.33 | 1.60 / 1.36 |
+| gate pulse over spacing | 1.36 to 1.42 | 1.69 to 1.78 | 1.56 to 1.58 | 1.11 to 1.21 | 1.11 to 1.27 |
+| FWHM, widest (ps) | 114.3 | 115.9 | 90.5 | 105.3 | 120.7 |
+| single-tap peak, smallest (mV) | 96.5 | 72.7 | 87.0 | 100.6 | 95.6 |
+| tap 10 over tap 1, positive / negative | 1.11 / 1.05 | 1.20 / 1.16 | 0.99 / 1.01 | 1.13 / 1.14 | 1.14 / 1.16 |
+| skew, tap 1 / tap 10 (ps) | -0.4 / -3.6 | -7.0 / -8.2 | -8.4 / -8.5 | 9.6 / 8.2 | 8.4 / 5.9 |
+| positive over negative peak, tap 1 / tap 10 | 0.97 / 1.02 | 0.93 / 0.96 | 1.00 / 0.98 | 1.04 / 1.03 | 1.04 / 1.02 |
+| energy a firing, PG / NG (pJ) | 1.18 / 1.12 | 0.86 / 0.93 | 0.85 / 0.92 | 1.52 / 1.37 | 1.55 / 1.40 |
 
-No corner shows a pulse on the falling tap edge, on the unselected output, or from the generator in power-down. The slow_cold and fast_hot VTUNE values were set by hand until the stage in this deck came within 2 ps of 109 ps, and were not searched further.
+`make block-impulse_line` runs the committed deck as it stands, on the schematic delay line at its own typical setting (VTUNE 0.516 V), and `tclsh benches/blocks/impulse_line.tcl build/blocks/impulse_line.txt` prints its figures: FWHM 101.0 ps, smallest peak 97.6 mV, tap 10 over tap 1 1.04 and 1.04, skew -0.6 and -2.9 ps, gate pulse 1.20 to 1.29 of the spacing, 1.16 and 1.10 pJ a firing. The gate pulse is shorter there than on the extracted line (1.36 to 1.42), because the drawn line reaches 100 ps at a lower VTUNE (0.474 V) and the width delay, which keeps the schematic's junctions, runs slower at that VBND.
 
-The gate pulse is 0.80 to 1.0 of the stage, against the plan's 60 to 70%. An earlier sizing with a stronger width delay gave 0.65 to 0.93 (0.72 and 0.80 at slow_hot), but then the whole transmitter at slow_hot put out 58 ps wide pulses of only 72.7 mV, against 77.5 mV with the present sizing (below). The plan derived 60 to 70% from an output FWHM of 100 to 130 ps. With this generator and switch the output is much narrower than the gate pulse (85 ps FWHM from a 0.94 share at typical), because current flows only while PG is well below VDD less the PMOS threshold. We therefore kept the wider pulse, and the share target needs to be set again from the FWHM and peak rows.
+The same deck with the bias_mirror of this branch in place of the ideal biases (IREF from the benches' PMOS mirror, 60 fF on each rail) reproduces the whole transmitter: at typical it gives 80.8 mV and 104.9 mV for taps 1 and 10 positive, against 80.8 mV and 104.7 mV from the impulse bench. The mirror sets VBPC to 0.184 V and VBNC to 1.034 V at typical, against 0.273 V and 0.931 V at the source's design point. Both cascodes then conduct from the line at rest and show their inner nodes to it, so an idle tap is 137 fF instead of 103 fF (an AC run of one source at 1 GHz). The eight idle taps slow and lower tap 1's pulse on its way to OUT, which is most of the difference between the table above and the whole transmitter below.
 
 ### Whole transmitter
 
-`signoff sim signoff/artpulse.toml impulse` runs taps 1 and 10 alone in both polarities. Away from typical VTUNE was set through a local copy of the tuning table, which was not committed.
+`signoff sim signoff/artpulse.toml impulse --corner CORNER` with the bias mirror, schematic cells and the extracted delay line, each corner at its VTUNE from benches/tuning.inc.
 
-| figure | typical (VTUNE 0.56 V) | slow_hot (0.71 V) | fast_cold (0.49 V) | fast_hot (0.47 V) |
-|---|---|---|---|---|
-| tap 1 peak, positive / negative (mV) | 103.2 / -97.2 | 78.7 / -78.3 | 125.4 / -112.0 | 117.9 / -104.8 |
-| tap 10 peak, positive / negative (mV) | 131.5 / -114.7 | 87.2 / -77.5 | 178.0 / -146.2 | 167.1 / -135.8 |
-| tap 10 over tap 1, positive / negative | 1.27 / 1.18 | 1.11 / 0.99 | 1.42 / 1.31 | 1.42 / 1.30 |
-| FWHM, widest (ps) | 85.0 | 65.4 | 96.8 | 100.0 |
-| TRIG-to-pulse, positive less negative, worst tap (ps) | 3.7 | 1.3 | 11.1 | 8.7 |
+| figure | typical | fast_hot | slow_hot |
+|---|---|---|---|
+| FWHM, widest (ps) | 116.0 | 120.9 | 116.8 |
+| single-tap peak, smallest (mV) | 80.8 | 92.7 | 76.8 |
+| tap 10 over tap 1 | 1.30 | 1.29 | 1.08 |
+| gate pulse over spacing | 1.34 to 1.40 | 1.10 to 1.25 | 1.67 to 1.77 |
+| polarity skew (ps) | 1.2 | 7.1 | 7.9 |
+| positive over negative peak, worse tap | 1.03 | 1.03 | 1.02 |
 
-At fast_cold the positive pulse leaves 11.1 ps after the negative one at tap 10 (6.5 ps at tap 1), against at most 10 ps, although PG starts 4.2 ps before NG at the switch gates in the block testbench. The rest of the difference comes from the two halves of the switched source, whose response differs more at the fast corners, so it has to be trimmed at the gates per corner pair or found in the source. The positive pulse is also 12% larger than the negative one there (125.4 against 112.0 mV at tap 1).
-
-At slow_hot the pulses reach 77.5 mV at the worst tap, against at least 80 mV. The output pulse (61 to 65 ps FWHM) has no flat top there yet, so a wider gate pulse or faster switch-gate edges would raise it, and so would a source current closer to 4 mA (the bias mirror's cases D1 and D9). The same run with the narrower sizing gave 72.7 mV, and with the enable decode of the first cut it gave 14.6 mV on the taps whose EN or POL had changed 1 ns before (see the design failures).
+The typical run was made on commit 2b04c92, whose generator netlist is the same as the committed one.
 
 ## Energy
 
-Split by group with a zero-volt source in each group's supply (typical, one 5 ns cycle, an earlier sizing with a 48 um closing PMOS on PG and a slightly different width delay, 1.24 pJ in all against 1.21 pJ for the committed cell), one PG cycle costs:
+One firing at typical costs 1.18 pJ (PG) and 1.12 pJ (NG) in the line testbench, against 1.22 and 1.17 pJ for the first pass in the same deck. A split with a separate supply for each group's PMOS sources, in a generator-only copy of the line testbench from the working area (a sizing with a 36/36 um PG stack, a 20/40 um PG start NOR and a 16/8 um PG end step, 1.07 pJ a PG firing), gives:
 
-| group | pJ |
-|---|---|
-| pair of A (ab, at, at2, an) | 0.17 |
-| width delay | 0.06 |
-| pair of Ad | 0.10 |
-| PG start step | 0.16 |
-| PG end step | 0.30 |
-| PG output stage, PG itself included | 0.46 |
-| total | 1.24 |
+| group | PG firing (pJ) | NG firing (pJ) |
+|---|---|---|
+| pair of A (ab, at, ab2, at2, an) | 0.20 | 0.19 |
+| width delay | 0.06 | 0.06 |
+| pair of Ad | 0.11 | 0.11 |
+| start step | 0.14 | 0.14 |
+| end step | 0.20 | 0.22 |
+| output stage, switch gate included | 0.36 | 0.31 |
+| total | 1.07 | 1.03 |
 
-The switch gate alone is 156 fF, about 0.22 pJ. The output stage takes about twice that, and the end step's driver about as much again, mostly as crowbar current while the slow restore edges pass through wide gates and while pgy falls against the closing PMOS. The new form as cut here (1.21 pJ a PG cycle, 1.03 pJ an NG cycle at typical) therefore costs more than release 0.1's generator (0.95 pJ and 0.62 pJ), and it misses the roughly 0.45 pJ per generator that the macro's 18 pJ design target leaves for it.
+Most of it is capacitance that every firing must swing twice: the switch gate (164 fF with wiring, 0.24 pJ), the output stack's gates on pgx and pgy (about 50 fF each) and the pairs, which gained gate for matching. Crowbar is a small part. See the attempts below.
 
 ## Power-down current
 
-`benches/blocks/impulse_gen_powerdown.sp` holds ten generators in power-down at fast_hot (PD high, A low, VBND at 0 V, VBPD at 1.32 V, EN and POL in all four combinations, PG and NG loaded with 160 fF and 80 fF) and averages the supply current over 20 to 30 ns of a transient. The ten draw 2.91 uA, against 4.07 uA in release 0.1, with PG at 1.32 V and NG at 2 uV. A split by group (an earlier sizing, 2.92 uA in all, from the working area) gives per generator:
+`benches/blocks/impulse_gen_powerdown.sp` (fast_hot, ten generators, PD high, EN and POL in all four combinations) gives 3.13 uA for the committed cell, with PG at 1.32 V and NG at 6 uV, against 2.91 uA for the first pass. The larger width delay and the 0.5 um2 devices on the rising path added the difference. An operating point of one generator (EN and POL high, from the working area) split by device shows where its 310 nA go:
 
-| group | nA |
+| path | nA |
 |---|---|
-| enable decode | 10 |
-| pair of A | 44 |
-| width delay | 36 |
-| pair of Ad | 18 |
-| PG start step / end step / output stage | 44 / 14 / 26 |
-| NG start step / end step / output stage | 29 / 13 / 58 |
+| NG output PMOS stack, 60/60 um, both off | 57 |
+| PG start NOR PMOS stack, 24/48 um, both off | 36 |
+| PG output NMOS stack, 44/44 um, both off | 21 |
+| inverters of the two pairs (at, at2, dt at 21 to 22 each, ab, ab2, adb at 10 to 12 each) | 100 |
+| width delay static inverter and switches | 25 |
+| the rest (NG start stacks, enable decode, keeper) | about 70 |
 
-The stacks that are both off leak about 0.6 nA/um (NMOS) and 1 nA/um (PMOS) at fast_hot, so the 44 um and 60 um output stacks alone cost 84 nA a generator. The ungated inverters of the two pairs and the width delay, with one device off each, cost about the same again.
+The devices that leak are the ones the timing edge turns on, because the power-down state is the rest state. A footer or header would sit in series with exactly those devices.
+
+`benches/blocks/switched_source_powerdown.sp` holds ten idle sources at fast_hot with VBP and VBPC at VDD, VBN and VBNC at VSS, PG high, NG low and LINE at VTERM through 25 ohm. They draw 0.88 uA from VDD, of which 0.69 uA leaves through LINE into the VTERM supply. That is about half of the macro's unexplained 1.7 uA.
+
+## Mismatch
+
+`tclsh benches/blocks/impulse_gen_mc.tcl 30 2` runs `benches/blocks/impulse_gen_mc.sp` with seeds 1 to 30 (typical, the kit's mismatch sections). Each deck drives ten generators with POL high and ten with POL low from one 25 ps stage edge through copies of the delay line's tap buffer without mismatch, with VBND at 0.474 V and VBPD from the line's 1/40 replica, and PG and NG loaded by 160 fF and 80 fF. Each part's figure is the standard deviation over its ten paths of the delay from A to PG or NG at VDD/2. `make mc-impulse_gen` cannot run this cell, because benches/blocks/montecarlo.tcl still writes the generator's subcircuit without the PD port.
+
+The committed cell gives, over seeds 1 to 30 (run as seeds 1 to 15 and 16 to 30 with one job each):
+
+| path | sigma, smallest to largest part (ps) | rms over 30 parts (ps) | mean delay (ps) |
+|---|---|---|---|
+| A to PG falling | 0.78 to 2.09 | 1.46 | 175 |
+| A to NG rising | 1.00 to 2.44 | 1.62 | 185 |
+
+Both are twice the 0.7 ps target. Every device on these paths has at least 0.5 um2 of gate, so the threshold sigma is at most 5.5 mV (NMOS), and what is left is mostly the 2 nm length sigma that the kit draws whatever the device's size. It is 1.5% of a 0.13 um channel, and each of the seven stages from A to the gate contributes about 1.5% of its 20 to 30 ps. Fewer stages or longer channels on the small early stages are the levers. Each spacing takes the difference of two paths, so a path sigma of 1.5 ps adds about 2.1 ps to the spacing sigma of the core.
+
+The first pass's cell in the same deck (seeds 1 to 6, netlist from the working area) gave 1.72 to 2.43 ps (PG) and 1.47 to 3.05 ps (NG), rms 2.13 ps, with mean delays of 224 and 230 ps. The committed cell gives rms 1.55 ps over the same six seeds. The 0.5 um2 devices on the rising path took about 50 ps off the path, because the ab and ab2 NMOS were 1.5 um and slow, and the sigma fell with it.
+
+## Rows not met
+
+### Tap 10 over tap 1 (peak_ratio, at most 1.2)
+
+1. The first-pass output stage (40 um closing PMOS, 16 um closing NMOS) with the new width delay, line testbench with ideal biases: 1.23 / 1.15 at typical, 1.33 / 1.25 at fast_hot, 1.32 / 1.17 at slow_hot.
+2. Closing devices of 12 um and 5 um: 1.15 / 1.11 at typical, 1.19 / 1.21 at fast_hot, but the FWHM grew to 134 to 140 ps.
+3. Closing devices of 10 um and 4 um with a faster width delay (the committed cell): 0.99 to 1.20 in the line testbench at every corner, but 1.30 at typical and 1.29 at fast_hot in the whole transmitter, where the bias mirror's cascode gates load the line with the idle taps' inner nodes. A 15% wider gate pulse with the mirror's biases gave 1.29 / 1.22 at typical, so the width is not the lever there. The cascode biases are.
+
+### Single-tap peak at slow_hot (at least 80 mV, plan 82 mV)
+
+1. Gate pulse of 1.04 of the spacing (fast closing edge), ideal biases at 4 mA: 75.1 mV (tap 1 positive).
+2. Gate pulse of 1.7 (slow closing edge, slower width delay): 75.4 mV.
+3. The committed cell: 72.7 mV in the line testbench and 76.8 mV in the whole transmitter, whose cascode biases differ. A smaller PG output stack (36/36 um, tried for energy) dropped the line testbench's figure to 68.0 mV and was undone.
+
+Into 25 ohm the same source reaches about 98 mV at slow_hot. On the line, tap 1's pulse crosses nine sections loaded by idle taps of about 184 fF (the switched_source notes), so the flat top that reaches OUT is about 75 mV whatever the gate pulse.
+
+### Energy a firing (0.6 pJ budget)
+
+1. Smaller end and start steps (PG end NMOS 24 to 14 um, NAND PMOS 12 to 8 um, PG start NOR 24/48 to 20/36 um, NG end 16 to 10 um): 1.11 pJ (PG) and 1.02 pJ (NG) at typical, against 1.18 and 1.04 pJ, and NG 23 ps wider.
+2. A 36/36 um PG output stack on top: 1.07 pJ (PG), but 68 mV and a positive over negative ratio of 0.88 at slow_hot.
+3. Faster restore devices (pgx1, pgy1, ngx1 and ngy1) with weaker crowbar partners: 1.07 and 1.06 pJ, no gain, so crowbar is not the main cost.
+
+The committed cell keeps the first pass's output stage and steps (1.18 and 1.12 pJ). The smaller PG end step alone (16 um NMOS, 8 um PMOS) saved 0.035 pJ, but with it the whole transmitter's operating point failed at typical (see Design failures). Reaching 0.6 pJ needs a different output stage, since the switch gate and the output stack's two inputs already take about 0.45 pJ.
+
+### Tap-to-gate delay sigma (0.7 ps target)
+
+1. The first pass's cell: rms 2.13 ps over seeds 1 to 6, largest 3.05 ps.
+2. At least 0.5 um2 of gate on every rising-path device (ab and ab2 NMOS and the pass gate at 3.9 um, at2 at 6 / 3 um): rms 1.54 ps over seeds 1 to 30, largest 2.44 ps.
+
+A third attempt, longer channels on ab, ab2 and the pass gate, was not run. See Mismatch for what limits the figure.
+
+### Power-down current (0.4 uA for ten generators)
+
+Each attempt is a netlist copy run in `benches/blocks/impulse_gen_powerdown.sp` from the working area, against 3.13 uA for the committed cell.
+
+1. A 12 um PMOS header (gate PD) under the dt inverter and the width delay's static inverter, and an 8 um NMOS footer (gate not PD) under adb, all off the rising path: 2.77 uA.
+2. The NG output PMOS stack at 48/48 um: 2.99 uA, but NG 25 ps narrower at slow_hot (see Design failures).
+3. The PG output stack at 36/36 um with a 20/40 um start NOR and a 16/8 um end step: 3.00 uA, but 68 mV at slow_hot (see the energy attempts).
+
+None was kept. The first saves 12% and moves the end of both pulses, so it needs the corner runs again, and the gap to 0.4 uA is eight times. The leaking devices are the timing devices themselves (see Power-down current). What remains is to give the pair of A a power-down state opposite to its rest state, so that the small reset devices leak instead of the wide timing devices, while keeping the start steps' stacks off. That needs gates with PD in place of ab and at, and it was not tried.
 
 ## Open points
 
-- The gate pulse is 0.80 to 1.0 of the stage against the plan's 60 to 70%, kept wide on purpose (see Results). The slow_hot peak is 77.5 mV against 80 mV.
-- Energy (1.21 pJ PG, 1.03 pJ NG a cycle at typical) is above release 0.1 and far above the share that the 18 pJ target leaves. The restore stacks and the end step's output are the first places to look.
-- Power-down current (2.91 uA for ten at fast_hot) is over the whole macro's 1 uA design target. A power-down footer under the pairs and the width delay, with the output stacks kept off as now, is the next step.
-- The closing spike is not addressed yet (tap 10 over tap 1 at 1.27 for the positive pulse at typical and 1.42 at both fast corners). See the switched_source notes for the fix we propose, which needs a port on both cells.
-- The polarity skew is 11.1 ps at fast_cold on the whole transmitter, against at most 10 ps, and 1.3 to 8.7 ps at the other corners run. At the switch gates NG starts 10.9 ps after PG at slow_cold in the block testbench. slow_cold was not run on the whole transmitter.
-- No Monte Carlo was run. The ab inverter, the pass gates and the small restore devices are under 0.5 um2 of gate.
-- The width delay copies the release 0.1 stage and was run only on the release 0.1 delay line.
+- Tap 10 over tap 1 is 1.30 at typical and 1.29 at fast_hot in the whole transmitter (1.08 at slow_hot), set by the bias mirror's cascode gates (the design review, case D9). With the source's design-point biases the line testbench gives 0.99 to 1.20.
+- The slow_hot single-tap peak is 76.8 mV in the whole transmitter and 72.7 mV in the line testbench at 4 mA. It is set by the loaded line and the source current, not by the generator.
+- Polarity skew is within 10 ps at every corner in the line testbench, but with only 0.4 ps of margin at fast_cold (9.6 ps). fast_cold was not run on the whole transmitter.
+- Energy (1.18 pJ and 1.12 pJ a firing at typical) and power-down current (3.13 uA for ten) are far over their budgets.
+- The tap-to-gate delay sigma is over its 0.7 ps target (see Mismatch).
+- The stage delay is unchanged (the generator loads the tap with 5.9 um of gate instead of 4.7 um), so the tuning table needs no new search for this cell alone.
+- benches/blocks/montecarlo.tcl needs PD in its impulse_gen port list.
 
 ## Design failures
 
-These were met while cutting the new form, all in the block testbench from the working area.
+These were met in this pass, in the line testbench and its generator-only copy from the working area.
 
-- The first cut put the enable into both devices of every start and end step stack, so every timing edge passed a two-high stack. At slow_hot the start step took 320 ps from A to pgx and the NG pulse reached only 0.18 V. We moved the end steps' timing edges onto single devices and widened the start steps' enable devices to twice the signal device.
-- A three-high PG stage with a static footer and a three-high PMOS NG stage with a header gave a weak NG pulse (0.40 V at slow_hot). Both stages are now two-high, and the disabled state leaves both devices off instead.
-- With the width delay driven from A, its starved half followed the tap's slow edge (about 80 ps at slow_hot) and stayed near 100 ps whatever the starver. Driving it from at and adding the second pair of A removed the tap edge from the width.
-- An Ad pair of 0.8/1.6 um inverters (a static load of 0.62 of the stage's) was 90 ps slower than the pair of A at slow_hot, which widened the pulse by that much. Both pairs are now the same size.
-- A closing PMOS of 24 um on PG made the slow_hot pulse a runt (PG only down to 0.15 V) for 0.07 pJ less energy. It is 40 um.
-- Upsizing the restore devices to cut crowbar current raised the energy at typical from 1.11 to 1.18 pJ, so they stay small.
-- To pull the positive pulse earlier at fast_cold we widened the at2 inverter to 2.5/5 um. In the block testbench the gate skew (NG start less PG start) went from 6.2 to 13.4 ps at typical and to 20.5 and 21.8 ps at slow_hot and slow_cold, and NG narrowed to 0.77 and 0.71 of the stage there, with its peak into 25 ohm down to -79.8 and -69.3 mV. Widening the pass gate's inverter side also made ab2 and so an later. We kept the 2/4 um inverter. From the runs above, the switched source's own positive-less-negative delay is about 10 ps at typical and slow_hot but 15 ps at fast_cold, while the gate skew shrinks at the fast corners, so no single gate trim fits every corner.
-- In the whole transmitter at slow_hot the taps whose EN or POL had changed 1 ns before fired at 33 mV and 14.6 mV, while the others gave 73 to 76 mV. The enable decode was built from 0.5 um devices and drove the 48 um enable PMOS of the PG start step, so the enable nets took about a nanosecond to settle. The NAND3 now has 3 um NMOS and 1 um PMOS, and the inverters 2 um NMOS under 3 um PMOS.
+- A width delay scaled as a quarter of the stage with a quarter of its load (starvers 5/0.4 and 12/0.25 um) gave a gate pulse of 1.9 to 2.0 of the spacing at typical. The starved half's delay depends on the ratio of starver to static gate, not on the scale, so the starvers were made wider than the stage's and the static half smaller.
+- Giving the ab2 NMOS and the pass gate 0.5 um2 for matching moved PG's start 44 ps earlier at typical and widened both pulses by about 38 ps, while mirroring the same change into the Ad pair narrowed PG and widened NG, because PG starts through the inverter and ends through the pass gate, while NG does the opposite. Widening the at2 and dt inverters to 6 / 3 um restored the balance.
+- A 48/48 um NG output PMOS stack (to delay NG and save energy) made NG's pulse 25 ps narrower at slow_hot and lowered its peak, with the skew moving the wrong way. It is back at 60/60 um.
+- The first Monte Carlo deck changed POL 0.4 ns before the second edge, and the NG pulses did not fire. The deck now has ten generators of each polarity on one edge.
+- With the PG end step cut to a 16 um NMOS and an 8 um PMOS, the whole transmitter's operating point at typical failed (gmin and source stepping and the transient operating point all gave up), although the line testbench and the impulse bench at fast_hot and slow_hot ran. The end step is back at 24 um and 12 um, with which the same bench converges.
 
-Release 0.1's generator formed the pulse from at, dn and the enable in a NAND3 (NOR3) and passed it through four fan-out-two inverters. No pulse reached PG or NG at slow_hot's 100 ps setting, the width was 104% (PG) and 91% (NG) of the stage at fast_cold, and ten generators leaked 4.07 uA at fast_hot.
+Release 0.1's generator formed the pulse from at, dn and the enable in a NAND3 (NOR3) and passed it through four fan-out-two inverters. No pulse reached PG or NG at slow_hot's 100 ps setting. The first pass of release 0.2 (this form with release 0.1's width delay) gave a gate pulse of 1.25 to 1.64 of the spacing on the resized delay line.

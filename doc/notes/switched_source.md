@@ -77,6 +77,25 @@ At slow_hot the PMOS side has almost no gate margin. VBPC sits 77 mV above VSS a
 
 ## Closing spike
 
-The cell is unchanged in release 0.2 so far. With the release 0.2 impulse generator the `impulse` bench at typical (schematic, VTUNE 0.56 V) still shows the spike at the end of every pulse. Tap 10 peaks at 131.5 mV and tap 1 at 103.2 mV, so tap 10 over tap 1 is 1.27 for the positive pulse and 1.18 for the negative one, against at most 1.2. In the waveform of an earlier run with a slightly narrower gate pulse (1.29 and 1.17), tap 10's positive pulse had a flat top of 86 to 92 mV and the spike sat in its last 20 ps. At slow_hot (VTUNE 0.71 V) the ratio is 1.11 and 0.99, because the slower closing edge leaves less of a spike.
+The cell is unchanged in release 0.2. Every pulse used to end in a spike of its own polarity (the design review, case D10), and the waveforms of the line testbench (`benches/blocks/impulse_line.sp`, see the impulse_gen notes) show its cause. The 130/0.13 um switch holds about 170 fF of channel charge while it is on. When PG rises, that charge leaves through both ends, and the half that reaches PC runs through the cascode into the line while the switch still conducts. At fast_hot, with the first pass's 40 um closing PMOS, tap 10's positive pulse sat at 92 mV and rose to 131 mV in the 25 ps in which PG went from 0 to 0.4 V. The coupling through the switch's overlap capacitance after it has turned off adds a smaller part.
 
-A half-size dummy switch on PC in antiphase is the fix we would try first, but it must not add to the idle tap. At slow_hot the PMOS cascode conducts from the line side at rest and shows PC to the line. A PMOS dummy driven by an inverted PG is on at rest and would add its channel, about 70 fF, to the idle tap. The impulse generator's end step (pgy, and ngy on the NMOS side) is high at rest and falls as PG rises, so it would keep an enabled dummy off at rest, but a disabled generator holds pgy low, and its overlap capacitance (about 40 fF for 65 um) still reaches the line. The dummy therefore only fits once the PMOS cascode is off at rest at slow_hot, which is the bias mirror's case D9. It also needs a port on both cells. It was not tried.
+The fix is in the impulse generator, whose closing devices are now small, so the switch closes over about 100 ps and its channel charge leaves while the current ramps down. With the source's design-point biases tap 10 over tap 1 is now 0.99 to 1.20 at the five corners (line testbench). A half-size dummy switch in antiphase was not used. Its junctions would sit on PC, which the line sees whenever the PMOS cascode conducts at rest, and the idle tap is already over its budget at slow_hot.
+
+## Idle tap against the cascode biases
+
+The bias mirror of this branch sets VBPC to 0.184 V and VBNC to 1.034 V at typical, against 0.273 V and 0.931 V at the design point above. With LINE at VTERM both cascodes then conduct from the line at rest and show PC and NC to it. An AC run of one idle source at 1 GHz (typical, from the working area) gives 137 fF with the mirror's biases and 103 fF with the design-point ones. Eight idle taps of 157 fF instead of 123 fF (with wiring) slow and lower tap 1's pulse on its way to OUT. The line testbench with the bias mirror gives tap 10 over tap 1 of 1.30 and 1.23 at typical, against 1.11 and 1.05 with ideal biases at the design point, and it matches the whole transmitter's 1.30 (80.8 mV and 104.7 mV). Tap 10 over tap 1 therefore needs cascode gates that leave both cascodes off at rest at every corner, which is the bias mirror's case D9.
+
+## Operating points at the fast corners
+
+Copies of `benches/blocks/source_op.sp` with the fast corners' sections, temperature and supply (from the working area) give, for 4 mA with LINE at VTERM +- 0.1 V and 0.15 V across switch and source:
+
+| corner | VBP | VBPC | VBN | VBNC | PMOS switch / source / cascode | NMOS switch / source / cascode |
+|---|---|---|---|---|---|---|
+| fast_hot | 0.804 V | 0.498 V | 0.609 V | 0.849 V | 54 / 96 / 410 mV | 53 / 97 / 410 mV |
+| fast_cold | 0.748 V | 0.457 V | 0.645 V | 0.891 V | 47 / 103 / 410 mV | 43 / 107 / 410 mV |
+
+At the fast corners the PMOS source device runs with only 0.52 to 0.57 V of gate drive, and the PMOS side must raise PC by about half a volt when the switch opens, against a smaller node on the NMOS side. This is the likely reason that the positive pulse leaves 11 to 16 ps after the negative one at the fast corners and 7 to 10 ps after it at typical and slow_hot (the output skew plus the gate skew, line testbench, taps 1 and 10). The impulse generator starts NG later than PG to balance this.
+
+## Power-down leakage
+
+`benches/blocks/switched_source_powerdown.sp` holds ten idle sources at fast_hot in power-down (VBP and VBPC at VDD, VBN and VBNC at VSS, PG high, NG low, LINE at VTERM through 25 ohm) and averages the supply currents over 20 to 30 ns of a transient. The ten draw 0.88 uA from VDD, and 0.69 uA of it leaves through LINE into the VTERM supply. The larger path is the three-high PMOS stack (source device, switch and cascode, all off) into the line.
