@@ -112,7 +112,7 @@ The same deck with the bias_mirror of this branch in place of the ideal biases (
 | polarity skew (ps) | 1.2 | 7.1 | 7.9 | 9.1 |
 | positive over negative peak, worse tap | 1.03 | 1.03 | 1.02 | 1.02 |
 
-The typical run was made on commit 2b04c92, whose generator netlist is the same as the committed one.
+The typical run was made on commit 2b04c92, whose generator netlist is the same as the committed one. At fast_cold the bench stopped at its operating point (see Open points).
 
 ## Energy
 
@@ -208,7 +208,7 @@ None was kept. The first saves 12% and moves the end of both pulses, so it needs
 - Tap 10 over tap 1 is 1.30 at typical and 1.29 at fast_hot in the whole transmitter (1.08 at slow_hot), set by the bias mirror's cascode gates (the design review, case D9). With the source's design-point biases the line testbench gives 0.99 to 1.20.
 - The slow_hot single-tap peak is 76.8 mV in the whole transmitter and 72.7 mV in the line testbench at 4 mA. It is set by the loaded line and the source current, not by the generator.
 - Polarity skew is within 10 ps at every corner run, with little margin: 9.6 ps at fast_cold in the line testbench and 9.1 ps at slow_cold in the whole transmitter.
-- The impulse bench does not start at fast_cold with this cell. The transient's operating point fails (gmin stepping, source stepping and the transient operating point all give up), while a plain operating point of the same deck converges by source stepping, and the same deck with the first pass's generator converges. Closing devices 10 % larger (an 11 um PMOS or a 4.5 um NMOS) did not help. Typical, slow_hot, slow_cold and fast_hot start. The cause was not found.
+- The impulse bench does not start at fast_cold with this cell. The transient's operating point fails (gmin stepping, source stepping and the transient operating point all give up), while a plain operating point of the same deck converges by source stepping, and the same deck with the first pass's generator converges. Closing devices 10% larger (an 11 um PMOS or a 4.5 um NMOS) did not help. Typical, slow_hot, slow_cold and fast_hot start. The cause was not found.
 - Energy (1.18 pJ and 1.12 pJ a firing at typical) and power-down current (3.13 uA for ten) are far over their budgets.
 - The tap-to-gate delay sigma is over its 0.7 ps target (see Mismatch).
 - The stage delay is unchanged (the generator loads the tap with 5.9 um of gate instead of 4.7 um), so the tuning table needs no new search for this cell alone.
