@@ -2,52 +2,82 @@
 
 ## Design
 
-The cell turns the 50 uA that the board pushes into IREF into the four gate rails of the ten tap sources. Each rail comes from a replica of the tap stack, built from the tap's own fingers at 1/100 of its size, so the replica runs at the tap's current density and the tap carries 100 times the replica current. The replicas take 40 uA, which is 0.8 times IREF, so a tap carries 4 mA for 50 uA in.
+The cell turns the 50 uA that the board pushes into IREF into the four gate rails of the ten tap sources. VBN and VBP come from replicas of the tap stacks, built from the tap's own fingers at 1/100 of its size, so each replica runs at the tap's current density and the tap carries 100 times the replica current. The replicas take about 40 uA each, so a tap carries 4 mA for 50 uA in. The cascode gates VBNC and VBPC come from diodes at 1/200 of the tap cascode, fed with 20 uA.
 
-IREF flows into the reference diode MR1 under its self-cascode MR1C. The gates of both (node NREF) reach the pin through the transmission gate MS1 and MS2, which carries no DC current, so the pin sits about one VGS above VSS. MR3 copies the current into the PMOS diode MR4 (node PREF). Every mirror device that sets a replica current is a self-cascoded pair: a 0.5 um device under a much wider 0.5 um device, both gates on NREF or PREF. The wide device holds the lower one's drain at about 0.1 to 0.2 V whatever the output voltage, so the copies stay within about 4% over corners where plain mirrors drifted by 10 to 20%.
+IREF flows into the reference diode MR1 under its self-cascode MR1C. The gates of both (node NREF) reach the pin through the transmission gate MS1 and MS2, which carries no DC current, so the pin sits about one VGS above VSS. MR3 copies the current into the PMOS diode MR4 (node PREF). Every mirror device that sets a replica current is a self-cascoded pair: a 0.5 um device under a much wider 0.5 um device, both gates on NREF or PREF. The wide device holds the lower one's drain at about 0.1 to 0.2 V whatever the output voltage, so the copies stay within a few percent over corners where plain mirrors drifted by 10 to 20%.
 
 | rail | branch | what sets the voltage |
 |---|---|---|
-| VBN | MB1 feed (41 uA) into MB2 to MB4 | NMOS tap stack at 1/100: cascode and switch as strings of five 2.8 um fingers, source as two 3 um fingers in series, source gate tied to the top |
-| VBNC | MC1 feed into MC2, MC7, RC1 | cascode diode (as MB2) on about 0.12 V, so the tap's switch and source get about 0.15 V at slow_hot |
-| VBP | MP1 sink (39 uA) from MP2 to MP4 | PMOS tap stack at 1/100: cascode and switch as two strings of five fingers (3 and 3.25 um), source as one 5 um finger, source gate tied to the bottom |
-| VBPC | MQ1 sink from MQ2, MQ7, RQ1 | cascode diode (as MP2) hanging from about 0.15 V below VDD |
+| VBN | MB1 feed (42 uA) into MB2 to MB4 | NMOS tap stack at 1/100: cascode and switch as strings of five 2.8 um fingers, source as two 3 um fingers in series, source gate tied to the top |
+| VBNC | MC1 feed (about 20 uA) into MC2, MC7, RC1 | cascode diode as a string of ten 2.8 um fingers on about 0.12 V, so the tap's switch and source get about 0.14 V at slow_hot |
+| VBP | MP1 sink (40 uA) from MP2 to MP4 | PMOS tap stack at 1/100: cascode and switch as two strings of five fingers (3 and 3.25 um), source as one 5 um finger, source gate tied to the bottom |
+| VBPC | MQ1 sink (about 20 uA) from MQ2, MQ7, RQ1 | cascode diode as one string of five 3 um fingers hanging from about 0.15 V below VDD |
 
-A string of five fingers in series behaves like a fifth of one finger to within a few millivolts of gate voltage, which is why the replicas are strings and not narrower fingers. The feed of VBN is trimmed 2.5% up and the sink of VBP 2.5% down, which centres both polarities on 4 mA at typical. MC7 and MQ7 copy the boost copies' MC6 and MQ6, so the boosted and settled rails agree.
+A string of five fingers in series behaves like a fifth of one finger to within a few millivolts of gate voltage, which is why the replicas are strings and not narrower fingers. The feed of VBN is trimmed 4.5% above 40 uA, which centres the NMOS side over the corners. The sink of VBP is not trimmed, which puts the PMOS side close to 4 mA at the slow corners, where the single-tap peak is smallest. MC7 and MQ7 copy the boost copies' MC6 and MQ6, so the boosted and settled rails agree.
 
-The headroom split follows the budget. At slow_hot the switch and source of each side get 0.15 to 0.16 V, and the cascode gets 0.38 to 0.39 V with LINE at VTERM. VBNC sits 0.11 V below VDD and VBPC 0.10 V above VSS there, set by the tap cascode's VGS at 4 mA.
+The headroom split follows the budget. At slow_hot, with LINE at VTERM, the switch and source get 0.14 V on the NMOS side and 0.15 V on the PMOS side, and the cascode gets 0.39 to 0.40 V. VBNC sits 0.14 V below VDD and VBPC 0.11 V above VSS there, set by the tap cascode's VGS at 4 mA.
 
-Decoupling is MOS capacitance (m = 40 copies of a 10 x 1 um device on each rail, NMOS on VBN and VBNC, PMOS on VBP and VBPC). The tap source gates add to it (the ten PMOS source devices alone are about 10 pF on VBP).
+Decoupling is MOS capacitance (10 x 1 um devices, 40 copies on VBN, VBNC and VBPC and 30 on VBP, NMOS on the N rails and PMOS on the P rails). The tap source gates add to it (the ten PMOS source devices alone are about 10 pF on VBP).
 
 ## IREF input
 
-MR1's drain is on the IREF pin at all times, and the power-down switch is in its gate connection. In release 0.1 the switch was an NMOS in series with the diode. With its gate at VDD and its source on the diode it dropped 0.57 V at slow_cold, the pin sat at 1.03 V of 1.08 V, and the bench mirror delivered only 28.6 uA. The switch is now a transmission gate, because at slow_cold an NMOS alone passes the 0.56 V of NREF only in weak inversion and NREF took about 60 ns to settle.
+MR1's drain is on the IREF pin at all times, and the power-down switch is in its gate connection. In release 0.1 the switch was an NMOS in series with the diode. With its gate at VDD and its source on the diode it dropped 0.57 V at slow_cold, the pin sat at 1.03 V of 1.08 V, and the bench mirror delivered only 28.6 uA. The switch is now a transmission gate.
 
-We ran an operating point of the cell fed from the harness's PMOS mirror (40/0.5 um pair, 4 fingers, 50 uA into its diode) on its own supply at the cell's VDD, in scratch copies of one deck with each corner's model sections, supply and temperature. Schematic figures:
+`benches/blocks/bias_mirror_op.sp` feeds the cell from the harness's PMOS mirror (40/0.5 um pair, 4 fingers, 50 uA into its diode) on its own supply at the cell's VDD. Operating points of the schematic, in scratch copies with each corner's model sections, supply and temperature:
 
 | corner | IREF pin | VDD less pin | IREF delivered | IREF with PD high |
 |---|---|---|---|---|
-| typical | 0.491 V | 0.710 V | 51.6 uA | 0.5 nA |
+| typical | 0.491 V | 0.709 V | 51.6 uA | 0.5 nA |
 | slow_hot | 0.531 V | 0.549 V | 50.4 uA | 0.6 nA |
 | slow_cold | 0.560 V | 0.520 V | 49.8 uA | 4.2 pA |
 | fast_cold | 0.456 V | 0.864 V | 53.1 uA | 0.25 nA |
-| fast_hot | 0.425 V | 0.895 V | 52.8 uA | 34 nA |
+| fast_hot | 0.426 V | 0.895 V | 52.8 uA | 34 nA |
 
-The release 0.1 cell in the same deck at slow_cold gave a pin of 1.032 V and 28.6 uA. The slow_cold row comes from a transient 380 ns after PD falls, because the operating point there does not converge. The pin is now at least 0.52 V below VDD at every corner, against the 0.35 V that the board reference needs. The bench mirror delivers up to 53 uA at the fast corners, because its output device sees a much larger drain voltage than its diode. That error belongs to the bench. In power-down the IREF current is leakage of the off diode, about 0.1% of the reference at fast_hot, so the mirror is stopped.
+The pin is at least 0.52 V below VDD at every corner, against the 0.35 V that the board reference needs. The bench mirror delivers up to 53 uA at the fast corners, because its output device sees a much larger drain voltage than its diode. That error belongs to the bench. In power-down the IREF current is leakage of the off diode, so the mirror is stopped.
+
+Note that at slow_cold MS1 and MS2 both pass the 0.56 V of NREF only in weak inversion (the NMOS gate has 0.52 V of drive and the PMOS sees its well at VDD). No DC current flows through them, so this costs no accuracy, but it is why the gate switch is slow there.
 
 ## Start-up boost
 
-When PD falls, PDB charges the timer node through RT1 (rppd, about 40 kohm) into CT1 (cap_cmim, 31 x 31 um, about 1.4 pF). DLY follows through two inverters and goes high about 40 ns later. BOOST = NOR(PD, DLY) is high in between, and two inverter stages drive BOOST and BOOSTB into the large gate load of the boost switches.
+When PD falls, PDB charges the timer node through RT1 (rppd, about 40 kohm) into CT1 (cap_cmim, 31 x 31 um, about 1.4 pF). DLY follows through two inverters and goes high about 40 ns later. BOOST = NOR(PD, DLY) is high in between, and two inverter stages drive BOOST and BOOSTB into the gate load of the boost switches.
 
-During BOOST each rail gets a ten-times copy of its own branch (MB5 to MB9, MC3 to MC6 with RC2, MP5 to MP9, MQ3 to MQ6 with RQ2). The feeds of the copies are self-cascoded like the 1x feeds, so the boosted rail lands on the settled value. Three details keep the end of the boost from disturbing the rails:
+During BOOST each rail gets a copy of its own branch (MB5 to MB9, MC3 to MC6 with RC2, MP5 to MP9, MQ3 to MQ6 with RQ2), ten times the VBN and VBP branches and twenty times the VBNC and VBPC branches. The feeds of the copies are self-cascoded like the 1x feeds, so the boosted rail lands on the settled value. Three details keep the end of the boost from disturbing the rails:
 
 - The copies' feeds take their gates from NREFB and PREFB, which transmission gates join to NREF and PREF only during BOOST. The copies' cascode gates likewise sit on VBNCB and VBPCB. When the boost ends, the channel charge of these large devices goes into the isolated nodes and not into the reference or the rails.
 - Each copy, feed and replica together, reaches its rail through one transmission gate (MBT, MCT, MPT, MQT). The feed and the replica balance locally, so almost no current crosses the gate at the end of the boost, and both halves let go at the same instant.
-- The switch strings inside the replica copies have their gates at the static level, as in the 1x replicas.
+- The switch strings inside the replica copies have their gates on the same static level as the 1x replicas (PDB or PD).
+
+The gate MT1 that joins NREFB to NREF is 30 um wide and its PMOS has its well on NREF. At slow_cold a 10 um gate with the well at VDD passed NREF so weakly that NREFB lagged NREF by 7 mV for the whole boost, and the PMOS probe took 56 ns to come within 5% and 107 ns within 2%. With the wider gate it takes 50 and 56 ns. The well can sit on NREF because NREFB never rises above NREF (it is held at VSS outside the boost). The same trick does not work on MT3, whose PREFB is held at VDD outside the boost and would forward-bias the well.
+
+Once the boost is over, every node of the copies must still be held. MT6P and MT8N put VBNCB at VDD and VBPCB at VSS while the cell is awake (DLY high), so the copies' cascode strings conduct and tie the copy outputs to the copies' own replicas. MB11 and MP11 hold the midpoints of the self-cascoded copy feed (PA2) and copy sink (NA3) at VDD. In power-down these devices are off and MT6 and MT8 return VBNCB to VSS and VBPCB to VDD, so the copies keep their off state. Without them the operating point does not converge (see the next section).
+
+## Operating point
+
+The operating point of the cell with PD low did not converge at slow_cold, alone or in the whole transmitter, without a 1 Gohm shunt on every node. The cause was the boost copies. Outside the boost their feeds, sinks, cascode strings and output gates are all off, so about twenty nodes (PA2, BBT, BBC_1 to BBC_4, BCT, BCD_1 to BCD_4, NA3, PBT, PBBC_1 to PBBC_4, QBT, QBD_1 to QBD_4) were held only by off devices. We showed it three ways at slow_cold on the cell alone. With the copies removed from the netlist the operating point converged by gmin stepping. With shunts of 1 Gohm and 10 Gohm only these nodes moved between the two solutions (BBT from 17 to 128 mV, PBBC_1 from 13 to 107 mV), while every other node stayed within 1 mV. With the copies held as above, it converged by gmin stepping.
+
+The gate switch MS1 and MS2 in its dead zone (see IREF input) looked like a second cause, since NREF is also held only through weak devices at slow_cold. Hard-wiring NREF to IREF did converge with the copies held, but so did the cell with the switch kept, and the hard-wired diode leaves IREF near VDD in power-down, which raised the cell's power-down current at fast_hot from 271 to 387 nA. The switch was kept.
+
+We found one awake state, and it is the one reached from power-down. A DC sweep of VDD from 0 to 1.08 V at slow_cold (PD low, harness reference) ends on the rails of the operating point within 0.1 mV. The wake-up bench, which starts in power-down, has VBN, VBNC and VBPC within 0.3 mV of the operating point at 299 ns, and VBP approaches it from above (12 mV away at 299 ns and 3.5 mV at 599 ns at slow_cold, see wakeup_time). In the first pass VBP was 17 mV away at 299 ns.
+
+Operating points of `benches/blocks/bias_mirror_op.sp` with the final cell, schematic, scratch copies at each corner, no shunt and no nodeset. Every one of the eight analyses of the bench (awake, six tap points, power-down) converged by the method shown, and none fell back to a transient operating point:
+
+| corner | method |
+|---|---|
+| typical | gmin stepping |
+| slow_hot | gmin stepping |
+| slow_cold | gmin stepping |
+| fast_cold | source stepping, one point by gmin stepping |
+| fast_hot | source stepping, one point by gmin stepping |
+
+On the whole transmitter, `signoff sim signoff/artpulse.toml impulse --corner slow_cold` with the shunt commented out of benches/awake.inc in the worktree (not committed) converged by dynamic gmin stepping and gave a smallest single-tap peak of 91.6 mV, a widest FWHM of 90.7 ps and a pin headroom of 0.520 V. This run used the held copies only, before the power and trim changes below.
 
 ## Power-down
 
-PD high opens MS1 and MS2, and MR2 and MR5 clamp NREF to VSS and PREF to VDD. MR1 is then off, so no current flows into IREF and the bench reference stops, and every feed and sink is off. The sources of the NMOS mirror devices (MR1, MR3, MP1, MQ1, MP5, MQ3) share the node NFOOT, which the footer MF1 joins to VSS while PD is low. Because they share it, the footer's few millivolts do not change the mirror ratio. In power-down MF1 opens, so the leakage of the off sinks against the clamps MP10 and MQ10 has to pass a second off device. MB10 and MC10 pull VBN and VBNC to VSS, and MP10 and MQ10 pull VBP and VBPC to VDD, so every tap source is off whatever PG and NG do. NREFB and VBNCB are held at VSS and PREFB and VBPCB at VDD outside the boost. The timer node discharges through RT1 while PD is high.
+PD high opens MS1 and MS2, and MR2 and MR5 clamp NREF to VSS and PREF to VDD. MR1 is then off, so no current flows into IREF and the bench reference stops, and every feed and sink is off. The sources of the NMOS mirror devices (MR1, MR3, MP1, MQ1, MP5, MQ3) share the node NFOOT, which the stacked footer MF1 and MF2 (60 um each) joins to VSS while PD is low. Because they share it, the footer's few millivolts do not change the mirror ratio. In power-down the footer opens, so the leakage of the off 0.5 um sinks against the clamps has to pass two more off devices. MB10 and MC10 pull VBN and VBNC to VSS, and MP10 and MQ10 pull VBP and VBPC to VDD, so every tap source is off whatever PG and NG do. NREFB and VBNCB are held at VSS and PREFB and VBPCB at VDD. The timer node discharges through RT1 while PD is high.
+
+At fast_hot gate tunnelling is as large as channel leakage. A gate with the full supply across it leaks about 0.7 nA per um2, so the switch strings of the replicas and their copies have their gates on PDB (NMOS) and PD (PMOS) instead of VDD and VSS. Awake this is the same static level. In power-down the gates sit at the level of their channels and the strings are off. The 0.5 um NMOS mirror devices are the leakiest devices of the cell (13 nA per um of width at 1.32 V and 85 C, against 1.9 nA for 0.13 um), so their leakage is what the footer has to stop. The decoupling devices sit at zero bias in power-down, because the clamps put each rail on the decoupling device's own supply.
+
+The drivers of BOOST and BOOSTB (MI4, MI6) and the NOR are small (3 um PMOS and 1.5 um NMOS for the drivers). They drive nothing faster than the end of the boost, and a 24 um driver alone leaked 50 nA.
 
 ## Results
 
@@ -56,61 +86,120 @@ PD high opens MS1 and MS2, and MR2 and MR5 clamp NREF to VSS and PREF to VDD. MR
 | quantity | typical | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | IREF delivered by the bench | 51.6 uA | 50.4 uA | 49.8 uA | 53.1 uA | 52.8 uA |
-| PMOS tap current, LINE through 25 ohm | 4.06 mA | 3.62 mA | 3.70 mA | 4.36 mA | 4.36 mA |
-| NMOS tap current, LINE through 25 ohm | 4.07 mA | 3.65 mA | 3.65 mA | 4.42 mA | 4.42 mA |
-| rail wake-up to 5%, VBN / VBNC / VBP / VBPC | 31 / 33 / 20 / 23 ns | 44 / 35 / 46 / 23 ns | 40 / 36 / 45 / 30 ns | 27 / 33 / 18 / 22 ns | 30 / 35 / 20 / 22 ns |
-| probe current within 5%, PMOS / NMOS | 27 / 41 ns | 50 / 51 ns | 59 / 51 ns | 24 / 43 ns | 26 / 49 ns |
-| probe current within 2%, PMOS / NMOS | 31 / 56 ns | 77 / 79 ns | 105 / 80 ns | 26 / 60 ns | 30 / 67 ns |
-| awake VDD current of the cell | 232 uA | 196 uA | 193 uA | 260 uA | 259 uA |
-| power-down VDD current of the cell | 7 nA | 10 nA | 0.4 nA | 12 nA | 273 nA |
-| tap 10 in the burst against tap 1 alone | -0.3% | | | -0.4% | -0.6% |
+| PMOS tap current, LINE through 25 ohm | 4.15 mA | 3.69 mA | 3.82 mA | 4.46 mA | 4.45 mA |
+| NMOS tap current, LINE through 25 ohm | 4.07 mA | 3.63 mA | 3.66 mA | 4.37 mA | 4.38 mA |
+| rail wake-up to 5%, VBN / VBNC / VBP / VBPC | 30 / 37 / 19 / 24 ns | 43 / 39 / 47 / 25 ns | 40 / 39 / 41 / 26 ns | 27 / 35 / 18 / 23 ns | 28 / 36 / 18 / 24 ns |
+| probe current within 5%, PMOS / NMOS | 25.4 / 36.7 ns | 49.6 / 49.1 ns | 49.8 / 47.1 ns | 23.1 / 33.4 ns | 24.3 / 35.7 ns |
+| probe current within 2%, PMOS / NMOS | 28 / 39 ns | 57 / 61 ns | 56 / 55 ns | 25 / 35 ns | 27 / 48 ns |
+| awake VDD current of the cell | 182 uA | 161 uA | 160 uA | 195 uA | 196 uA |
+| power-down VDD current of the cell | 3.6 nA | 6.0 nA | 0.2 nA | 5.6 nA | 147 nA |
+| tap 10 in the burst against tap 1 alone | -0.3% | | | -0.35% | -0.6% |
 
-Rail wake-up is the last time a rail leaves a band of 5% of its final value, the band being taken from its own supply rail (VSS for VBN and VBNC, VDD for VBP and VBPC). The probe figures are the better measure, because a 5% band on VBP is about 35 mV, which moves the tap current by far more than 5%. Final values are read at 299 ns. The burst figure is meaningless at the slow corners, where the bench's 50 ps drive pulse does not get through the two inverters. The largest rail step in the burst is 16 mV on VBPC at fast_cold, with the other rails moving under 1 mV.
+Rail wake-up is the last time a rail leaves a band of 5% of its final value, the band being taken from its own supply rail (VSS for VBN and VBNC, VDD for VBP and VBPC). The probe figures are the better measure, because a 5% band on VBP is about 35 mV, which moves the tap current by far more than 5%. Final values are read at 299 ns. The burst figure is meaningless at the slow corners, where the bench's 50 ps drive pulse does not get through the two inverters. The largest rail step in the burst is 16 mV on VBPC at fast_cold, with the other rails moving about 1 mV.
+
+The final values at 299 ns are not quite settled on the PMOS side at the slow corners, where VBP still creeps (12 mV above its operating point at slow_cold). Copies of the deck with the taps fired at 600 ns and the final values read at 599 ns give 53.7 ns (slow_cold) and 55.3 ns (slow_hot) for the PMOS probe and 47.0 and 49.3 ns for the NMOS probe, and VBP at 599 ns is still 3.5 mV above its operating point at slow_cold.
+
+The awake current is 182 uA at typical with the 51.6 uA that the harness mirror delivers, and 176 uA from an ideal 50 uA (`benches/blocks/bias_mirror_ratio.sp`). Of that, 50 uA is the PREF branch, 41 and 40 uA are the VBN and VBP replicas and 23 and 21 uA are the VBNC and VBPC diodes. At 12 fJ per uA per pulse the cell costs about 2.2 pJ per pulse at 100 MHz (2.8 pJ in the first pass).
 
 ## Tap current over corners
 
-`benches/blocks/bias_mirror_op.sp` takes operating points of the cell with nine idle switched_sources on its rails and a tenth whose LINE is held by a source. For the table its scratch copies drive IREF from an ideal 50 uA source and sweep LINE, so the figures show the cell's own ratio. At slow_cold the operating point does not converge, so that row comes from a transient of the same circuit, 380 ns after PD falls at each LINE voltage.
+`benches/blocks/bias_mirror_ratio.sp` takes operating points of the cell fed from an ideal 50 uA, with one PMOS and one NMOS tap switched on, each with LINE held by a source, and eight idle taps on the rails. The figures show the cell's own ratio, without the harness mirror's error. Schematic, scratch copies at the other corners:
 
 | corner | PMOS, LINE at VTERM - 0.1 / VTERM / + 0.1 V | NMOS, LINE at VTERM - 0.1 / VTERM / + 0.1 V |
 |---|---|---|
-| typical | 4.07 / 4.01 / 3.92 mA | 3.93 / 3.98 / 4.02 mA |
-| slow_hot | 3.96 / 3.85 / 3.68 mA | 3.63 / 3.73 / 3.80 mA |
-| slow_cold | 4.05 / 3.94 / 3.80 mA | 3.65 / 3.73 / 3.78 mA |
-| fast_cold | 4.14 / 4.10 / 4.05 mA | 4.13 / 4.16 / 4.19 mA |
-| fast_hot | 4.21 / 4.16 / 4.10 mA | 4.17 / 4.22 / 4.26 mA |
+| typical | 4.19 / 4.12 / 4.02 mA | 3.95 / 4.01 / 4.06 mA |
+| slow_hot | 4.05 / 3.93 / 3.76 mA | 3.63 / 3.73 / 3.81 mA |
+| slow_cold | 4.17 / 4.05 / 3.90 mA | 3.68 / 3.76 / 3.82 mA |
+| fast_cold | 4.25 / 4.21 / 4.16 mA | 4.11 / 4.15 / 4.19 mA |
+| fast_hot | 4.31 / 4.26 / 4.19 mA | 4.15 / 4.22 / 4.27 mA |
 
-Release 0.1's replicas gave 3.47 to 4.97 mA in the same deck (with the new IREF input). The deck at typical with the harness mirror (51.6 uA in) gives 4.03 to 4.19 mA (PMOS) and 4.04 to 4.13 mA (NMOS).
+With LINE at VTERM the PMOS side is within -1.8% and +6.5% of 4 mA and the NMOS side within -6.7% and +5.4%. Over the line swing the spread is -9.4% to +7.7%. In the first pass the same figures were -9% and +7% over the swing.
 
-What is left is about 4% of mirror error at the slow corners (the self-cascode's wide device is itself only a 0.5 um cascode, and VBP at 0.31 V leaves the VBP sink little room) and an NMOS replica ratio that moves from about 96 at the slow corners to 101 at the fast ones.
+The same bench gives these branch currents and rails:
+
+| corner | VBN feed | VBP sink | VBNC feed | VBPC sink | VDD less VBNC | VBPC |
+|---|---|---|---|---|---|---|
+| typical | 41.1 uA | 40.3 uA | 22.8 uA | 21.2 uA | 0.229 V | 0.196 V |
+| slow_hot | 38.9 uA | 38.9 uA | 16.7 uA | 15.4 uA | 0.138 V | 0.106 V |
+| slow_cold | 39.0 uA | 39.1 uA | 16.5 uA | 15.2 uA | 0.111 V | 0.078 V |
+| fast_cold | 42.2 uA | 40.8 uA | 25.7 uA | 24.2 uA | 0.373 V | 0.363 V |
+| fast_hot | 42.4 uA | 41.2 uA | 25.5 uA | 23.9 uA | 0.404 V | 0.402 V |
+
+Two errors remain, and both make the slow corners low. The feeds run 6 to 9% lower at the slow corners than at the fast ones, because there the outputs sit close to their rail (VBN at 0.77 V of 1.08 V, VBP at 0.28 V) while the diodes see a whole VGS. The NMOS replica ratio moves from about 96 at the slow corners to 99.4 at the fast ones. In triode the tap source's current follows its drain voltage, and the replica's source drain sits 2 mV higher than the tap's at slow_hot (62 against 60 mV), which alone is about 3%.
 
 ## Whole transmitter
 
-`signoff sim signoff/artpulse.toml wakeup --corner slow_cold`, run once with the IREF fix and release 0.1's replicas, gave 141.98 ns. A copy of that deck with internal nodes saved shows why. One pulse comes out 16 ns after PD falls and the next only 153 ns after it, because tap 1 of the delay line stays high in between. The delay line's own starving gate VBPD starts at VDD and takes about 150 ns to fall to its final 0.55 V. In the same run VBN was within 1% of its final value 30 ns after PD fell. The row at slow_cold is therefore set by the delay line's bias and not by this cell. The same command with the cell of this release, before the power-down footer MF1 was added, gave 142.09 ns. That run saved no internal nodes, but a change of 0.1 ns points to the same limit. The command was not run again with the footer, which slows the cell's own wake-up at slow_cold by 9 ns in the block bench.
+Runs of `signoff sim signoff/artpulse.toml BENCH --corner CORNER` from the worktree, schematic of every block but the delay line, at each corner's committed VTUNE:
+
+| bench, corner | cell | figures |
+|---|---|---|
+| impulse, slow_hot | final | single-tap peak 80.7 mV (positive, tap 1) and 84.5 mV (negative), FWHM 94.2 ps, pin headroom 0.549 V, tap 10 over tap 1 1.22 |
+| impulse, slow_hot | before the VBP sink went to 40 uA | single-tap peak 79.1 mV (positive) and 84.5 mV (negative) |
+| impulse, slow_cold, shunt removed | held copies only | operating point by gmin stepping, single-tap peak 91.6 mV, pin headroom 0.520 V |
+| powerdown, fast_hot | final | 5.74 uA in all (5.05 uA from VDD, 0.69 uA from VTERM), against 5.87 uA in the first whole run |
+
+The smallest single-tap peak at slow_hot is set by the positive pulse, which is why the VBP sink carries the full 40 uA. The power-down current of the macro is set by the other blocks, and this cell's share fell from 273 to 147 nA.
+
+`signoff sim signoff/artpulse.toml wakeup --corner slow_cold`, run once with the IREF fix and release 0.1's replicas, gave 141.98 ns. A copy of that deck with internal nodes saved shows why. One pulse comes out 16 ns after PD falls and the next only 153 ns after it, because tap 1 of the delay line stays high in between. The delay line's own starving gate VBPD starts at VDD and takes about 150 ns to fall to its final 0.55 V. In the same run VBN was within 1% of its final value 30 ns after PD fell. The row at slow_cold is therefore set by the delay line's bias and not by this cell.
+
+## Rows not closed
+
+### wakeup_time
+
+The cell's share of the row is 50 ns from PD release to the probe currents within 5%. The bench's own figures (final values at 299 ns) are within it at every corner, but against final values at 599 ns the PMOS probe takes 53.7 ns at slow_cold and 55.3 ns at slow_hot. VBP approaches its final value slowly at the slow corners, because the replica's source device works in triode and gives the diode little transconductance against the 13 pF on VBP. These attempts were made on the wake-up bench (final values at 299 ns unless stated):
+
+NREFB gate. MT1 went from 10 to 30 um with the PMOS well on NREF. The PMOS probe at slow_cold came within 5% after 49.8 ns instead of 56 ns, and within 2% after 56 ns instead of 107 ns.
+
+VBP decoupling. 30 units instead of 40 on VBP brought the PMOS probe at slow_hot from 50.2 to 48.5 ns, while the burst droop at tap 10 went from +0.1% to -1.0% at fast_hot.
+
+VBP sink. The sink at 40 uA instead of 39 uA (for the single-tap peak) left the PMOS probe at 49.6 ns (slow_hot) and 49.8 ns (slow_cold) on the bench, and 55.3 and 53.7 ns against the 599 ns values.
+
+### Tap current target
+
+The design target is each polarity within 3% of 4 mA at VTERM and within 5% over the line swing at every corner. This is not met (see Tap current over corners). These attempts were made on the ratio bench:
+
+Longer wide devices. MR1C, MR3C, MR4C, MB1C and MP1C went from 0.5 to 1 um at twice the width. The NMOS tap at VTERM moved from 3.73 to 3.79 mA at slow_hot and from 4.21 to 4.16 mA at fast_hot, and the PMOS tap from 3.85 to 3.87 and from 4.15 to 4.11 mA. On the wake-up bench the probe currents at slow_cold then took 78 ns (PMOS and NMOS) to come within 5%, against 56 and 48 ns, because the boost copies no longer matched the 1x feeds. It was left out.
+
+Wider PMOS feed pair. MR4, MR4C, MB1 and MB1C at twice the width lowered their overdrive, and the VBN feed at slow_hot rose from 38.6 to 39.8 uA. The feed still ran 6.8% higher at fast_hot than at slow_hot, and the NMOS tap still ran from 3.80 to 4.22 mA. It was left out.
+
+Longer lower devices. MR1, MR3, MR4, MB1 and MP1 at 1 um made the VBP sink drop into triode at the slow corners (32.4 uA at slow_cold) and the PMOS tap fell to 3.45 mA. It was left out.
+
+Trims. The VBN feed went up by 2% (MB1 and MB5 from 8.2 to 8.36 um), which centres the NMOS side between 3.73 and 4.22 mA at VTERM, and the VBP sink went up by 2.5% to 40 uA. Both are in the cell.
 
 ## Design failures
+
+The boost copies left about twenty nodes held only by off devices once the boost had ended, and the operating point with PD low did not converge at slow_cold without a shunt (see Operating point). MT6P, MT8N, MB11 and MP11 hold them while awake.
+
+A footer of two 20 um devices in series cut the power-down current at fast_hot to 119 nA, but its resistance let NFOOT, and NREF with it, rise during the boost and fall back when it ended. NREFB lags behind NREF, and the PMOS probe at slow_cold took 83 ns instead of 56 ns to come within 5%. Two 60 um devices restored the wake-up at 147 nA.
+
+Halving the PREF branch to 20 uA slowed the NMOS wake-up at slow_cold from 51 to 117 ns. PREF starts at VDD in power-down and has to fall by one VGS while charging the copies' gates on PREFB, and at 20 uA that is slow. At 40 uA the NMOS probe at fast_hot took 60 ns, so the branch stays at 50 uA.
+
+Reducing the VBPC sink to 1.5 um (17 uA) moved the PMOS tap current by 1 to 5% at every corner, because the replica and the tap respond differently to their cascode gate, and the VBPC boost copy then landed away from the settled rail, which took 81 to 88 ns at typical and the fast corners. The VBNC and VBPC diodes are therefore halved together with their feeds, at the density of the copies.
 
 The first boost copies of VBNC and VBPC shared the 3 kohm drop resistor with the 1x branch, so during boost 550 uA ran through it and VBPC fell to 77 mV. Each copy has its own resistor.
 
 With the boost switches only in the 10x branches, the boosted rails settled away from the 1x values (VBP 0.567 V boosted against 0.482 V settled), and VBP took more than 100 ns to creep back after the boost. MC7 and MQ7 put the same switch drop in the 1x branches.
 
-With 70 units of decoupling the rails settled more slowly and the burst droop was 1.2% at tap 10. With 25 units it reached 3.1%, so we settled on 40.
+With 70 units of decoupling on every rail the rails settled more slowly and the burst droop was 1.2% at tap 10. With 25 units it reached 3.1%, so we settled on 40. VBP has 30, because the tap source gates already put about 10 pF on it, and 40 units held the PMOS probe at slow_hot 0.2 ns over 50 ns.
 
 Replicas built from the tap's own fingers alone did not close the corner spread. With the node voltages of replica and tap agreeing within 5 mV, the tap current still ran from 3.7 to 5.1 mA. The 0.5 um mirrors that make the replica currents see drain voltages from 0.2 to 0.9 V and sit near weak inversion, so the feeds ranged from 35 to 51 uA. Longer mirrors (2 um) were still 10% off and loaded NREF and PREF badly. The self-cascoded mirrors fixed it.
 
-With plain 0.5 um boost copies beside the self-cascoded 1x feeds, the copies (whose drains sit much further from their rail than the lower 1x devices) delivered more than ten times the feed, so the boosted VBN landed near 0.79 V against 0.667 V final at typical, and the 1x branch took 92 ns to pull it back. Self-cascoding the copies made them accurate, but with switches in their drains the wide cascodes dropped into triode when the boost ended and their gate-drain capacitance pulled NREF down by 0.1 V, and the rails then took 77 to 148 ns. Moving the copies' gates onto the switched nodes NREFB and PREFB removed that.
+With plain 0.5 um boost copies beside the self-cascoded 1x feeds, the copies delivered more than ten times the feed, so the boosted VBN landed near 0.79 V against 0.667 V final at typical, and the 1x branch took 92 ns to pull it back. Self-cascoding the copies made them accurate, but with switches in their drains the wide cascodes dropped into triode when the boost ended and their gate-drain capacitance pulled NREF down by 0.1 V, and the rails then took 77 to 148 ns. Moving the copies' gates onto the switched nodes NREFB and PREFB removed that.
 
 Switching the feed and the replica of each copy separately left a few hundred picoseconds in which one ran without the other. The rails stepped by 10 to 25 mV at the end of the boost, and the tap current at typical took 99 ns instead of 29 ns to settle within 2%. Joining each copy to its rail through one transmission gate removed the step.
 
 An NMOS-only gate switch at the IREF pin passed NREF only slowly at slow_cold, once the self-cascode had raised NREF to 0.56 V. The pin sat at 1.0 V for 60 ns after PD fell. MS2 makes it a transmission gate.
 
-With the switch and source share at 0.13 V (drop resistors of 3.5 um), VBP fell to 0.21 V at slow_hot and the self-cascoded VBP sink kept only 60 mV across its upper device. The PMOS drop resistor is therefore 7 um, which gives 0.15 V at the slow corners and a VBP of 0.31 to 0.32 V.
+With the switch and source share at 0.13 V (drop resistors of 3.5 um), VBP fell to 0.21 V at slow_hot and the self-cascoded VBP sink kept only 60 mV across its upper device. The PMOS drop resistor is therefore 7 um (14 um at the halved current), which gives 0.15 V at the slow corners and a VBP of 0.28 to 0.29 V.
 
 ## Not run and open
 
-The tap current is within -9% and +7% of 4 mA over corners and line swing, not at 4 mA. The slow corners lose up to 9% on the NMOS side (3.63 mA at slow_hot with LINE at VTERM - 0.1 V). We tried two trims. A 1.7 kohm resistor that brought the NMOS replica's cascode drain 70 mV closer to the line moved every corner up by about 0.7% and did not narrow the spread, so the replica drain is not the main cause. A wider PMOS self-cascode (40 um instead of 16 um) lifted the slow NMOS corners by 1.5% but slowed the NMOS tap current's wake-up to 63 ns at slow_cold, so it was left out. A longer self-cascode is the next lever.
+The tap current is within -9.4% and +7.7% of 4 mA over corners and line swing, and the NMOS side is the low one at the slow corners (see Rows not closed).
 
-VBNC sits 0.09 to 0.11 V below VDD and VBPC 0.07 to 0.10 V above VSS at the slow corners, where their 40 uA feeds are in triode. That moves the headroom split but not the tap current, because the replicas see the same cascode gates.
+VBNC sits 0.11 to 0.14 V below VDD and VBPC 0.08 to 0.11 V above VSS at the slow corners, where their feeds are in triode. Halving the branches moved VBNC by 25 to 30 mV away from VDD at the slow corners and left VBPC where it was. The PMOS cascode therefore still conducts from the line side at rest at slow_hot.
 
-The cell draws 273 nA in power-down at fast_hot (release 0.1: 402 nA), about a quarter of the macro's 1 uA design target. Without the footer it was 484 nA, mostly the off NMOS sinks leaking against the clamps of VBP and VBPC. What remains is spread over the footer, the BOOSTB driver MI4 (about 50 nA) and the boost copies. A 120 um footer cut the slow_cold wake-up back by 6 ns but left 361 nA, and a matching header for the PMOS mirrors (237 nA in all) starved the VBNC boost copy at slow_cold, whose feed has only 86 mV, and slowed VBNC to 57 ns. Both were left out.
+The awake current at typical is 176 uA from 50 uA, but 182 uA from the 51.6 uA of the harness mirror, which is over the 180 uA budget.
 
-The whole-transmitter wake-up was run at slow_cold only, and it stays at 142 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there.
+The power-down current of the cell at fast_hot is 147 nA, just inside its 150 nA share. What remains is the leakage of the 0.5 um copy sinks into the footer (about 57 nA), of the copy feeds through the off output gates into the clamps of VBN and VBNC (about 35 nA), and of the PMOS clamps of VBP and VBPC (about 30 nA).
+
+The impulse bench was run at slow_hot only with the final cell, the powerdown bench at fast_hot only, and the energy bench not at all. The wake-up row at slow_cold stays at about 142 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there.
