@@ -69,7 +69,7 @@ Operating points of `benches/blocks/bias_mirror_op.sp` with the final cell, sche
 | fast_cold | source stepping, one point by gmin stepping |
 | fast_hot | source stepping, one point by gmin stepping |
 
-On the whole transmitter, `signoff sim signoff/artpulse.toml impulse --corner slow_cold` with the shunt commented out of benches/awake.inc in the worktree (not committed) converged by dynamic gmin stepping and gave a smallest single-tap peak of 91.6 mV, a widest FWHM of 90.7 ps and a pin headroom of 0.520 V. This run used the held copies only, before the power and trim changes below.
+On the whole transmitter, `signoff sim signoff/artpulse.toml impulse --corner slow_cold` with the shunt commented out of benches/awake.inc in the worktree (not committed) converged by dynamic gmin stepping, both with the held copies alone and with the final cell (see Whole transmitter). The other corners were not run without the shunt.
 
 ## Power-down
 
@@ -135,6 +135,7 @@ Runs of `signoff sim signoff/artpulse.toml BENCH --corner CORNER` from the workt
 |---|---|---|
 | impulse, slow_hot | final | single-tap peak 80.7 mV (positive, tap 1) and 84.5 mV (negative), FWHM 94.2 ps, pin headroom 0.549 V, tap 10 over tap 1 1.22 |
 | impulse, slow_hot | before the VBP sink went to 40 uA | single-tap peak 79.1 mV (positive) and 84.5 mV (negative) |
+| impulse, slow_cold, shunt removed | final | operating point by gmin stepping, smallest single-tap peak 92.9 mV, FWHM 91.2 ps, pin headroom 0.520 V, tap 10 over tap 1 1.14 |
 | impulse, slow_cold, shunt removed | held copies only | operating point by gmin stepping, single-tap peak 91.6 mV, pin headroom 0.520 V |
 | powerdown, fast_hot | final | 5.74 uA in all (5.05 uA from VDD, 0.69 uA from VTERM), against 5.87 uA in the first whole run |
 | wakeup, slow_cold | final | 116.81 ns, against 141.98 ns with release 0.1's replicas |
