@@ -139,8 +139,9 @@ Runs of `signoff sim signoff/artpulse.toml BENCH --corner CORNER` from the workt
 | impulse, slow_cold, shunt removed | held copies only | operating point by gmin stepping, single-tap peak 91.6 mV, pin headroom 0.520 V |
 | powerdown, fast_hot | final | 5.74 uA in all (5.05 uA from VDD, 0.69 uA from VTERM), against 5.87 uA in the first whole run |
 | wakeup, slow_cold | final | 116.81 ns, against 141.98 ns with release 0.1's replicas |
+| energy, typical | final | 25.93 pJ per pulse with all taps positive (24.71 pJ from VDD, 1.22 pJ from IREF), 20.53 pJ with all taps negative |
 
-The smallest single-tap peak at slow_hot is set by the positive pulse, which is why the VBP sink carries the full 40 uA. The power-down current of the macro is set by the other blocks, and this cell's share fell from 273 to 147 nA.
+The smallest single-tap peak at slow_hot is set by the positive pulse, which is why the VBP sink carries the full 40 uA. The power-down current of the macro is set by the other blocks, and this cell's share fell from 273 to 147 nA. Of the 25.93 pJ per pulse, this cell's static current is about 2.2 pJ and the reference 1.2 pJ.
 
 `signoff sim signoff/artpulse.toml wakeup --corner slow_cold`, run once with the IREF fix and release 0.1's replicas, gave 141.98 ns. A copy of that deck with internal nodes saved shows why. One pulse comes out 16 ns after PD falls and the next only 153 ns after it, because tap 1 of the delay line stays high in between. The delay line's own starving gate VBPD starts at VDD and takes about 150 ns to fall to its final 0.55 V. In the same run VBN was within 1% of its final value 30 ns after PD fell. The row at slow_cold is therefore set by the delay line's bias and not by this cell. The run with the final cell gives 116.81 ns. It saved no internal nodes, so the share of the delay line was not measured again.
 
@@ -204,4 +205,4 @@ The awake current at typical is 176 uA from 50 uA, but 182 uA from the 51.6 uA o
 
 The power-down current of the cell at fast_hot is 147 nA, just inside its 150 nA share. What remains is the leakage of the 0.5 um copy sinks into the footer (about 57 nA), of the copy feeds through the off output gates into the clamps of VBN and VBNC (about 35 nA), and of the PMOS clamps of VBP and VBPC (about 30 nA).
 
-The impulse bench was run at slow_hot only with the final cell, the powerdown bench at fast_hot only, and the energy bench not at all. The wake-up row at slow_cold (116.81 ns) stays over 100 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there.
+With the final cell the impulse bench was run at slow_hot and (without the shunt) at slow_cold, the powerdown bench at fast_hot, the wakeup bench at slow_cold and the energy bench at typical, and no other corner. The wake-up row at slow_cold (116.81 ns) stays over 100 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there.
