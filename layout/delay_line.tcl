@@ -384,42 +384,87 @@ foreach c $dummy_columns {
 set cell_left [snap [expr {floor(([lmin $dummy_edges] - 0.8) * 10.0) / 10.0}]]
 set array_right [expr {[lmax $dummy_edges] + 0.8}]
 
-# Bias block: tap 11 load, PD inverter, clamps and the VTUNE pass gate
+# Bias block: tap 11 load, PD inverter, clamps, the VTUNE pass gate and the
+# start-up boost. A slot holds an NMOS in the lower row and a PMOS above it,
+# either of which may be missing; both gates are joined in poly when both exist.
+
+set boost_n   [dict get $sizes MNB]
+set boost_p   [dict get $sizes MPB]
+set timer_n   [dict get $sizes MNT]
+set cap_timer [dict get $sizes CT]
 
 set xb [snap [expr {ceil($array_right * 10.0) / 10.0}]]
-set bias_slots {}
+set bias_plan [list LOAD MNDUMMY MPDUMMY PDINV MNPD MPPD CLAMPN MNCLAMP MPTUNE TUNEN MNTUNE MPCLAMP \
+                   TSW MNTS MPT NANDA MNN1 MPN1 NANDB MNN2 MPN2 INV MNV MPV INV2 MNV2 MPV2 GCL {} MPGC GTG MNGP MPGP SWN MNBS {} SWP {} MPBS]
 set start [expr {$xb + 1.6}]
-foreach {slot ndev pdev} [list LOAD $load_n $load_p PDINV $pd_n $pd_p CLAMPN $clamp_n $tune_p TUNEN $tune_n $clamp_p] {
-    if {[dict get $ndev l] != [dict get $pdev l] || [dict get $ndev ng] != 1 || [dict get $pdev ng] != 1} {
-        error "bias slot $slot expects single-finger devices of equal length"
+foreach {slot nname pname} $bias_plan {
+    set ndev [expr {$nname eq "" ? "" : [dict get $sizes $nname]}]
+    set pdev [expr {$pname eq "" ? "" : [dict get $sizes $pname]}]
+    set any [expr {$ndev ne "" ? $ndev : $pdev}]
+    if {$slot ne "GTG" && $ndev ne "" && $pdev ne "" && [dict get $ndev l] != [dict get $pdev l]} {
+        error "bias slot $slot needs equal lengths to join its gates in poly"
+    }
+    if {$nname ne "" && [dict get $sizes $nname ng] != 1} {
+        error "bias slot $slot expects a single-finger NMOS"
+    }
+
+    # the boost halves need room: MPB in the PMOS starver row west of GTG,
+    # which takes its gate, and MNB in the NMOS starver row between the timer
+    # device and SWN
+    if {$slot eq "GTG"} {
+        set start [expr {max($start, $strip1(TUNEN) + 0.8 + [device_width $boost_p])}]
+    }
+    if {$slot eq "SWN"} {
+        set start [expr {max($start, $strip1(TSW) + 2.49 + [device_width $timer_n] / 2.0 + [device_width $boost_n])}]
     }
     set slot_start($slot) [snap $start]
-    set start [expr {$start + max([device_width $ndev], [device_width $pdev]) + 1.2}]
+    set width 0
+    foreach dev [list $ndev $pdev] {
+        if {$dev ne ""} {set width [expr {max($width, [device_width $dev])}]}
+    }
+    set start [expr {$start + $width + 1.2}]
     set dev_n($slot) $ndev
     set dev_p($slot) $pdev
+    set strip0($slot) [strip_x $slot $any 0]
+    set strip1($slot) [strip_x $slot $any 1]
+    set strip2($slot) [strip_x $slot $any 2]
+    set gate($slot) [gate_x $slot $any 0]
 }
-set bias_end [snap [expr {$start + 0.6}]]
+set bias_end [snap [expr {$start - 0.6}]]
 
-foreach {slot nname pname} {LOAD MNDUMMY MPDUMMY PDINV MNPD MPPD CLAMPN MNCLAMP MPTUNE TUNEN MNTUNE MPCLAMP} {
+foreach {slot nname pname} $bias_plan {
     set ndev $dev_n($slot)
     set pdev $dev_p($slot)
-    place_mos $nname n $ndev [center_x $slot $ndev] [snap [expr {$y(nt) - [finger $ndev]}]] top
-    place_mos $pname p $pdev [center_x $slot $pdev] $y(pb) bottom
-    set gx [gate_x $slot $ndev 0]
-    rect poly [expr {$gx - 0.065}] [expr {$y(nt) + 0.07}] [expr {$gx + 0.065}] [expr {$y(pb) - 0.07}]
-    set gate($slot) $gx
-    lone_pad $gx [expr {$y(nt) + 0.14}] [expr {$y(nt) + 0.30}]
-    set strip0($slot) [strip_x $slot $ndev 0]
-    set strip1($slot) [strip_x $slot $ndev 1]
+    set gx $gate($slot)
+    if {$ndev ne ""} {
+        place_mos $nname n $ndev [center_x $slot $ndev] [snap [expr {$y(nt) - [finger $ndev]}]] top
+        if {[dict get $ndev ng] == 1} {
+            lone_pad $gx [expr {$y(nt) + 0.14}] [expr {$y(nt) + 0.30}]
+        } else {
+            pad_bar $ndev $gx [expr {$y(nt) + 0.14}] [expr {$y(nt) + 0.30}]
+        }
+    }
+    if {$pdev ne ""} {
+        place_mos $pname p $pdev [center_x $slot $pdev] $y(pb) bottom
+        if {[dict get $pdev ng] == 1} {
+            lone_pad $gx [expr {$y(pb) - 0.30}] [expr {$y(pb) - 0.14}]
+        } else {
+            pad_bar $pdev $gx [expr {$y(pb) - 0.30}] [expr {$y(pb) - 0.14}]
+        }
+    }
+    # GTG's two gates carry BOOST and BOOSTP and stay apart
+    if {$ndev ne "" && $pdev ne "" && $slot ne "GTG"} {
+        rect poly [expr {$gx - 0.065}] [expr {$y(nt) + 0.07}] [expr {$gx + 0.065}] [expr {$y(pb) - 0.07}]
+    }
 }
 
 # sources on the rails
-foreach slot {LOAD PDINV CLAMPN} {
-    set sx $strip0($slot)
+foreach {slot strip} {LOAD 0 PDINV 0 CLAMPN 0 TSW 0 NANDB 1 INV 0 INV2 0} {
+    set sx [strip_x $slot $dev_n($slot) $strip]
     rect metal1 [expr {$sx - 0.13}] $y(vss1) [expr {$sx + 0.13}] [expr {$y(nt) - [finger $dev_n($slot)] + 0.07}]
 }
-foreach slot {LOAD PDINV TUNEN} {
-    set sx $strip0($slot)
+foreach {slot strip} {LOAD 0 PDINV 0 TUNEN 0 TSW 0 NANDA 1 NANDB 0 INV 0 INV2 0 GCL 0} {
+    set sx [strip_x $slot $dev_p($slot) $strip]
     rect metal1 [expr {$sx - 0.13}] [expr {$y(pb) + [finger $dev_p($slot)] - 0.07}] [expr {$sx + 0.13}] $y(vdd0)
 }
 
@@ -478,6 +523,171 @@ rect metal2 [expr {$xs - 0.1}] [expr {$y(pb) + 0.15}] [expr {$xs + 0.1}] $y(bpd1
 via via1 [expr {$bar_right_p - 0.3}] [expr {$y(sp1) + 0.17}] [expr {$bar_right_p - 0.1}] [expr {$y(bpd1) - 0.03}]
 rect metal2 [expr {$bar_right_p - 0.35}] [expr {$y(sp1) + 0.14}] [expr {$xs + 0.1}] $y(bpd1)
 
+# MPTUNE's other fingers: VTUNE strips joined above the device, VBND strips
+# by a metal2 bar that stops short of the VTUNE line on the first strip
+set pdev $dev_p(CLAMPN)
+set nf [dict get $pdev ng]
+set top [expr {$y(pb) + [finger $pdev]}]
+for {set i 0} {$i <= $nf} {incr i} {
+    set sx [strip_x CLAMPN $pdev $i]
+    if {$i % 2 == 0} {
+        rect metal1 [expr {$sx - 0.13}] [expr {$top - 0.07}] [expr {$sx + 0.13}] [expr {$top + 0.61}]
+    } elseif {$i > 1} {
+        via_pad $sx [expr {$y(pb) + 2.0}]
+    }
+}
+rect metal1 [expr {$strip0(CLAMPN) - 0.13}] [expr {$top + 0.35}] [expr {[strip_x CLAMPN $pdev $nf] + 0.13}] [expr {$top + 0.61}]
+rect metal2 [expr {$strip1(CLAMPN) - 0.1}] [expr {$y(pb) + 1.85}] [expr {[strip_x CLAMPN $pdev [expr {$nf - 1}]] + 0.1}] [expr {$y(pb) + 2.15}]
+
+# PDB on to MPT and MNTS, and over metal3 to the NAND
+rect metal1 $xland [expr {$y(3) - 0.1}] [expr {$gate(TSW) + 0.08}] [expr {$y(3) + 0.1}]
+stub_up $gate(TSW) $y(3)
+set xpdb [expr {$strip0(NANDB) - 0.6}]
+rect metal3 $xland [expr {$y(3) - 0.1}] [expr {$xpdb + 0.15}] [expr {$y(3) + 0.1}]
+stack_13 $xpdb $y(3)
+rect metal1 [expr {$xpdb - 0.15}] [expr {$y(3) - 0.1}] [expr {$gate(NANDB) + 0.08}] [expr {$y(3) + 0.1}]
+stub_up $gate(NANDB) $y(3)
+
+# Timer: MNT in the NMOS starver row below MNTS, its gate on the VBND bar.
+# tn drops from MNTS to MNT, and T rises from MPT and MNT to metal3 on y2.
+set ypad_n [snap [expr {$y(sn0) + [finger $timer_n] / 2.0}]]
+set xt0 $strip1(TSW)
+set xt1 [snap [expr {$xt0 + [strip_pitch $timer_n]}]]
+place_mos MNT n $timer_n [expr {($xt0 + $xt1) / 2.0}] $y(sn0) bottom
+foreach sx [list $xt0 $xt1] {
+    rect metal1 [expr {$sx - 0.13}] [expr {$ypad_n - 0.15}] [expr {$sx + 0.13}] [expr {$ypad_n + 0.15}]
+    via via1 [expr {$sx - 0.1}] [expr {$ypad_n - 0.1}] [expr {$sx + 0.1}] [expr {$ypad_n + 0.1}]
+}
+set mid [strip_via $xt0 [expr {$y(nt) - [finger $dev_n(TSW)]}] $y(nt)]
+rect metal2 [expr {$xt0 - 0.1}] [expr {$ypad_n - 0.15}] [expr {$xt0 + 0.1}] [expr {[lindex $mid 1] + 0.05}]
+rect metal2 [expr {$xt1 - 0.1}] [expr {$ypad_n - 0.15}] [expr {$xt1 + 0.1}] [expr {$y(2) + 0.25}]
+stack_13 $xt1 $y(2)
+set mid [strip_via $xt0 $y(pb) [expr {$y(pb) + [finger $dev_p(TSW)]}] up]
+rect metal2 [expr {$xt0 - 0.1}] [expr {$y(2) - 0.15}] [expr {$xt0 + 0.1}] [expr {[lindex $mid 1] + 0.05}]
+via via2 [expr {$xt0 - 0.1}] [expr {$y(2) - 0.1}] [expr {$xt0 + 0.1}] [expr {$y(2) + 0.1}]
+rect metal1 [expr {$xt1 - 0.15}] [expr {$y(2) - 0.1}] [expr {$gate(NANDA) + 0.08}] [expr {$y(2) + 0.1}]
+stub_up $gate(NANDA) $y(2)
+
+# NAND: BOOSTB on the joined drains of NANDA's first strip and MPN2's second,
+# and over metal3 on y1 to the boost inverter and MPBS; nx joined below the row
+drain_join $strip0(NANDA) $dev_n(NANDA) $dev_p(NANDA)
+via via2 [expr {$strip0(NANDA) - 0.1}] [expr {$y(1) - 0.1}] [expr {$strip0(NANDA) + 0.1}] [expr {$y(1) + 0.1}]
+set xs $strip1(NANDB)
+set mid [strip_via $xs $y(pb) [expr {$y(pb) + [finger $dev_p(NANDB)]}] up]
+rect metal2 [expr {$xs - 0.1}] [expr {$y(1) - 0.15}] [expr {$xs + 0.1}] [expr {[lindex $mid 1] + 0.05}]
+via via2 [expr {$xs - 0.1}] [expr {$y(1) - 0.1}] [expr {$xs + 0.1}] [expr {$y(1) + 0.1}]
+set ynx [snap [expr {$y(nt) - [finger $dev_n(NANDA)] - 1.0}]]
+foreach sx [list $strip1(NANDA) $strip0(NANDB)] dev [list $dev_n(NANDA) $dev_n(NANDB)] {
+    rect metal1 [expr {$sx - 0.13}] $ynx [expr {$sx + 0.13}] [expr {$y(nt) - [finger $dev] + 0.07}]
+}
+rect metal1 [expr {$strip1(NANDA) - 0.13}] $ynx [expr {$strip0(NANDB) + 0.13}] [expr {$ynx + 0.26}]
+set xboostb [expr {$strip0(SWP) - 0.6}]
+rect metal3 [expr {$strip0(NANDA) - 0.15}] [expr {$y(1) - 0.1}] [expr {$xboostb + 0.15}] [expr {$y(1) + 0.1}]
+foreach slot {INV SWP} {
+    set xk [expr {$strip0($slot) - 0.6}]
+    stack_13 $xk $y(1)
+    rect metal1 [expr {$xk - 0.15}] [expr {$y(1) - 0.1}] [expr {$gate($slot) + 0.08}] [expr {$y(1) + 0.1}]
+}
+stub_up $gate(SWP) $y(1)
+rect metal1 [expr {$gate(INV) - 0.08}] [expr {$y(nt) + 0.14}] [expr {$gate(INV) + 0.08}] [expr {$y(1) + 0.1}]
+
+# BOOST from the inverter along y2 to the second inverter, MPGC, MNGP and
+# MNBS, and BOOSTP over metal3 on y3 to MPGP
+drain_join $strip1(INV) $dev_n(INV) $dev_p(INV)
+via_pad $strip1(INV) $y(2)
+rect metal1 [expr {$strip1(INV) - 0.15}] [expr {$y(2) - 0.1}] [expr {$gate(SWN) + 0.08}] [expr {$y(2) + 0.1}]
+foreach slot {INV2 GTG SWN} {
+    rect metal1 [expr {$gate($slot) - 0.08}] [expr {$y(nt) + 0.14}] [expr {$gate($slot) + 0.08}] [expr {$y(2) + 0.1}]
+}
+stub_up $gate(GCL) $y(2)
+drain_join $strip1(INV2) $dev_n(INV2) $dev_p(INV2)
+via via2 [expr {$strip1(INV2) - 0.1}] [expr {$y(3) - 0.1}] [expr {$strip1(INV2) + 0.1}] [expr {$y(3) + 0.1}]
+set xk [expr {$strip0(GTG) - 0.6}]
+rect metal3 [expr {$strip1(INV2) - 0.15}] [expr {$y(3) - 0.1}] [expr {$xk + 0.15}] [expr {$y(3) + 0.1}]
+stack_13 $xk $y(3)
+rect metal1 [expr {$xk - 0.15}] [expr {$y(3) - 0.1}] [expr {$gate(GTG) + 0.08}] [expr {$y(3) + 0.1}]
+stub_up $gate(GTG) $y(3)
+
+# gp: MPGC's second strip over metal2 to the joined first strips of MNGP and
+# MPGP, which also take the line from MPB's gate bar; their second strips
+# go up to VBPD
+drain_join $strip0(GTG) $dev_n(GTG) $dev_p(GTG)
+set mid [strip_via $strip1(GCL) $y(pb) [expr {$y(pb) + [finger $dev_p(GCL)]}] up]
+rect metal2 [expr {$strip1(GCL) - 0.1}] [expr {[lindex $mid 0] - 0.05}] [expr {$strip0(GTG) + 0.1}] [expr {[lindex $mid 1] + 0.05}]
+set low [strip_via $strip1(GTG) [expr {$y(nt) - [finger $dev_n(GTG)]}] $y(nt)]
+strip_via $strip1(GTG) $y(pb) [expr {$y(pb) + [finger $dev_p(GTG)]}] up
+rect metal2 [expr {$strip1(GTG) - 0.1}] [expr {[lindex $low 0] - 0.05}] [expr {$strip1(GTG) + 0.1}] $y(bpd1)
+
+# Boost PMOS half: MPB in the PMOS starver row, sources down to VDD, gates on
+# a bar of their own (gp) under the VBPD bar, which a metal1 leg at the east
+# end takes down to GTG. Drains (db) go over metal3 to MNBS's first strip,
+# and from there over metal3 to MPBS.
+set pitch_b [strip_pitch $boost_p]
+set nfb [dict get $boost_p ng]
+set x_leg $strip0(GTG)
+set xc_p [snap [expr {$x_leg - 0.5 - $nfb / 2.0 * $pitch_b}]]
+set yb [snap [expr {$y(sp1) - [finger $boost_p]}]]
+place_mos MPB p $boost_p $xc_p $yb top
+set ydp [snap [expr {$y(sp1) - [finger $boost_p] / 2.0}]]
+for {set i 0} {$i <= $nfb} {incr i} {
+    set sx [snap [expr {$xc_p + ($i - $nfb / 2.0) * $pitch_b}]]
+    if {$i == 0} {set dp_start $sx}
+    if {$i % 2 == 0} {
+        rect metal1 [expr {$sx - 0.13}] $y(vdd1) [expr {$sx + 0.13}] [expr {$yb + 0.07}]
+    } else {
+        rect metal1 [expr {$sx - 0.13}] [expr {$ydp - 0.15}] [expr {$sx + 0.13}] [expr {$ydp + 0.15}]
+        rect metal2 [expr {$sx - 0.13}] [expr {$ydp - 0.28}] [expr {$sx + 0.13}] [expr {$ydp + 0.28}]
+        via via1 [expr {$sx - 0.1}] [expr {$ydp - 0.1}] [expr {$sx + 0.1}] [expr {$ydp + 0.1}]
+        via via2 [expr {$sx - 0.1}] [expr {$ydp - 0.1}] [expr {$sx + 0.1}] [expr {$ydp + 0.1}]
+    }
+}
+rect metal3 [expr {$dp_start + $pitch_b - 0.15}] [expr {$ydp - 0.1}] [expr {$strip0(SWN) + 0.15}] [expr {$ydp + 0.1}]
+via via2 [expr {$strip0(SWN) - 0.1}] [expr {$ydp - 0.1}] [expr {$strip0(SWN) + 0.1}] [expr {$ydp + 0.1}]
+set mid [strip_via $strip0(SWP) $y(pb) [expr {$y(pb) + [finger $dev_p(SWP)]}] up]
+rect metal2 [expr {$strip0(SWP) - 0.1}] [expr {[lindex $mid 0] - 0.05}] [expr {$strip0(SWP) + 0.1}] [expr {[lindex $mid 1] + 0.05}]
+set ydb [expr {$y(pb) + 1.0}]
+foreach sx [list $strip0(SWN) $strip0(SWP)] {
+    via via2 [expr {$sx - 0.1}] [expr {$ydb - 0.1}] [expr {$sx + 0.1}] [expr {$ydb + 0.1}]
+}
+rect metal3 [expr {$strip0(SWN) - 0.15}] [expr {$ydb - 0.1}] [expr {$strip0(SWP) + 0.15}] [expr {$ydb + 0.1}]
+set y_gp [snap [expr {$yb - 0.5}]]
+rect metal1 [expr {$xc_p - $nfb / 2.0 * $pitch_b - 0.45}] [expr {$y(sp1) + 0.14}] [expr {$x_leg + 0.13}] $y(bpd1)
+rect metal1 [expr {$x_leg - 0.13}] [expr {$y_gp - 0.15}] [expr {$x_leg + 0.13}] $y(bpd1)
+via via1 [expr {$x_leg - 0.1}] [expr {$y_gp - 0.1}] [expr {$x_leg + 0.1}] [expr {$y_gp + 0.1}]
+rect metal2 [expr {$x_leg - 0.1}] [expr {$y(pb) + 0.2}] [expr {$x_leg + 0.1}] [expr {$y_gp + 0.15}]
+
+# Boost NMOS half: MNB in the NMOS starver row, gates on the VBND bar, sources
+# up to VSS, drains on a metal2 bar that ends below MNBS's first strip, where
+# one metal2 line takes db from this bar through MNBS up to the PMOS bar
+set pitch_b [strip_pitch $boost_n]
+set nfb [dict get $boost_n ng]
+set xe [expr {$strip0(SWN) - 0.6}]
+set xc_n [snap [expr {$xe - [device_width $boost_n] / 2.0}]]
+place_mos MNB n $boost_n $xc_n $y(sn0) bottom
+set ydn [snap [expr {$y(sn0) + [finger $boost_n] / 2.0}]]
+for {set i 0} {$i <= $nfb} {incr i} {
+    set sx [snap [expr {$xc_n + ($i - $nfb / 2.0) * $pitch_b}]]
+    if {$i == 0} {set dn_start $sx}
+    if {$i % 2 == 0} {
+        rect metal1 [expr {$sx - 0.13}] [expr {$y(sn0) + [finger $boost_n] - 0.07}] [expr {$sx + 0.13}] $y(vss0)
+    } else {
+        rect metal1 [expr {$sx - 0.13}] [expr {$ydn - 0.15}] [expr {$sx + 0.13}] [expr {$ydn + 0.15}]
+        via via1 [expr {$sx - 0.1}] [expr {$ydn - 0.1}] [expr {$sx + 0.1}] [expr {$ydn + 0.1}]
+    }
+}
+rect metal2 [expr {$dn_start + $pitch_b - 0.1}] [expr {$ydn - 0.15}] [expr {$strip0(SWN) + 0.1}] [expr {$ydn + 0.15}]
+strip_via $strip0(SWN) [expr {$y(nt) - [finger $dev_n(SWN)]}] $y(nt)
+rect metal2 [expr {$strip0(SWN) - 0.1}] [expr {$ydn - 0.15}] [expr {$strip0(SWN) + 0.1}] [expr {$ydp + 0.15}]
+set bar_end_n [expr {$xc_n + [device_width $boost_n] / 2.0 + 0.3}]
+rect metal1 $xb $y(bnd0) $bar_end_n [expr {$y(sn0) - 0.14}]
+via via1 [expr {$xb + 0.2}] [expr {$y(bnd0) + 0.03}] [expr {$xb + 0.4}] [expr {$y(sn0) - 0.17}]
+
+# transmission gate onto VBPD: the second strips of MPBS and MNBS up to the bar
+set mid [strip_via $strip1(SWP) $y(pb) [expr {$y(pb) + [finger $dev_p(SWP)]}] up]
+rect metal2 [expr {$strip1(SWP) - 0.1}] [expr {[lindex $mid 0] - 0.05}] [expr {$strip1(SWP) + 0.1}] $y(bpd1)
+set mid [strip_via $strip1(SWN) [expr {$y(nt) - [finger $dev_n(SWN)]}] $y(nt)]
+rect metal2 [expr {$strip1(SWN) - 0.1}] [expr {[lindex $mid 0] - 0.05}] [expr {$strip1(SWN) + 0.1}] $y(bpd1)
+
 # Decoupling capacitors beside the bias block
 
 set cap_half [expr {[dict get $cap_bnd w] / 2.0 + 0.6}]
@@ -532,6 +742,30 @@ foreach cut {via1 via2 via3 via4} {
 rect metal5 $x1 [expr {$y(vdd0) - 0.5}] $x2 [expr {$y(vdd1) + 0.5}]
 via via5 [expr {$x1 + 0.5}] [expr {$y(vdd0) - 0.1}] [expr {$x2 - 0.5}] [expr {$y(vdd1) + 0.1}]
 rect metal6 [expr {$xcap2 + $cap_half - 2.0}] [expr {$y(vdd0) - 1.0}] $x2 [expr {$y(vdd1) + 1.0}]
+
+# CT beside CBPD: bottom plate to VSS like CBND, top plate to T on y2
+set ct_half [expr {[dict get $cap_timer w] / 2.0 + 0.6}]
+set xcap3 [snap [expr {$x2 + 1.5 + $ct_half}]]
+place_cap CT $cap_timer $xcap3 $ycap
+set tab_t [expr {min($tab, $ct_half - 1.0)}]
+rect metal5 [expr {$xcap3 - $tab_t}] $y(vss0) [expr {$xcap3 + $tab_t}] [expr {$ycap - $ct_half + 0.5}]
+foreach layer {metal2 metal3 metal4} {
+    rect $layer [expr {$xcap3 - $tab_t}] $y(vss0) [expr {$xcap3 + $tab_t}] $y(vss1)
+}
+foreach cut {via1 via2 via3 via4} {
+    via $cut [expr {$xcap3 - $tab_t + 0.3}] [expr {$y(vss0) + 0.25}] [expr {$xcap3 + $tab_t - 0.3}] [expr {$y(vss1) - 0.25}]
+}
+set x1 [expr {$xcap3 + $ct_half + 0.8}]
+set x2 [expr {$x1 + 3.0}]
+rect metal3 [expr {$xt0 - 0.15}] [expr {$y(2) - 0.1}] $x2 [expr {$y(2) + 0.1}]
+foreach layer {metal3 metal4} {
+    rect $layer $x1 [expr {$y(2) - 0.5}] $x2 [expr {$y(2) + 0.5}]
+}
+via via3 [expr {$x1 + 0.3}] [expr {$y(2) - 0.25}] [expr {$x2 - 0.3}] [expr {$y(2) + 0.25}]
+via via4 [expr {$x1 + 0.3}] [expr {$y(2) - 0.25}] [expr {$x2 - 0.3}] [expr {$y(2) + 0.25}]
+rect metal5 $x1 [expr {$y(2) - 1.0}] $x2 [expr {$y(2) + 1.0}]
+via via5 [expr {$x1 + 0.5}] [expr {$y(2) - 0.6}] [expr {$x2 - 0.5}] [expr {$y(2) + 0.6}]
+rect metal6 [expr {$xcap3 + $ct_half - 3.0}] [expr {$y(2) - 1.5}] $x2 [expr {$ycap - $ct_half + 4.0}]
 set cell_right [expr {$x2 + 0.6}]
 
 # Rails, taps and well

@@ -10,7 +10,7 @@
 .subckt delay_line TIN VTUNE PD TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VBND VBPD VDD VSS
 .include build/xschem/delay_line.spice
 .ends
-.subckt impulse_gen A EN POL VBND VBPD PG NG VDD VSS
+.subckt impulse_gen A EN POL PD VBND VBPD PG NG VDD VSS
 .include build/xschem/impulse_gen.spice
 .ends
 
@@ -29,16 +29,16 @@ Rtrig src tin 50
 Xline tin vtune pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 vbnd vbpd vdd 0 delay_line
 
 * real tap loads, alternate polarities
-Xig1 tap1 en vddi vbnd vbpd pg1 ng1 vddi 0 impulse_gen
-Xig2 tap2 en 0 vbnd vbpd pg2 ng2 vddi 0 impulse_gen
-Xig3 tap3 en vddi vbnd vbpd pg3 ng3 vddi 0 impulse_gen
-Xig4 tap4 en 0 vbnd vbpd pg4 ng4 vddi 0 impulse_gen
-Xig5 tap5 en vddi vbnd vbpd pg5 ng5 vddi 0 impulse_gen
-Xig6 tap6 en 0 vbnd vbpd pg6 ng6 vddi 0 impulse_gen
-Xig7 tap7 en vddi vbnd vbpd pg7 ng7 vddi 0 impulse_gen
-Xig8 tap8 en 0 vbnd vbpd pg8 ng8 vddi 0 impulse_gen
-Xig9 tap9 en vddi vbnd vbpd pg9 ng9 vddi 0 impulse_gen
-Xig10 tap10 en 0 vbnd vbpd pg10 ng10 vddi 0 impulse_gen
+Xig1 tap1 en vddi pd vbnd vbpd pg1 ng1 vddi 0 impulse_gen
+Xig2 tap2 en 0 pd vbnd vbpd pg2 ng2 vddi 0 impulse_gen
+Xig3 tap3 en vddi pd vbnd vbpd pg3 ng3 vddi 0 impulse_gen
+Xig4 tap4 en 0 pd vbnd vbpd pg4 ng4 vddi 0 impulse_gen
+Xig5 tap5 en vddi pd vbnd vbpd pg5 ng5 vddi 0 impulse_gen
+Xig6 tap6 en 0 pd vbnd vbpd pg6 ng6 vddi 0 impulse_gen
+Xig7 tap7 en vddi pd vbnd vbpd pg7 ng7 vddi 0 impulse_gen
+Xig8 tap8 en 0 pd vbnd vbpd pg8 ng8 vddi 0 impulse_gen
+Xig9 tap9 en vddi pd vbnd vbpd pg9 ng9 vddi 0 impulse_gen
+Xig10 tap10 en 0 pd vbnd vbpd pg10 ng10 vddi 0 impulse_gen
 
 * switch gate stand-ins until switched_source lands
 Cpg1 pg1 0 200f

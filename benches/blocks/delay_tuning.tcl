@@ -38,14 +38,14 @@ proc delay_tuning::deck {corner vtune} {
         ".param vsup=$supply vtune=$vtune" \
         ".subckt delay_line TIN VTUNE PD TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VBND VBPD VDD VSS" \
         ".include $root/build/xschem/delay_line.spice" ".ends" \
-        ".subckt impulse_gen A EN POL VBND VBPD PG NG VDD VSS" \
+        ".subckt impulse_gen A EN POL PD VBND VBPD PG NG VDD VSS" \
         ".include $root/build/xschem/impulse_gen.spice" ".ends" \
         "Vdd vdd 0 {vsup}" "Vddi vddi 0 {vsup}" "Vpd pd 0 0" "Ven en 0 {vsup}" \
         "Vtune vtsrc 0 {vtune}" "Rtune vtsrc vtune 1k" \
         "Vtrig src 0 pulse(0 {vsup} 0.2n 50p 50p 2.4n 6n)" "Rtrig src tin 50" \
         "Xline tin vtune pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 vbnd vbpd vdd 0 delay_line"]
     for {set tap 1} {$tap <= 10} {incr tap} {
-        lappend lines "Xig$tap tap$tap en vddi vbnd vbpd pg$tap ng$tap vddi 0 impulse_gen" \
+        lappend lines "Xig$tap tap$tap en vddi pd vbnd vbpd pg$tap ng$tap vddi 0 impulse_gen" \
             "Cpg$tap pg$tap 0 200f" "Cng$tap ng$tap 0 100f"
     }
     lappend lines ".control" "set num_threads=1" "save tap2 tap10 vbnd vbpd" "tran 2p 5.4n" \
