@@ -35,6 +35,8 @@ proc delay_tuning::deck {corner vtune} {
         ".lib $models/cornerRES.lib res_$passive" \
         ".lib $models/cornerCAP.lib cap_$passive" \
         ".temp $temperature" ".option method=gear reltol=1e-4" \
+        "* the awake operating point at slow_cold needs a hint for the boost nodes" \
+        ".nodeset v(xline.t)=0 v(xline.db)=0 v(xline.gp)=$supply v(xline.boost)=0 v(xline.boostb)=$supply v(xline.boostp)=$supply" \
         ".param vsup=$supply vtune=$vtune" \
         ".subckt delay_line TIN VTUNE PD TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VBND VBPD VDD VSS" \
         ".include $root/build/xschem/delay_line.spice" ".ends" \
@@ -54,6 +56,116 @@ proc delay_tuning::deck {corner vtune} {
         "meas tran vbnd find v(vbnd) at=0.15n" "meas tran vbpd find v(vbpd) at=0.15n" \
         "echo result \$&rise2 \$&rise10 \$&fall2 \$&fall10 \$&vbnd \$&vbpd" ".endc" ".end"
     return [join $lines \n]
+}
+
+# Wake-up deck
+# PD falls at 10 ns through 1 kohm while TIN runs at 100 MHz from 2 ns. VBND and
+# VBPD are sampled 0.1 ns before every rising TIN edge, so each sample is the
+# settled level between the stages' kicks, and the rising stage delay of the
+# edge 10 ns before is taken from tap 2 to tap 10. The last sample stands for
+# the final values.
+
+proc delay_tuning::wakeup_deck {corner vtune} {
+    variable root
+    set lines [split [delay_tuning::deck $corner $vtune] \n]
+    lset lines 0 "* delay_line wake-up, $corner, VTUNE $vtune V"
+    set end [lsearch -exact $lines ".control"]
+    set lines [lrange $lines 0 [expr {$end - 1}]]
+    lassign [set delay_tuning::corners($corner)] process passive supply temperature
+    set half [expr {$supply / 2.0}]
+    set lines [lmap line $lines {
+        switch -glob -- $line {
+            "Vpd *" {string cat "Vpdsrc pdsrc 0 pwl(0 {vsup} 10n {vsup} 10.05n 0)\nRpd pdsrc pd 1k"}
+            "Vtrig *" {string cat "Vtrig src 0 pulse(0 {vsup} 2n 50p 50p 4.95n 10n)"}
+            default {set line}
+        }
+    }]
+    lappend lines ".control" "set num_threads=1" "save tap2 tap10 vbnd vbpd" "tran 5p 142n"
+    for {set period 1} {$period <= 14} {incr period} {
+        set edge [expr {2 + 10 * $period}]
+        lappend lines "meas tran vbnd$period find v(vbnd) at=[expr {$edge - 0.1}]n" \
+            "meas tran vbpd$period find v(vbpd) at=[expr {$edge - 0.1}]n" \
+            "meas tran tap2_$period when v(tap2)=$half rise=1 td=[expr {$edge - 10.05}]n" \
+            "meas tran tap10_$period when v(tap10)=$half rise=1 td=[expr {$edge - 10.05}]n" \
+            "echo sample $period [format %.1f [expr {$edge - 10.1}]] [expr {$edge - 10}]e-9 \$&vbnd$period \$&vbpd$period \$&tap2_$period \$&tap10_$period"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc delay_tuning::wakeup {corner vtune} {
+    variable root
+    set folder [file join $root build tuning]
+    file mkdir $folder
+    set deck [file join $folder ${corner}_wakeup_$vtune.sp]
+    set out [open $deck w]
+    puts $out [delay_tuning::wakeup_deck $corner $vtune]
+    close $out
+    set status [catch {exec env SPICE_USERINIT_DIR=[file join $root build spiceinit] ngspice -b $deck 2>@1} log]
+    set out [open [file rootname $deck].log w]
+    puts $out $log
+    close $out
+    set samples [regexp -all -inline -line {^sample \S+ \S+ \S+ \S+ \S+ \S+ \S+$} $log]
+    if {$status || [llength $samples] != 14} {
+        error "$corner wake-up at VTUNE $vtune V: no result, see [file rootname $deck].log"
+    }
+    lassign [lindex $samples end] - - - - final_bnd final_bpd
+    puts [format "%-10s VTUNE %.3f V, final VBND %.4f V, VBPD %.4f V" $corner $vtune $final_bnd $final_bpd]
+    puts "after PD   VBND error  VBPD error  rising stage of the edge 10 ns before"
+
+    # An edge counts only if tap 2 rises while TIN is still high; a line
+    # whose falling edge has stalled leaves tap 2 high and the edge is lost.
+    foreach sample $samples {
+        lassign $sample - - time edge vbnd vbpd tap2 tap10
+        set stage "no edge"
+        if {[string is double -strict $tap2] && [string is double -strict $tap10]
+            && $tap2 > $edge && $tap2 < $edge + 4.9e-9 && $tap10 > $tap2} {
+            set stage [format "%6.1f ps" [expr {1e12 * ($tap10 - $tap2) / 8.0}]]
+        }
+        puts [format "%6.1f ns  %+7.1f mV  %+7.1f mV  %s" $time [expr {1e3 * ($vbnd - $final_bnd)}] \
+            [expr {1e3 * ($vbpd - $final_bpd)}] $stage]
+    }
+    return 0
+}
+
+# Power-down deck
+# PD high and TIN low through their sources, a 20 ns transient read over its
+# last 5 ns, because an operating point can end in a state that no transient
+# reaches. The impulse generators have their own supply, so VDD is the line's.
+
+proc delay_tuning::powerdown {corner vtune} {
+    variable root
+    set lines [split [delay_tuning::deck $corner $vtune] \n]
+    lset lines 0 "* delay_line power-down, $corner, VTUNE $vtune V"
+    set end [lsearch -exact $lines ".control"]
+    set lines [lmap line [lrange $lines 0 [expr {$end - 1}]] {
+        switch -glob -- $line {
+            "Vpd *" {string cat "Vpd pd 0 {vsup}"}
+            "Vtrig *" {string cat "Vtrig src 0 0"}
+            default {set line}
+        }
+    }]
+    lappend lines ".control" "set num_threads=1" "save vdd#branch vtune#branch vbnd vbpd tap1 tap10" "tran 100p 20n" \
+        "meas tran idd avg i(vdd) from=15n to=20n" "meas tran itune avg i(vtune) from=15n to=20n" \
+        "meas tran vbnd find v(vbnd) at=20n" "meas tran vbpd find v(vbpd) at=20n" \
+        "meas tran tap1 find v(tap1) at=20n" "meas tran tap10 find v(tap10) at=20n" \
+        "echo result \$&idd \$&itune \$&vbnd \$&vbpd \$&tap1 \$&tap10" ".endc" ".end"
+    set folder [file join $root build tuning]
+    file mkdir $folder
+    set deck [file join $folder ${corner}_powerdown.sp]
+    set out [open $deck w]
+    puts $out [join $lines \n]
+    close $out
+    set status [catch {exec env SPICE_USERINIT_DIR=[file join $root build spiceinit] ngspice -b $deck 2>@1} log]
+    set out [open [file rootname $deck].log w]
+    puts $out $log
+    close $out
+    if {$status || ![regexp -line {^result (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $log -> idd itune vbnd vbpd tap1 tap10]} {
+        error "$corner power-down: no result, see [file rootname $deck].log"
+    }
+    puts [format "%-10s power-down: VDD %.3f uA, VTUNE %.2f nA, VBND %.1f mV, VBPD %.4f V, taps 1 and 10 at %.1f and %.1f uV" \
+        $corner [expr {-1e6 * $idd}] [expr {1e9 * $itune}] [expr {1e3 * $vbnd}] $vbpd [expr {1e6 * $tap1}] [expr {1e6 * $tap10}]]
+    return 0
 }
 
 # Runs
@@ -122,7 +234,7 @@ proc delay_tuning::search {corner low high} {
 
 proc delay_tuning::main {arguments} {
     variable corners
-    set usage "usage: tclsh benches/blocks/delay_tuning.tcl CORNER sweep VTUNE... | CORNER search LOW HIGH"
+    set usage "usage: tclsh benches/blocks/delay_tuning.tcl CORNER sweep VTUNE... | CORNER search LOW HIGH | CORNER wakeup VTUNE | CORNER powerdown VTUNE"
     lassign $arguments corner mode
     if {![info exists corners($corner)] || [llength $arguments] < 3} {
         error $usage
@@ -145,6 +257,12 @@ proc delay_tuning::main {arguments} {
                 error $usage
             }
             return [delay_tuning::search $corner {*}$values]
+        }
+        wakeup - powerdown {
+            if {[llength $values] != 1} {
+                error $usage
+            }
+            return [delay_tuning::$mode $corner [lindex $values 0]]
         }
         default {
             error $usage

@@ -6,7 +6,7 @@ Only the rising edge of the trigger fires the impulse generators. It passes each
 
 ## Bias
 
-VTUNE reaches VBND through a pass gate, so the VTUNE pin sees only gates and the pass gate's junctions, and the NMOS starvers run directly on the tuning voltage. VBPD comes from a replica: an NMOS at 1/40 of an NMOS starver (0.5/0.4 um) on VBND pulls its current from a diode-connected PMOS at 1/40 of a PMOS starver (1.2/0.25 um), so both starvers carry the same current while they are current-limited. A 20 x 20 um MIM capacitor on each rail holds it against the stages' kickback.
+VTUNE reaches VBND through a pass gate, so the VTUNE pin sees only gates and the pass gate's junctions, and the NMOS starvers run directly on the tuning voltage. VBPD comes from a replica: an NMOS at 1/32 of an NMOS starver (0.5/0.4 um) on VBND pulls its current from a diode-connected PMOS at 1/32 of a PMOS starver (1.2/0.25 um), so both starvers carry the same current while they are current-limited. A 20 x 20 um MIM capacitor on each rail holds it against the stages' kickback.
 
 The two rails keep their meaning for the impulse generator's width replica: VBND is the NMOS starver gate, and VBPD is the gate voltage at which a PMOS starver of W/L 192 carries the current of an NMOS starver of W/L 50 on VBND.
 
@@ -14,26 +14,43 @@ At slow_hot the 100 ps setting sits high enough (VBPD at 0.41 V) that the PMOS s
 
 In power-down the pass gate opens, VBND is clamped to VSS and VBPD to VDD, and the replica carries no current. A 0.3 um keeper PMOS on each stage's starved PMOS node pulls that node up, so with TIN low every tap sits low and no node floats.
 
+## Wake-up
+
+When PD falls, both rails have to travel about 0.5 to 0.7 V. Left to themselves they are slow. VBND charges from the VTUNE pin through the bench's 1 kohm and the pass gate, and at slow_cold a 1 um pass gate is a 37 kohm PMOS (its NMOS is off with VBND at 0.63 V), which gives VBND a time constant of about 65 ns with its 1.7 pF. VBPD starts at VDD and only the 1x replica pulls it down, with 9 to 11 uA into 2.3 pF, and its last few millivolts settle with C/gm of the replica PMOS, 24 ns at slow_cold and 31 ns at fast_hot. So the pass gate is now wide (48 um PMOS in eight fingers, 2 um NMOS), and VBPD gets a start-up boost.
+
+The boost is a second replica at 20 times the first (MNB and MPB, built from the same 0.5 um and 1.2 um fingers, so the ratio holds). Its two drains meet on their own node (db), which a transmission gate (MNBS, MPBS) joins to VBPD while BOOST is high. During the boost, MPB's gate (gp) follows VBPD through a second transmission gate (MNGP, MPGP), so the pair acts as a diode-connected replica 20 times stronger, and VBPD slews and settles 21 times faster. The gate onto VBPD carries only the difference of the two halves, which is near zero once VBPD has settled, so the end of the boost leaves VBPD where it was. After the boost, a weak PMOS (MPGC, 0.3/1 um) lets gp up to VDD, so MPB turns off and the branch draws nothing.
+
+BOOST comes from a timer that follows the replica. In power-down CT (17 x 17 um MIM, about 0.43 pF) is held at VDD. After PD falls, a copy of the replica NMOS (MNT, 0.5/0.4 um on VBND) discharges it, and BOOST ends when CT crosses the NAND's threshold. The replica current at each corner's 100 ps setting lies between 9.4 and 11 uA, and the boost's own settling speed scales with the same current, so the boost lasts about 35 to 45 ns at every corner and always long enough. Because MNT runs on VBND, the timer also waits for VBND to come up.
+
+In power-down BOOST is low, both transmission gates are open, gp sits at VDD and VBND at VSS, so the boost halves sit stacked across the supply and CT holds its charge with the timer NMOS off. This leaves 40 nA of leakage through MPB and MNB at fast_hot, most of it MPB's.
+
 ## Sizes
 
 Every device that carries the rising timing edge has at least 0.5 um2 of gate, so its threshold sigma is at most 5.5 mV (NMOS). Wide devices use two or four fingers, which halves their drain junctions. That alone took the slow_hot stage from 88.6 to 78.8 ps rising and from 143 to 108 ps falling at VTUNE = VDD on one trial sizing.
 
+In this pass the stage was scaled to 0.8 of its first size (switches, static inverter and both starvers alike, so the delay against VTUNE moves little) and the tap buffer's non-timing devices and its output PMOS were made smaller, for energy. A scale of 0.67 went over 90 ps at slow_hot with VTUNE = VDD (see Energy).
+
 | device | W/L (um), fingers | reason |
 |---|---|---|
-| NMOS starver | 20/0.4, 4 | W/L 50 sets the typical 100 ps setting near 0.52 V; 8 um2 gives 1.4 mV of threshold sigma |
-| PMOS starver | 48/0.25, 4 | nearly fully on at the slow corners, so it is made short and wide; its mismatch does not reach the rising edge |
-| starved inverter switches | 6/0.13 N, 8/0.13 P, 2 each | the PMOS switch sets the falling delay at the slow corners |
-| static inverter | 9/0.13 N, 13/0.13 P, 2 each | drives the next stage (14 um) and the tap buffer (4.9 um); the strong NMOS balances the falling edge |
-| tap buffer, first inverter | 3.9/0.13 N, 1/0.13 P | the NMOS carries the timing edge, so it gets 0.5 um2; the PMOS only resets the tap |
-| tap buffer, second inverter | 6/0.13 P in 2 fingers, 2/0.13 N | the PMOS drives one impulse_gen input (8.1 um of gate) with the timing edge |
-| replica | 0.5/0.4 N, 1.2/0.25 P | 1/40 of each starver |
+| NMOS starver | 16/0.4, 4 | W/L 40 sets the typical 100 ps setting near 0.53 V; 6.4 um2 gives 1.5 mV of threshold sigma |
+| PMOS starver | 38.4/0.25, 4 | 2.4 times the NMOS width, as the replica; nearly fully on at the slow corners, so it is made short and wide; its mismatch does not reach the rising edge |
+| starved inverter switches | 4.8/0.13 N, 6.4/0.13 P, 2 each | the PMOS switch sets the falling delay at the slow corners |
+| static inverter | 7.2/0.13 N, 10.4/0.13 P, 2 each | drives the next stage (11.2 um) and the tap buffer (4.5 um); the strong NMOS balances the falling edge |
+| tap buffer, first inverter | 3.9/0.13 N, 0.6/0.13 P | the NMOS carries the timing edge, so it gets 0.5 um2; the PMOS only resets the tap |
+| tap buffer, second inverter | 4/0.13 P in 2 fingers, 1.4/0.13 N | the PMOS drives one impulse_gen input (8.1 um of gate) with the timing edge |
+| replica | 0.5/0.4 N, 1.2/0.25 P | 1/32 of each starver |
 | keeper | 0.3/0.13 P | power-down level only |
+| VTUNE pass gate | 48/0.13 P in 8 fingers, 2/0.13 N | VBND within 5 mV about 17 ns after PD falls at slow_cold, where the NMOS is off |
+| boost replica (MNB, MPB) | 10/0.4 N in 20 fingers, 24/0.25 P in 20 fingers | 20 times the replica, in its own finger widths |
+| boost gates (MNBS, MPBS; MNGP, MPGP) | 4/0.13 N and P; 2/0.13 N and P | a 0.5 um gp gate made the boost loop ring at slow_cold |
+| gp pull-up (MPGC) | 0.3/1 P | lets MPB off slowly, after the gate onto VBPD has opened |
+| timer (MNT, CT) | 0.5/0.4 N, 17 x 17 um MIM | boost of about 35 to 45 ns |
 
 ## Ports
 
 | port | direction | notes |
 |---|---|---|
-| TIN | input | starved inverter of stage 1 (14 um of gate, 25.5 fF at typical) |
+| TIN | input | starved inverter of stage 1 (11.2 um of gate, 20.4 fF at typical) |
 | VTUNE | input | gates and one pass gate only |
 | PD | input | active high |
 | TAP1 to TAP10 | output | rising edge is the timing edge |
@@ -42,7 +59,20 @@ Every device that carries the rising timing edge has at least 0.5 um2 of gate, s
 
 ## Results
 
-Every figure below is from the schematic netlist with ten impulse_gen instances as the tap loads (the release 0.1 impulse_gen, EN and POL high, PG and NG loaded with 200 fF and 100 fF), run by `benches/blocks/delay_tuning.tcl`. It writes one deck a corner and VTUNE under `build/tuning/`, with the corner's model sections, supply and temperature. The stage delay is the tap 2 to tap 10 time divided by eight, and the 100 ps setting is the VTUNE that gives a rising stage delay of 109 ps (100 ps at the output plus one 9 ps line section), found by the script's secant search.
+Every figure below is from the schematic netlist with ten impulse_gen instances as the tap loads (the first-pass impulse_gen of release 0.2, EN and POL high, PD on the line's PD, PG and NG loaded with 200 fF and 100 fF), run by `benches/blocks/delay_tuning.tcl`. It writes one deck a corner and VTUNE under `build/tuning/`, with the corner's model sections, supply and temperature. The stage delay is the tap 2 to tap 10 time divided by eight, and the 100 ps setting is the VTUNE that gives a rising stage delay of 109 ps (100 ps at the output plus one 9 ps line section), found by the script's secant search.
+
+This cut moves the stage delay, so every corner's setting moves with it. Figures of this cut:
+
+| corner | VTUNE (V) | rising (ps) | falling (ps) | falling less rising (ps) | VBPD (V) |
+|---|---|---|---|---|---|
+| typical, 100 ps setting | 0.5247 | 108.9 | 109.3 | 0.4 | 0.602 |
+| typical | 0.520 | 111.5 | 111.4 | -0.1 | 0.607 |
+| typical | 0.530 | 106.2 | 107.1 | 0.9 | 0.598 |
+| slow_cold | 0.630 | 113.7 | 136.9 | 23.2 | 0.405 |
+| fast_cold | 0.471 | 108.5 | 97.3 | -11.2 | 0.760 |
+| fast_cold | 0.480 | 102.0 | 92.7 | -9.3 | 0.751 |
+
+The settings of slow_hot, slow_cold, fast_cold and fast_hot on this cut were not searched yet. The tables below are from the first pass of release 0.2, before the stage was scaled to 0.8.
 
 | corner | VTUNE of the 100 ps setting (V) | rising (ps) | falling (ps) | falling less rising (ps) | VBPD (V) |
 |---|---|---|---|---|---|
@@ -72,21 +102,75 @@ The stage delay against VTUNE, from the same runs:
 
 Near the 100 ps setting the tuning slope is about 5.5 ps per 10 mV at typical and 1.4 ps per 10 mV at slow_hot, so a tuning search needs millivolt steps. Every 100 ps setting lies at least 0.44 V inside the supply.
 
-The stage delay at slow_hot with VTUNE at VDD is 86.4 ps against the 90 ps budget. At fast_cold the starver's threshold (the gate voltage for 100 nA per square at VDS = VDD/2, from a DC sweep of one 20/0.4 um starver) is 0.235 V, and at 0.25 V above it (VTUNE = 0.485 V) the stage takes 94.1 ps against the 130 ps budget (see Design failures).
+The stage delay at slow_hot with VTUNE at VDD was 86.4 ps on the first pass and is 88.6 ps on this cut (`benches/blocks/delay_stage.sp`), against the 90 ps budget, and 87.3 ps as extracted (layout notes). At fast_cold the starver's threshold (the gate voltage for 100 nA per square at VDS = VDD/2, from a DC sweep of one 20/0.4 um starver) is 0.235 V, and at 0.25 V above it (VTUNE = 0.485 V) the stage takes 94.1 ps against the 130 ps budget (see Design failures).
 
-The delay_line testbench (`make block-delay_line`, typical, VTUNE = 0.516 V) gives 108.9 ps rising and 112.8 ps falling a stage, nine spacings from 108.8 to 109.5 ps (the first is the longest because stage 1 is driven by the testbench's 50 ohm edge), tap edges of 23.6 ps rising and 57.9 ps falling (10 to 90%), and 25.5 fF on TIN. The line draws 2.42 pJ per trigger (rising and falling edge) from VDD and 8.8 uA of static current in the replica, against 0.64 pJ and 11 uA for release 0.1.
+The delay_line testbench (`benches/blocks/delay_line.sp`, typical, VTUNE = 0.516 V) on this cut gives 113.7 ps rising and 113.2 ps falling a stage, nine spacings from 113.4 to 114.7 ps (the first is the longest because stage 1 is driven by the testbench's 50 ohm edge), tap edges of 21.8 ps rising and 63.8 ps falling (10 to 90%), and 20.4 fF on TIN. The line draws 1.87 pJ per trigger (rising and falling edge) from VDD and 8.8 uA of static current in the replica, against 2.33 pJ for the first pass of release 0.2 and 0.64 pJ and 11 uA for release 0.1.
 
-In power-down at fast_hot (PD high, TIN low, VTUNE at 0.47 V, a 20 ns transient read over its last 5 ns) the line draws 1.03 uA from VDD, every tap is below 10 uV, VBND sits at 0 V and VBPD at VDD, and the VTUNE source delivers 0.9 nA. This deck was run from the working area and not kept.
+In power-down at fast_hot (`tclsh benches/blocks/delay_tuning.tcl fast_hot powerdown 0.440`: PD high, TIN low, a 20 ns transient read over its last 5 ns) the line draws 0.866 uA from VDD, every tap is below 10 uV, VBND sits at 0 V and VBPD at VDD, and the VTUNE source delivers 1.7 nA.
+
+## Wake-up results
+
+`tclsh benches/blocks/delay_tuning.tcl CORNER wakeup VTUNE` runs the tuning deck (every tap loaded by its impulse_gen, whose PD follows the line's) with PD falling at 10 ns through 1 kohm while TIN runs at 100 MHz from 2 ns, for 142 ns. It samples VBND and VBPD 0.1 ns before every rising TIN edge, so each sample is the rail's level between the stages' kicks, and takes the last sample as the final value. Schematic figures, each corner at its schematic 100 ps setting:
+
+| time after PD falls | slow_cold, VBND | slow_cold, VBPD | fast_hot, VBND | fast_hot, VBPD |
+|---|---|---|---|---|
+| 1.9 ns | -378.5 mV | +671.7 mV | -189.0 mV | +493.2 mV |
+| 11.9 ns | -126.9 mV | +523.8 mV | -6.1 mV | +33.2 mV |
+| 21.9 ns | -23.8 mV | +33.0 mV | -0.2 mV | -0.1 mV |
+| 31.9 ns | -1.8 mV | +2.5 mV | 0.0 mV | -0.6 mV |
+| 41.9 ns | -0.1 mV | 0.0 mV | -1.4 mV | +1.1 mV |
+| 51.9 ns | -0.8 mV | -0.5 mV | -0.1 mV | +1.0 mV |
+| 61.9 ns and later | within 0.3 mV | within 0.3 mV | within 0.1 mV | +0.7 mV, falling to 0 |
+
+The final values are VBND 0.6319 V and VBPD 0.4041 V at slow_cold (VTUNE 0.632 V), and VBND 0.4399 V and VBPD 0.8016 V at fast_hot (VTUNE 0.440 V). The boost ended between 42 and 47 ns after PD fell at slow_cold and between 37 and 42 ns at fast_hot (from the scratch runs below, which save BOOST), and its release leaves about 1 mV on VBPD at fast_hot, which the 1x replica takes away with its 31 ns. Between edges the rails also carry the stages' kicks, up to +3 and -4 mV at slow_cold and +9 and -11 mV at fast_hot in the scratch runs, which is the line's own behaviour and not part of the wake-up.
+
+Before the change, the same kind of run (a scratch deck with inverter tap loads and the width starvers of the impulse generators as rail loads, slow_cold, VTUNE 0.632 V) still had VBND 132 mV low and VBPD 609 mV high 72 ns after PD fell, and no edge reached tap 10 in the first 80 ns. With the boost, that scratch deck gave VBND within 5 mV 28 ns after PD fell and VBPD 30 ns after, on the continuous waveform including the kicks.
 
 ## Mismatch
 
 The Monte Carlo runs are in the mismatch notes. With every device drawn, 30 parts of the delay line alone at typical read 1.07 to 2.27 ps of spacing sigma (rms 1.65 ps), against 2.38 to 9.20 ps (rms 5.43 ps) for release 0.1. With mismatch on one group at a time, the tap buffers give 0.95 ps rms, the static inverters 1.21 ps, the starvers 0.80 ps and the switches 0.41 ps.
 
+## Energy
+
+The line's budget is 1.6 pJ per trigger (rising and falling edge, from VDD, less the static replica current) at typical. The figures come from `benches/blocks/delay_line.sp` (typical, VTUNE 0.516 V) on scratch copies of the netlist, and the slow_hot figure from `benches/blocks/delay_stage.sp` (slow_hot, VTUNE = VDD, impulse_gen loads).
+
+| sizing | energy per trigger | slow_hot stage at VTUNE = VDD, schematic | extracted (signoff row) |
+|---|---|---|---|
+| first pass of release 0.2 | 2.33 pJ | 86.4 ps | 84.2 ps |
+| tap buffer only: 4 um output PMOS, 1.4 um NMOS, 0.6 um first PMOS | 2.18 pJ | 86.0 ps | not run |
+| stage at 0.67, first pass tap buffer | 1.79 pJ | 92.0 ps | not run |
+| stage at 0.67 and the smaller tap buffer | not run | not run | 90.8 ps |
+| stage at 0.8 and the smaller tap buffer (this cut) | 1.87 pJ | 88.6 ps | 87.3 ps |
+
+The stage at 0.67 came within 0.04 pJ of the budget with the smaller tap buffer but failed the 90 ps row. The rest of the energy sits in nodes that do not shrink with the stage: the impulse generator's input on every tap, the tap buffer's first NMOS at the 0.5 um2 floor and the wiring. The energy row is not met for the line's share, and the stage cannot go lower without a faster stage at slow_hot. The cut at 0.8 keeps 2.7 ps of margin on the extracted row.
+
+The Monte Carlo of the cut (`make mc-delay_line MC_VTUNE=0.525`, 30 seeds, typical, its own 100 ps setting) reads 1.06 to 2.33 ps of spacing sigma over the parts, rms 1.67 ps, against 1.07 to 2.27 ps and 1.65 ps before the shrink. The run leaves impulse_gen's new PD pin unconnected inside the loads, because the Monte Carlo script still wraps the cell with the first-pass port list, so the loads are correct only as gate capacitance.
+
+## Power-down
+
+The line's budget is 0.2 uA from VDD at fast_hot. In power-down with TIN low every node is at a rail, and what leaks are the devices that are off with the full supply across them. These are exactly the devices of the rising timing edge: the static inverters' PMOS, the tap buffers' first NMOS and output PMOS, and the starved inverter's NMOS switch, whose long NMOS starver below it leaks too much to stack it. An operating point of the first-pass line at fast_hot gave per stage 43 nA in the static PMOS, 21 nA in the tap buffer's output PMOS, 10 nA in its first NMOS and 13 nA through the switch and starver, 1.03 uA for the line.
+
+| attempt | run | VDD current at fast_hot |
+|---|---|---|
+| first pass of release 0.2 | scratch power-down deck, fast_hot, VTUNE 0.44 V | 1.032 uA |
+| boost with its halves on switches (rejected for the wake-up, see Design failures) | same deck | 1.044 uA |
+| boost as drawn, halves stacked across the supply | same deck | 1.073 uA |
+| boost as drawn and the stage at 0.8 with the smaller tap buffer (this cut) | `delay_tuning.tcl fast_hot powerdown 0.440` | 0.866 uA |
+
+A header or footer switched by PD would have to sit in the rising edge's path, because that is where the off devices are. Sharing one between the stages keeps its mismatch out of the spacings, but the ten taps fire 100 ps apart and each one draws its edge current through the same switch, so the shared rail droops further with every tap unless the switch is as wide as the devices it serves, and then it leaks as much as they do. A switch in every stage adds its own mismatch to a stage budget that is nearly used (1.67 ps rms of 1.8). Neither was drawn, and the row is not met for the line's share. Holding the other rest state (TIN high) in power-down would put the small non-timing devices across the supply instead, but it drives every tap high, which the impulse generators and the top level do not expect.
+
+## Falling edge and the fast_cold margin
+
+These two were not worked on in this pass. The figures at each corner's new setting are in the tuning table above.
+
 ## Design failures
 
+- The wake-up took 130 to 150 ns at slow_cold in the whole transmitter. Two causes added up. The 1 um pass gate is a 37 kohm PMOS at slow_cold with its NMOS off, so VBND alone needed about 65 ns a time constant, and the 1x replica slewed VBPD down from VDD with 11 uA into 2.3 pF, which takes about 140 ns for 0.68 V. Clamping VBPD to VSS in power-down instead would turn every PMOS starver on and put the replica PMOS across the supply. The pass gate is now 48 um of PMOS and VBPD has a 20x boost (see Wake-up).
+- A 10x boost joined to VBPD by a transmission gate (scratch netlist, light deck, slow_cold) left VBPD 13 mV high 32 ns after PD fell; 20x gave 3.1 mV.
+- The boost halves first reached VBPD through a switch each, so that in power-down each half sat behind an open switch. An NMOS switch on the PMOS half cannot pass the half's current with its source at VBPD, and VBPD settled 130 mV low at slow_cold and 160 mV low at fast_hot. With a PMOS switch there, the release went wrong instead: the two switches let go at different moments and the half still on moved VBPD by -130 mV (the PMOS gate on the NAND's slow edge) or +26 mV (both gates on sharp edges one inverter apart) at slow_cold.
+- With both halves on one node and a single transmission gate to VBPD, the release is clean, but the block bench at typical then read 185 uA of static current: after the boost the two halves kept conducting through each other. A series NMOS to break the branch lowered MNB's drain below the replica's and left VBPD 9 mV high during the boost at slow_cold, where the replica NMOS sits near the edge of saturation. Switching MPB's gate instead (gp to VBPD during the boost, to VDD after it) breaks the branch without touching the current path.
+- gp first followed VBPD through 0.5 um devices. Their resistance with MPB's gate put a pole close to the boost loop's own, and VBPD rang by -27 mV at slow_cold 22 ns after PD fell. With 2 um devices it settles without overshoot.
 - Release 0.1's tap buffer (0.3/0.6 um, then 2/1 um at 0.13 um) gave 5.1 ps of spacing sigma on its own, through the 19.7 mV threshold sigma of the first NMOS and the 2 nm length sigma of the PMOS that drives the tap. Both are now at least 0.5 um2 and the PMOS is three times wider, for 0.95 ps.
 - The first resized stage (switches 4 um, static inverter 10/4 um, starvers 16/0.4 and 32/0.4 um, one finger each) met 90 ps at slow_hot with VTUNE at VDD (85.6 ps) but fell in 159 ps. Raising the PMOS starver's share does little there. Doubling it in release 0.1's cell (replica PMOS 0.25/0.4 um) moved the slow_hot falling delay at VTUNE = 0.7 V only from 181.1 to 175.2 ps, because VBPD already sat at 0.16 V and the PMOS starver was nearly fully on. The falling delay was set by the PMOS switch and the static NMOS, and every width added to them slowed the rising edge past 90 ps (106 ps with an 8 um PMOS switch and a 6 um static NMOS). Much of the load turned out to be the drain junctions of single-finger devices. A sizing with 6 and 8 um switches, a 14/7 um static inverter and 24/0.4 and 48/0.4 um starvers went from 88.6 ps rising and 143 ps falling to 78.8 and 108 ps when the switches and the static inverter got two fingers and the starvers four, which left room for the stronger falling path.
 - The falling delay is within 15 ps of the rising one at four corners but not at slow_cold, where it is 25.9 ps longer. At slow_cold the PMOS starver still limits (VBPD 0.40 V with a cold threshold), but a larger PMOS share would push fast_hot, already at -14.7 ps, out of the window on the other side. An 11 um PMOS switch with a 10 um static NMOS closed slow_cold to about 14 ps at VTUNE = 0.632 V but slowed the rising edge by 11 ps at the same VTUNE, so slow_hot at VTUNE = VDD would land near or over 90 ps (not run). Ten stages now stretch the trigger's high time by about 0.13 ns at slow_hot and 0.26 ns at slow_cold (0.7 ns at slow_hot in release 0.1).
 - The slow-side tuning margin at fast_cold is not met, and it is worse than in release 0.1 (94.1 ps against 109.9 ps, budget 130 ps at 0.25 V above the starver's threshold). The fast_cold 100 ps setting sits only 0.23 V above the threshold. A weaker starver would move the setting up, but slow_hot at VTUNE = VDD has only 3.6 ps of margin. What the row needs is a bias transfer whose gain is below one near threshold and which still reaches VDD at the top, so that the starver sees less overdrive than VTUNE near the slow end. It has not been tried.
-- The energy per trigger rose from 0.64 to 2.42 pJ at typical, because every timing device now has 0.5 um2 of gate and the stage was widened around them to keep slow_hot under 90 ps. At 100 MHz with every tap on that is 1.8 pJ more per pulse against the 20 pJ energy row. The stage has not been shrunk back toward the 0.5 um2 floor (a 3.9 um NMOS switch and a smaller static inverter), which would give back part of it.
-- The power-down current at fast_hot rose from 0.26 to 1.03 uA with the wider devices, against a design target of 1 uA for the whole macro. It is the off-state leakage of the static inverters' PMOS and of the tap buffers, which have no starver in series. A header or footer switched by PD would stop it, but it would sit in series with a timing device, so its cost in delay and matching must be checked first.

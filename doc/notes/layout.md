@@ -9,8 +9,8 @@ every stage must match stage 1, otherwise the script stops with a message. The c
 bias block are drawn by hand in the script's bias section, so moving a clamp to the other rail
 needs an edit there, and LVS will refuse the old drawing until it is made.
 
-The cell is 180.8 x 36.0 um (6501 um2), of which the two 20 x 20 um decoupling capacitors and the
-bias block take the right 61 um.
+The cell is 230.3 x 31.5 um (7243 um2), of which the bias block and the three MIM capacitors
+(the two 20 x 20 um rail capacitors and the 17 x 17 um boost timer) take the right 111 um.
 
 ![delay_line layout](../plots/delay_line_layout.png)
 
@@ -23,14 +23,14 @@ run across the whole array:
 | row, bottom to top | y (um) | contents |
 |---|---|---|
 | VBND bar | 0.20 to 0.46 | Metal1 on every NMOS starver gate contact |
-| NMOS starvers | 0.60 to 5.60 | two 2-finger halves a column, the NMOS replica in column 6 |
-| VSS rail | 6.10 to 7.10 | Metal1 over a p+ substrate tap |
-| lower logic row | 7.50 to 12.05 | switch NMOS on its own source strap, static NMOS, both tap buffer NMOS |
-| gate gap | 12.05 to 14.43 | poly links from each NMOS gate to the PMOS gate above, three routing lines |
-| upper logic row | 14.43 to 21.49 | keeper, switch PMOS on its source strap, static PMOS, both tap buffer PMOS |
-| VDD rail | 21.85 to 22.85 | Metal1 over an n+ well tap |
-| PMOS starvers | 23.35 to 35.35 | two 2-finger halves a column, the PMOS replica in column 6 |
-| VBPD bar | 35.49 to 35.75 | Metal1 on every PMOS starver gate contact |
+| NMOS starvers | 0.60 to 4.60 | two 2-finger halves a column, the NMOS replica in column 6 |
+| VSS rail | 5.10 to 6.10 | Metal1 over a p+ substrate tap |
+| lower logic row | 6.50 to 10.45 | switch NMOS on its own source strap, static NMOS, both tap buffer NMOS |
+| gate gap | 10.45 to 12.83 | poly links from each NMOS gate to the PMOS gate above, three routing lines |
+| upper logic row | 12.83 to 19.39 | keeper, switch PMOS on its source strap, static PMOS, both tap buffer PMOS |
+| VDD rail | 19.75 to 20.75 | Metal1 over an n+ well tap |
+| PMOS starvers | 21.25 to 30.85 | two 2-finger halves a column, the PMOS replica in column 6 |
+| VBPD bar | 30.99 to 31.25 | Metal1 on every PMOS starver gate contact |
 
 The NMOS and PMOS of each inverter sit one above the other with their gates joined in poly across
 the gap, and their drains joined by a Metal2 line. In the gap, the line nearest the NMOS row (y1)
@@ -39,10 +39,43 @@ the next column in Metal3, and the top line (y3) carries PDB to every keeper in 
 used for device straps, rails and bars, Metal2 runs vertically and Metal3 horizontally. Metal5 and
 TopMetal1 appear only at the capacitors.
 
-To the right of the array sit the tap 11 load inverter, the PD inverter, the VBND and VBPD clamps
-and the VTUNE pass gate, each as an NMOS and PMOS pair in the logic rows, and then the capacitors.
-CBND's top plate reaches the VBND bar through a TopMetal1 strap and a via stack, and CBPD's top
-plate goes to the VDD rail the same way beside it.
+To the right of the array sits the bias block, and then the capacitors. CBND's top plate reaches
+the VBND bar through a TopMetal1 strap and a via stack, CBPD's top plate goes to the VDD rail the
+same way beside it, and the timer capacitor CT takes T from a Metal3 line on y2.
+
+## Bias block
+
+The bias block is a row of slots, each an NMOS in the lower logic row and a PMOS above it with
+their gates joined in poly, where either device may be missing. From left to right:
+
+| slot | NMOS | PMOS | gate |
+|---|---|---|---|
+| LOAD | MNDUMMY | MPDUMMY | tap 11 |
+| PDINV | MNPD | MPPD | PD |
+| CLAMPN | MNCLAMP | MPTUNE (8 fingers) | PD |
+| TUNEN | MNTUNE | MPCLAMP | PDB |
+| TSW | MNTS | MPT | PDB |
+| NANDA | MNN1 | MPN1 | T |
+| NANDB | MNN2 | MPN2 | PDB |
+| INV | MNV | MPV | BOOSTB |
+| INV2 | MNV2 | MPV2 | BOOST |
+| GCL | | MPGC | BOOST |
+| GTG | MNGP | MPGP | BOOST and BOOSTP, not joined |
+| SWN | MNBS | | BOOST |
+| SWP | | MPBS | BOOSTB |
+
+The wide boost devices use the starver rows under and over the slots. MNB (20 fingers) sits in the
+NMOS starver row with its gates on an extension of the VBND bar, and MNT (the timer's replica copy)
+sits beside it under TSW. MPB (20 fingers) sits in the PMOS starver row with its gates on a Metal1
+bar of its own (gp) under the VBPD bar, and a Metal1 leg at its east end takes gp down to GTG.
+MPB's drains (db) run on a Metal3 bar to MNBS, whose first strip carries db in Metal2 from MNB's
+drain bar below to the Metal3 bar above, and a Metal3 jog in the upper logic row takes db on to
+MPBS. The slots of the boost are placed far enough east for MPB and MNB to fit between the VBPD and
+VBND lines of TUNEN and their switches.
+
+The array's VBND and VBPD Metal1 bars end at the dummies, whose metal lies on VSS and VDD, so the
+bias block's own piece of the VBND bar is a separate Metal1 rectangle joined through a via to the
+Metal2 bar above it.
 
 ## Common centroid
 
@@ -55,8 +88,8 @@ alike. The replicas sit between the two halves of column 6, within 0.4 um of tha
 The two halves of a stage meet on a Metal3 track of their own. Every track runs the full width of
 the array, whatever the distance between its halves, so that every starved node carries the same
 wire. The left half also drops in Metal2 to its own switch's source strap. The NMOS tracks are
-spread over the starvers and the lower logic row (1.075 um pitch), and the PMOS tracks over the
-starvers and the upper logic row (2.0 um pitch); see the failures below for why.
+spread over the starvers and the lower logic row (0.91 um pitch), and the PMOS tracks over the
+starvers and the upper logic row (1.73 um pitch); see the failures below for why.
 
 The replica's drain runs the whole column height in Metal2 beside the static inverter's output.
 Every other column gets the same Metal2 line, tied to VSS, so that all ten outputs see the same
@@ -75,7 +108,7 @@ one rail.
 
 | port | layer | place |
 |---|---|---|
-| TIN | Metal3 | left edge, y = 13.21 um |
+| TIN | Metal3 | left edge, y = 11.61 um |
 | VTUNE | Metal1 | bias block, y1 line |
 | PD | Metal1 | bias block, y2 line |
 | TAP1 to TAP10 | Metal2 | drain line of each column's last buffer, x = 8.92 + 10.1 (k - 1) um |
@@ -85,8 +118,8 @@ one rail.
 ## Checks
 
 `signoff run signoff/delay_line.toml` on the last commit: DRC clean in the kit's KLayout deck
-(one thread, density and antenna rules not run), LVS match ("Circuits match uniquely", 150
-devices a side after merging), extraction (capacitance only) and the row below, SIGNOFF PASS.
+(one thread, density and antenna rules not run), LVS match, extraction (capacitance only) and the
+row below, SIGNOFF PASS.
 `signoff extract signoff/delay_line.toml delay_line` shows the LVS match alone in a few seconds.
 
 Extracted wiring capacitance of the main nets, summed over every capacitor that touches the net
@@ -94,14 +127,16 @@ Extracted wiring capacitance of the main nets, summed over every capacitor that 
 
 | net | fF | notes |
 |---|---|---|
-| TAP1 to TAP10 | 2.15 to 2.30 | inside the cell only; the route to impulse_gen is outside |
-| out (stage output) | 9.84 | every stage alike |
-| xb (starved output) | 5.0 to 5.4 | |
-| nn (NMOS starved node) | 16.8 to 18.3 | stages 2 to 10; 14.8 for stage 1 and 16.9 for stage 11, on the edge tracks |
-| np (PMOS starved node) | 19.3 to 21.1 | stages 2 to 10; 24.2 for stage 1 |
-| VBND | 50 | besides the 0.6 pF capacitor |
-| VBPD | 65 | besides the 0.6 pF capacitor |
-| whole cell | 605 | signoff figure delay_line.wiring_fF |
+| TAP1 to TAP10 | 1.54 to 1.63 | inside the cell only; the route to impulse_gen is outside |
+| out (stage output) | 8.61 | every stage alike (6.09 on stage 11, which has no next stage) |
+| xb (starved output) | 4.3 to 4.6 | |
+| nn (NMOS starved node) | 18.1 to 19.3 | stages 2 to 10; 15.1 for stage 1 and 17.0 for stage 11, on the edge tracks |
+| np (PMOS starved node) | 18.1 to 19.5 | stages 2 to 10; 22.2 for stage 1 |
+| VBND | 66 | besides the 0.6 pF capacitor |
+| VBPD | 75 | besides the 0.6 pF capacitor |
+| db (boost drains) | 18 | |
+| gp (MPB's gate) | 10 | |
+| whole cell | 639 | sum over the extracted netlist |
 
 Stages 1 and 11 have the edge tracks, which have one neighbour instead of two. Neither stage's
 delay enters a tap spacing (tap 1 to tap 2 is stage 2), so we placed the tracks in stage order.
@@ -114,15 +149,15 @@ The configuration's one row is the mean stage delay at VTUNE = VDD, at most 90 p
 an inverter of 4.6 um PMOS and 3.5 um NMOS at 0.13 um, which is the gate area and split of
 impulse_gen's A input, in place of the impulse generator itself.
 
-| corner | extracted (ps) | schematic (ps) |
-|---|---|---|
-| typical | 52.8 | 55.3 |
-| slow_hot | 84.2 | 86.4 |
-| fast_cold | 34.9 | 37.3 |
+| corner | extracted, this cut (ps) | extracted, first pass (ps) | schematic, first pass (ps) |
+|---|---|---|---|
+| typical | 54.7 | 52.8 | 55.3 |
+| slow_hot | 87.3 | 84.2 | 86.4 |
+| fast_cold | 36.1 | 34.9 | 37.3 |
 
 Extracted figures come from the `signoff run` above, schematic ones from `signoff sim
-signoff/delay_line.toml alone --corner CORNER --schematic`. The deck runs 1.8 ns and took about
-20 s a corner.
+signoff/delay_line.toml alone --corner CORNER --schematic` (not run on this cut). The deck runs
+1.8 ns and took about 20 s a corner.
 
 ## Extracted against schematic at low VTUNE
 
@@ -139,6 +174,18 @@ setting of every corner (benches/tuning.inc) will move down once the top level s
 extracted delay line, and the slow end of the tuning range will shrink with it.
 
 ## Failures met
+
+**Bias bars shorted to the rails, found when the boost was added.** The first cut drew MNB's and
+MPB's gate bars as extensions of the array's VBND and VBPD Metal1 bars. Those bars run through the
+dummy columns, whose Metal1 covers every terminal down to VSS and up to VDD, so LVS reported VBND
+shorted to VSS and VBPD to VDD. The bias block's bar pieces now start east of the dummies and join
+the Metal2 bars through a via.
+
+**Bias block DRC on the boost, 15 errors.** Single-finger PMOS gates fed only through the poly from
+their NMOS (the two inverters) left 0.26 x 0.16 um pads (M1.d), so every single-finger gate in the
+bias block now gets the 0.6 um pad. Three Metal2 lines and one Metal3 line ended flush with their
+Via2 (V2.c1, M3.c1) and now run 0.05 um past it. MPB's drain vias had 0.26 x 0.3 um Metal2 pads
+under the 0.144 um2 minimum (M2.d), now 0.56 um tall.
 
 **Metal1 area (M1.d), 16 errors.** A single-finger gate reached only from its PMOS side leaves a
 0.26 x 0.16 um contact pad on its NMOS side, and the via pad on the 0.3 um drain of MNPD was
@@ -170,7 +217,8 @@ past the drains.
 The row measures the rising edge only. A scratch copy of the deck with a 1.2 ns trigger pulse also
 timed the falling edge at VTUNE = VDD: 59.4 ps extracted against 64.1 ps on the schematic at
 typical, and 94.7 against 99.9 ps at slow_hot. Mismatch, slow_cold and fast_hot were not run on
-the extracted cell, and the top level still simulates the schematic of delay_line.
+the extracted cell alone. The wake-up boost has been simulated on the schematic only (see the
+delay_line notes).
 
 The script was also run on two edited copies of the netlist (starvers at 24/0.5 and 40/0.3 um with
 wider switch, static and buffer devices, and a second one with 2-finger NMOS starvers and
