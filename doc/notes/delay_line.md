@@ -2,7 +2,7 @@
 
 The delay line is a chain of ten non-inverting stages plus one dummy stage. Each stage is a current-starved inverter followed by a static inverter, and each tap is taken from the stage output through a two-inverter buffer, so the line sees only the next stage and the buffer's first inverter. The dummy stage (stage 11) and its buffer give stage 10 the same load as the others. Every stage and every buffer is the same, so the cell can be drawn later as a common-centroid array with dummies at both ends.
 
-Only the rising edge of the trigger fires the impulse generators. It passes each starved inverter as a falling edge (NMOS starver and NMOS switch) and each static inverter as a rising one (PMOS), while the falling trigger edge uses the PMOS starver, the PMOS switch and the static NMOS. The falling edge matters too, because every stage stretches the trigger's high time by its falling delay less its rising one. Release 0.2 holds the two within 15 ps of each other at the 100 ps setting of four corners, while slow_cold is 25.9 ps apart (see Design failures).
+Only the rising edge of the trigger fires the impulse generators. It passes each starved inverter as a falling edge (NMOS starver and NMOS switch) and each static inverter as a rising one (PMOS), while the falling trigger edge uses the PMOS starver, the PMOS switch and the static NMOS. The falling edge matters too, because every stage stretches the trigger's high time by its falling delay less its rising one. The target is to hold the two within 15 ps of each other at every corner's 100 ps setting, which the first pass met at four corners and this cut does not meet at fast_hot or slow_cold (see Falling edge and the fast_cold margin).
 
 ## Bias
 
@@ -20,7 +20,7 @@ When PD falls, both rails have to travel about 0.5 to 0.7 V. Left to themselves 
 
 The boost is a second replica at 20 times the first (MNB and MPB, built from the same 0.5 um and 1.2 um fingers, so the ratio holds). Its two drains meet on their own node (db), which a transmission gate (MNBS, MPBS) joins to VBPD while BOOST is high. During the boost, MPB's gate (gp) follows VBPD through a second transmission gate (MNGP, MPGP), so the pair acts as a diode-connected replica 20 times stronger, and VBPD slews and settles 21 times faster. The gate onto VBPD carries only the difference of the two halves, which is near zero once VBPD has settled, so the end of the boost leaves VBPD where it was. After the boost, a weak PMOS (MPGC, 0.3/1 um) lets gp up to VDD, so MPB turns off and the branch draws nothing.
 
-BOOST comes from a timer that follows the replica. In power-down CT (17 x 17 um MIM, about 0.43 pF) is held at VDD. After PD falls, a copy of the replica NMOS (MNT, 0.5/0.4 um on VBND) discharges it, and BOOST ends when CT crosses the NAND's threshold. The replica current at each corner's 100 ps setting lies between 9.4 and 11 uA, and the boost's own settling speed scales with the same current, so the boost lasts about 35 to 45 ns at every corner and always long enough. Because MNT runs on VBND, the timer also waits for VBND to come up.
+BOOST comes from a timer that follows the replica. In power-down CT (17 x 17 um MIM, about 0.43 pF) is held at VDD. After PD falls, a copy of the replica NMOS (MNT, 0.5/0.4 um on VBND) discharges it, and BOOST ends when CT crosses the NAND's threshold. The replica current at the 100 ps setting is 8.8 uA at typical, 11.0 uA at slow_cold and 9.4 uA at fast_hot, and the boost's own settling speed scales with the same current, so the boost keeps about the same number of its own time constants at every corner. It ended 42 to 47 ns after PD fell at slow_cold and 37 to 42 ns after at fast_hot. Because MNT runs on VBND, the timer also waits for VBND to come up.
 
 In power-down BOOST is low, both transmission gates are open, gp sits at VDD and VBND at VSS, so the boost halves sit stacked across the supply and CT holds its charge with the timer NMOS off. This leaves 40 nA of leakage through MPB and MNB at fast_hot, most of it MPB's.
 
@@ -40,11 +40,11 @@ In this pass the stage was scaled to 0.8 of its first size (switches, static inv
 | tap buffer, second inverter | 4/0.13 P in 2 fingers, 1.4/0.13 N | the PMOS drives one impulse_gen input (8.1 um of gate) with the timing edge |
 | replica | 0.5/0.4 N, 1.2/0.25 P | 1/32 of each starver |
 | keeper | 0.3/0.13 P | power-down level only |
-| VTUNE pass gate | 48/0.13 P in 8 fingers, 2/0.13 N | VBND within 5 mV about 17 ns after PD falls at slow_cold, where the NMOS is off |
+| VTUNE pass gate | 48/0.13 P in 8 fingers, 2/0.13 N | VBND within 5 mV about 28 ns after PD falls at slow_cold, where the NMOS is off |
 | boost replica (MNB, MPB) | 10/0.4 N in 20 fingers, 24/0.25 P in 20 fingers | 20 times the replica, in its own finger widths |
 | boost gates (MNBS, MPBS; MNGP, MPGP) | 4/0.13 N and P; 2/0.13 N and P | a 0.5 um gp gate made the boost loop ring at slow_cold |
 | gp pull-up (MPGC) | 0.3/1 P | lets MPB off slowly, after the gate onto VBPD has opened |
-| timer (MNT, CT) | 0.5/0.4 N, 17 x 17 um MIM | boost of about 35 to 45 ns |
+| timer (MNT, CT) | 0.5/0.4 N, 17 x 17 um MIM | boost of 37 to 47 ns at slow_cold and fast_hot |
 
 ## Ports
 
@@ -69,10 +69,12 @@ This cut moves the stage delay, so every corner's setting moves with it. Figures
 | typical | 0.520 | 111.5 | 111.4 | -0.1 | 0.607 |
 | typical | 0.530 | 106.2 | 107.1 | 0.9 | 0.598 |
 | slow_cold | 0.630 | 113.7 | 136.9 | 23.2 | 0.405 |
-| fast_cold | 0.471 | 108.5 | 97.3 | -11.2 | 0.760 |
+| fast_cold, 100 ps setting | 0.4703 | 109.0 | 97.6 | -11.4 | 0.761 |
 | fast_cold | 0.480 | 102.0 | 92.7 | -9.3 | 0.751 |
+| fast_hot, 100 ps setting | 0.4473 | 108.8 | 91.0 | -17.8 | 0.793 |
+| fast_hot | 0.440 | 113.2 | 93.7 | -19.5 | 0.799 |
 
-The settings of slow_hot, slow_cold, fast_cold and fast_hot on this cut were not searched yet. The tables below are from the first pass of release 0.2, before the stage was scaled to 0.8.
+The settings of slow_hot and slow_cold on this cut were not searched. The tables below are from the first pass of release 0.2, before the stage was scaled to 0.8.
 
 | corner | VTUNE of the 100 ps setting (V) | rising (ps) | falling (ps) | falling less rising (ps) | VBPD (V) |
 |---|---|---|---|---|---|
@@ -110,25 +112,25 @@ In power-down at fast_hot (`tclsh benches/blocks/delay_tuning.tcl fast_hot power
 
 ## Wake-up results
 
-`tclsh benches/blocks/delay_tuning.tcl CORNER wakeup VTUNE` runs the tuning deck (every tap loaded by its impulse_gen, whose PD follows the line's) with PD falling at 10 ns through 1 kohm while TIN runs at 100 MHz from 2 ns, for 142 ns. It samples VBND and VBPD 0.1 ns before every rising TIN edge, so each sample is the rail's level between the stages' kicks, and takes the last sample as the final value. Schematic figures, each corner at its schematic 100 ps setting:
+`tclsh benches/blocks/delay_tuning.tcl CORNER wakeup VTUNE` runs the tuning deck (every tap loaded by its impulse_gen, whose PD follows the line's) with PD falling at 10 ns through 1 kohm while TIN runs at 100 MHz from 2 ns, for 142 ns. It samples VBND and VBPD 0.1 ns before every rising TIN edge, so each sample is the rail's level between the stages' kicks, and takes the last sample as the final value. Schematic figures, slow_cold on this cut at VTUNE 0.632 V, fast_hot on the first cut of this pass (the stage at its first size, boost as drawn) at VTUNE 0.440 V. The run of this cut at fast_hot (VTUNE 0.447 V) did not finish in time.
 
-| time after PD falls | slow_cold, VBND | slow_cold, VBPD | fast_hot, VBND | fast_hot, VBPD |
-|---|---|---|---|---|
-| 1.9 ns | -378.5 mV | +671.7 mV | -189.0 mV | +493.2 mV |
-| 11.9 ns | -126.9 mV | +523.8 mV | -6.1 mV | +33.2 mV |
-| 21.9 ns | -23.8 mV | +33.0 mV | -0.2 mV | -0.1 mV |
-| 31.9 ns | -1.8 mV | +2.5 mV | 0.0 mV | -0.6 mV |
-| 41.9 ns | -0.1 mV | 0.0 mV | -1.4 mV | +1.1 mV |
-| 51.9 ns | -0.8 mV | -0.5 mV | -0.1 mV | +1.0 mV |
-| 61.9 ns and later | within 0.3 mV | within 0.3 mV | within 0.1 mV | +0.7 mV, falling to 0 |
+| time after PD falls | slow_cold, VBND | slow_cold, VBPD | slow_cold, rising stage | fast_hot, VBND | fast_hot, VBPD | fast_hot, rising stage |
+|---|---|---|---|---|---|---|
+| 1.9 ns | -372.3 mV | +671.3 mV | no edge (PD high) | -189.0 mV | +493.2 mV | no edge (PD high) |
+| 11.9 ns | -112.8 mV | +472.5 mV | 407.0 ps | -6.1 mV | +33.2 mV | 226.8 ps |
+| 21.9 ns | -14.3 mV | +18.0 mV | no edge | -0.2 mV | -0.1 mV | 112.5 ps |
+| 31.9 ns | -0.8 mV | +0.8 mV | 117.0 ps | 0.0 mV | -0.6 mV | 109.6 ps |
+| 41.9 ns | -0.1 mV | -0.2 mV | 113.3 ps | -1.4 mV | +1.1 mV | 109.5 ps |
+| 51.9 ns | -0.6 mV | -0.7 mV | 113.1 ps | -0.1 mV | +1.0 mV | 110.2 ps |
+| 61.9 ns and later | within 0.4 mV | within 0.4 mV | 113.1 to 113.2 ps | within 0.1 mV | +0.7 mV, falling to 0 | 109.6 ps |
 
-The final values are VBND 0.6319 V and VBPD 0.4041 V at slow_cold (VTUNE 0.632 V), and VBND 0.4399 V and VBPD 0.8016 V at fast_hot (VTUNE 0.440 V). The boost ended between 42 and 47 ns after PD fell at slow_cold and between 37 and 42 ns at fast_hot (from the scratch runs below, which save BOOST), and its release leaves about 1 mV on VBPD at fast_hot, which the 1x replica takes away with its 31 ns. Between edges the rails also carry the stages' kicks, up to +3 and -4 mV at slow_cold and +9 and -11 mV at fast_hot in the scratch runs, which is the line's own behaviour and not part of the wake-up.
+The rising stage is that of the TIN edge 10 ns before the sample, and "no edge" means tap 2 did not rise while TIN was high. At slow_cold the edge 2 ns after PD fell still crawled through the line at 407 ps a stage, and its falling edge then stalled while VBPD was high, so tap 2 was still high when the next edge came. The final values are VBND 0.6319 V and VBPD 0.4041 V at slow_cold (VTUNE 0.632 V, 113.1 ps a stage on this cut), and VBND 0.4399 V and VBPD 0.8016 V at fast_hot. The boost ended 42 to 47 ns after PD fell at slow_cold and 37 to 42 ns after at fast_hot in the scratch runs below, which save BOOST. Between edges the rails also carry the stages' kicks, up to +3 and -4 mV at slow_cold and +9 and -11 mV at fast_hot in the scratch runs, which is the line's own behaviour and not part of the wake-up.
 
 Before the change, the same kind of run (a scratch deck with inverter tap loads and the width starvers of the impulse generators as rail loads, slow_cold, VTUNE 0.632 V) still had VBND 132 mV low and VBPD 609 mV high 72 ns after PD fell, and no edge reached tap 10 in the first 80 ns. With the boost, that scratch deck gave VBND within 5 mV 28 ns after PD fell and VBPD 30 ns after, on the continuous waveform including the kicks.
 
 ## Mismatch
 
-The Monte Carlo runs are in the mismatch notes. With every device drawn, 30 parts of the delay line alone at typical read 1.07 to 2.27 ps of spacing sigma (rms 1.65 ps), against 2.38 to 9.20 ps (rms 5.43 ps) for release 0.1. With mismatch on one group at a time, the tap buffers give 0.95 ps rms, the static inverters 1.21 ps, the starvers 0.80 ps and the switches 0.41 ps.
+The Monte Carlo runs are in the mismatch notes. With every device drawn, 30 parts of the delay line alone at typical read 1.07 to 2.27 ps of spacing sigma (rms 1.65 ps), against 2.38 to 9.20 ps (rms 5.43 ps) for release 0.1. With mismatch on one group at a time, the tap buffers give 0.95 ps rms, the static inverters 1.21 ps, the starvers 0.80 ps and the switches 0.41 ps. Those figures are from the first pass. The stage at 0.8 of that size reads 1.06 to 2.33 ps (rms 1.67 ps) over 30 parts at its own 100 ps setting (see Energy); the split by group was not rerun.
 
 ## Energy
 
@@ -142,7 +144,7 @@ The line's budget is 1.6 pJ per trigger (rising and falling edge, from VDD, less
 | stage at 0.67 and the smaller tap buffer | not run | not run | 90.8 ps |
 | stage at 0.8 and the smaller tap buffer (this cut) | 1.87 pJ | 88.6 ps | 87.3 ps |
 
-The stage at 0.67 came within 0.04 pJ of the budget with the smaller tap buffer but failed the 90 ps row. The rest of the energy sits in nodes that do not shrink with the stage: the impulse generator's input on every tap, the tap buffer's first NMOS at the 0.5 um2 floor and the wiring. The energy row is not met for the line's share, and the stage cannot go lower without a faster stage at slow_hot. The cut at 0.8 keeps 2.7 ps of margin on the extracted row.
+The stage at 0.67 gave 1.79 pJ with the first-pass tap buffer, and with the smaller tap buffer (about 0.15 pJ less again, energy not run) it failed the 90 ps row as drawn. The rest of the energy sits in nodes that do not shrink with the stage: the impulse generator's input on every tap, the tap buffer's first NMOS at the 0.5 um2 floor and the wiring. The energy row is not met for the line's share, and the stage cannot go lower without a faster stage at slow_hot. The cut at 0.8 keeps 2.7 ps of margin on the extracted row.
 
 The Monte Carlo of the cut (`make mc-delay_line MC_VTUNE=0.525`, 30 seeds, typical, its own 100 ps setting) reads 1.06 to 2.33 ps of spacing sigma over the parts, rms 1.67 ps, against 1.07 to 2.27 ps and 1.65 ps before the shrink. The run leaves impulse_gen's new PD pin unconnected inside the loads, because the Monte Carlo script still wraps the cell with the first-pass port list, so the loads are correct only as gate capacitance.
 
@@ -161,7 +163,7 @@ A header or footer switched by PD would have to sit in the rising edge's path, b
 
 ## Falling edge and the fast_cold margin
 
-These two were not worked on in this pass. The figures at each corner's new setting are in the tuning table above.
+These two were not worked on in this pass, and the scaled stage moved the falling edge. At the new settings the falling delay is 0.4 ps longer than the rising one at typical, 11.4 ps shorter at fast_cold and 17.8 ps shorter at fast_hot, which is now outside the 15 ps window (-14.7 ps on the first pass). slow_cold and slow_hot were not searched on this cut. At slow_cold and VTUNE 0.630 V the falling delay is 23.2 ps longer than a rising one of 113.7 ps. The fast_cold slow-side margin was not rerun. Keeping the PMOS switch and the static NMOS larger than the rest of the stage would shorten the falling edge at every corner, which helps slow_cold and hurts fast_hot, so sizing alone cannot meet the window at both ends (see Design failures).
 
 ## Design failures
 
@@ -170,7 +172,7 @@ These two were not worked on in this pass. The figures at each corner's new sett
 - The boost halves first reached VBPD through a switch each, so that in power-down each half sat behind an open switch. An NMOS switch on the PMOS half cannot pass the half's current with its source at VBPD, and VBPD settled 130 mV low at slow_cold and 160 mV low at fast_hot. With a PMOS switch there, the release went wrong instead: the two switches let go at different moments and the half still on moved VBPD by -130 mV (the PMOS gate on the NAND's slow edge) or +26 mV (both gates on sharp edges one inverter apart) at slow_cold.
 - With both halves on one node and a single transmission gate to VBPD, the release is clean, but the block bench at typical then read 185 uA of static current: after the boost the two halves kept conducting through each other. A series NMOS to break the branch lowered MNB's drain below the replica's and left VBPD 9 mV high during the boost at slow_cold, where the replica NMOS sits near the edge of saturation. Switching MPB's gate instead (gp to VBPD during the boost, to VDD after it) breaks the branch without touching the current path.
 - gp first followed VBPD through 0.5 um devices. Their resistance with MPB's gate put a pole close to the boost loop's own, and VBPD rang by -27 mV at slow_cold 22 ns after PD fell. With 2 um devices it settles without overshoot.
-- Release 0.1's tap buffer (0.3/0.6 um, then 2/1 um at 0.13 um) gave 5.1 ps of spacing sigma on its own, through the 19.7 mV threshold sigma of the first NMOS and the 2 nm length sigma of the PMOS that drives the tap. Both are now at least 0.5 um2 and the PMOS is three times wider, for 0.95 ps.
+- Release 0.1's tap buffer (0.3/0.6 um, then 2/1 um at 0.13 um) gave 5.1 ps of spacing sigma on its own, through the 19.7 mV threshold sigma of the first NMOS and the 2 nm length sigma of the PMOS that drives the tap. Both are now at least 0.5 um2 and the PMOS is wider (three times on the first pass, for 0.95 ps, and twice in this cut).
 - The first resized stage (switches 4 um, static inverter 10/4 um, starvers 16/0.4 and 32/0.4 um, one finger each) met 90 ps at slow_hot with VTUNE at VDD (85.6 ps) but fell in 159 ps. Raising the PMOS starver's share does little there. Doubling it in release 0.1's cell (replica PMOS 0.25/0.4 um) moved the slow_hot falling delay at VTUNE = 0.7 V only from 181.1 to 175.2 ps, because VBPD already sat at 0.16 V and the PMOS starver was nearly fully on. The falling delay was set by the PMOS switch and the static NMOS, and every width added to them slowed the rising edge past 90 ps (106 ps with an 8 um PMOS switch and a 6 um static NMOS). Much of the load turned out to be the drain junctions of single-finger devices. A sizing with 6 and 8 um switches, a 14/7 um static inverter and 24/0.4 and 48/0.4 um starvers went from 88.6 ps rising and 143 ps falling to 78.8 and 108 ps when the switches and the static inverter got two fingers and the starvers four, which left room for the stronger falling path.
 - The falling delay is within 15 ps of the rising one at four corners but not at slow_cold, where it is 25.9 ps longer. At slow_cold the PMOS starver still limits (VBPD 0.40 V with a cold threshold), but a larger PMOS share would push fast_hot, already at -14.7 ps, out of the window on the other side. An 11 um PMOS switch with a 10 um static NMOS closed slow_cold to about 14 ps at VTUNE = 0.632 V but slowed the rising edge by 11 ps at the same VTUNE, so slow_hot at VTUNE = VDD would land near or over 90 ps (not run). Ten stages now stretch the trigger's high time by about 0.13 ns at slow_hot and 0.26 ns at slow_cold (0.7 ns at slow_hot in release 0.1).
-- The slow-side tuning margin at fast_cold is not met, and it is worse than in release 0.1 (94.1 ps against 109.9 ps, budget 130 ps at 0.25 V above the starver's threshold). The fast_cold 100 ps setting sits only 0.23 V above the threshold. A weaker starver would move the setting up, but slow_hot at VTUNE = VDD has only 3.6 ps of margin. What the row needs is a bias transfer whose gain is below one near threshold and which still reaches VDD at the top, so that the starver sees less overdrive than VTUNE near the slow end. It has not been tried.
+- The slow-side tuning margin at fast_cold is not met, and on the first pass it was worse than in release 0.1 (94.1 ps against 109.9 ps, budget 130 ps at 0.25 V above the starver's threshold); it was not rerun on this cut. The fast_cold 100 ps setting sits only 0.23 V above the threshold. A weaker starver would move the setting up, but slow_hot at VTUNE = VDD has only 2.7 ps of margin on the extracted row. What the row needs is a bias transfer whose gain is below one near threshold and which still reaches VDD at the top, so that the starver sees less overdrive than VTUNE near the slow end. It has not been tried.

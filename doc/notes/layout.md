@@ -1,7 +1,7 @@
 # delay_line layout
 
 The delay line is drawn by `layout/delay_line.tcl`, which batch Magic runs with the kit's rcfile
-(`make layout`). Every transistor and both MIM capacitors come from the kit's generators, and the
+(`make layout`). Every transistor and all three MIM capacitors come from the kit's generators, and the
 script draws only wiring, taps, well and labels. It reads every device size from the schematic's
 netlist (`build/xschem/delay_line.spice`), so a resize there redraws the cell. Widths, lengths
 and finger counts follow the netlist. Starvers need 2 or 4 fingers, logic devices at most 2, and
