@@ -112,19 +112,19 @@ In power-down at fast_hot (`tclsh benches/blocks/delay_tuning.tcl fast_hot power
 
 ## Wake-up results
 
-`tclsh benches/blocks/delay_tuning.tcl CORNER wakeup VTUNE` runs the tuning deck (every tap loaded by its impulse_gen, whose PD follows the line's) with PD falling at 10 ns through 1 kohm while TIN runs at 100 MHz from 2 ns, for 142 ns. It samples VBND and VBPD 0.1 ns before every rising TIN edge, so each sample is the rail's level between the stages' kicks, and takes the last sample as the final value. Schematic figures, slow_cold on this cut at VTUNE 0.632 V, fast_hot on the first cut of this pass (the stage at its first size, boost as drawn) at VTUNE 0.440 V. The run of this cut at fast_hot (VTUNE 0.447 V) did not finish in time.
+`tclsh benches/blocks/delay_tuning.tcl CORNER wakeup VTUNE` runs the tuning deck (every tap loaded by its impulse_gen, whose PD follows the line's) with PD falling at 10 ns through 1 kohm while TIN runs at 100 MHz from 2 ns, for 142 ns. It samples VBND and VBPD 0.1 ns before every rising TIN edge, so each sample is the rail's level between the stages' kicks, and takes the last sample as the final value. Schematic figures of this cut, at VTUNE 0.632 V (slow_cold) and 0.447 V (fast_hot, its 100 ps setting):
 
 | time after PD falls | slow_cold, VBND | slow_cold, VBPD | slow_cold, rising stage | fast_hot, VBND | fast_hot, VBPD | fast_hot, rising stage |
 |---|---|---|---|---|---|---|
-| 1.9 ns | -372.3 mV | +671.3 mV | no edge (PD high) | -189.0 mV | +493.2 mV | no edge (PD high) |
-| 11.9 ns | -112.8 mV | +472.5 mV | 407.0 ps | -6.1 mV | +33.2 mV | 226.8 ps |
-| 21.9 ns | -14.3 mV | +18.0 mV | no edge | -0.2 mV | -0.1 mV | 112.5 ps |
-| 31.9 ns | -0.8 mV | +0.8 mV | 117.0 ps | 0.0 mV | -0.6 mV | 109.6 ps |
-| 41.9 ns | -0.1 mV | -0.2 mV | 113.3 ps | -1.4 mV | +1.1 mV | 109.5 ps |
-| 51.9 ns | -0.6 mV | -0.7 mV | 113.1 ps | -0.1 mV | +1.0 mV | 110.2 ps |
-| 61.9 ns and later | within 0.4 mV | within 0.4 mV | 113.1 to 113.2 ps | within 0.1 mV | +0.7 mV, falling to 0 | 109.6 ps |
+| 1.9 ns | -372.3 mV | +671.3 mV | no edge (PD high) | -181.8 mV | +494.2 mV | no edge (PD high) |
+| 11.9 ns | -112.8 mV | +472.5 mV | 407.0 ps | -4.0 mV | +17.4 mV | 213.8 ps |
+| 21.9 ns | -14.3 mV | +18.0 mV | no edge | -0.1 mV | -0.5 mV | 110.9 ps |
+| 31.9 ns | -0.8 mV | +0.8 mV | 117.0 ps | 0.0 mV | -0.7 mV | 109.1 ps |
+| 41.9 ns | -0.1 mV | -0.2 mV | 113.3 ps | -0.6 mV | -1.1 mV | 109.1 ps |
+| 51.9 ns | -0.6 mV | -0.7 mV | 113.1 ps | 0.0 mV | -0.7 mV | 109.4 ps |
+| 61.9 ns and later | within 0.4 mV | within 0.4 mV | 113.1 to 113.2 ps | within 0.1 mV | -0.5 mV, falling to 0 | 109.0 to 109.2 ps |
 
-The rising stage is that of the TIN edge 10 ns before the sample, and "no edge" means tap 2 did not rise while TIN was high. At slow_cold the edge 2 ns after PD fell still crawled through the line at 407 ps a stage, and its falling edge then stalled while VBPD was high, so tap 2 was still high when the next edge came. The final values are VBND 0.6319 V and VBPD 0.4041 V at slow_cold (VTUNE 0.632 V, 113.1 ps a stage on this cut), and VBND 0.4399 V and VBPD 0.8016 V at fast_hot. The boost ended 42 to 47 ns after PD fell at slow_cold and 37 to 42 ns after at fast_hot in the scratch runs below, which save BOOST. Between edges the rails also carry the stages' kicks, up to +3 and -4 mV at slow_cold and +9 and -11 mV at fast_hot in the scratch runs, which is the line's own behaviour and not part of the wake-up.
+The rising stage is that of the TIN edge 10 ns before the sample, and "no edge" means tap 2 did not rise while TIN was high. At slow_cold the edge 2 ns after PD fell still crawled through the line at 407 ps a stage, and its falling edge then stalled while VBPD was high, so tap 2 was still high when the next edge came. The final values are VBND 0.6319 V and VBPD 0.4041 V at slow_cold (VTUNE 0.632 V, 113.1 ps a stage on this cut), and VBND 0.4469 V and VBPD 0.7952 V at fast_hot (109.1 ps a stage). The boost ended 42 to 47 ns after PD fell at slow_cold and 37 to 42 ns after at fast_hot in the scratch runs below, which save BOOST. Between edges the rails also carry the stages' kicks, up to +3 and -4 mV at slow_cold and +9 and -11 mV at fast_hot in the scratch runs, which is the line's own behaviour and not part of the wake-up.
 
 Before the change, the same kind of run (a scratch deck with inverter tap loads and the width starvers of the impulse generators as rail loads, slow_cold, VTUNE 0.632 V) still had VBND 132 mV low and VBPD 609 mV high 72 ns after PD fell, and no edge reached tap 10 in the first 80 ns. With the boost, that scratch deck gave VBND within 5 mV 28 ns after PD fell and VBPD 30 ns after, on the continuous waveform including the kicks.
 
