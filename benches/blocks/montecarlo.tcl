@@ -11,7 +11,7 @@ namespace eval montecarlo {
     variable ports
     array set ports {
         delay_line {TIN VTUNE PD TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VBND VBPD VDD VSS}
-        impulse_gen {A EN POL VBND VBPD PG NG VDD VSS}
+        impulse_gen {A EN POL PD VBND VBPD PG NG VDD VSS}
     }
     # device groups of a split run, as patterns on the instance name
     variable groups
@@ -54,6 +54,7 @@ proc montecarlo::netlist {cell patterns target} {
     close $in
     set lines [list ".subckt $cell $ports($cell)"]
     set devices 0
+    set drawn 0
     foreach line [split $text \n] {
         if {[string match {\**} $line] || $line eq "" || $line eq ".end"} {
             continue
@@ -66,12 +67,17 @@ proc montecarlo::netlist {cell patterns target} {
             }
             if {![montecarlo::matches $name $patterns]} {
                 append line " mm_ok=0"
+            } else {
+                incr drawn
             }
         }
         lappend lines $line
     }
     if {$devices == 0} {
         error "$source holds no MOS device"
+    }
+    if {$drawn == 0} {
+        error "$cell: no device matches the group {$patterns}"
     }
     lappend lines ".ends"
     set out [open $target w]
@@ -104,7 +110,7 @@ proc montecarlo::bench {polarity} {
         "Xline tin vtune pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 vbnd vbpd vdd 0 delay_line"]
     lappend lines $polarity
     for {set tap 1} {$tap <= 10} {incr tap} {
-        lappend lines "Xig$tap tap$tap en pol vbnd vbpd pg$tap ng$tap vddi 0 impulse_gen" \
+        lappend lines "Xig$tap tap$tap en pol pd vbnd vbpd pg$tap ng$tap vddi 0 impulse_gen" \
             "Cpg$tap pg$tap 0 200f" "Cng$tap ng$tap 0 100f"
     }
     return $lines
