@@ -46,10 +46,13 @@ crossings: netlist layout
 stimulus:
 	tclsh benches/prbs.tcl stimulus > benches/prbs_stimulus.inc
 	tclsh benches/prbs.tcl stimulus 2e-9 > benches/prbs_stimulus_500mhz.inc
+	tclsh benches/prbs.tcl stimulus 4e-9 > benches/prbs_stimulus_250mhz.inc
 
-# PPM at 500 MHz with every tap enabled, outside CI: make rate CORNER=slow_hot
+# PPM with every tap enabled at a high trigger rate, outside CI:
+# make rate RATE=500mhz CORNER=slow_hot (or RATE=250mhz)
+RATE ?= 500mhz
 rate: netlist layout
-	signoff sim benches/rate.toml ppm_500mhz --corner $(CORNER) --out build/rate/$(CORNER)
+	signoff sim benches/rate.toml ppm_$(RATE) --corner $(CORNER) --out build/rate/$(RATE)_$(CORNER)
 
 # measurement script tests
 test:

@@ -1,4 +1,4 @@
-* ppm_500mhz: 32-bit PRBS in PPM at the highest trigger rate, every tap enabled
+* ppm_500mhz: 32-bit PRBS in PPM at 500 MHz, every tap enabled
 
 .include harness.inc
 .include tuning.inc

@@ -184,14 +184,18 @@ names the run that made it. Figures of the whole sign-off run are in the README.
      - Power-down drew 6.2 uA at fast_hot, 4 uA of it in the tapers.
      - minor
      - The generator has a PD input and holds both devices of every output stack off; the
-       bias mirror has a footer. Ten generators draw 2.91 uA at fast_hot on their own bench.
+       bias mirror has a stacked footer and draws 147 nA. On their own benches at fast_hot ten
+       generators draw 3.13 uA, the delay line 0.87 uA and ten idle sources 0.88 uA, so the
+       row stays open (three attempts in the notes of each cell).
      - Row ``powerdown_current`` at every corner.
    * - D8
      - Wake-up took 132 ns at slow_cold.
      - minor
-     - The bias rails now settle within 46 ns at every corner on the block bench. The
-       whole-transmitter figure is set by the delay line's VBPD, which starts at VDD and is
-       pulled down by the 1/40 replica alone (``doc/notes/top_level.md``).
+     - The bias mirror's probe currents settle within 5% in 23 to 50 ns on its block bench.
+       The delay line's VBPD, which started at VDD and was pulled down by the 1/40 replica
+       alone, now gets a 20-times replica for about 40 ns after PD falls, through a wide VTUNE
+       pass gate, and is within 1 mV 32 ns after PD falls at slow_cold
+       (``doc/notes/delay_line.md``).
      - Row ``wakeup_time`` at every corner.
    * - D9
      - The idle tap is 184 fF at slow_hot with wiring, and the tap current spread from 4.11 to
@@ -204,15 +208,19 @@ names the run that made it. Figures of the whole sign-off run are in the README.
    * - D10
      - Every pulse ends in a spike of its own polarity, so tap 10 peaked 31 to 44% above tap 1.
      - serious
-     - Not fixed yet. A half-size dummy switch would add 40 to 70 fF to the idle tap at
-       slow_hot, because the off PMOS cascode conducts from the line side at rest.
+     - The switch now closes over about 100 ps (10 um closing PMOS on PG, 4 um closing NMOS
+       on NG), which spreads the channel charge of the switch. Its block bench gives 0.99 to
+       1.20 with the source's own biases, but with the bias mirror's cascode gates both
+       cascodes conduct at rest and the idle tap grows from 103 to 137 fF, so tap 1's pulse
+       is smeared on its way to OUT and the row is still missed at typical and fast_hot. A
+       dummy switch was not tried, because it adds to the idle tap.
      - Project row ``peak_ratio`` (at most 1.2) at every corner.
    * - D11
      - The polarities differed in amplitude and delay at the fast corners.
      - minor
-     - The two sides are built as mirror images from one true and complement pair. The
-       source's own positive-less-negative delay grows at the fast corners while the gates'
-       skew shrinks, so no single trim fits every corner yet.
+     - The two sides are built as mirror images from one true and complement pair, and the
+       NG start step's PMOS is trimmed so that NG starts later than PG. The skew is under
+       10 ps at every corner on the ``impulse`` bench, with little margin at slow_cold.
      - ``impulse`` bench prints ``polarity_skew_ps`` and ``polarity_ratio`` at every corner;
        row ``polarity_skew`` holds typical.
    * - N1
@@ -230,9 +238,10 @@ names the run that made it. Figures of the whole sign-off run are in the README.
      - With delivered energy counted, 16 pJ was out of reach and the new generator has two
        tapers a firing.
      - serious
-     - Design target 18 pJ; EN and POL hold the idle polarity's tapers still. The new
-       generator costs 1.21 pJ (PG) and 1.03 pJ (NG) a firing at typical, more than release
-       0.1's, and the resized delay line 2.42 pJ a trigger.
+     - Design target 18 pJ; EN and POL hold the idle polarity's tapers still. The generator
+       costs 1.18 pJ (PG) and 1.12 pJ (NG) a firing at typical, against a 0.6 pJ share, the
+       delay line 1.87 pJ a trigger (scaled to 0.8) and the bias mirror 182 uA awake. The row
+       is missed, with three attempts recorded for each cell.
      - Row ``ook_energy`` at typical.
    * - N4
      - A sequencer raising GATE on a rising TRIG edge would fire a late first edge.

@@ -118,6 +118,16 @@ check prbs_stimulus_500mhz_committed {
     set prbs::period $saved
     expr {$committed eq $generated}
 } 1
+check prbs_stimulus_250mhz_committed {
+    set handle [open [file join $root benches prbs_stimulus_250mhz.inc]]
+    set committed [string trim [read $handle]]
+    close $handle
+    set saved $prbs::period
+    prbs::set_period 4e-9
+    set generated [string trim [prbs::stimulus]]
+    set prbs::period $saved
+    expr {$committed eq $generated}
+} 1
 check prbs_stimulus_2ns_schedule {
     set saved $prbs::period
     prbs::set_period 2e-9

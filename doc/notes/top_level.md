@@ -42,6 +42,25 @@ impulse generator, the shunt itself stopped the operating point of `impulse` and
 (source stepping failed with it and completed without it, on copies of those run decks). The
 benches therefore carry no shunt.
 
+## Highest trigger rate
+
+`make rate CORNER=slow_hot` runs `benches/ppm_500mhz.sp` through `benches/rate.toml`, outside CI:
+the 32-bit PRBS of the PRBS benches in PPM with a 2 ns trigger period (1.0 ns low), every tap
+enabled and positive, decoded by `benches/slots.tcl` with the same rules.
+
+The first run, on the first-pass cells of release 0.2 with that day's slow_hot setting, lost 18
+of the 32 symbols. TOUT rose exactly once in every period, so the splitter held its timing
+rule. A copy of the deck with taps 1, 5 and 10 and the switch gates saved showed the cause. Each
+tap falls about 140 ps later after the stage output than it rises (the tap buffer's small reset
+PMOS), and the impulse generator needs A low for more than about 1.3 ns before it fires again at
+full height: tap 1 low for 1.34 to 1.37 ns gave full PG pulses, 0.83 to 0.91 ns gave runts that
+left PG at 0.75 to 0.95 V, and 0.40 ns gave nothing. In PPM a late symbol followed by an early one
+leaves TOUT low for only the low time less the offset (about 0.54 ns here). The splitter's rule
+on the low time is therefore not the only limit on the trigger rate. The generator's recovery
+after a pulse and the tap buffer's falling edge limit it as well. The generator's end step is
+restored by small devices to save energy, which would explain a slow recovery, but the run saved
+no node inside the generator, so that was not shown.
+
 ## Design failures
 
 The merged cells of the first pass of release 0.2 stopped every awake bench at its operating
