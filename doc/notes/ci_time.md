@@ -1,33 +1,50 @@
 # CI time
 
-The figures come from the first whole run of release 0.2: `.ci/run` in a fresh clone of commit
-880e9e9 with an empty HOME, on eight cores, started at 04:48 on 2026-12-21. A run's time is the
-time between its deck being written and its last file in `build/signoff/artpulse/spec/`, so it
-includes waiting for a core and reads high where eight runs shared the machine. That run
-simulated with VPPM floating (fixed in the next commit), and eleven runs stopped at their
-operating point (`energy` at typical, `impulse` at fast_cold, `prbs_ook` at fast_cold, `wakeup`
-at slow_cold and slow_hot, and six `tap_mismatch` parts), so those runs count for less than a
-whole run would.
+The figures come from `signoff run signoff/artpulse.toml -j 7` on commit 5ffb2b4 (the
+second-pass cells with the searched tuning table), in the project folder on eight cores,
+started at 10:08 on 2026-12-21. A run's time is the time from the birth of its `run.log` to
+its `post.log`, so it includes no waiting for a free slot. Other simulations shared the machine
+for most of that run (the 500 and 250 MHz PPM runs and the wake-up bench at five corners), with
+9 to 16 simulations on the eight cores, so every figure reads high by up to about two times.
 
-| bench | runs | core-minutes | longest run (minutes) | release 0.1 | plan's target |
+| bench | runs | core-minutes | longest run (minutes) | first whole run of release 0.2 | plan's target |
 |---|---|---|---|---|---|
-| prbs_ook, prbs_ppm | 10 | 182 | 34.8 (prbs_ppm) | 85 | 80 |
-| tap_timing | 5 | 32 | 9.0 | 92 | 10 |
-| tap_mismatch | 30 | 102 | 4.6 | 200 | 30 |
-| impulse | 5 | 40 | 10.9 | 21 | 20 |
-| energy | 1 | 2 (stopped at its operating point) | 2.2 | 13 | 6 |
-| powerdown | 5 | 11 | 2.5 | 5 | 5 |
-| wakeup | 5 | 6 (two stopped at their operating point) | 2.3 | over 60 | 25 |
-| ppm_range | 5 | 11 | 2.4 | 29 | 10 |
-| whole artpulse configuration | 66 | about 390 | | about 620 | about 240 |
+| prbs_ook | 5 | 58 | 13.6 (fast_cold) | | |
+| prbs_ppm | 5 | 97 | 24.2 (fast_cold) | | |
+| prbs_ook, prbs_ppm together | 10 | 155 | | 182 | 80 |
+| tap_timing | 5 | 27 | 6.3 (typical) | 32 | 10 |
+| tap_mismatch | 30 | 116 | 5.2 | 102 | 30 |
 
-The whole run is over the plan's 240 core-minutes. The PRBS benches are now the largest item and
-cost twice what release 0.1's did, because the wider pulses of the new impulse generator and the
-larger delay line keep the line ringing for longer. One transient of the tap deck takes about
-five minutes at the fast corners on a quiet machine, against three at typical.
+The rest of that run (impulse, energy, powerdown, wakeup, ppm_range and the fault) was still
+going when these were read. The whole run is over the plan's 240 core-minutes and the PPM runs
+are over 15 minutes each, which stays listed in `signoff/pending` (ci_time).
 
-The changes that took time out: `ppm_range` runs the splitter with the delay line alone (1.2
-against 5.8 minutes at typical, same offsets within 0.1 ps), `tap_mismatch` runs the core
-without the line in one period (1.6 against 3.6 minutes a part), the tap search left CI for
+## What took time out
+
+The changes of this release, measured in Newton iterations on copies of the run decks at
+typical (doc/notes/top_level.md, Simulation time), because seconds on a shared machine are not
+comparable:
+
+- The PRBS benches run at reltol 1e-3 with trtol 12 and a 100 ps step limit, 30% fewer
+  iterations than reltol 1e-3 alone on the first 42 ns of `prbs_ppm`.
+- The tap, mismatch and impulse decks stop before the last trigger edge falls, and GATE opens
+  during period 0, so that period's edge never enters the line. The mismatch deck went from
+  8,770 to 5,506 iterations, and the tap and impulse figures did not move by more than 0.05 ps
+  and 0.02 mV.
+- No bench carries a shunt any more, and gmin stepping converges on the second-pass cells, so
+  the operating point no longer falls back to source stepping.
+
+From the first release 0.2 run, `ppm_range` runs the splitter with the delay line alone, the
+mismatch parts run on the core without the line in one period, the tap search left CI for
 `make tune`, `energy` counts two pulses of each polarity, and `wakeup` runs 140 ns with a 100 ps
-step limit (the same peaks as 20 ps within 0.2% on the first 60 ns, in 15% less time).
+step limit.
+
+## What is left
+
+The PRBS benches are the largest item. A PPM period with its doublet costs about 1,300
+iterations at reltol 1e-3, most of them while the pulses ring through the lumped line and while
+both trigger edges run down the delay line, and 32 symbols need 35 periods. trtol 20 would take
+another quarter off, but it lowered the doublet's first lobe by up to 12% and delayed it by up
+to 16 ps on the 42 ns test, so it was not adopted without a whole run at every corner. The
+mismatch parts took about twice the time that their iteration count suggests, because they ran
+while the PRBS runs and the extra simulations held every core.

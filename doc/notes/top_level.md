@@ -61,6 +61,12 @@ after a pulse and the tap buffer's falling edge limit it as well. The generator'
 restored by small devices to save energy, which would explain a slow recovery, but the run saved
 no node inside the generator, so that was not shown.
 
+On the second-pass cells, with the slow_hot setting of the new table (VTUNE 0.62155 V), the same
+500 MHz run again lost 18 of 32 symbols (`signoff sim benches/rate.toml ppm_500mhz --corner
+slow_hot`), while `ppm_250mhz`, the same deck with a 4 ns period and 2.0 ns of low time, gave no
+slot error and no extra TOUT edge, with a PPM offset of 494 ps. The pin table therefore states
+250 MHz at 50% duty as the highest rate. Rates between the two were not run.
+
 ## Design failures
 
 The merged cells of the first pass of release 0.2 stopped every awake bench at its operating
