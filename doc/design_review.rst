@@ -173,7 +173,9 @@ names the run that made it. Figures of the whole sign-off run are in the README.
        or the generator (``doc/notes/mismatch.md``). The delay line was resized with every
        timing device at 0.5 um2 of gate or more: 1.07 to 2.27 ps alone (``make mc-delay_line``).
      - ``make mc-delay_line`` and ``make mc-impulse_gen`` (30 seeds), then row
-       ``tap_spacing_sigma`` on the extracted delay line.
+       ``tap_spacing_sigma`` on the extracted delay line, met in the second pass with 1.25 to
+       4.46 ps over the 30 parts, after every device on the generator's rising path from A got
+       0.5 um2 of gate.
    * - D6
      - The energy bench took a 3.5 pJ credit for the current that VTERM takes back.
      - serious
@@ -228,7 +230,9 @@ names the run that made it. Figures of the whole sign-off run are in the README.
      - serious
      - The PMOS starver now carries the NMOS starver's current (it carried twice), with wider
        switches: fall less rise is within 15 ps at four corners, +25.9 ps at slow_cold.
-     - A 500 MHz PPM run at slow_hot with every tap enabled, listed as open.
+     - ``make rate`` at slow_hot with every tap enabled: 500 MHz lost 18 of 32 symbols,
+       because the impulse generators do not recover within the low time left after a late
+       symbol, and 250 MHz passed, which is the rate the pin table states. Listed as open.
    * - N2
      - The CI table left out the PRBS benches, the faults and the drawn core.
      - serious

@@ -27,7 +27,7 @@ section (about 9 ps).
 
 ## Status
 
-Release 0.2 is under way. Every block is a transistor schematic except the delay line, which is
+Release 0.2 has had two passes. Every block is a transistor schematic except the delay line, which is
 drawn by a Magic Tcl script (`layout/`), passes DRC and LVS in its own configuration
 (`signoff/delay_line.toml`) and is simulated as extracted in every bench of the transmitter.
 Every bench runs at its corner's 100 ps setting from the committed tuning table
@@ -57,38 +57,36 @@ bench's IREF, and its start-up after power-down is the wake-up row.
 
 ## Results
 
-Figures of the first whole run of release 0.2 (`.ci/run` in a fresh clone of commit 880e9e9,
-doc/notes/ci_time.md), with the delay line extracted from its layout and every other block as a
-schematic, each corner at its 100 ps setting from `benches/tuning.inc`. That run had VPPM
-floating, which the next commit fixed, so its PPM offsets were those of VPPM at 0 V. A dash is a
-run that stopped at its operating point; with VPPM driven, the operating points of `prbs_ook` and
-`impulse` at fast_cold, `wakeup` at slow_cold and mismatch part 8 converged (copies of those run
-decks). Nothing here comes from the model, which does not exist
-yet.
+Figures of `signoff run signoff/artpulse.toml` on commit 5ffb2b4 (doc/notes/ci_time.md), with the
+delay line extracted from its layout and every other block as a schematic, each corner at its
+100 ps setting from `benches/tuning.inc`. Nothing here comes from the model, which does not
+exist yet.
 
 | row | limit | typical | slow_hot | slow_cold | fast_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|---|
-| OOK slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | - | 0 | `prbs_ook` |
+| OOK slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ook` |
 | PPM slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ppm` |
-| mean tap spacing (extracted delay line) | 98 to 102 ps | 99.71 | 99.94 | 99.91 | 100.2 | 100.2 | `tap_timing` |
-| VTUNE distance from the nearer rail | at least 0 V | 0.474 | 0.478 | 0.469 | 0.422 | 0.384 | `tap_timing` |
-| spacing sigma, 30 parts at typical | at most 5 ps | 2.17 to 5.49 ps in 24 parts, four over 5 ps, six stopped | | | | | `tap_mismatch` |
-| impulse FWHM, widest | at most 150 ps | 151.4 | 94.3 | 93.0 | - | 167.7 | `impulse` |
-| single-tap peak, smallest | at least 80 mV | 86.6 | 78.1 | 91.6 | - | 98.1 | `impulse` |
-| tap 10 over tap 1 | at most 1.2 | 1.43 | 1.24 | 1.16 | - | 1.52 | `impulse` |
-| switch-gate pulse over the spacing | at least 0.6 | 1.61 | 1.25 | 1.25 | - | 1.64 | `impulse` |
-| VDD less the IREF pin | at least 0.35 V | 0.710 | 0.549 | 0.520 | - | 0.895 | `impulse` |
-| TRIG-to-pulse delay, positive less negative | at most 10 ps at typical | 4.9 | 0.4 | 4.6 | - | 24.8 | `impulse` |
-| power-down supply current | at most 2 uA | 0.107 | 0.112 | 0.005 | 0.197 | 5.87 | `powerdown` |
-| PPM offset, VPPM at VDD and 0 V (stretch) | 200 ps or less, 400 ps or more | 204.5, 421.1 | 337.2, 757.4 | 317.4, 654.1 | 129.2, 249.7 | 147.5, 316.8 | `ppm_range` |
+| PPM offset at VPPM = 0.54 V | | 293 | 484 | 507 | 198 | 220 | `prbs_ppm` |
+| mean tap spacing (extracted delay line) | 98 to 102 ps | 99.85 | 99.86 | 99.81 | 100.16 | 100.19 | `tap_timing` |
+| VTUNE distance from the nearer rail | at least 0 V | 0.477 | 0.458 | 0.456 | 0.420 | 0.382 | `tap_timing` |
+| spacing sigma, 30 parts at typical | at most 5 ps | 1.25 to 4.46 ps | | | | | `tap_mismatch` |
+| impulse FWHM, widest | at most 150 ps | 112.0 | 115.7 | 90.5 | 106.3 | 118.9 | `impulse` |
+| single-tap peak, smallest | at least 80 mV | 85.2 | 78.2 | 80.7 | 108.7 | 98.7 | `impulse` |
+| tap 10 over tap 1 | at most 1.2 | 1.27 | 1.06 | 0.96 | 1.18 | 1.26 | `impulse` |
+| switch-gate pulse over the spacing | at least 0.6 | 1.35 to 1.42 | 1.64 to 1.75 | 1.50 to 1.54 | 1.13 to 1.23 | 1.13 to 1.29 | `impulse` |
+| VDD less the IREF pin | at least 0.35 V | 0.709 | 0.549 | 0.520 | 0.864 | 0.895 | `impulse` |
+| TRIG-to-pulse delay, positive less negative | at most 10 ps at typical | 1.5 | 8.5 | 9.6 | 6.5 | 5.7 | `impulse` |
+| power-down supply current | at most 2 uA | 0.097 | 0.109 | 0.004 | 0.159 | 5.79 | `powerdown` |
 
-Energy and wake-up have no figure from that run. Release 0.1's cells gave 23.2 pJ per OOK pulse
-at typical on the new count (each supply's delivered energy, all taps positive being the
-costlier program: 21.9 pJ from VDD, 1.2 pJ from IREF), from `make sim BENCH=energy` before the
-new cells were merged. The delay line alone gives a spacing sigma of 1.07 to 2.27 ps over 30
-parts (`make mc-delay_line`, doc/notes/mismatch.md). The drawn delay line passes DRC and LVS, and
-its stage at VTUNE = VDD takes 52.8, 84.2 and 34.9 ps at typical, slow_hot and fast_cold as
-extracted (`signoff run signoff/delay_line.toml`, row at most 90 ps).
+The single-tap peak misses at slow_hot, tap 10 over tap 1 at typical and fast_hot, and the
+power-down current at fast_hot. Every part's spacing sigma meets its row, against four of 24
+parts over 5 ps in the first whole run of this release. The energy per OOK pulse is about 26 pJ
+at typical against 20 pJ (the bias mirror's figures, doc/notes/bias_mirror.md). Wake-up at the
+five corners had no figure from that run when this was written. The delay line alone gives a
+spacing sigma of 1.06 to 2.33 ps over 30 parts (`make mc-delay_line`), and the drawn delay line
+passes DRC and LVS, with its stage at VTUNE = VDD taking 54.7, 87.3 and 36.1 ps at typical,
+slow_hot and fast_cold as extracted (`signoff run signoff/delay_line.toml`, row at most 90 ps).
+Every open row and item, with its best figure, is in `signoff/pending`.
 
 ![Output of the PRBS benches at typical](doc/plots/prbs_typical.png)
 
@@ -116,7 +114,8 @@ make check           # the tests: measurement scripts, netlists, layout, signoff
 `make sim BENCH=impulse CORNER=slow_hot` runs one bench at one corner, and `make block-NAME` runs a
 block testbench from `benches/blocks/` at typical. Outside CI, `make tune` finds each corner's
 100 ps setting and rewrites `benches/tuning.inc`, `make crossings` runs the crossings of the
-ranges with their own VTUNE, `make mc-delay_line` and `make mc-impulse_gen` run 30 fixed-seed
+ranges with their own VTUNE, `make rate RATE=250mhz CORNER=slow_hot` runs PPM at a high trigger
+rate with every tap enabled, `make mc-delay_line` and `make mc-impulse_gen` run 30 fixed-seed
 Monte Carlo parts of one block alone, and `make layout` draws the delay line into `build/layout/`.
 
 ## Files
