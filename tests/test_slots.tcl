@@ -108,26 +108,20 @@ check slots_2ns_wrong_slot {
 } 1
 check prbs_period_garbled {fails {prbs::set_period 2ns} {from 1 ns to 100 ns}} failed
 check prbs_period_negative {fails {prbs::set_period -2e-9} {from 1 ns to 100 ns}} failed
-check prbs_stimulus_500mhz_committed {
-    set handle [open [file join $root benches prbs_stimulus_500mhz.inc]]
+# A committed stimulus equals the generator's output at its period
+proc stimulus_matches {name period} {
+    global root
+    set handle [open [file join $root benches $name]]
     set committed [string trim [read $handle]]
     close $handle
     set saved $prbs::period
-    prbs::set_period 2e-9
+    prbs::set_period $period
     set generated [string trim [prbs::stimulus]]
     set prbs::period $saved
     expr {$committed eq $generated}
-} 1
-check prbs_stimulus_250mhz_committed {
-    set handle [open [file join $root benches prbs_stimulus_250mhz.inc]]
-    set committed [string trim [read $handle]]
-    close $handle
-    set saved $prbs::period
-    prbs::set_period 4e-9
-    set generated [string trim [prbs::stimulus]]
-    set prbs::period $saved
-    expr {$committed eq $generated}
-} 1
+}
+check prbs_stimulus_500mhz_committed {stimulus_matches prbs_stimulus_500mhz.inc 2e-9} 1
+check prbs_stimulus_250mhz_committed {stimulus_matches prbs_stimulus_250mhz.inc 4e-9} 1
 check prbs_stimulus_2ns_schedule {
     set saved $prbs::period
     prbs::set_period 2e-9

@@ -93,21 +93,28 @@ proc delay_tuning::wakeup_deck {corner vtune} {
     return [join $lines \n]
 }
 
-proc delay_tuning::wakeup {corner vtune} {
+# Writes a deck under build/tuning, runs it and keeps its log; returns the
+# log text and whether ngspice failed
+proc delay_tuning::run_deck {name text} {
     variable root
     set folder [file join $root build tuning]
     file mkdir $folder
-    set deck [file join $folder ${corner}_wakeup_$vtune.sp]
+    set deck [file join $folder $name.sp]
     set out [open $deck w]
-    puts $out [delay_tuning::wakeup_deck $corner $vtune]
+    puts $out $text
     close $out
     set status [catch {exec env SPICE_USERINIT_DIR=[file join $root build spiceinit] ngspice -b $deck 2>@1} log]
     set out [open [file rootname $deck].log w]
     puts $out $log
     close $out
+    return [list $status $log [file rootname $deck].log]
+}
+
+proc delay_tuning::wakeup {corner vtune} {
+    lassign [delay_tuning::run_deck ${corner}_wakeup_$vtune [delay_tuning::wakeup_deck $corner $vtune]] status log logfile
     set samples [regexp -all -inline -line {^sample \S+ \S+ \S+ \S+ \S+ \S+ \S+$} $log]
     if {$status || [llength $samples] != 14} {
-        error "$corner wake-up at VTUNE $vtune V: no result, see [file rootname $deck].log"
+        error "$corner wake-up at VTUNE $vtune V: no result, see $logfile"
     }
     lassign [lindex $samples end] - - - - final_bnd final_bpd
     puts [format "%-10s VTUNE %.3f V, final VBND %.4f V, VBPD %.4f V" $corner $vtune $final_bnd $final_bpd]
@@ -134,7 +141,6 @@ proc delay_tuning::wakeup {corner vtune} {
 # reaches. The impulse generators have their own supply, so VDD is the line's.
 
 proc delay_tuning::powerdown {corner vtune} {
-    variable root
     set lines [split [delay_tuning::deck $corner $vtune] \n]
     lset lines 0 "* delay_line power-down, $corner, VTUNE $vtune V"
     set end [lsearch -exact $lines ".control"]
@@ -150,18 +156,9 @@ proc delay_tuning::powerdown {corner vtune} {
         "meas tran vbnd find v(vbnd) at=20n" "meas tran vbpd find v(vbpd) at=20n" \
         "meas tran tap1 find v(tap1) at=20n" "meas tran tap10 find v(tap10) at=20n" \
         "echo result \$&idd \$&itune \$&vbnd \$&vbpd \$&tap1 \$&tap10" ".endc" ".end"
-    set folder [file join $root build tuning]
-    file mkdir $folder
-    set deck [file join $folder ${corner}_powerdown.sp]
-    set out [open $deck w]
-    puts $out [join $lines \n]
-    close $out
-    set status [catch {exec env SPICE_USERINIT_DIR=[file join $root build spiceinit] ngspice -b $deck 2>@1} log]
-    set out [open [file rootname $deck].log w]
-    puts $out $log
-    close $out
+    lassign [delay_tuning::run_deck ${corner}_powerdown [join $lines \n]] status log logfile
     if {$status || ![regexp -line {^result (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $log -> idd itune vbnd vbpd tap1 tap10]} {
-        error "$corner power-down: no result, see [file rootname $deck].log"
+        error "$corner power-down: no result, see $logfile"
     }
     puts [format "%-10s power-down: VDD %.3f uA, VTUNE %.2f nA, VBND %.1f mV, VBPD %.4f V, taps 1 and 10 at %.1f and %.1f uV" \
         $corner [expr {-1e6 * $idd}] [expr {1e9 * $itune}] [expr {1e3 * $vbnd}] $vbpd [expr {1e6 * $tap1}] [expr {1e6 * $tap10}]]
@@ -171,19 +168,9 @@ proc delay_tuning::powerdown {corner vtune} {
 # Runs
 
 proc delay_tuning::simulate {corner vtune} {
-    variable root
-    set folder [file join $root build tuning]
-    file mkdir $folder
-    set deck [file join $folder ${corner}_$vtune.sp]
-    set out [open $deck w]
-    puts $out [delay_tuning::deck $corner $vtune]
-    close $out
-    set status [catch {exec env SPICE_USERINIT_DIR=[file join $root build spiceinit] ngspice -b $deck 2>@1} log]
-    set out [open [file rootname $deck].log w]
-    puts $out $log
-    close $out
+    lassign [delay_tuning::run_deck ${corner}_$vtune [delay_tuning::deck $corner $vtune]] status log logfile
     if {$status || ![regexp -line {^result (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $log -> rise2 rise10 fall2 fall10 vbnd vbpd]} {
-        error "$corner at VTUNE $vtune V: no result, see [file rootname $deck].log"
+        error "$corner at VTUNE $vtune V: no result, see $logfile"
     }
     foreach value [list $rise2 $rise10 $fall2 $fall10] {
         if {![string is double -strict $value] || $value <= 0} {
