@@ -80,9 +80,11 @@ exist yet.
 
 The single-tap peak misses at slow_hot, tap 10 over tap 1 at typical and fast_hot, and the
 power-down current at fast_hot. Every part's spacing sigma meets its row, against four of 24
-parts over 5 ps in the first whole run of this release. The energy per OOK pulse is about 26 pJ
-at typical against 20 pJ (the bias mirror's figures, doc/notes/bias_mirror.md). Wake-up at the
-five corners had no figure from that run when this was written. The delay line alone gives a
+parts over 5 ps in the first whole run of this release. The energy per OOK pulse is 23.49 pJ at
+typical against 20 pJ (all taps positive: 22.27 pJ from VDD and 1.22 pJ from the IREF supply; all
+negative 19.30 pJ). The wake-up bench reached its 20-minute cap at every corner in that run, so
+wake-up has no whole-transmitter figure; the block benches put the bias within 5% in 23 to 50 ns
+and the delay line's tuned bias within 1 mV in 32 ns at slow_cold. The delay line alone gives a
 spacing sigma of 1.06 to 2.33 ps over 30 parts (`make mc-delay_line`), and the drawn delay line
 passes DRC and LVS, with its stage at VTUNE = VDD taking 54.7, 87.3 and 36.1 ps at typical,
 slow_hot and fast_cold as extracted (`signoff run signoff/delay_line.toml`, row at most 90 ps).

@@ -15,9 +15,17 @@ for most of that run (the 500 and 250 MHz PPM runs and the wake-up bench at five
 | tap_timing | 5 | 27 | 6.3 (typical) | 32 | 10 |
 | tap_mismatch | 30 | 116 | 5.2 | 102 | 30 |
 
-The rest of that run (impulse, energy, powerdown, wakeup, ppm_range and the fault) was still
-going when these were read. The whole run is over the plan's 240 core-minutes and the PPM runs
-are over 15 minutes each, which stays listed in `signoff/pending` (ci_time).
+| impulse | 5 | about 40 | about 9 | 40 | 20 |
+| energy | 1 | about 17 | about 17 | 2 (stopped at its operating point) | 6 |
+| wakeup | 5 | 100 | 20 (every run reached the cap) | 6 | 25 |
+
+The impulse, energy and wake-up times are read from the process list, not from the files, and
+are rounded. `powerdown`, `ppm_range` and the fault were still running when this was written.
+The whole run is well over the plan's 240 core-minutes, the PPM runs are over 15 minutes each,
+and the wake-up bench does not finish at all: with the second-pass delay line the taps fire
+from the first periods after PD falls, so its fourteen doublet periods at reltol 1e-4 cost more
+than a PRBS run at 1e-3, while in the first pass the line stalled and the run took 2.3 minutes.
+All of this stays listed in `signoff/pending` (ci_time and wakeup_time).
 
 ## What took time out
 
