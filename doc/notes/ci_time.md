@@ -15,12 +15,14 @@ for most of that run (the 500 and 250 MHz PPM runs and the wake-up bench at five
 | tap_timing | 5 | 27 | 6.3 (typical) | 32 | 10 |
 | tap_mismatch | 30 | 116 | 5.2 | 102 | 30 |
 
-| impulse | 5 | about 40 | about 9 | 40 | 20 |
-| energy | 1 | about 17 | about 17 | 2 (stopped at its operating point) | 6 |
+| impulse | 5 | 60 | 14.5 (fast_cold) | 40 | 20 |
+| energy | 1 | 24 | 24.4 | 2 (stopped at its operating point) | 6 |
+| powerdown | 5 | 15 | 3.3 (fast_cold) | 11 | 5 |
 | wakeup | 5 | 100 | 20 (every run reached the cap) | 6 | 25 |
+| ppm_range | 5 | 23 | 5.4 (fast_cold) | 11 | 10 |
+| whole artpulse configuration | 66 | about 520 | | about 390 | about 240 |
 
-The impulse, energy and wake-up times are read from the process list, not from the files, and
-are rounded. `powerdown`, `ppm_range` and the fault were still running when this was written.
+The `prbs_ook` run at VPPM = 0 and the fault were still running when this was written.
 The whole run is well over the plan's 240 core-minutes, the PPM runs are over 15 minutes each,
 and the wake-up bench does not finish at all: with the second-pass delay line the taps fire
 from the first periods after PD falls, so its fourteen doublet periods at reltol 1e-4 cost more
