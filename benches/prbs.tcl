@@ -13,7 +13,7 @@ namespace eval prbs {
     variable gate_share 0.2
 }
 
-# The 500 MHz run uses the same schedule with a 2 ns period
+# The rate runs use the same schedule with a shorter period
 proc prbs::set_period {value} {
     variable period
     if {![string is double -strict $value] || $value < 1e-9 || $value > 100e-9} {
@@ -125,13 +125,13 @@ proc prbs::stimulus {} {
 }
 
 if {[info script] eq $argv0 && [lindex $argv 0] eq "stimulus"} {
-    if {[llength $argv] > 2 || [catch {
-        if {[llength $argv] == 2} {
-            prbs::set_period [lindex $argv 1]
-        }
-        puts [prbs::stimulus]
-    } message]} {
-        puts stderr [expr {[llength $argv] > 2 ? "usage: tclsh benches/prbs.tcl stimulus ?PERIOD?" : "error: $message"}]
+    if {[llength $argv] > 2} {
+        puts stderr "usage: tclsh benches/prbs.tcl stimulus ?PERIOD?"
         exit 2
     }
+    if {[llength $argv] == 2 && [catch {prbs::set_period [lindex $argv 1]} message]} {
+        puts stderr "error: $message"
+        exit 2
+    }
+    puts [prbs::stimulus]
 }
