@@ -48,7 +48,9 @@ RPD low pd 1k
 
 * The run stops before the last trigger edge falls, since tap 10 has fired
 * about 2 ns after its rising edge at every corner.
-.tran 1p {t0 + 4*tp + 2.5n} 0 10p
+* A 50 ps step limit moved no peak by more than 0.01 mV and no delay by more
+* than 0.5 ps against 10 ps at typical, in less time.
+.tran 1p {t0 + 4*tp + 2.5n} 0 50p
 
 .control
 set num_threads=1

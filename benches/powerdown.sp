@@ -12,7 +12,7 @@ RGATE low gate 50
 RMODE low mode 1k
 .include doublet.inc
 
-.tran 100p 200n
+.tran 5n 200n
 
 .control
 set num_threads=1

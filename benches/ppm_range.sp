@@ -25,10 +25,12 @@ RGATE high gate 50
 RMODE high mode 1k
 RPD low pd 1k
 
+* Reltol 1e-3 moved the offsets by 0.9 and 1.5 ps against 1e-4 at typical.
 .tran 2p {t0 + 5*tp} 0 20p
 
 .control
 set num_threads=1
+option reltol=1e-3
 save v(trig) v(vdd) v(tout)
 set wr_singlescale
 set wr_vecnames

@@ -28,12 +28,12 @@ proc supply::energy_per_period {table supplies first last} {
     return $parts
 }
 
-# Energy per pulse of each program: trigger edges 1 to 3 fire every tap
-# positive and 4 to 6 every tap negative. The figure is the costlier program.
+# Energy per pulse of each program: trigger edge 1 fires every tap positive
+# and edge 3 every tap negative. The figure is the costlier program.
 proc supply::energy_figures {table} {
     set figures {}
     set totals {}
-    foreach {program first last} {positive 1 3 negative 4 6} {
+    foreach {program first last} {positive 1 2 negative 3 4} {
         lassign [supply::energy_per_period $table {vdd vvdd vterm vvterm vref vvref} $first $last] core line reference
         lappend totals [expr {$core + $line + $reference}]
         lappend figures ${program}_vdd_energy_pj [expr {1e12 * $core}] ${program}_vterm_energy_pj [expr {1e12 * $line}] \
@@ -54,8 +54,10 @@ proc supply::quiescent {table sources} {
     return $result
 }
 
-# Peak of the largest lobe in each trigger period after release, and the time
-# from release until every later peak is within tolerance of the last one
+# Peaks of each lobe in every trigger period after release, and the time from
+# release until every later peak of both lobes is within tolerance of that
+# lobe's last one. A lobe whose last peak is under a quarter of the other's is
+# taken as absent (a single-polarity program).
 proc supply::wake_time {table period tolerance} {
     set times [measure::time_of $table]
     set half [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}]
@@ -64,17 +66,29 @@ proc supply::wake_time {table period tolerance} {
         error "PD never falls"
     }
     set line [measure::difference [measure::column $table v(out)] [measure::column $table v(vterm)]]
-    set peak_times {}
-    set peaks {}
+    set lobes {1 {} -1 {}}
     foreach start [measure::crossings $times [measure::column $table v(trig)] $half rise] {
         if {$start < $release || $start + $period > [lindex $times end]} {
             continue
         }
-        lassign [measure::extremum $times $line $start [expr {$start + $period}] 1] peak at
-        lappend peak_times $at
-        lappend peaks $peak
+        foreach sign {1 -1} {
+            lassign [measure::extremum $times $line $start [expr {$start + $period}] $sign] peak at
+            dict lappend lobes $sign [list $at [expr {$sign * $peak}]]
+        }
     }
-    return [expr {[measure::settled_at $peak_times $peaks $tolerance] - $release}]
+    if {[llength [dict get $lobes 1]] < 2} {
+        error "settling needs two trigger periods or more after release"
+    }
+    set largest [expr {max([lindex [dict get $lobes 1] end 1], [lindex [dict get $lobes -1] end 1])}]
+    set settled $release
+    dict for {sign peaks} $lobes {
+        if {[lindex $peaks end 1] < 0.25 * $largest} {
+            continue
+        }
+        set at [measure::settled_at [lmap peak $peaks {lindex $peak 0}] [lmap peak $peaks {lindex $peak 1}] $tolerance]
+        set settled [expr {max($settled, $at)}]
+    }
+    return [expr {$settled - $release}]
 }
 
 proc supply::main {kind path} {

@@ -65,12 +65,21 @@ VLOW low 0 0
 RMODE low mode 1k
 RPD low pd 1k
 
-* The run stops once tap 10's pulse is over (about 1.9 ns after the edge at
-* typical), so the trailing edge of the trigger is not simulated.
-.tran 1p {t0 + tp + 2.5n} 0 10p
+* splitter's select flops cleared, as PD leaves them
+.ic v(xcore.xsplit.esel_mb)={vdd} v(xcore.xsplit.lsel_mb)={vdd}
++ v(xcore.xsplit.sele)=0 v(xcore.xsplit.sell)=0
 
+* The run stops once tap 10's pulse is over (about 1.9 ns after the edge at
+* typical), so the trailing edge of the trigger is not simulated. A 50 ps
+* step limit moved seed 1's spacings by at most 0.2 ps against 10 ps.
+.tran 1p {t0 + tp + 2.5n} 0 50p
+
+* Gmin stepping fails on most parts and then source stepping converges, so
+* the operating point goes straight to source stepping (374 against 3396
+* iterations on seed 1).
 .control
 set num_threads=1
+option gminsteps=0
 save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(vterm) v(trig) v(vdd) v(vtune_src)
 run
 set wr_singlescale

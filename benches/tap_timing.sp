@@ -6,7 +6,10 @@
 * Period 0 sends no edge down the line, the odd taps fire
 * in period 1 and the even taps in period 2, all positive, so that neighbouring
 * pulses at the output are 200 ps apart and do not merge. Each enable moves
-* 2 ns before its trigger edge, while every tap is low.
+* 2 ns before its trigger edge, while every tap is low. A period after an active
+* one runs slower than the first, so the even taps land as much as 2.3 ps (typical)
+* and 4.6 ps (fast_hot) late against the odd ones. That shows in the odd-even
+* skew, while the mean spacing moves by under 0.5 ps.
 .param tp=5n t0=2n edge=50p
 .param odd_on={t0 + tp - 2n} even_on={t0 + 2*tp - 2n}
 VODD odd 0 PWL(0 0 {odd_on} 0 {odd_on + edge} {vdd} {even_on} {vdd} {even_on + edge} 0)

@@ -291,8 +291,10 @@ proc tap_timing::table {limits results} {
     return [join $lines "\n"]
 }
 
-# Starting value of a search: the table's value for the corner, if it has one
-proc tap_timing::table_value {corner} {
+# Starting value of a search: the table's value for the corner, or else for
+# the locked corner of the same supply and temperature, which is the value
+# that the decks' own source picks there (a crossing shares slow_hot's pair)
+proc tap_timing::table_value {corner {vdd ""} {temperature ""} {limits ""}} {
     variable root
     set path [file join $root benches tuning.inc]
     if {![file exists $path]} {
@@ -301,8 +303,18 @@ proc tap_timing::table_value {corner} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {[regexp "\\mvtune_$corner=(\[0-9.eE+-\]+)" $text -> value]} {
-        return $value
+    set names [list $corner]
+    if {$vdd ne "" && $limits ne ""} {
+        foreach {name supply temp} [tap_timing::corners $limits] {
+            if {abs($supply - $vdd) < 1e-3 && abs($temp - $temperature) < 0.1} {
+                lappend names $name
+            }
+        }
+    }
+    foreach name $names {
+        if {[regexp "\\mvtune_$name=(\[0-9.eE+-\]+)" $text -> value]} {
+            return $value
+        }
     }
     return ""
 }
@@ -316,6 +328,7 @@ proc tap_timing::table_value {corner} {
 proc tap_timing::main {mode args} {
     global env
     variable start
+    variable root
     switch -- $mode {
         measure {
             if {[llength $args] != 1} {
@@ -339,13 +352,14 @@ proc tap_timing::main {mode args} {
             }
         }
         search {
-            foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+            foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
                 if {![info exists env($name)]} {
                     error "$name is not set; this bench runs under signoff"
                 }
             }
             set supply $env(SIGNOFF_VDD)
-            set first [tap_timing::table_value $env(SIGNOFF_CORNER)]
+            set first [tap_timing::table_value $env(SIGNOFF_CORNER) $supply $env(SIGNOFF_TEMP) \
+                [file join $root signoff artpulse.limits.toml]]
             if {$first eq ""} {
                 set first [expr {$start * $supply}]
             }

@@ -16,12 +16,15 @@ RGATE high gate 50
 RMODE low mode 1k
 
 
-* A 100 ps step limit gave the same peaks as 20 ps within 0.2% on the first
-* 60 ns at typical, in 15% less time.
-.tran 2p {trelease + 130n} 0 100p
+* Both lobes are compared with their own last peak in the same run, so this
+* deck runs at reltol 1e-3 and trtol 12 like the PRBS decks. At slow_cold that
+* gave 52.99 ns against 52.97 ns at trtol 7, in 87% of the time. The run ends
+* after eleven periods from release, the last of them past the 100 ns limit.
+.tran 2p {trelease + 120n} 0 100p
 
 .control
 set num_threads=1
+option reltol=1e-3 trtol=12
 save v(out) v(vterm) v(trig) v(pd) v(vdd)
 run
 set wr_singlescale

@@ -232,7 +232,8 @@ names the run that made it. Figures of the whole sign-off run are in the README.
        switches: fall less rise is within 15 ps at four corners, +25.9 ps at slow_cold.
      - ``make rate`` at slow_hot with every tap enabled: 500 MHz lost 18 of 32 symbols,
        because the impulse generators do not recover within the low time left after a late
-       symbol, and 250 MHz passed, which is the rate the pin table states. Listed as open.
+       symbol, and 250 MHz passed, which is the rate the pin table states. The falling-edge
+       balance at fast_hot and slow_cold is listed as open.
    * - N2
      - The CI table left out the PRBS benches, the faults and the drawn core.
      - serious

@@ -161,7 +161,7 @@ check impulse_missing_gate {
 # Supply: in each 10 ns period VDD gives 10 mA for 1 ns at 1.2 V (12 pJ),
 # the IREF supply 50 uA throughout (0.6 pJ), and the line supply the given
 # current at 0.6 V for the first and second nanosecond of the pulse.
-# From trigger edge 4 on, VDD gives the second current instead.
+# From trigger edge 3 on, VDD gives the second current instead.
 proc supply_table {{line {-2e-3 -2e-3}} {core {10e-3 10e-3}}} {
     set names {time v(trig) v(vdd) v(vterm) v(vref) i(vvdd) i(vvterm) i(vvref)}
     set columns [lrepeat 8 {}]
@@ -169,7 +169,7 @@ proc supply_table {{line {-2e-3 -2e-3}} {core {10e-3 10e-3}}} {
         set phase [expr {fmod($t + 10e-9 - 2.5e-9, 10e-9)}]
         set pulse [expr {$phase >= 1e-9 && $phase < 2e-9}]
         set after [expr {$phase >= 2e-9 && $phase < 3e-9}]
-        set drawn [lindex $core [expr {$t >= 42.5e-9}]]
+        set drawn [lindex $core [expr {$t >= 32.5e-9}]]
         set term [expr {$pulse ? -[lindex $line 0] : ($after ? -[lindex $line 1] : 0.0)}]
         set row [list $t [trigger $t 10e-9] 1.2 0.6 1.2 [expr {$pulse ? -$drawn : 0.0}] $term -50e-6]
         foreach value $row index {0 1 2 3 4 5 6 7} {
@@ -203,14 +203,16 @@ check supply_quiescent {
     list [near $core 1.5e-6 1e-9] [near $line 2e-7 1e-9]
 } {1 1}
 
-# Wake-up: release at 10 ns, pulses every 10 ns growing as 1 - exp(-t/tau)
-proc wake_table {tau} {
+# Wake-up: release at 10 ns, pulses every 10 ns growing as 1 - exp(-t/tau),
+# with a negative lobe 200 ps later growing with its own tau
+proc wake_table {tau {negative 0.0} {tau_negative 5e-9}} {
     set names {time v(out) v(vterm) v(trig) v(pd) v(vdd)}
     set columns [lrepeat 6 {}]
     for {set t 0.0} {$t < 302e-9} {set t [expr {$t + 10e-12}]} {
         set phase [expr {fmod($t + 10e-9 - 2.5e-9, 10e-9)}]
         set grown [expr {$t > 10e-9 ? 1 - exp(-($t - 10e-9) / $tau) : 0.0}]
-        set value [expr {0.1 * $grown * [gaussian $phase 1e-9 50e-12]}]
+        set grown_negative [expr {$t > 10e-9 ? 1 - exp(-($t - 10e-9) / $tau_negative) : 0.0}]
+        set value [expr {0.1 * $grown * [gaussian $phase 1e-9 50e-12] - $negative * $grown_negative * [gaussian $phase 1.2e-9 50e-12]}]
         set row [list $t [expr {0.6 + $value}] 0.6 [trigger $t 10e-9] [expr {$t < 10e-9 ? 1.2 : 0.0}] 1.2]
         foreach item $row index {0 1 2 3 4 5} {
             lset columns $index end+1 $item
@@ -232,6 +234,28 @@ check wake_no_release {
     set table [wake_table 5e-9]
     dict set table column v(pd) [lrepeat [llength [dict get $table column v(pd)]] 1.2]
     fails {supply::wake_time $table 10e-9 0.05} {never falls}
+} failed
+check wake_time_negative_later {
+    # the negative lobe (tau 20 ns) settles 200 ps after its pulse at 72.5 ns
+    set wake [supply::wake_time [wake_table 5e-9 0.08 20e-9] 10e-9 0.05]
+    near $wake 63.7e-9 0.01
+} 1
+check wake_time_positive_later {
+    set wake [supply::wake_time [wake_table 20e-9 0.08 5e-9] 10e-9 0.05]
+    near $wake 63.5e-9 0.01
+} 1
+check wake_time_small_negative_ignored {
+    # a negative lobe of a fifth of the positive one is not a lobe of the program
+    set wake [supply::wake_time [wake_table 5e-9 0.02 40e-9] 10e-9 0.05]
+    near $wake 23.5e-9 0.01
+} 1
+check wake_one_period {
+    set table [wake_table 5e-9]
+    set keep [llength [lsearch -all -inline -exact -real [lmap t [dict get $table column time] {expr {$t < 25e-9}}] 1]]
+    foreach name [dict get $table names] {
+        dict set table column $name [lrange [dict get $table column $name] 0 [expr {$keep - 1}]]
+    }
+    fails {supply::wake_time $table 10e-9 0.05} {two trigger periods}
 } failed
 
 # PPM range: TOUT rises 0.3 ns after TRIG for a zero and 0.3 ns + offset for a
@@ -475,3 +499,17 @@ check tuning_table_shared_pair {
         "tap_search warm: vtune_v=0.61" "tap_search cold: vtune_v=0.55" "tap_search hot_low: vtune_v=0.7"}]} {shares its supply}
 } failed
 check tuning_table_no_corners {fails {tap_timing::corners [file join $root tests cases wave_good.txt]} {no corners}} failed
+
+# A crossing starts its search from the locked corner of its supply and temperature
+proc start_of {corner vdd temperature} {
+    global root
+    return [tap_timing::table_value $corner $vdd $temperature [file join $root signoff artpulse.limits.toml]]
+}
+check taps_start_same_pair {
+    list [expr {[start_of fast_cold_wcs 1.32 -40] eq [tap_timing::table_value fast_cold]}] \
+        [expr {[start_of slow_hot_bcs 1.08 85] eq [tap_timing::table_value slow_hot]}] \
+        [expr {[start_of slow_cold_bcs 1.08 -40] eq [tap_timing::table_value slow_cold]}] \
+        [expr {[tap_timing::table_value slow_hot] ne [tap_timing::table_value slow_cold]}]
+} {1 1 1 1}
+check taps_start_own_name_first {expr {[start_of typical 1.32 -40] eq [tap_timing::table_value typical]}} 1
+check taps_start_no_pair {start_of other_corner 1.5 0} {}

@@ -42,6 +42,38 @@ impulse generator, the shunt itself stopped the operating point of `impulse` and
 (source stepping failed with it and completed without it, on copies of those run decks). The
 benches therefore carry no shunt.
 
+Two more things set where and how fast an awake operating point lands. The splitter's select
+flops hold either state with PD low, and gmin stepping left them set at typical, so the first
+trigger edge of a deck ran down the line before GATE had been retimed (255 of the 2,753 time
+points of `tap_timing` at typical went into that edge). `benches/harness.inc` therefore clears
+them with `.ic`, as PD would, and every deck now starts with them cleared. The harness also
+includes `benches/nodeset.inc`, which `make nodeset` writes from the awake part at rest at
+typical (`benches/operating_point.sp`), each node as a fraction of VDD. With it the operating
+point of the awake transmitter took 9 to 11 s at typical, slow_hot and both fast corners against
+60 to 90 s with gmin stepping alone. At slow_cold the direct solution still fails and gmin
+stepping takes about 47 s, as before. A guess from another corner's own operating point did no
+better there, and ngspice evaluates a nodeset's value before the temperature is known, so the
+file holds one column. KLU converged no more reliably: its operating points failed on the
+`impulse` and `prbs_ppm` decks at typical, though its transients matched Sparse 1.3 within
+1e-4 ps on `tap_timing` where both started from the same state.
+
+## Period history
+
+The delay of a tap depends on whether the line ran in the period before. A copy of `tap_timing`
+that fires the odd taps in both of its periods shows it. At typical the odd taps fire 0.22, 0.71,
+1.31, 1.85 and 2.26 ps later in the second period than in the first, which follows an idle
+period. At fast_hot the same taps fire 0.51, 1.79, 2.72, 3.65 and 4.64 ps later. So each stage
+is about 0.25 ps slower at typical and 0.5 ps slower at fast_hot after an active period. The
+cause was not traced further. A kick of the stage's own switching into the tuned bias rails,
+which then recover over more than a period, would fit, and the effect grows towards the fast
+corners, where the stage is most starved.
+
+For the waveform this is a shift of the whole pulse after an idle spell (after a zero in OOK), by
+up to about 4.6 ps at tap 9 at fast_hot, and not a change of the spacing between taps of one
+pulse. `tap_timing` fires the odd taps in its first period (after an idle one) and the even taps
+in the next, so its odd-even skew and spacing sigma carry the effect (3.6 ps of odd-even skew
+at typical), while its mean spacing moves by less than 0.5 ps (0.5%, against the specification's 2%). `tap_mismatch` fires every tap in one period and does not see it.
+
 ## Highest trigger rate
 
 `make rate CORNER=slow_hot` runs `benches/ppm_500mhz.sp` through `benches/rate.toml`, outside CI:
