@@ -200,9 +200,11 @@ proc tap_timing::progress {vtune error} {
 # Search
 # Secant steps on the mean spacing, one transient a step, from start and a
 # partner step above it. Each step's value is run, so the answer's spacing is
-# always a measured one.
+# always a measured one. A step that would leave the range from low to high
+# goes halfway to the bound instead, since the spacing flattens far from its
+# target and a secant there can land outside the supply.
 
-proc tap_timing::search {evaluate start} {
+proc tap_timing::search {evaluate start {low ""} {high ""}} {
     variable target
     variable tolerance
     variable iterations
@@ -226,6 +228,11 @@ proc tap_timing::search {evaluate start} {
             error "the spacing does not move with VTUNE between $a and $b V"
         }
         set next [expr {$b - $error_b * ($b - $a) / ($error_b - $error_a)}]
+        if {$low ne "" && $next < $low} {
+            set next [expr {($b + $low) / 2.0}]
+        } elseif {$high ne "" && $next > $high} {
+            set next [expr {($b + $high) / 2.0}]
+        }
         set a $b
         set error_a $error_b
         set b $next
@@ -363,7 +370,7 @@ proc tap_timing::main {mode args} {
             if {$first eq ""} {
                 set first [expr {$start * $supply}]
             }
-            lassign [tap_timing::search tap_timing::simulate $first] vtune delays
+            lassign [tap_timing::search tap_timing::simulate $first 0.0 $supply] vtune delays
             measure::report vtune_v $vtune
             measure::report mean_tap_ps [expr {1e12 * [tap_timing::mean_spacing $delays]}]
             measure::report tune_margin_v [expr {min($vtune, $supply - $vtune)}]

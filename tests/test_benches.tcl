@@ -393,6 +393,36 @@ check search_gives_up {
     fails {tap_timing::search jumpy 0.6} {no VTUNE within}
 } failed
 
+# A spacing that flattens away from 0.3 V, as a starved stage does
+proc flat_delays {vtunes} {
+    set result {}
+    foreach vtune $vtunes {
+        set spacing [expr {100e-12 - 40e-12 * tanh(($vtune - 0.3) / 0.15)}]
+        set delays {}
+        foreach tap {0 1 2 3 4 5 6 7 8 9} {
+            lappend delays [expr {1e-9 + $tap * $spacing}]
+        }
+        lappend result $delays
+    }
+    return $result
+}
+check search_bounded {
+    # from 0.9 V the first secant lands below 0 V; the bound keeps it inside
+    lassign [tap_timing::search flat_delays 0.9 0.0 1.2] vtune
+    near $vtune 0.3 0.01
+} 1
+check search_unbounded_leaves {
+    # without bounds the same search steps outside the supply and loses its way
+    catch {tap_timing::search flat_delays 0.9} result
+    expr {![string is double -strict [lindex $result 0]] || [lindex $result 0] < 0 || [lindex $result 0] > 1.2}
+} 1
+check search_bounded_high {
+    # the same shape mirrored: the first secant lands above 1.2 V
+    proc mirrored {vtunes} {flat_delays [lmap vtune $vtunes {expr {0.6 - $vtune}}]}
+    lassign [tap_timing::search mirrored 0.02 -0.5 1.2] vtune
+    near $vtune 0.3 0.01
+} 1
+
 check odd_even_skew_sign {
     list [expr {round(1e12 * [tap_timing::odd_even_skew {102e-12 98e-12 102e-12 98e-12 102e-12 98e-12 102e-12 98e-12 102e-12}])}] \
          [expr {round(1e12 * [tap_timing::odd_even_skew {98e-12 102e-12 98e-12 102e-12 98e-12 102e-12 98e-12 102e-12 98e-12}])}]

@@ -115,7 +115,8 @@ make check           # the tests: measurement scripts, netlists, layout, signoff
 
 `make sim BENCH=impulse CORNER=slow_hot` runs one bench at one corner, and `make block-NAME` runs a
 block testbench from `benches/blocks/` at typical. Outside CI, `make tune` finds each corner's
-100 ps setting and rewrites `benches/tuning.inc`, `make crossings` runs the crossings of the
+100 ps setting and rewrites `benches/tuning.inc`, `make nodeset` rewrites the operating-point
+guesses in `benches/nodeset.inc` after a change of a cell's nets, `make crossings` runs the crossings of the
 ranges with their own VTUNE, `make rate RATE=250mhz CORNER=slow_hot` runs PPM at a high trigger
 rate with every tap enabled, `make mc-delay_line` and `make mc-impulse_gen` run 30 fixed-seed
 Monte Carlo parts of one block alone, and `make layout` draws the delay line into `build/layout/`.
