@@ -15,17 +15,15 @@ VPD pd_src 0 0
 RPD pd_src pd 1k
 
 * The slot check needs the first lobe within 150 ps and above 40 mV, so this
-* deck runs at reltol 1e-3 and trtol 20 with a 100 ps step limit. Against
-* trtol 12 on the first 30 ns of prbs_ppm at typical, trtol 20 took 21% fewer
-* iterations and moved the doublet's lobes by at most 2.4 mV and its first
-* 40 mV crossing by at most 7 ps. Reltol 2e-3 or trtol 30 moved that crossing
-* by 26 to 30 ps and were not taken.
+* deck runs at reltol 1e-3 and trtol 12 with a 100 ps step limit. Trtol 20
+* took 21% fewer iterations, but at fast_hot it brought three late PPM symbols
+* 86 ps early, into the early slot, so it was not kept.
 
 .tran 2p {tstop} 0 100p
 
 .control
 set num_threads=1
-option reltol=1e-3 trtol=20
+option reltol=1e-3 trtol=12
 save v(out) v(vterm) v(trig) v(xdut.xcore.tout) v(vdd)
 run
 let tout = v(xdut.xcore.tout)

@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval tap_timing {
     variable target 100e-12
     variable tolerance 0.3e-12
-    variable iterations 6
+    # a crossing far from its table value took seven steps and more
+    variable iterations 10
     # first VTUNE of a search with no table value, as a share of VDD, and the
     # gap to its partner; the spacing moves about 11 ps for 20 mV at typical
     variable start 0.47
