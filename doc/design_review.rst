@@ -164,7 +164,10 @@ names the run that made it. Figures of the whole sign-off run are in the README.
      - serious
      - No search in CI, the mismatch parts on the core without the line in one period,
        ``ppm_range`` on the splitter and delay line alone, shorter ``energy`` and ``wakeup``
-       decks (``doc/notes/ci_time.md``).
+       decks, operating-point guesses from ``make nodeset``, and each deck's tolerances set
+       by its figure (``doc/notes/ci_time.md``). A whole run still takes about 335
+       core-minutes on eight cores, and PPM runs take 18 to 23 minutes, so the budget is
+       listed as open.
      - The time of each bench in a whole run, recorded in ``doc/notes/ci_time.md``.
    * - D5
      - 28 of 30 parts read 4.0 to 13.6 ps of spacing sigma, most with odd spacings short.
@@ -197,8 +200,9 @@ names the run that made it. Figures of the whole sign-off run are in the README.
        The delay line's VBPD, which started at VDD and was pulled down by the 1/40 replica
        alone, now gets a 20-times replica for about 40 ns after PD falls, through a wide VTUNE
        pass gate, and is within 1 mV 32 ns after PD falls at slow_cold
-       (``doc/notes/delay_line.md``).
-     - Row ``wakeup_time`` at every corner.
+       (``doc/notes/delay_line.md``). The whole transmitter now wakes in 42.5 to 53.0 ns,
+       with both lobes of the doublet within 5% of their final peaks.
+     - Row ``wakeup_time`` at every corner, met.
    * - D9
      - The idle tap is 184 fF at slow_hot with wiring, and the tap current spread from 4.11 to
        4.87 mA because the replicas' fingers did not match the taps'.

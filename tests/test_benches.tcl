@@ -345,11 +345,11 @@ check taps_flat_top {
     near [tap_timing::mean_spacing $delays] 100e-12 2e-3
 } 1
 
-# Search on a model of the line: spacing = 160 ps - slope * VTUNE
-proc model_delays {slope vtunes} {
+# Ten delays a VTUNE value from a spacing law (an expression in $vtune)
+proc delays_of {law vtunes} {
     set result {}
     foreach vtune $vtunes {
-        set spacing [expr {160e-12 - $slope * $vtune}]
+        set spacing [expr $law]
         set delays {}
         foreach tap {0 1 2 3 4 5 6 7 8 9} {
             lappend delays [expr {1e-9 + $tap * $spacing}]
@@ -357,6 +357,11 @@ proc model_delays {slope vtunes} {
         lappend result $delays
     }
     return $result
+}
+
+# Search on a model of the line: spacing = 160 ps - slope * VTUNE
+proc model_delays {slope vtunes} {
+    return [delays_of "160e-12 - $slope * \$vtune" $vtunes]
 }
 check search_linear {
     lassign [tap_timing::search {model_delays 80e-12} 0.6] vtune delays
@@ -395,16 +400,7 @@ check search_gives_up {
 
 # A spacing that flattens away from 0.3 V, as a starved stage does
 proc flat_delays {vtunes} {
-    set result {}
-    foreach vtune $vtunes {
-        set spacing [expr {100e-12 - 40e-12 * tanh(($vtune - 0.3) / 0.15)}]
-        set delays {}
-        foreach tap {0 1 2 3 4 5 6 7 8 9} {
-            lappend delays [expr {1e-9 + $tap * $spacing}]
-        }
-        lappend result $delays
-    }
-    return $result
+    return [delays_of {100e-12 - 40e-12 * tanh(($vtune - 0.3) / 0.15)} $vtunes]
 }
 check search_bounded {
     # from 0.9 V the first secant lands below 0 V; the bound keeps it inside

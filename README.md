@@ -27,7 +27,7 @@ section (about 9 ps).
 
 ## Status
 
-Release 0.2 has had two passes. Every block is a transistor schematic except the delay line, which is
+Release 0.2 has had two passes on its cells and a third on its benches. Every block is a transistor schematic except the delay line, which is
 drawn by a Magic Tcl script (`layout/`), passes DRC and LVS in its own configuration
 (`signoff/delay_line.toml`) and is simulated as extracted in every bench of the transmitter.
 Every bench runs at its corner's 100 ps setting from the committed tuning table
@@ -57,38 +57,38 @@ bench's IREF, and its start-up after power-down is the wake-up row.
 
 ## Results
 
-Figures of `signoff run signoff/artpulse.toml` on commit 5ffb2b4 (doc/notes/ci_time.md), with the
-delay line extracted from its layout and every other block as a schematic, each corner at its
-100 ps setting from `benches/tuning.inc`. Nothing here comes from the model, which does not
-exist yet.
+Figures of `signoff run signoff/artpulse.toml` in the `.ci/run` of a fresh clone of commit
+f7efdbd (doc/notes/ci_time.md), with the delay line extracted from its layout and every other
+block as a schematic, each corner at its 100 ps setting from `benches/tuning.inc`. Nothing here
+comes from the model, which does not exist yet.
 
 | row | limit | typical | slow_hot | slow_cold | fast_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|---|
 | OOK slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ook` |
 | PPM slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ppm` |
-| PPM offset at VPPM = 0.54 V | | 293 | 484 | 507 | 198 | 220 | `prbs_ppm` |
-| mean tap spacing (extracted delay line) | 98 to 102 ps | 99.85 | 99.86 | 99.81 | 100.16 | 100.19 | `tap_timing` |
+| PPM offset at VPPM = 0.54 V |  | 294 | 485 | 507 | 198 | 220 | `prbs_ppm` |
+| mean tap spacing (extracted delay line) | 98 to 102 ps | 99.76 | 99.86 | 99.81 | 100.17 | 100.19 | `tap_timing` |
 | VTUNE distance from the nearer rail | at least 0 V | 0.477 | 0.458 | 0.456 | 0.420 | 0.382 | `tap_timing` |
-| spacing sigma, 30 parts at typical | at most 5 ps | 1.25 to 4.46 ps | | | | | `tap_mismatch` |
-| impulse FWHM, widest | at most 150 ps | 112.0 | 115.7 | 90.5 | 106.3 | 118.9 | `impulse` |
-| single-tap peak, smallest | at least 80 mV | 85.2 | 78.2 | 80.7 | 108.7 | 98.7 | `impulse` |
+| impulse FWHM, widest | at most 150 ps | 112.0 | 115.7 | 90.4 | 106.3 | 119.0 | `impulse` |
+| single-tap peak, smallest | at least 80 mV | 85.1 | 78.2 | 80.7 | 108.6 | 98.7 | `impulse` |
 | tap 10 over tap 1 | at most 1.2 | 1.27 | 1.06 | 0.96 | 1.18 | 1.26 | `impulse` |
-| switch-gate pulse over the spacing | at least 0.6 | 1.35 to 1.42 | 1.64 to 1.75 | 1.50 to 1.54 | 1.13 to 1.23 | 1.13 to 1.29 | `impulse` |
+| switch-gate pulse over the spacing | at least 0.6 | 1.35 to 1.42 | 1.64 to 1.75 | 1.51 to 1.55 | 1.13 to 1.23 | 1.13 to 1.29 | `impulse` |
 | VDD less the IREF pin | at least 0.35 V | 0.709 | 0.549 | 0.520 | 0.864 | 0.895 | `impulse` |
-| TRIG-to-pulse delay, positive less negative | at most 10 ps at typical | 1.5 | 8.5 | 9.6 | 6.5 | 5.7 | `impulse` |
-| power-down supply current | at most 2 uA | 0.097 | 0.109 | 0.004 | 0.159 | 5.79 | `powerdown` |
+| TRIG-to-pulse delay, positive less negative | at most 10 ps at typical | 1.4 | 8.7 | 9.0 | 6.6 | 5.5 | `impulse` |
+| power-down supply current | at most 2 uA | 0.097 | 0.109 | 0.004 | 0.159 | 5.792 | `powerdown` |
+| wake-up to both lobes within 5% | at most 100 ns | 42.7 | 43.0 | 53.0 | 42.5 | 42.5 | `wakeup` |
+| spacing sigma, 30 parts at typical | at most 5 ps | 1.24 to 4.40 ps | | | | | `tap_mismatch` |
 
 The single-tap peak misses at slow_hot, tap 10 over tap 1 at typical and fast_hot, and the
-power-down current at fast_hot. Every part's spacing sigma meets its row, against four of 24
-parts over 5 ps in the first whole run of this release. The energy per OOK pulse is 23.49 pJ at
-typical against 20 pJ (all taps positive: 22.27 pJ from VDD and 1.22 pJ from the IREF supply; all
-negative 19.30 pJ). The wake-up bench reached its 20-minute cap at every corner in that run, so
-wake-up has no whole-transmitter figure; the block benches put the bias within 5% in 23 to 50 ns
-and the delay line's tuned bias within 1 mV in 32 ns at slow_cold. The delay line alone gives a
-spacing sigma of 1.06 to 2.33 ps over 30 parts (`make mc-delay_line`), and the drawn delay line
-passes DRC and LVS, with its stage at VTUNE = VDD taking 54.7, 87.3 and 36.1 ps at typical,
-slow_hot and fast_cold as extracted (`signoff run signoff/delay_line.toml`, row at most 90 ps).
-Every open row and item, with its best figure, is in `signoff/pending`.
+power-down current at fast_hot. The energy per OOK pulse is 23.54 pJ at typical against 20 pJ
+(all taps positive, 22.32 pJ of it from VDD and 1.22 pJ from the IREF supply; all negative
+19.36 pJ). The whole transmitter wakes within 53 ns at every corner, with both lobes of the
+doublet within 5% of their final peaks. The delay line alone gives a spacing sigma of 1.06 to
+2.33 ps over 30 parts (`make mc-delay_line`), and the drawn delay line passes DRC and LVS, with
+its stage at VTUNE = VDD taking 54.7, 87.3 and 36.1 ps at typical, slow_hot and fast_cold as
+extracted (`signoff run signoff/delay_line.toml`, row at most 90 ps). The crossings of the
+ranges (fast and hot at the low supply, and the passives against the transistors) are in
+doc/notes/crossings.md. Every open row and item, with its best figure, is in `signoff/pending`.
 
 ![Output of the PRBS benches at typical](doc/plots/prbs_typical.png)
 

@@ -1,0 +1,63 @@
+# Crossings
+
+The five locked corners pair slow transistors with the low supply and fast ones with the high
+supply. The specification's ranges also allow the pairings in between, and the passives can sit
+at the opposite corner to the transistors. `make crossings` runs the transmitter's shorter
+benches at three such conditions, outside CI (`benches/crossings.toml`, `benches/crossings.tcl`).
+Slow and cold is the locked corner slow_cold already.
+
+| crossing | MOS | VDD | temperature | resistors and capacitors | VTERM |
+|---|---|---|---|---|---|
+| fast_hot_low | ff | 1.08 V | 85 C | bcs | 0.54 V |
+| slow_hot_bcs | ss | 1.08 V | 85 C | bcs | 0.54 V |
+| fast_cold_wcs | ff | 1.32 V | -40 C | wcs | 0.66 V |
+
+Each crossing first finds its own 100 ps setting with the tap search of `make tune`, since the
+tuning table only knows the five corners and a deck picks its value by supply and temperature
+(fast_hot_low shares slow_hot's pair). The search starts from the table's value of the corner with
+the same supply and temperature. Then `impulse`, `ppm_range`, `powerdown` and `wakeup` run at
+that VTUNE, which between them cover every block.
+
+## Results
+
+Figures from `make crossings` and `tclsh benches/crossings.tcl build/crossings_fhl fast_hot_low`
+on 2026-12-21, with the benches of commit 4de394d (schematic cells, extracted delay line).
+
+| figure | limit | fast_hot_low | slow_hot_bcs | fast_cold_wcs |
+|---|---|---|---|---|
+| VTUNE of the 100 ps setting | inside the supply | 0.39651 V | 0.62446 V | 0.41959 V |
+| mean tap spacing at that VTUNE | 98 to 102 ps | 100.07 | 99.97 | 100.10 |
+| impulse FWHM, widest | at most 150 ps | 126.4 | 116.6 | 106.5 |
+| single-tap peak, smallest | at least 80 mV | 67.6 | 74.6 | 114.5 |
+| tap 10 over tap 1 | at most 1.2 | 1.51 | 1.14 | 1.13 |
+| TRIG-to-pulse delay, positive less negative | at most 10 ps | 0.9 | 8.1 | 3.6 |
+| switch-gate pulse over the spacing, narrowest | at least 0.6 | 1.32 | 1.63 | 1.13 |
+| VDD less the IREF pin | at least 0.35 V | 0.656 | 0.549 | 0.864 |
+| power-down supply current | at most 2 uA | 5.08 | 0.109 | 0.159 |
+| wake-up | at most 100 ns | 42.7 | 73.0 | 32.5 |
+| PPM offset at VPPM = 0 and VDD (stretch, 200 to 400 ps) | | 212 to 453 ps | 337 to 758 ps | 132 to 250 ps |
+
+## Findings
+
+Every block works at every crossing: the search found a 100 ps setting inside the supply, every
+pulse fired with the right polarity, and wake-up stays under 100 ns. Three rows miss, and they
+are the rows that already miss at a neighbouring locked corner. They are listed in
+`signoff/pending` (crossing_fast_hot_low, crossing_slow_hot_bcs) and were not mended here.
+
+- fast_hot_low gives the smallest pulses. Tap 1 peaks at 67.6 mV positive and 74.0 mV negative,
+  while tap 10 reaches 102.4 mV, so tap 10 over tap 1 is 1.51. Tap 1's pulse is also the widest
+  of any condition (126 ps). Tap 1's pulse crosses nine idle taps on its way to OUT, which is
+  the case of the open rows single_tap_peak and peak_ratio (doc/notes/impulse_gen.md,
+  doc/notes/switched_source.md) in a stronger form. No inner node was saved at this crossing,
+  so that was not shown for it.
+- fast_hot_low draws 5.08 uA in power-down, against 5.79 uA at fast_hot. Leakage of the timing
+  devices sets both (the open row powerdown_current).
+- slow_hot_bcs gives a single-tap peak of 74.6 mV, against 78.2 mV at slow_hot with the
+  passives at wcs. The cause was not traced. Its wake-up takes 73.0 ns against 43.0 ns at
+  slow_hot.
+- The tuning near the fast_cold setting is steep. At fast_cold_wcs the spacing moved from 99.46
+  to 84.57 ps between VTUNE 0.42032 and 0.44032 V (0.74 ps/mV), where typical moves about
+  0.55 ps/mV. At fast_hot_low the search needed nine transients, because the spacing flattens far
+  from the target (56.6 ps at 0.62 V and 55.6 ps at 0.64 V, 162.6 ps at 0.32 V).
+- The PPM offset, a stretch row, spans 337 to 758 ps at slow_hot_bcs and 132 to 250 ps at
+  fast_cold_wcs.
