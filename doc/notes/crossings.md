@@ -21,7 +21,10 @@ that VTUNE, which between them cover every block.
 ## Results
 
 Figures from `make crossings` and `tclsh benches/crossings.tcl build/crossings_fhl fast_hot_low`
-on 2026-12-21, with the benches of commit 4de394d (schematic cells, extracted delay line).
+on 2026-12-21, with the benches as committed in f7efdbd (schematic cells, extracted delay line).
+The searches of slow_hot_bcs and fast_cold_wcs ran before the search got its bounds and its ten
+steps, which they did not need. The first search of fast_hot_low without them ran below 0 V and
+stopped.
 
 | figure | limit | fast_hot_low | slow_hot_bcs | fast_cold_wcs |
 |---|---|---|---|---|
