@@ -1,26 +1,16 @@
 # Initial guesses for the awake operating point (make nodeset)
 # tclsh benches/nodeset.tcl DUMP BENCHFILE...
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval nodeset {}
 
 # Node voltages at the first time point of a wrdata table of every vector
 proc nodeset::read_dump {path} {
-    if {![file exists $path]} {
-        error "operating-point dump $path is missing"
-    }
-    set handle [open $path]
-    set names [gets $handle]
-    set first [gets $handle]
-    close $handle
-    if {[llength $names] < 2 || [llength $first] != [llength $names]} {
-        error "$path is not a table of named columns with a first row"
-    }
+    set table [measure::read_table $path]
     set values [dict create]
-    foreach name $names value $first {
-        if {![string is double -strict $value]} {
-            error "unreadable value of $name in $path: $value"
-        }
-        dict set values $name $value
+    foreach name [dict get $table names] {
+        dict set values $name [lindex [measure::column $table $name] 0]
     }
     if {![dict exists $values vdd] || [dict get $values vdd] <= 0} {
         error "$path holds no positive vdd"

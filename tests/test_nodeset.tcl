@@ -20,7 +20,7 @@ check nodeset_ic_nodes {
     # both .ic nodes, one on a continuation line, are left to the .ic
     lindex [nodeset::shared_nets [list [nodeset_case bench_shared.inc]]] 1
 } {xdut.x1.qb xdut.x1.q}
-check nodeset_garbled {fails {nodeset_of op_dump_garbled.txt} {unreadable value}} failed
+check nodeset_garbled {fails {nodeset_of op_dump_garbled.txt} {not a number}} failed
 check nodeset_no_vdd {fails {nodeset_of op_dump_novdd.txt} {no positive vdd}} failed
 check nodeset_missing {fails {nodeset_of op_dump_none.txt} {missing}} failed
-check nodeset_ragged {fails {nodeset_of op_dump_ragged.txt} {first row}} failed
+check nodeset_ragged {fails {nodeset_of op_dump_ragged.txt} {values, not}} failed
