@@ -50,7 +50,9 @@ them with `.ic`, as PD would, and every deck now starts with them cleared. The h
 includes `benches/nodeset.inc`, which `make nodeset` writes from the awake part at rest at
 typical (`benches/operating_point.sp`), each node as a fraction of VDD. With it the operating
 point of the awake transmitter took 9 to 11 s at typical, slow_hot and both fast corners against
-60 to 90 s with gmin stepping alone. At slow_cold the direct solution still fails and gmin
+60 to 90 s with gmin stepping alone (`signoff sim benches/tune.toml operating_point` at the five
+corners on 2026-12-21, against operating-point runs of copies of the `prbs_ppm` decks of commit
+5ffb2b4). At slow_cold the direct solution still fails and gmin
 stepping takes about 47 s, as before. A guess from another corner's own operating point did no
 better there, and ngspice evaluates a nodeset's value before the temperature is known, so the
 file holds one column. KLU converged no more reliably: its operating points failed on the
@@ -60,7 +62,8 @@ file holds one column. KLU converged no more reliably: its operating points fail
 ## Period history
 
 The delay of a tap depends on whether the line ran in the period before. A copy of `tap_timing`
-that fires the odd taps in both of its periods shows it. At typical the odd taps fire 0.22, 0.71,
+that fires the odd taps in both of its periods shows it (run decks of `tap_timing` from commit
+afcb6ac's benches at typical and fast_hot, with only the enables changed, 2026-12-21). At typical the odd taps fire 0.22, 0.71,
 1.31, 1.85 and 2.26 ps later in the second period than in the first, which follows an idle
 period. At fast_hot the same taps fire 0.51, 1.79, 2.72, 3.65 and 4.64 ps later. So each stage
 is about 0.25 ps slower at typical and 0.5 ps slower at fast_hot after an active period. The
