@@ -62,8 +62,9 @@ file holds one column. KLU converged no more reliably: its operating points fail
 ## Period history
 
 The delay of a tap depends on whether the line ran in the period before. A copy of `tap_timing`
-that fires the odd taps in both of its periods shows it (run decks of `tap_timing` from commit
-afcb6ac's benches at typical and fast_hot, with only the enables changed, 2026-12-21). At typical the odd taps fire 0.22, 0.71,
+that fires the odd taps in both of its periods shows it (copies of `tap_timing` run decks with only the
+enables changed, 2026-12-21: at typical from this pass's benches before the operating-point
+guesses, at fast_hot from commit 5ffb2b4 with the select flops' `.ic` added). At typical the odd taps fire 0.22, 0.71,
 1.31, 1.85 and 2.26 ps later in the second period than in the first, which follows an idle
 period. At fast_hot the same taps fire 0.51, 1.79, 2.72, 3.65 and 4.64 ps later. So each stage
 is about 0.25 ps slower at typical and 0.5 ps slower at fast_hot after an active period. The
