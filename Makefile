@@ -54,7 +54,7 @@ crossings: netlist layout
 
 # PRBS stimulus, generated and committed
 stimulus:
-	tclsh benches/prbs.tcl stimulus > benches/prbs_stimulus.inc
+	tclsh benches/prbs.tcl stimulus 5e-9 1e-9 > benches/prbs_stimulus.inc
 	tclsh benches/prbs.tcl stimulus 2e-9 > benches/prbs_stimulus_500mhz.inc
 	tclsh benches/prbs.tcl stimulus 4e-9 > benches/prbs_stimulus_250mhz.inc
 

@@ -28,7 +28,7 @@ RT10 t10 vterm 25
 * GATE opens while TRIG is high in period 0, so that edge only retimes GATE
 * and DATA and never enters the line, and every tap fires positive in
 * period 1. The enables move 2 ns before that edge.
-.param tp=5n t0=2n edge=50p
+.param tp=3n t0=0.3n edge=50p
 .param taps_on={t0 + tp - 2n}
 VEN en_src 0 PWL(0 0 {taps_on} 0 {taps_on + edge} {vdd})
 REN1 en_src en1 1k
@@ -56,10 +56,13 @@ RPOL10 high pol10 1k
 * OOK with DATA held high
 * Sending period 0's edge down the line as well cost 60% more iterations and
 * moved seed 1's sigma by 0.05 ps.
-VTRIG trig_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tp/2 - edge} {tp})
+* Period 0 lasts 3 ns with TRIG high for 1 ns. A whole 5 ns period gave seed
+* 1's spacings within 0.02 ps with 7% more iterations.
+VTRIG trig_src 0 PWL(0 0 {t0} 0 {t0 + edge} {vdd} {t0 + 1n} {vdd} {t0 + 1n + edge} 0
++ {t0 + tp} 0 {t0 + tp + edge} {vdd})
 RTRIG trig_src trig 50
 RDATA high data 50
-VGATE gate_src 0 PWL(0 0 {t0 + tp/4} 0 {t0 + tp/4 + edge} {vdd})
+VGATE gate_src 0 PWL(0 0 {t0 + 0.5n} 0 {t0 + 0.5n + edge} {vdd})
 RGATE gate_src gate 50
 VLOW low 0 0
 RMODE low mode 1k

@@ -93,7 +93,10 @@ check prbs_stimulus_committed {
     set handle [open [file join $root benches prbs_stimulus.inc]]
     set committed [string trim [read $handle]]
     close $handle
-    expr {$committed eq [string trim [prbs::stimulus]]}
+    prbs::set_high_time 1e-9
+    set generated [string trim [prbs::stimulus]]
+    set prbs::high_time {}
+    expr {$committed eq $generated}
 } 1
 
 # The 500 MHz run: the same decoding and schedule at a 2 ns period
@@ -131,6 +134,16 @@ check prbs_stimulus_2ns_schedule {
     list [regexp {PULSE\(0 \{vdd\} 2e-09 5e-11 5e-11 9.5e-10 2e-09\)} [lindex $lines 1]] \
          [regexp {6.4e-09 0 6.45e-09} [lindex $lines 3]]
 } {1 1}
+check prbs_stimulus_1ns_high {
+    prbs::set_high_time 1e-9
+    set lines [split [prbs::stimulus] "\n"]
+    set prbs::high_time {}
+    # TRIG high for 1 ns less one edge, GATE opening 0.4 ns into period 2
+    list [regexp {PULSE\(0 \{vdd\} 2e-09 5e-11 5e-11 9.5e-10 5e-09\)} [lindex $lines 1]] \
+         [regexp {1.24e-08 0 1.245e-08} [lindex $lines 3]]
+} {1 1}
+check prbs_high_time_garbled {fails {prbs::set_high_time 1ns} {from 0.5 ns}} failed
+check prbs_high_time_too_long {fails {prbs::set_high_time 4.5e-9} {from 0.5 ns}} failed
 check slots_script_bad_period {
     catch {exec tclsh [file join $root benches slots.tcl] ppm /nonexistent 2ns 2>@1} output
     regexp {from 1 ns to 100 ns} $output

@@ -44,7 +44,7 @@ bench's IREF, and its start-up after power-down is the wake-up row.
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | core supply |
 | VTERM | supply | VDD/2 | line termination supply |
-| TRIG | input | CMOS | trigger at the pulse rate, at most 250 MHz at 50% duty (2.0 ns low). At slow_hot that rate in PPM with every tap enabled gave no slot error, while 500 MHz (1.0 ns low, the splitter's own limit) lost 18 of 32 symbols, because the impulse generators do not recover within the shorter low time (doc/notes/top_level.md) |
+| TRIG | input | CMOS | trigger at the pulse rate, at most 250 MHz at 50% duty (2.0 ns low), high for at least 1.0 ns (the PRBS benches run 200 MHz with 1.0 ns high). At slow_hot that rate in PPM with every tap enabled gave no slot error, while 500 MHz (1.0 ns low, the splitter's own limit) lost 18 of 32 symbols, because the impulse generators do not recover within the shorter low time (doc/notes/top_level.md) |
 | DATA | input | CMOS | baseband bit, changes after the rising TRIG edge |
 | MODE | input | CMOS | low for OOK, high for binary PPM |
 | GATE | input | CMOS | trigger enable |
