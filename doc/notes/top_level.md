@@ -103,6 +103,16 @@ slow_hot`), while `ppm_250mhz`, the same deck with a 4 ns period and 2.0 ns of l
 slot error and no extra TOUT edge, with a PPM offset of 494 ps. The pin table therefore states
 250 MHz at 50% duty as the highest rate. Rates between the two were not run.
 
+## Netlists of the cells
+
+xschem writes each cell's netlist with the top-level `.subckt` line commented out, since the
+cells are top-level schematics. signoff restores that line when it reads them, so the benches
+under signoff see ordinary subcircuits. The block testbenches in benches/blocks include the same
+netlists inside a `.subckt` wrapper of their own, in the cell's port order, so a port change in a
+schematic must be copied into those wrappers by hand. Netlisting with xschem's `top_is_subckt`
+would remove the wrappers; it was tried on switched_source and gives a plain `.subckt`, but the
+benches were not moved over to it.
+
 ## Design failures
 
 The merged cells of the first pass of release 0.2 stopped every awake bench at its operating
