@@ -28,10 +28,12 @@ XMP2 at ab VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 m=1
 XMN2 at ab VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 .ends
 
-* supplies, the two generators under test on their own
+* supplies, the two generators under test and their sources on their own
 Vdd vdd 0 {vsup}
 Vdd1 vdd1 0 {vsup}
 Vdd10 vdd10 0 {vsup}
+Vsrc1 vsrc1 0 {vsup}
+Vsrc10 vsrc10 0 {vsup}
 Vterm vterm 0 {vsup/2}
 Vpd pd 0 0
 Vtune vtsrc 0 {vtune}
@@ -62,7 +64,7 @@ Xl8 tap8 vdd 0 tap_load
 Xl9 tap9 vdd 0 tap_load
 
 * every tap's source on the line, taps 2 to 9 idle, with the core's wire loads
-Xs1 pg1 ng1 vbp vbpc vbn vbnc t1 vdd 0 switched_source
+Xs1 pg1 ng1 vbp vbpc vbn vbnc t1 vsrc1 0 switched_source
 Xs2 vdd 0 vbp vbpc vbn vbnc t2 vdd 0 switched_source
 Xs3 vdd 0 vbp vbpc vbn vbnc t3 vdd 0 switched_source
 Xs4 vdd 0 vbp vbpc vbn vbnc t4 vdd 0 switched_source
@@ -71,7 +73,7 @@ Xs6 vdd 0 vbp vbpc vbn vbnc t6 vdd 0 switched_source
 Xs7 vdd 0 vbp vbpc vbn vbnc t7 vdd 0 switched_source
 Xs8 vdd 0 vbp vbpc vbn vbnc t8 vdd 0 switched_source
 Xs9 vdd 0 vbp vbpc vbn vbnc t9 vdd 0 switched_source
-Xs10 pg10 ng10 vbp vbpc vbn vbnc t10 vdd 0 switched_source
+Xs10 pg10 ng10 vbp vbpc vbn vbnc t10 vsrc10 0 switched_source
 Cpg1 pg1 0 8f
 Cng1 ng1 0 8f
 Cpg10 pg10 0 8f
@@ -91,7 +93,7 @@ Rant out vterm 50
 
 .control
 set num_threads=1
-save v(out) v(vterm) v(src) v(vdd) v(pg1) v(ng1) v(pg10) v(ng10) vdd1#branch
+save v(out) v(vterm) v(src) v(vdd) v(pg1) v(ng1) v(pg10) v(ng10) vdd1#branch vsrc1#branch
 tran 1p 10n 0 5p
 let vsupply = v(vdd)[0]
 
@@ -102,6 +104,12 @@ meas tran qneg integ vdd1#branch from=5.45n to=9.55n
 let epos = -(qpos - istatic * 4.1n) * vsupply
 let eneg = -(qneg - istatic * 4.1n) * vsupply
 print epos eneg
+
+* the same for the tap 1 source, which draws from VDD only when positive
+meas tran isource avg vsrc1#branch from=0.1n to=0.45n
+meas tran spos integ vsrc1#branch from=0.45n to=4.55n
+let source_pos = -(spos - isource * 4.1n) * vsupply
+print source_pos
 
 set wr_singlescale
 set wr_vecnames

@@ -14,31 +14,33 @@ A first passes two inverters (ab, at). From at an inverter (ab2) drives one true
 
 So PG is low from the rising edge of A until the rising edge of Ad, and NG is high over the same window. Every taper gate has the enable as its second input, so pgon = EN and POL and not PD, and ngon = EN and not POL and not PD, hold the tapers of the polarity not in use still. The end steps have their timing edges on single devices. The start steps have theirs through the signal device in series with a wide enable device at the rail, whose gate never moves.
 
-The two output stages are not mirror images any more. The opening devices (the 44/44 um NMOS stack on PG, the 60/60 um PMOS stack on NG) are fast, while the closing devices are small on purpose (a 10 um PMOS on PG, a 4 um NMOS on NG), so the switch is closed by a slow ramp (see Closing edge).
+The two output stages are not mirror images any more. The opening devices (the 44/44 um NMOS stack on PG, the 60/60 um PMOS stack on NG) are fast, while the closing devices are small on purpose (a 14 um PMOS on PG, a 4 um NMOS on NG), so the switch is closed by a ramp (see Closing edge).
 
 On the falling edge of A the start step returns before the end step does, since the end step returns only after the width delay's falling edge, and no pulse appears on the falling edge at any corner run.
 
 ## Width delay
 
-The width delay is a scaled copy of the resized delay_line stage, driven from at and loaded by the Ad pair. Both its starved and its static half are copies of the stage's, so the gate pulse follows the tap spacing over corners rather than the process.
+The width delay is a scaled copy of the resized delay_line stage, driven from at and loaded by the Ad pair. Both its starved and its static half are copies of the stage's, so its own delay follows the tap spacing over corners rather than the process.
 
 | device | stage (delay_line) | width delay | ratio |
 |---|---|---|---|
-| NMOS starver | 20/0.4 um, 4 fingers | 24/0.4 um, 4 fingers | 1.2 |
-| PMOS starver | 48/0.25 um, 4 fingers | 56/0.25 um, 4 fingers | 1.17 |
+| NMOS starver | 20/0.4 um, 4 fingers | 48/0.4 um, 8 fingers | 2.4 |
+| PMOS starver | 48/0.25 um, 4 fingers | 112/0.25 um, 8 fingers | 2.33 |
 | switches, N / P | 6 / 8 um | 3 / 4 um | 0.5 |
 | static inverter, N / P | 9 / 13 um | 3 / 4.5 um | 0.35 |
 | load | next stage and tap buffer, 18.9 um | Ad pair, 7 um | 0.37 |
 
-The plan asked for a starver of about 1.5 times the stage's with the static part scaled with it. A whole stage at 1.5 times would need 1.5 times the stage's load as well, about 28 um of gate, and would cost about 0.3 pJ a firing, half of the generator's energy budget. We scaled the static half and its load down instead and put the starver ratio (starver width over static gate width) at 2.2 times the stage's. At typical the starved half then takes 34 ps and the static half 29 ps, against 110 ps for a stage, and the Ad pair and the end step add their own delay on top.
+The plan asked for a starver of about 1.5 times the stage's with the static part scaled with it. A whole stage at 1.5 times would need 1.5 times the stage's load as well, about 28 um of gate, and would cost about 0.3 pJ a firing. We scaled the static half and its load down instead and made the starvers wider than the stage's, so the starver ratio (starver width over static gate width) is about 4.4 times the stage's. At typical the starved half takes 29 ps, against 110 ps for a whole stage.
 
-An earlier cut with narrower starvers (15/0.4 and 36/0.25 um) and the first pass's fast closing edge (a 40 um PMOS) gave a gate pulse of 0.93 to 1.06 of the spacing at all five corners, which shows that the copy tracks. The slow closing edge adds a ramp that is longer at the slow corners, so the committed cell's gate pulse at VDD/2 is 1.11 to 1.27 of the spacing at the fast corners, 1.36 to 1.42 at typical and 1.56 to 1.78 at the slow ones. The row asks for at least 0.6. We chose this width because the output rows did not improve with a wider gate pulse (the single-tap peak at slow_hot was 75.1 mV with a share of 1.04 and 75.4 mV with 1.7), while the FWHM grew with it.
+The switch-gate pulse is the sum of three parts. The width delay is tuned, the gate delays of the Ad pair and the end step are not, and the closing ramp comes last (see Closing edge). Only the first part follows the spacing, and the pulse that the source needs does not follow it either. At slow_hot the switch has little overdrive and PG falls slowly, so the tap current is still rising when the closing starts. With the previous sizes (a gate pulse of 1.65 of the spacing) tap 1's source touched 4.1 mA for a moment only, and every cut of the tuned delay lowered the slow_hot peak at once (see Rows not met). So this pass moved part of the pulse from the tuned delay into the end steps. The starvers are twice as wide as before, the PG end step is a third of its former size and the NG end step about three quarters. The untuned delay of a small gate is about 1.4 times longer at slow_hot than at typical and shorter at the fast corners, which is the direction the source wants.
+
+An earlier cut with narrower starvers (15/0.4 and 36/0.25 um) and the first pass's fast closing edge (a 40 um PMOS) gave a gate pulse of 0.93 to 1.06 of the spacing at all five corners, which shows that the copy tracks. The committed cell's gate pulse at VDD/2 is GATESHARES of the spacing (Results). The row asks for at least 0.6, and the plan's 60 to 70% at every corner is not reached (see Rows not met).
 
 ## Closing edge
 
 Every pulse used to end in a spike of its own polarity (the design review, case D10). The waveforms show where it comes from. The 130 um PMOS switch holds about 170 fF of channel charge while it is on, and when PG rises the channel charge leaves through both ends. The half that reaches PC runs through the cascode into the line as an extra current of one to two milliamps for 20 to 30 ps. At fast_hot tap 10's positive pulse sat at 92 mV and rose to 131 mV while PG went from 0 to 0.4 V, with the switch still conducting. Tap 1's spike is mostly filtered by the nine sections of line between it and OUT, so tap 10 grows against tap 1.
 
-The channel charge cannot be removed, but it can be spread out. The closing PMOS on PG is now 10 um (it was 40 um), so PG ramps up over about 100 ps and the switch current falls over the same time. The NG side has a 4 um closing NMOS (it was 16 um). The opening edges are unchanged. A dummy switch was not used, because its junctions would sit on PC, which the line sees through the PMOS cascode whenever the cascode conducts at rest, and the idle tap is already over its budget at slow_hot.
+The channel charge cannot be removed, but it can be spread out. The previous cut took the closing PMOS on PG from the first pass's 40 um to 10 um, so PG ramped up over about 100 ps at typical and the switch current fell over the same time. This pass widened it to 14 um. The tail of the ramp costs energy at typical, where the switch keeps its full current until PG is near mid-supply, but it buys little at slow_hot, where the current is mostly gone by the time PG reaches 0.3 V. The NG side keeps its 4 um closing NMOS (it was 16 um in the first pass). The opening edges are unchanged. A dummy switch was not used, because its junctions would sit on PC, which the line sees through the PMOS cascode whenever the cascode conducts at rest, and the idle tap is already over its budget at slow_hot.
 
 ## Polarity skew
 
@@ -55,7 +57,7 @@ A disabled or powered-down generator holds PG high and NG low. In that state eve
 | A | input | tap edge, rising edge fires, 5.9 um of gate (ab, 3.9 um NMOS and 2 um PMOS) |
 | EN, POL | input | static CMOS, POL high selects PG |
 | PD | input | power-down, active high |
-| VBND, VBPD | input | tuned starver bias from delay_line, one 24/0.4 um NMOS and one 56/0.25 um PMOS gate |
+| VBND, VBPD | input | tuned starver bias from delay_line, one 48/0.4 um NMOS and one 112/0.25 um PMOS gate |
 | PG | output | PMOS switch gate, active low |
 | NG | output | NMOS switch gate, active high |
 | VDD, VSS | supply | |
@@ -64,7 +66,7 @@ The A input is 5.9 um of gate, against 4.7 um in the first pass of release 0.2 a
 
 ## Sizes
 
-All lengths are 0.13 um except the width delay's starvers. Every device that carries the rising edge from A to PG or NG has at least 0.5 um2 of gate (3.9 um at 0.13 um).
+All lengths are 0.13 um except the width delay's starvers. Every device that carries the rising edge from A to PG or NG has at least 0.5 um2 of gate (3.9 um at 0.13 um). The end steps carry only the end of the pulse, so their smaller devices (the 3.5 um NMOS of the NG end step is 0.46 um2) add to the sigma of the width and not to the tap timing.
 
 | group | W (um) | reason |
 |---|---|---|
@@ -73,50 +75,90 @@ All lengths are 0.13 um except the width delay's starvers. Every device that car
 | pair of Ad | the same as the pair of A | the end edges match the start edges |
 | width delay | see Width delay | |
 | PG start step | NAND signal 7 N over a 14 N enable; NOR signal 24 P under a 48 P enable | timing edges through the signal device, enable twice as wide |
-| PG end step | NAND 12 P; NOR 24 N; restore stacks 1.5 / 1 N and 4 / 4 P | timing edges on single devices |
-| PG output stage | NMOS stack 44 / 44, closing PMOS 10, PMOS on pgx 3 | fast opening, slow closing |
+| PG end step | NAND 4 P; NOR 8 N; restore stacks 1.5 / 1 N and 4 / 4 P | timing edges on single devices, small so that their delay stretches the pulse at the slow corners |
+| PG output stage | NMOS stack 44 / 44, closing PMOS 14, PMOS on pgx 3 | fast opening, slow closing |
 | NG start step | NOR signal 5 P in one finger under a 20 P enable; NAND signal 15 N over a 30 N enable | the narrow signal PMOS delays NG against PG (see Polarity skew) |
-| NG end step | NOR 5 N; NAND 16 P; restore stacks 2 / 1 P and 3 / 3 N | |
+| NG end step | NOR 3.5 N; NAND 12 P; restore stacks 2 / 1 P and 3 / 3 N | as on the PG side, less reduced because NG's pulse is the longer one at slow_hot |
 | NG output stage | PMOS stack 60 / 60, closing NMOS 4, NMOS on ngx 2 | fast opening, slow closing |
 | enable decode | NAND3 1 P and 3 N, inverter 2 N under two 3 P in series (the second on PD) | settles within 1 ns of an EN or POL change at slow_hot |
 | PD and POL inverters, keeper | 0.5, keeper 0.3 P | static |
 
 ## Results
 
-All figures are from the schematic. The line testbench `benches/blocks/impulse_line.sp` fires taps 1 and 10 positive in one trigger period and negative in the next, each into its own switched_source on the ten-section line, with the other eight sources idle on the line, the core's wire loads and 50 ohm at OUT. The delay line is the extracted netlist of the drawn cell (from a clean CI run of commit a636f12, not committed) at the corner's VTUNE from benches/tuning.inc, the other taps are loaded by the first two inverters of a generator, and the source biases are ideal at the switched_source's 4 mA operating point (typical, slow_hot and slow_cold from the switched_source notes, fast_hot 0.804 / 0.498 / 0.609 / 0.849 V and fast_cold 0.748 / 0.457 / 0.645 / 0.891 V for VBP / VBPC / VBN / VBNC, from copies of `benches/blocks/source_op.sp`). `benches/blocks/impulse_line.tcl` measures the waveform the way the impulse bench does. Skew is the positive pulse's delay from the trigger less the negative one's. Energy is the charge a firing draws from the tap 1 generator's own supply over one trigger period, static current removed, times VDD. Every column is a copy of the committed deck with the extracted delay line and the corner's sections, temperature, supply, VTUNE and biases, run from the working area.
+All figures are from the schematic. The line testbench `benches/blocks/impulse_line.sp` fires taps 1 and 10 positive in one trigger period and negative in the next, each into its own switched_source on the ten-section line, with the other eight sources idle on the line, the core's wire loads and 50 ohm at OUT. The two generators under test and their two sources have supplies of their own. For the corner columns the delay line is the extracted netlist of the drawn cell (from `signoff sim signoff/artpulse.toml energy --corner typical` on this branch, not committed) at the corner's VTUNE from benches/tuning.inc, the other taps are loaded by the first two inverters of a generator, and the source biases are ideal at the switched_source's 4 mA operating point (typical, slow_hot and slow_cold from the switched_source notes, fast_hot 0.804 / 0.498 / 0.609 / 0.849 V and fast_cold 0.748 / 0.457 / 0.645 / 0.891 V for VBP / VBPC / VBN / VBNC, from copies of `benches/blocks/source_op.sp`). `benches/blocks/impulse_line.tcl` measures the waveform the way the impulse bench does. Skew is the positive pulse's delay from the trigger less the negative one's. Generator energy is the charge a firing draws from the tap 1 generator's own supply over one trigger period, static current removed, times VDD, and source energy is the same for tap 1's source in the positive period (a negative firing draws nothing from VDD there). Every column is a copy of the committed deck with the extracted delay line and the corner's sections, temperature, supply, VTUNE and biases, run from the working area. The previous cut was run in the same copies.
 
-| figure | typical | slow_hot | slow_cold | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| gate pulse over spacing | 1.36 to 1.42 | 1.69 to 1.78 | 1.56 to 1.58 | 1.11 to 1.21 | 1.11 to 1.27 |
-| FWHM, widest (ps) | 114.3 | 115.9 | 90.5 | 105.3 | 120.7 |
-| single-tap peak, smallest (mV) | 96.5 | 72.7 | 87.0 | 100.6 | 95.6 |
-| tap 10 over tap 1, positive / negative | 1.11 / 1.05 | 1.20 / 1.16 | 0.99 / 1.01 | 1.13 / 1.14 | 1.14 / 1.16 |
-| skew, tap 1 / tap 10 (ps) | -0.4 / -3.6 | -7.0 / -8.2 | -8.4 / -8.5 | 9.6 / 8.2 | 8.4 / 5.9 |
-| positive over negative peak, tap 1 / tap 10 | 0.97 / 1.02 | 0.93 / 0.96 | 1.00 / 0.98 | 1.04 / 1.03 | 1.04 / 1.02 |
-| energy a firing, PG / NG (pJ) | 1.18 / 1.12 | 0.86 / 0.93 | 0.85 / 0.92 | 1.52 / 1.37 | 1.55 / 1.40 |
+| figure | typical | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|
+| gate pulse over spacing | 1.13 to 1.27 | 1.62 to 1.78 | 0.79 to 0.96 | 0.85 to 1.07 |
+| FWHM, widest (ps) | 100.0 | 118.3 | 79.9 | 100.5 |
+| single-tap peak, smallest (mV) | 96.1 | 73.1 | 102.3 | 97.4 |
+| tap 1 peak, positive / negative (mV) | 96.1 / 99.7 | 73.1 / 76.0 | 102.4 / 102.3 | 97.4 / 98.5 |
+| tap 10 over tap 1, positive / negative | 1.10 / 1.02 | 1.24 / 1.15 | 1.13 / 1.09 | 1.17 / 1.10 |
+| skew, tap 1 / tap 10 (ps) | -0.1 / -2.4 | -6.0 / -7.2 | 6.7 / 4.9 | 6.7 / 5.6 |
+| generator energy a firing, PG / NG (pJ) | 1.10 / 1.01 | 0.83 / 0.87 | 1.39 / 1.28 | 1.42 / 1.31 |
+| source energy a positive firing (pJ) | 0.48 | 0.49 | 0.43 | 0.50 |
 
-`make block-impulse_line` runs the committed deck as it stands, on the schematic delay line at its own typical setting (VTUNE 0.516 V), and `tclsh benches/blocks/impulse_line.tcl build/blocks/impulse_line.txt` prints its figures: FWHM 101.0 ps, smallest peak 97.6 mV, tap 10 over tap 1 1.04 and 1.04, skew -0.6 and -2.9 ps, gate pulse 1.20 to 1.29 of the spacing, 1.16 and 1.10 pJ a firing. The gate pulse is shorter there than on the extracted line (1.36 to 1.42), because the drawn line reaches 100 ps at a lower VTUNE (0.474 V) and the width delay, which keeps the schematic's junctions, runs slower at that VBND.
+The previous cut in the same copies:
 
-The same deck with the bias_mirror of this branch in place of the ideal biases (IREF from the benches' PMOS mirror, 60 fF on each rail) reproduces the whole transmitter: at typical it gives 80.8 mV and 104.9 mV for taps 1 and 10 positive, against 80.8 mV and 104.7 mV from the impulse bench. The mirror sets VBPC to 0.184 V and VBNC to 1.034 V at typical, against 0.273 V and 0.931 V at the source's design point. Both cascodes then conduct from the line at rest and show their inner nodes to it, so an idle tap is 137 fF instead of 103 fF (an AC run of one source at 1 GHz). The eight idle taps slow and lower tap 1's pulse on its way to OUT, which is most of the difference between the table above and the whole transmitter below.
+| figure | typical | slow_hot | fast_hot |
+|---|---|---|---|
+| gate pulse over spacing | 1.36 to 1.42 | 1.65 to 1.75 | 1.13 to 1.29 |
+| FWHM, widest (ps) | 113.3 | 113.0 | 122.0 |
+| single-tap peak, smallest (mV) | 96.5 | 72.1 | 95.9 |
+| tap 1 peak, positive / negative (mV) | 96.5 / 99.5 | 72.1 / 77.9 | 99.5 / 95.9 |
+| tap 10 over tap 1, positive / negative | 1.11 / 1.05 | 1.19 / 1.16 | 1.14 / 1.16 |
+| skew, tap 1 / tap 10 (ps) | -0.4 / -2.9 | -7.1 / -8.3 | 8.9 / 8.4 |
+| generator energy a firing, PG / NG (pJ) | 1.18 / 1.11 | 0.84 / 0.92 | 1.55 / 1.40 |
+| source energy a positive firing (pJ) | 0.57 | 0.45 | 0.65 |
+
+At typical a positive tap now costs 1.58 pJ (generator and source) against 1.75 pJ. The slow_hot peak went up by 1.0 mV while the pulse got shorter at typical and at the fast corners. Tap 10 over tap 1 in the positive polarity went up at slow_hot (1.19 to 1.24 here, 1.06 to 1.10 on the whole transmitter) and at fast_hot (1.14 to 1.17), and went down at typical. The slow_cold copy of this deck did not start on the present extraction, for the previous cut as well (the operating point fails at a logic input), so slow_cold is from the whole transmitter only.
+
+No pulse appears on the falling edge at any corner run. After the falling edge of a tap PG dips to 1.03 V at slow_hot (1.06 V before), because the end step now returns sooner after the start step. That is far from the switch's threshold.
+
+`make block-impulse_line` runs the committed deck as it stands, on the schematic delay line at its own typical setting (VTUNE 0.516 V), and `tclsh benches/blocks/impulse_line.tcl build/blocks/impulse_line.txt` prints its figures: BLOCKLINE
+
+The same deck with the bias_mirror in place of the ideal biases (IREF from the benches' PMOS mirror, 60 fF on each rail) reproduced the whole transmitter on the previous cut: at typical it gave 80.8 mV and 104.9 mV for taps 1 and 10 positive, against 80.8 mV and 104.7 mV from the impulse bench. The mirror sets VBPC to 0.184 V and VBNC to 1.034 V at typical, against 0.273 V and 0.931 V at the source's design point. Both cascodes then conduct from the line at rest and show their inner nodes to it, so an idle tap is 137 fF instead of 103 fF (an AC run of one source at 1 GHz). The eight idle taps slow and lower tap 1's pulse on its way to OUT, which is most of the difference between the line testbench and the whole transmitter below.
 
 ### Whole transmitter
 
-`signoff sim signoff/artpulse.toml impulse --corner CORNER` with the bias mirror, schematic cells and the extracted delay line, each corner at its VTUNE from benches/tuning.inc.
+`signoff sim signoff/artpulse.toml impulse --corner CORNER` on this cut, with the bias mirror, schematic cells and the extracted delay line, each corner at its VTUNE from benches/tuning.inc. The previous cut's figures are from the CI run of f7efdbd.
 
-| figure | typical | fast_hot | slow_hot | slow_cold |
-|---|---|---|---|---|
-| FWHM, widest (ps) | 116.0 | 120.9 | 116.8 | 92.6 |
-| single-tap peak, smallest (mV) | 80.8 | 92.7 | 76.8 | 82.1 |
-| tap 10 over tap 1 | 1.30 | 1.29 | 1.08 | 0.96 |
-| gate pulse over spacing | 1.34 to 1.40 | 1.10 to 1.25 | 1.67 to 1.77 | 1.55 to 1.57 |
-| polarity skew (ps) | 1.2 | 7.1 | 7.9 | 9.1 |
-| positive over negative peak, worse tap | 1.03 | 1.03 | 1.02 | 1.02 |
+| figure | typical | slow_hot | slow_cold | typical, previous | slow_hot, previous | slow_cold, previous |
+|---|---|---|---|---|---|---|
+| FWHM, widest (ps) | 98.4 | 118.7 | SCFWHM | 112.0 | 115.7 | 90.4 |
+| single-tap peak, smallest (mV) | 84.7 | 79.3 | SCPEAK | 85.1 | 78.2 | 80.7 |
+| tap 10 over tap 1 | 1.26 | 1.10 | SCRATIO | 1.27 | 1.06 | 0.96 |
+| gate pulse over spacing | 1.11 to 1.26 | 1.62 to 1.77 | SCSHARE | 1.35 to 1.42 | 1.64 to 1.75 | 1.51 to 1.55 |
+| polarity skew (ps) | 1.3 | 7.3 | SCSKEW | 1.4 | 8.7 | 9.0 |
 
-The typical run was made on commit 2b04c92, whose generator netlist is the same as the committed one. At fast_cold the bench stopped at its operating point (see Open points).
+At slow_hot tap 1's positive and negative peaks are now 79.3 and 80.1 mV (78.2 and 82.6 mV before). The typical run starts, so the operating point of the whole transmitter converges with the smaller end steps. Fast_hot and fast_cold were not run on the whole transmitter for this cut.
+
+`signoff sim signoff/artpulse.toml tap_timing --corner typical` gives a mean tap spacing of 100.50 ps on this cut against 99.76 ps in the CI run of f7efdbd, at the same VTUNE. The A input is unchanged, so the stage's load is the same, but every generator's width delay fires as the edge passes, enabled or not, and its starvers hang on VBND and VBPD. The wider starvers are the likely cause, through the charge that they couple into the tuned bias while the edge runs down the line (in the line testbench, with two generators on VBND, the starvers alone moved the spacing from the pulses by 0.2 ps). The causes were not separated further. The tuning table must be searched again for this cut.
 
 ## Energy
 
-One firing at typical costs 1.18 pJ (PG) and 1.12 pJ (NG) in the line testbench, against 1.22 and 1.17 pJ for the first pass in the same deck. A split with a separate supply for each group's PMOS sources, in a generator-only copy of the line testbench from the working area (a sizing with a 36/36 um PG stack, a 20/40 um PG start NOR and a 16/8 um PG end step, 1.07 pJ a PG firing), gives:
+### Where the energy of a pulse goes
+
+To see which block the OOK energy goes to, we ran the energy bench's deck (`signoff sim signoff/artpulse.toml energy --corner typical`, the deck it writes) again from the working area with one VDD supply for each group of blocks inside the core, everything else unchanged. Each figure is the net energy that a supply delivers over one trigger period at typical, all ten taps fired.
+
+| supply | all positive, previous cut (pJ) | all positive, this cut (pJ) | all negative, this cut (pJ) |
+|---|---|---|---|
+| ten impulse generators | 11.81 | 10.96 | 9.91 |
+| ten switched sources | 5.62 | 4.76 | 0.00 |
+| bias mirror | 2.16 | 2.16 | 2.17 |
+| delay line | 1.98 | 1.98 | 1.98 |
+| ppm_splitter | 0.75 | 0.75 | 0.75 |
+| VDD in total | 22.33 | 20.61 | 14.82 |
+| IREF supply | 1.22 | 1.22 | 1.22 |
+| VTERM | takes back 2.81 | takes back 2.38 | 2.50 |
+
+The VDD total matches the bench's own figure (22.32 pJ in the CI run of f7efdbd, 20.61 pJ on this cut from `signoff sim signoff/artpulse.toml energy --corner typical`). The bench counts 21.83 pJ for this cut (all positive, the costlier program) against 23.54 pJ before, so the row is still 1.83 pJ over (see Rows not met).
+
+The generators are the largest share, about half of VDD. A positive source draws its 4 mA from VDD for as long as the switch conducts, which is about the gate pulse at VDD/2 (0.48 pJ a tap at typical on this cut, the charge of 100 ps at 4 mA). A negative source draws from VTERM at half the voltage, which is why the negative program costs less.
+
+### The generator's own share
+
+One firing at typical costs 1.10 pJ (PG) and 1.01 pJ (NG) in the line testbench, against 1.18 and 1.11 pJ for the previous cut in the same copies. The smaller end steps gave most of the saving. A split with a separate supply for each group's PMOS sources, in a generator-only copy of the line testbench from the working area (an earlier sizing with a 36/36 um PG stack, a 20/40 um PG start NOR and a 16/8 um PG end step, 1.07 pJ a PG firing), gave:
 
 | group | PG firing (pJ) | NG firing (pJ) |
 |---|---|---|
