@@ -169,8 +169,8 @@ C {lab_pin.sym} -200 -180 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -160 -210 0 1 {name=l119 sig_type=std_logic lab=ab2}
 C {lab_pin.sym} -160 -180 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {width delay} 40 -820 0 0 0.3 0.3 {}
-T {the resized delay_line stage scaled: starvers about 2.4 times, switches and static inverter a half and a third, loaded by the Ad pair. The wide starvers keep the tuned share of the pulse short} 40 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -700 0 0 {name=MPW1 l=0.25u w=112u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {the resized delay_line stage scaled: starvers 1.2 times, switches and static inverter a half and a third, loaded by the Ad pair} 40 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -700 0 0 {name=MPW1 l=0.25u w=56u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -670 0 1 {name=l121 sig_type=std_logic lab=wp}
 C {lab_pin.sym} 20 -700 0 0 {name=l122 sig_type=std_logic lab=VBPD}
 C {lab_pin.sym} 60 -730 0 1 {name=l123 sig_type=std_logic lab=VDD}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 260 -600 0 1 {name=l133 sig_type=std_logic lab=ws}
 C {lab_pin.sym} 220 -570 0 0 {name=l134 sig_type=std_logic lab=at}
 C {lab_pin.sym} 260 -540 0 1 {name=l135 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 260 -570 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -440 0 0 {name=MNW1 l=0.4u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -440 0 0 {name=MNW1 l=0.4u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -470 0 1 {name=l137 sig_type=std_logic lab=wn}
 C {lab_pin.sym} 20 -440 0 0 {name=l138 sig_type=std_logic lab=VBND}
 C {lab_pin.sym} 60 -410 0 1 {name=l139 sig_type=std_logic lab=VSS}
@@ -280,8 +280,8 @@ C {lab_pin.sym} 1060 -310 0 0 {name=l202 sig_type=std_logic lab=pgoff}
 C {lab_pin.sym} 1100 -280 0 1 {name=l203 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 -310 0 1 {name=l204 sig_type=std_logic lab=VSS}
 T {PG end step} 1300 -820 0 0 0.3 0.3 {}
-T {pgy falls with Ad, critical edges on single devices, small restore devices. The signal devices are small on purpose: their untuned delay lengthens the pulse at the slow corners, where the switch needs it} 1300 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPG5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pgy falls with Ad, critical edges on single devices, small restore devices} 1300 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPG5 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -670 0 1 {name=l205 sig_type=std_logic lab=pgy1}
 C {lab_pin.sym} 1280 -700 0 0 {name=l206 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1320 -730 0 1 {name=l207 sig_type=std_logic lab=VDD}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 1520 -600 0 1 {name=l217 sig_type=std_logic lab=pgs3}
 C {lab_pin.sym} 1480 -570 0 0 {name=l218 sig_type=std_logic lab=pgon}
 C {lab_pin.sym} 1520 -540 0 1 {name=l219 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -570 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -440 0 0 {name=MNG7 l=0.13u w=8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -440 0 0 {name=MNG7 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -470 0 1 {name=l221 sig_type=std_logic lab=pgy}
 C {lab_pin.sym} 1280 -440 0 0 {name=l222 sig_type=std_logic lab=pgy1}
 C {lab_pin.sym} 1320 -410 0 1 {name=l223 sig_type=std_logic lab=VSS}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 1740 -540 0 1 {name=l245 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1700 -570 0 0 {name=l246 sig_type=std_logic lab=pgx}
 C {lab_pin.sym} 1740 -600 0 1 {name=l247 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1740 -570 0 1 {name=l248 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -570 0 0 {name=MPG10 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -570 0 0 {name=MPG10 l=0.13u w=10u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 -540 0 1 {name=l249 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1900 -570 0 0 {name=l250 sig_type=std_logic lab=pgy}
 C {lab_pin.sym} 1940 -600 0 1 {name=l251 sig_type=std_logic lab=VDD}
@@ -386,8 +386,8 @@ C {lab_pin.sym} 2320 -310 0 0 {name=l282 sig_type=std_logic lab=ngon}
 C {lab_pin.sym} 2360 -340 0 1 {name=l283 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2360 -310 0 1 {name=l284 sig_type=std_logic lab=VDD}
 T {NG end step} 2560 -820 0 0 0.3 0.3 {}
-T {mirror of the PG end step, with smaller signal devices for the same reason} 2560 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -700 0 0 {name=MNN5 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror of the PG end step} 2560 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -700 0 0 {name=MNN5 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 -730 0 1 {name=l285 sig_type=std_logic lab=ngy1}
 C {lab_pin.sym} 2540 -700 0 0 {name=l286 sig_type=std_logic lab=dt}
 C {lab_pin.sym} 2580 -670 0 1 {name=l287 sig_type=std_logic lab=VSS}
@@ -407,7 +407,7 @@ C {lab_pin.sym} 2780 -540 0 1 {name=l297 sig_type=std_logic lab=nns3}
 C {lab_pin.sym} 2740 -570 0 0 {name=l298 sig_type=std_logic lab=ngoff}
 C {lab_pin.sym} 2780 -600 0 1 {name=l299 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 -570 0 1 {name=l300 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -440 0 0 {name=MPN7 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -440 0 0 {name=MPN7 l=0.13u w=16u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -410 0 1 {name=l301 sig_type=std_logic lab=ngy}
 C {lab_pin.sym} 2540 -440 0 0 {name=l302 sig_type=std_logic lab=ngy1}
 C {lab_pin.sym} 2580 -470 0 1 {name=l303 sig_type=std_logic lab=VDD}
