@@ -135,19 +135,23 @@ The VDD totals match the bench's own figures (22.32 and 15.31 pJ from `signoff s
 
 ### The generator's own share
 
-One firing at typical costs 1.18 pJ (PG) and 1.12 pJ (NG) in the line testbench, against 1.22 and 1.17 pJ for the first pass in the same deck. A split with a separate supply for each group's PMOS sources, in a generator-only copy of the line testbench from the working area (a sizing with a 36/36 um PG stack, a 20/40 um PG start NOR and a 16/8 um PG end step, 1.07 pJ a PG firing), gives:
+One firing at typical costs 1.18 pJ (PG) and 1.12 pJ (NG) in the line testbench, against 1.22 and 1.17 pJ for the first pass in the same deck. A copy of the line testbench from the working area at typical, on the present extraction, gives the tap 1 generator one supply for the PMOS sources of each group, so each figure is the charge that group's PMOS devices take from VDD in one firing, times VDD:
 
 | group | PG firing (pJ) | NG firing (pJ) |
 |---|---|---|
+| enable decode | 0.01 | 0.00 |
 | pair of A (ab, at, ab2, at2, an) | 0.20 | 0.19 |
 | width delay | 0.06 | 0.06 |
-| pair of Ad | 0.11 | 0.11 |
-| start step | 0.14 | 0.14 |
-| end step | 0.20 | 0.22 |
-| output stage, switch gate included | 0.36 | 0.31 |
-| total | 1.07 | 1.03 |
+| pair of Ad | 0.12 | 0.12 |
+| PG start step (drives pgx) | 0.16 | 0.01 |
+| PG end step (drives pgy) | 0.24 | 0.05 |
+| PG output stage (drives PG) | 0.39 | 0.01 |
+| NG start step | 0.00 | 0.14 |
+| NG end step | 0.00 | 0.22 |
+| NG output stage | 0.00 | 0.31 |
+| total | 1.18 | 1.12 |
 
-Most of it is capacitance that every firing must swing twice: the switch gate (164 fF with wiring, 0.24 pJ), the output stack's gates on pgx and pgy (about 50 fF each) and the pairs, which gained gate for matching. Crowbar is a small part. See the attempts below.
+Most of it is capacitance that every firing must swing twice: the switch gate (164 fF with wiring, 0.24 pJ of the output stage's 0.39 pJ, the rest being the stack's drains and the switch's gate-drain charge), the output stack's gates on pgx and pgy (44 um NMOS each, with the closing PMOS on pgy) and the pairs, which gained gate for matching. The pairs and the width delay serve both polarities and cost 0.38 pJ whichever fires. An NG firing still takes 0.05 pJ in the PG end step, where dn swings the gates of pgy1 while pgy1 is held high (not traced further). Crowbar is a small part. See the attempts below.
 
 ## Power-down current
 
