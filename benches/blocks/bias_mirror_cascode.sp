@@ -14,7 +14,7 @@ bias_mirror cascode gates against the line: tap current and idle tap at typical
 .include build/xschem/switched_source.spice
 .ends
 
-* For another corner, change the three sections, .temp and vsupply together.
+* For another corner, change the three sections, .temp, vsupply and supply together.
 .param vsupply=1.2
 
 vdd vdd 0 {vsupply}

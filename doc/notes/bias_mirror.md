@@ -11,13 +11,54 @@ IREF flows into the reference diode MR1 under its self-cascode MR1C. The gates o
 | VBN | MB1 feed (42 uA) into MB2 to MB4 | NMOS tap stack at 1/100: cascode and switch as strings of five 2.8 um fingers, source as two 3 um fingers in series, source gate tied to the top |
 | VBNC | MC1 feed (about 20 uA) into MC2, MC7, RC1 | cascode diode as a string of ten 2.8 um fingers on about 0.12 V, so the tap's switch and source get about 0.14 V at slow_hot |
 | VBP | MP1 sink (40 uA) from MP2 to MP4 | PMOS tap stack at 1/100: cascode and switch as two strings of five fingers (3 and 3.25 um), source as one 5 um finger, source gate tied to the bottom |
-| VBPC | MQ1 sink (about 20 uA) from MQ2, MQ7, RQ1 | cascode diode as one string of five 3 um fingers hanging from about 0.15 V below VDD |
+| VBPC | MQ1 sink (about 20 uA) from MQ2, MQ7, RQ1, with MQS across RQ1 | cascode diode as one string of five 3 um fingers hanging from 0.11 to 0.18 V below VDD, the least at typical and the fast corners |
 
 A string of five fingers in series behaves like a fifth of one finger to within a few millivolts of gate voltage, which is why the replicas are strings and not narrower fingers. The feed of VBN is trimmed 4.5% above 40 uA, which centres the NMOS side over the corners. The sink of VBP is not trimmed, which puts the PMOS side close to 4 mA at the slow corners, where the single-tap peak is smallest. MC7 and MQ7 copy the boost copies' MC6 and MQ6, so the boosted and settled rails agree.
 
-The headroom split follows the budget. At slow_hot, with LINE at VTERM, the switch and source get 0.14 V on the NMOS side and 0.15 V on the PMOS side, and the cascode gets 0.39 to 0.40 V. VBNC sits 0.14 V below VDD and VBPC 0.11 V above VSS there, set by the tap cascode's VGS at 4 mA.
+The headroom split follows the budget at the slow corners. At slow_hot, with LINE at VTERM, the switch and source get 0.13 V on the NMOS side and 0.14 V on the PMOS side, and the cascode gets about 0.40 V. VBNC sits 0.14 V below VDD and VBPC 0.12 V above VSS there, set by the tap cascode's VGS at 4 mA. At typical and the fast corners the PMOS side is given less (see the next section).
 
 Decoupling is MOS capacitance (10 x 1 um devices, 40 copies on VBN, VBNC and VBPC and 30 on VBP, NMOS on the N rails and PMOS on the P rails). The tap source gates add to it (the ten PMOS source devices alone are about 10 pF on VBP).
+
+## Cascode gates against the line
+
+An idle tap shows only its cascode drains to the line as long as both cascodes stay off at rest. The PMOS cascode conducts from the line side once LINE rises more than a threshold above VBPC, and then PC (the node between switch and cascode) hangs on the line through its channel. The NMOS side does the same with NC once LINE falls to within a threshold of VBNC. With the first cut of the cell at typical the idle tap read 164 fF at VTERM - 0.1 V and 249 fF at VTERM + 0.1 V, against about 100 fF with both cascodes off, and the eight idle taps between tap 1 and OUT slowed and lowered tap 1's pulse (tap 10 over tap 1 of 1.27 on the whole transmitter).
+
+A cascode that is off at rest is also one that stays in saturation when it carries 4 mA, so the two aims agree. The cost is headroom. Raising VBPC by some amount takes the same amount from the switch and source device, and the replica then drives VBP lower to keep 4 mA. We swept one source with ideal biases at every corner (AC at 1 GHz for the idle tap, and the source gate searched for 4 mA with LINE at VTERM) to find the window between the two limits:
+
+| corner | VBPC for the PMOS cascode off at VTERM + 0.1 V | VBPC at which 4 mA still fits | VBNC for the NMOS cascode off at VTERM - 0.1 V | VBNC at which 4 mA still fits |
+|---|---|---|---|---|
+| typical | at least 0.33 V | up to 0.36 V (VBP 0.29 V) | at most 0.86 V | down to 0.86 V (VBN 0.79 V) |
+| slow_hot | at least 0.28 V | up to 0.12 V (VBP 0.16 V) | at most 0.82 V | down to 0.92 V (VBN 0.96 V) |
+| slow_cold | at least 0.15 V | up to 0.12 V (VBP 0.10 V) | at most 0.92 V | down to 0.96 V (VBN 0.85 V) |
+| fast_cold | at least 0.39 V | up to 0.50 V (VBP 0.73 V) | at most 0.92 V | down to 0.80 V (VBN 0.78 V) |
+| fast_hot | at least 0.51 V | up to 0.56 V (VBP 0.74 V) | at most 0.81 V | down to 0.76 V (VBN 0.84 V) |
+
+"Off" here means the idle tap within about 3 fF of its value with that cascode's gate at its rail. At the slow corners there is no window at all, because the 120/0.13 um PMOS and 56/0.13 um NMOS cascodes need an overdrive of about 0.34 V at 4 mA and the line sits only 0.44 to 0.64 V from either rail. At slow_hot the PMOS cascode would need its source above VDD. Both cascodes can only be off over the whole swing at typical and the fast corners, and there the windows are narrow. The VBN feed cannot follow a VBN above about 0.8 V either, so the NMOS window at typical is practically closed.
+
+The cell therefore narrows the drops under the cascode diodes where a window exists and leaves the slow corners as they were. Each drop resistor gets a MOS shunt whose gate drive is small at the slow corners:
+
+| device | W / L | across | gate | what it does |
+|---|---|---|---|---|
+| MQS | 1.5 / 0.13 um | RQ1 (now 17 um long) | SP, which follows NREF while awake | VDD less NREF is 0.71 V at typical and 0.86 to 0.89 V at the fast corners, but 0.52 to 0.55 V at the slow ones, where MQS is nearly off |
+| MQS2 | 20 x 1.5 / 0.13 um | RQ2 (now 8.5 um) | NREFS, joined to SP only during the boost | the boost copy's share |
+| MCS with RCS | 0.5 / 0.13 um, rppd 0.5 x 22 um | RC1 | SN, which follows VBP while awake | VBP is 0.66 to 0.67 V at the fast corners, 0.49 V at typical and 0.24 to 0.29 V at the slow ones, so only the fast corners see it |
+| MCS2 with RCS2 | 20 x 0.5 / 0.13 um, rppd 5 x 11 um | RC2 | SNB, joined to SN only during the boost | the boost copy's share |
+| MSP1, MSP2, MSN1, MSN1P, MSN2 | 0.3 / 0.13 um | | PD, PDB | SP to VDD and SN to VSS in power-down |
+| MTS1, MTS1P, MTS2, MTS3, MTS4 | 0.3 / 0.13 um | | BOOST, BOOSTB | SNB and NREFS to the shunt gates during the boost, held at VSS and VDD otherwise |
+
+RQ1 went from 14 to 17 um to make up for what MQS still conducts at slow_hot. RCS caps the NMOS shunt, because without it VBNC fell so far at the fast corners that only 0.08 V was left for switch and source, and the NMOS probe then needed 72 to 94 ns to wake (see Rows not closed). The NMOS side at typical keeps its first-cut drop for the same reason. The VBNC and VBPC feeds are 7% and 5% narrower (MC1 2.8 um, MQ1 1.9 um, copies to match), with RC1 and RC2 6% longer to keep the slow corners' drop, which keeps the awake current at typical within its 182 uA.
+
+`benches/blocks/bias_mirror_cascode.sp` feeds the cell from an ideal 50 uA and holds one PMOS and one NMOS tap on with LINE on a source, one idle tap on its own line source for the AC run at 1 GHz, and seven more idle taps on the rails. The other corners are scratch copies with that corner's sections, temperature and supply. Schematic, first cut of the cell (commit 5d0b2e6) against the final one:
+
+| corner | VBPC | VDD less PC, PMOS tap on | VBNC | NC, NMOS tap on | idle tap at VTERM - 0.1 / VTERM / + 0.1 V |
+|---|---|---|---|---|---|
+| typical | 0.196 to 0.310 V | 0.216 to 0.123 V | 0.971 to 0.958 V | 0.191 to 0.179 V | 164 / 111 / 249 to 153 / 103 / 110 fF |
+| slow_hot | 0.106 to 0.120 V | 0.147 to 0.138 V | 0.942 to 0.937 V | 0.137 to 0.133 V | 173 / 121 / 256 to 171 / 114 / 244 fF |
+| slow_cold | 0.078 to 0.077 V | 0.146 to 0.147 V | 0.969 to 0.965 V | 0.131 to 0.127 V | 138 / 104 / 171 to 133 / 104 / 174 fF |
+| fast_cold | 0.363 to 0.510 V | 0.227 to 0.100 V | 0.947 to 0.905 V | 0.198 to 0.162 V | 106 / 103 / 112 to 101 / 101 / 102 fF |
+| fast_hot | 0.402 to 0.554 V | 0.225 to 0.100 V | 0.916 to 0.868 V | 0.206 to 0.164 V | 143 / 105 / 193 to 109 / 100 / 101 fF |
+
+Both cascodes are now off at rest over the whole swing at fast_cold, and nearly so at fast_hot (109 fF at VTERM - 0.1 V). At typical the PMOS cascode is off, while the NMOS one still conducts at VTERM - 0.1 V (153 fF). At the slow corners both still conduct at the ends of the swing. With LINE at VTERM the idle tap is within 14 fF of its floor at every corner. An NMOS shunt strong enough to close typical as well (105 / 102 / 113 fF there) cost the NMOS probe its 50 ns wake-up (see Rows not closed).
 
 ## IREF input
 
@@ -59,17 +100,17 @@ The gate switch MS1 and MS2 in its dead zone (see IREF input) looked like a seco
 
 We found one awake state, and it is the one reached from power-down. A DC sweep of VDD from 0 to 1.08 V at slow_cold (PD low, harness reference) ends on the rails of the operating point within 0.1 mV. The wake-up bench, which starts in power-down, has VBN, VBNC and VBPC within 0.3 mV of the operating point at 299 ns, and VBP approaches it from above (12 mV away at 299 ns and 3.5 mV at 599 ns at slow_cold, see wakeup_time). In the first pass VBP was 17 mV away at 299 ns.
 
-Operating points of `benches/blocks/bias_mirror_op.sp` with the final cell, schematic, scratch copies at each corner, no shunt and no nodeset. Every one of the eight analyses of the bench (awake, six tap points, power-down) converged by the method shown, and none fell back to a transient operating point:
+Operating points of `benches/blocks/bias_mirror_op.sp`, schematic, scratch copies at each corner, no shunt and no nodeset. Every one of the eight analyses of the bench (awake, six tap points, power-down) converged by the method shown, and none fell back to a transient operating point:
 
-| corner | method |
-|---|---|
-| typical | gmin stepping |
-| slow_hot | gmin stepping |
-| slow_cold | gmin stepping |
-| fast_cold | source stepping, one point by gmin stepping |
-| fast_hot | source stepping, one point by gmin stepping |
+| corner | first cut | final cell |
+|---|---|---|
+| typical | gmin stepping | four by gmin stepping, four by source stepping |
+| slow_hot | gmin stepping | gmin stepping |
+| slow_cold | gmin stepping | gmin stepping |
+| fast_cold | source stepping, one point by gmin stepping | source stepping, one point by gmin stepping |
+| fast_hot | source stepping, one point by gmin stepping | source stepping, one point by gmin stepping |
 
-On the whole transmitter, `signoff sim signoff/artpulse.toml impulse --corner slow_cold` with the shunt commented out of benches/awake.inc in the worktree (not committed) converged by dynamic gmin stepping, both with the held copies alone and with the final cell (see Whole transmitter). The other corners were not run without the shunt.
+On the whole transmitter, `signoff sim signoff/artpulse.toml impulse --corner slow_cold` with the shunt commented out of benches/awake.inc in the worktree (not committed) converged by dynamic gmin stepping, both with the held copies alone and with the first cut (see Whole transmitter). That was not repeated with the final cell.
 
 ## Power-down
 
@@ -86,64 +127,83 @@ The drivers of BOOST and BOOSTB (MI4, MI6) and the NOR are small (3 um PMOS and 
 | quantity | typical | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | IREF delivered by the bench | 51.6 uA | 50.4 uA | 49.8 uA | 53.1 uA | 52.8 uA |
-| PMOS tap current, LINE through 25 ohm | 4.15 mA | 3.69 mA | 3.82 mA | 4.46 mA | 4.45 mA |
-| NMOS tap current, LINE through 25 ohm | 4.07 mA | 3.63 mA | 3.66 mA | 4.37 mA | 4.38 mA |
-| rail wake-up to 5%, VBN / VBNC / VBP / VBPC | 30 / 37 / 19 / 24 ns | 43 / 39 / 47 / 25 ns | 40 / 39 / 41 / 26 ns | 27 / 35 / 18 / 23 ns | 28 / 36 / 18 / 24 ns |
-| probe current within 5%, PMOS / NMOS | 25.4 / 36.7 ns | 49.6 / 49.1 ns | 49.8 / 47.1 ns | 23.1 / 33.4 ns | 24.3 / 35.7 ns |
-| probe current within 2%, PMOS / NMOS | 28 / 39 ns | 57 / 61 ns | 56 / 55 ns | 25 / 35 ns | 27 / 48 ns |
-| awake VDD current of the cell | 182 uA | 161 uA | 160 uA | 195 uA | 196 uA |
-| power-down VDD current of the cell | 3.6 nA | 6.0 nA | 0.2 nA | 5.6 nA | 147 nA |
-| tap 10 in the burst against tap 1 alone | -0.3% | | | -0.35% | -0.6% |
+| PMOS tap current, LINE through 25 ohm | 4.07 mA | 3.62 mA | 3.81 mA | 4.41 mA | 4.28 mA |
+| NMOS tap current, LINE through 25 ohm | 4.07 mA | 3.62 mA | 3.66 mA | 4.38 mA | 4.42 mA |
+| rail wake-up to 5%, VBN / VBNC / VBP / VBPC | 29 / 37 / 30 / 21 ns | 41 / 39 / 50 / 24 ns | 39 / 39 / 41 / 26 ns | 27 / 34 / 28 / 19 ns | 29 / 36 / 34 / 20 ns |
+| probe current within 5%, PMOS / NMOS | 32.8 / 36.5 ns | 44.2 / 48.0 ns | 48.2 / 46.1 ns | 31.6 / 33.9 ns | 33.1 / 41.1 ns |
+| probe current within 2%, PMOS / NMOS | 47 / 38 ns | 56 / 56 ns | 56 / 54 ns | 36 / 35 ns | 37 / 66 ns |
+| awake VDD current of the cell | 180 uA | 160 uA | 158 uA | 193 uA | 193 uA |
+| power-down VDD current of the cell | 3.6 nA | 5.9 nA | 0.2 nA | 5.7 nA | 148.6 nA |
+| tap 10 in the burst against tap 1 alone | -1.7% | | | -2.4% | -2.3% |
+
+First cut, same bench: PMOS tap 4.15 / 3.69 / 3.82 / 4.46 / 4.45 mA and NMOS tap 4.07 / 3.63 / 3.66 / 4.37 / 4.38 mA, probes within 5% after 25.4 / 36.7, 49.6 / 49.1, 49.8 / 47.1, 23.1 / 33.4 and 24.3 / 35.7 ns, awake 182 / 161 / 160 / 195 / 196 uA, power-down 3.6 / 6.0 / 0.2 / 5.6 / 147 nA, burst -0.3% / - / - / -0.35% / -0.6% (in corner order).
 
 Rail wake-up is the last time a rail leaves a band of 5% of its final value, the band being taken from its own supply rail (VSS for VBN and VBNC, VDD for VBP and VBPC). The probe figures are the better measure, because a 5% band on VBP is about 35 mV, which moves the tap current by far more than 5%. Final values are read at 299 ns. The burst figure is meaningless at the slow corners, where the bench's 50 ps drive pulse does not get through the two inverters. The largest rail step in the burst is 16 mV on VBPC at fast_cold, with the other rails moving about 1 mV.
 
 The final values at 299 ns are not quite settled on the PMOS side at the slow corners, where VBP still creeps (12 mV above its operating point at slow_cold). Copies of the deck with the taps fired at 600 ns and the final values read at 599 ns give 53.7 ns (slow_cold) and 55.3 ns (slow_hot) for the PMOS probe and 47.0 and 49.3 ns for the NMOS probe, and VBP at 599 ns is still 3.5 mV above its operating point at slow_cold.
 
-The awake current is 182 uA at typical with the 51.6 uA that the harness mirror delivers, and 176 uA from an ideal 50 uA (`benches/blocks/bias_mirror_ratio.sp`). Of that, 50 uA is the PREF branch, 41 and 40 uA are the VBN and VBP replicas and 23 and 21 uA are the VBNC and VBPC diodes. At 12 fJ per uA per pulse the cell costs about 2.2 pJ per pulse at 100 MHz (2.8 pJ in the first pass).
+The PMOS probe is slower than in the first cut at typical and the fast corners (33 against 25 ns). With 0.10 to 0.12 V for switch and source the tap current follows VBPC more steeply, which is the likely reason, and the burst droop at tap 10 grew from under 1% to about 2%. The NMOS probe at fast_hot takes 66 ns to come within 2%, against 48 ns in the first cut. The waveforms of the final cell were not inspected.
+
+The awake current is 180 uA at typical with the 51.6 uA that the harness mirror delivers, and 175 uA from an ideal 50 uA (cascode bench). Of that, 50 uA is the PREF branch, 41 and 40 uA are the VBN and VBP replicas and 22 and 22 uA are the VBNC and VBPC diodes. At 12 fJ per uA per pulse the cell costs about 2.2 pJ per pulse at 100 MHz (2.8 pJ in the first pass).
 
 ## Tap current over corners
 
-`benches/blocks/bias_mirror_ratio.sp` takes operating points of the cell fed from an ideal 50 uA, with one PMOS and one NMOS tap switched on, each with LINE held by a source, and eight idle taps on the rails. The figures show the cell's own ratio, without the harness mirror's error. Schematic, scratch copies at the other corners:
+`benches/blocks/bias_mirror_cascode.sp` (see Cascode gates against the line) gives the tap currents of the final cell from an ideal 50 uA, so the figures show the cell's own ratio without the harness mirror's error. Schematic, scratch copies at the other corners:
 
 | corner | PMOS, LINE at VTERM - 0.1 / VTERM / + 0.1 V | NMOS, LINE at VTERM - 0.1 / VTERM / + 0.1 V |
 |---|---|---|
-| typical | 4.19 / 4.12 / 4.02 mA | 3.95 / 4.01 / 4.06 mA |
-| slow_hot | 4.05 / 3.93 / 3.76 mA | 3.63 / 3.73 / 3.81 mA |
+| typical | 4.35 / 4.24 / 4.10 mA | 3.95 / 4.02 / 4.07 mA |
+| slow_hot | 4.00 / 3.89 / 3.72 mA | 3.61 / 3.72 / 3.80 mA |
 | slow_cold | 4.17 / 4.05 / 3.90 mA | 3.68 / 3.76 / 3.82 mA |
-| fast_cold | 4.25 / 4.21 / 4.16 mA | 4.11 / 4.15 / 4.19 mA |
-| fast_hot | 4.31 / 4.26 / 4.19 mA | 4.15 / 4.22 / 4.27 mA |
+| fast_cold | 4.62 / 4.50 / 4.38 mA | 4.13 / 4.18 / 4.23 mA |
+| fast_hot | 4.52 / 4.41 / 4.29 mA | 4.18 / 4.26 / 4.33 mA |
 
-With LINE at VTERM the PMOS side is within -1.8% and +6.5% of 4 mA and the NMOS side within -6.7% and +5.4%. Over the line swing the spread is -9.4% to +7.7%. In the first pass the same figures were -9% and +7% over the swing.
+With LINE at VTERM the PMOS side is within -2.9% and +12.6% of 4 mA and the NMOS side within -7.0% and +6.5%. Over the line swing the spread is -9.7% to +15.5%. The first cut of the cell gave -1.8% to +6.5% (PMOS) and -6.7% to +5.4% (NMOS) at VTERM, and -9.4% to +7.7% over the swing, in `benches/blocks/bias_mirror_ratio.sp`, which has the same load. The ratio bench was not run again.
 
-The same bench gives these branch currents and rails:
+| corner | VBN | VBP | VBNC feed | VBPC sink |
+|---|---|---|---|---|
+| typical | 0.670 V | 0.487 V | 21.7 uA | 21.7 uA |
+| slow_hot | 0.780 V | 0.243 V | 16.1 uA | 15.7 uA |
+| slow_cold | 0.796 V | 0.288 V | 15.8 uA | 14.2 uA |
+| fast_cold | 0.645 V | 0.658 V | 24.4 uA | 24.5 uA |
+| fast_hot | 0.610 V | 0.673 V | 24.2 uA | 24.0 uA |
 
-| corner | VBN feed | VBP sink | VBNC feed | VBPC sink | VDD less VBNC | VBPC |
-|---|---|---|---|---|---|---|
-| typical | 41.1 uA | 40.3 uA | 22.8 uA | 21.2 uA | 0.229 V | 0.196 V |
-| slow_hot | 38.9 uA | 38.9 uA | 16.7 uA | 15.4 uA | 0.138 V | 0.106 V |
-| slow_cold | 39.0 uA | 39.1 uA | 16.5 uA | 15.2 uA | 0.111 V | 0.078 V |
-| fast_cold | 42.2 uA | 40.8 uA | 25.7 uA | 24.2 uA | 0.373 V | 0.363 V |
-| fast_hot | 42.4 uA | 41.2 uA | 25.5 uA | 23.9 uA | 0.404 V | 0.402 V |
+The PMOS side at the fast corners is the new error. With 0.10 V for switch and source the source device is deep in triode, so its current follows the voltage across it almost in proportion, and a few millivolts between tap and replica become several percent. The tap's single 0.13 um cascode has drain-induced barrier lowering that the replica's string of five fingers (0.65 um in all) does not reproduce, and in a scratch variant with the same shunt the tap's PC sat 9 mV further from VDD than the replica's at fast_hot (0.109 against 0.100 V), which is the 10% excess. The first cut had the same offset against 0.225 V, which cost 6.5%.
 
-Two errors remain, and both make the slow corners low. The feeds run 6 to 9% lower at the slow corners than at the fast ones, because there the outputs sit close to their rail (VBN at 0.77 V of 1.08 V, VBP at 0.28 V) while the diodes see a whole VGS. The NMOS replica ratio moves from about 96 at the slow corners to 99.4 at the fast ones. In triode the tap source's current follows its drain voltage, and the replica's source drain sits 2 mV higher than the tap's at slow_hot (62 against 60 mV), which alone is about 3%.
+The older errors remain and make the slow corners low. The feeds run 6 to 9% lower at the slow corners than at the fast ones, because there the outputs sit close to their rail (VBN at 0.78 V of 1.08 V, VBP at 0.24 V) while the diodes see a whole VGS. The NMOS replica ratio moves from about 96 at the slow corners to 99.4 at the fast ones. In triode the tap source's current follows its drain voltage, and the replica's source drain sat 2 mV higher than the tap's at slow_hot in the first cut (62 against 60 mV), which alone is about 3%.
 
 ## Whole transmitter
 
-Runs of `signoff sim signoff/artpulse.toml BENCH --corner CORNER` from the worktree, schematic of every block but the delay line, at each corner's committed VTUNE:
+Runs of `signoff sim signoff/artpulse.toml BENCH --corner CORNER` from the worktree, schematic of every block but the delay line, at each corner's committed VTUNE. The impulse runs of this cut (the cascode shunts) use the drawn delay line, the current impulse generator and `--out` in the scratch area. The CI run of f7efdbd, on the first cut of this cell, gave tap 10 over tap 1 of 1.27 at typical and 1.26 at fast_hot, and a single-tap peak of 78.2 mV at slow_hot (README).
+
+| bench, corner | cell | tap 10 over tap 1 | smallest single-tap peak | FWHM | polarity skew | pin headroom |
+|---|---|---|---|---|---|---|
+| impulse, typical | final | 1.079 (negative), 1.052 (positive) | 98.4 mV | 112.9 ps | 2.7 ps | 0.709 V |
+| impulse, fast_hot | final | 1.182 (negative), 1.172 (positive) | 102.6 mV | 121.8 ps | 0.4 ps | 0.895 V |
+| impulse, slow_hot | final | 1.031 | 80.2 mV (positive, tap 1) | 116.4 ps | 7.9 ps | 0.549 V |
+| impulse, typical | PMOS shunt only | 1.084 | 97.9 mV | 112.7 ps | 2.6 ps | 0.709 V |
+| impulse, fast_hot | PMOS shunt only | 1.209 (negative), 1.174 (positive) | 100.8 mV | 119.8 ps | 0.2 ps | 0.895 V |
+| impulse, slow_hot | PMOS shunt only | 1.031 | 80.2 mV | 116.3 ps | 8.6 ps | 0.549 V |
+| impulse, typical | both shunts on PREF and NREF, 4 and 1.5 um | 1.062 | 105.0 mV | 115.9 ps | 2.1 ps | 0.709 V |
+| impulse, fast_hot | both shunts on PREF and NREF, 4 and 1.5 um | 1.191 (positive) | 106.7 mV | 128.8 ps | 3.7 ps | 0.895 V |
+
+With the PMOS shunt alone the negative pulse at fast_hot still missed (1.209), because the NMOS cascode conducted at VTERM - 0.1 V (131 fF). The capped NMOS shunt of the final cell brings that idle tap to 109 fF and the ratio to 1.182. The strong shunts of the last two rows also raised the negative single-tap peak at typical (105.0 against 98.4 mV), but they failed the wake-up (see Rows not closed).
+
+Runs of the first cut, with the impulse generator and delay line of that time:
 
 | bench, corner | cell | figures |
 |---|---|---|
-| impulse, slow_hot | final | single-tap peak 80.7 mV (positive, tap 1) and 84.5 mV (negative), FWHM 94.2 ps, pin headroom 0.549 V, tap 10 over tap 1 1.22 |
+| impulse, slow_hot | first cut | single-tap peak 80.7 mV (positive, tap 1) and 84.5 mV (negative), FWHM 94.2 ps, pin headroom 0.549 V, tap 10 over tap 1 1.22 |
 | impulse, slow_hot | before the VBP sink went to 40 uA | single-tap peak 79.1 mV (positive) and 84.5 mV (negative) |
-| impulse, slow_cold, shunt removed | final | operating point by gmin stepping, smallest single-tap peak 92.9 mV, FWHM 91.2 ps, pin headroom 0.520 V, tap 10 over tap 1 1.14 |
+| impulse, slow_cold, shunt removed | first cut | operating point by gmin stepping, smallest single-tap peak 92.9 mV, FWHM 91.2 ps, pin headroom 0.520 V, tap 10 over tap 1 1.14 |
 | impulse, slow_cold, shunt removed | held copies only | operating point by gmin stepping, single-tap peak 91.6 mV, pin headroom 0.520 V |
-| powerdown, fast_hot | final | 5.74 uA in all (5.05 uA from VDD, 0.69 uA from VTERM), against 5.87 uA in the first whole run |
-| wakeup, slow_cold | final | 116.81 ns, against 141.98 ns with release 0.1's replicas |
-| energy, typical | final | 25.93 pJ per pulse with all taps positive (24.71 pJ from VDD, 1.22 pJ from IREF), 20.53 pJ with all taps negative |
+| powerdown, fast_hot | first cut | 5.74 uA in all (5.05 uA from VDD, 0.69 uA from VTERM), against 5.87 uA in the first whole run |
+| wakeup, slow_cold | first cut | 116.81 ns, against 141.98 ns with release 0.1's replicas |
+| energy, typical | first cut | 25.93 pJ per pulse with all taps positive (24.71 pJ from VDD, 1.22 pJ from IREF), 20.53 pJ with all taps negative |
 
-The smallest single-tap peak at slow_hot is set by the positive pulse, which is why the VBP sink carries the full 40 uA. The power-down current of the macro is set by the other blocks, and this cell's share fell from 273 to 147 nA. Of the 25.93 pJ per pulse, this cell's static current is about 2.2 pJ and the reference 1.2 pJ.
+The smallest single-tap peak at slow_hot is set by the positive pulse, which is why the VBP sink carries the full 40 uA. The power-down current of the macro is set by the other blocks, and this cell's share fell from 273 to 147 nA in the first cut. Of the 25.93 pJ per pulse, this cell's static current is about 2.2 pJ and the reference 1.2 pJ.
 
-`signoff sim signoff/artpulse.toml wakeup --corner slow_cold`, run once with the IREF fix and release 0.1's replicas, gave 141.98 ns. A copy of that deck with internal nodes saved shows why. One pulse comes out 16 ns after PD falls and the next only 153 ns after it, because tap 1 of the delay line stays high in between. The delay line's own starving gate VBPD starts at VDD and takes about 150 ns to fall to its final 0.55 V. In the same run VBN was within 1% of its final value 30 ns after PD fell. The row at slow_cold is therefore set by the delay line's bias and not by this cell. The run with the final cell gives 116.81 ns. It saved no internal nodes, so the share of the delay line was not measured again.
+`signoff sim signoff/artpulse.toml wakeup --corner slow_cold`, run once with the IREF fix and release 0.1's replicas, gave 141.98 ns. A copy of that deck with internal nodes saved shows why. One pulse comes out 16 ns after PD falls and the next only 153 ns after it, because tap 1 of the delay line stays high in between. The delay line's own starving gate VBPD starts at VDD and takes about 150 ns to fall to its final 0.55 V. In the same run VBN was within 1% of its final value 30 ns after PD fell. The row at slow_cold is therefore set by the delay line's bias and not by this cell. The run with the first cut gives 116.81 ns. It saved no internal nodes, so the share of the delay line was not measured again.
 
 ## Rows not closed
 
@@ -157,9 +217,21 @@ VBP decoupling. 30 units instead of 40 on VBP brought the PMOS probe at slow_hot
 
 VBP sink. The sink at 40 uA instead of 39 uA (for the single-tap peak) left the PMOS probe at 49.6 ns (slow_hot) and 49.8 ns (slow_cold) on the bench, and 55.3 and 53.7 ns against the 599 ns values.
 
+### Cascodes off at rest
+
+The aim of case D9 is both cascodes off at rest with LINE anywhere in VTERM +- 0.1 V at every corner. The cell meets it at fast_cold, and at fast_hot to within 9 fF, but not at typical on the NMOS side (153 fF at VTERM - 0.1 V) or at the slow corners on either side. At the slow corners it cannot be met with the present switched_source (see Cascode gates against the line). These attempts on the NMOS side were made with the PMOS shunt in place, each on the cascode bench and the wake-up bench (final values at 299 ns):
+
+PREF-gated shunt. MCS (4/0.13 um, no series resistor) with its gate on PREF, and a twenty-times copy on PREFB. The idle tap at typical came to 105 / 102 / 113 fF and at fast_hot to 99 / 100 / 101 fF. The NMOS probe at typical then took 59.9 ns to come within 5%, against 36.7 ns, because the copy's 80 um of NMOS gate slowed PREF on its way down from VDD and the boosted VBNC landed 20 mV below its settled value.
+
+VBP-gated shunt. The same 4 um device on VBP, with the copy cut to 14 units so that the boosted VBNC landed within 3 mV at typical. The NMOS probe at typical came within 5% after 42.7 ns, but at fast_hot only 0.08 V was left for switch and source, VBN sat at 0.94 V, and the VBN replica had so little gain there that VBN crept for 120 ns and the NMOS probe took 94 ns. The power-down current at fast_hot rose to 170 nA (see Design failures).
+
+Capped shunt. An 8 um device with a 5.5 um rppd in series (6 um with 5 um of rppd in a second try, gated from PREF), both behind power-down switches. The idle tap at typical was 106 to 108 fF at VTERM - 0.1 V, and 0.10 to 0.11 V was left for switch and source at the fast corners. The NMOS probe took 50.1 and 54.6 ns at typical and 75.3 and 71.8 ns at fast_hot. With the gate on VBP the copy's gate also lagged VBP during the boost (0.57 V against 0.32 V at slow_cold), which cost 56 ns there.
+
+The committed cell uses a weaker capped shunt (0.5 um with 22 um of rppd), which acts at the fast corners only and leaves 0.16 V for switch and source there.
+
 ### Tap current target
 
-The design target is each polarity within 3% of 4 mA at VTERM and within 5% over the line swing at every corner. This is not met (see Tap current over corners). These attempts were made on the ratio bench:
+The design target is each polarity within 3% of 4 mA at VTERM and within 5% over the line swing at every corner. This is not met (see Tap current over corners), and the PMOS side at the fast corners is further off than in the first cut. These attempts were made on the ratio bench, the last one on the cascode bench:
 
 Longer wide devices. MR1C, MR3C, MR4C, MB1C and MP1C went from 0.5 to 1 um at twice the width. The NMOS tap at VTERM moved from 3.73 to 3.79 mA at slow_hot and from 4.21 to 4.16 mA at fast_hot, and the PMOS tap from 3.85 to 3.87 and from 4.15 to 4.11 mA. On the wake-up bench the probe currents at slow_cold then took 78 ns (PMOS and NMOS) to come within 5%, against 56 and 48 ns, because the boost copies no longer matched the 1x feeds. It was left out.
 
@@ -169,7 +241,13 @@ Longer lower devices. MR1, MR3, MR4, MB1 and MP1 at 1 um made the VBP sink drop 
 
 Trims. The VBN feed went up by 2% (MB1 and MB5 from 8.2 to 8.36 um), which centres the NMOS side between 3.73 and 4.22 mA at VTERM, and the VBP sink went up by 2.5% to 40 uA. Both are in the cell.
 
+PMOS shunt with a series resistor. With the cascode shunts in place the PMOS tap at the fast corners rose to 4.41 and 4.50 mA at VTERM (see Tap current over corners). MQS at 4 um with 6 um of rppd in series and RQ1 at 19 um left 0.126 V for switch and source at fast_hot instead of 0.100 V, which brought the PMOS tap only to 4.39 and 4.43 mA, cost 1% at slow_hot (3.85 mA), and raised tap 10 over tap 1 of the positive pulse at fast_hot in the line testbench from 1.16 to 1.21 (both runs with an earlier NMOS shunt). It was left out.
+
 ## Design failures
+
+The first shunts across RC2 and RQ2 had their gates on VBP and NREFB, which put the full supply across 56 and 30 um of gate in power-down. The cell's power-down current at fast_hot rose from 144 to 168 nA (operating point with PD high, bench reference). The shunt gates now sit on SN, SNB, SP and NREFS, which follow their sources only while awake or during the boost and otherwise sit at the shunt's own source voltage. The final cell draws 148.6 nA on the wake-up bench.
+
+The pass gate from SP to NREFS first had its PMOS well on NREF, as MT1 does. NREFS sits at VDD outside the boost, which forward-biased the well, and the cell drew 105 uA in power-down. The pass gate is now a single NMOS.
 
 The boost copies left about twenty nodes held only by off devices once the boost had ended, and the operating point with PD low did not converge at slow_cold without a shunt (see Operating point). MT6P, MT8N, MB11 and MP11 hold them while awake.
 
@@ -197,12 +275,12 @@ With the switch and source share at 0.13 V (drop resistors of 3.5 um), VBP fell 
 
 ## Not run and open
 
-The tap current is within -9.4% and +7.7% of 4 mA over corners and line swing, and the NMOS side is the low one at the slow corners (see Rows not closed).
+Tap 10 over tap 1 is 1.079 at typical, 1.182 at fast_hot and 1.031 at slow_hot on the whole transmitter with the final cell. The fast_hot figure leaves little margin, and it is close to what ideal biases at the design point give in the line testbench (1.14 and 1.16).
 
-VBNC sits 0.11 to 0.14 V below VDD and VBPC 0.08 to 0.11 V above VSS at the slow corners, where their feeds are in triode. Halving the branches moved VBNC by 25 to 30 mV away from VDD at the slow corners and left VBPC where it was. The PMOS cascode therefore still conducts from the line side at rest at slow_hot.
+The cascodes are not off at rest over the whole line swing at the slow corners, nor is the NMOS one at typical (see Cascodes off at rest). The slow corners need wider cascodes in the switched_source.
 
-The awake current at typical is 176 uA from 50 uA, but 182 uA from the 51.6 uA of the harness mirror, which is over the 180 uA budget. A 2.6 um VBNC feed (with its copy at 5.2 um) brought it to 179.5 uA, but moved the NMOS tap at slow_hot from 3.73 to 3.68 mA, so it was left out.
+The tap current is within -9.7% and +15.5% of 4 mA over corners and line swing. The PMOS side at the fast corners is the high one (4.41 to 4.50 mA at VTERM) and the NMOS side at the slow corners the low one (3.72 to 3.76 mA), see Tap current target.
 
-The power-down current of the cell at fast_hot is 147 nA, just inside its 150 nA share. What remains is the leakage of the 0.5 um copy sinks into the footer (about 57 nA), of the copy feeds through the off output gates into the clamps of VBN and VBNC (about 35 nA), and of the PMOS clamps of VBP and VBPC (about 30 nA).
+The awake current at typical is 180 uA from the harness mirror's 51.6 uA, inside 182 uA. The power-down current of the cell at fast_hot is 148.6 nA, against 147 nA in the first cut and a share of 150 nA. What remains is the leakage of the 0.5 um copy sinks into the footer (about 57 nA), of the copy feeds through the off output gates into the clamps of VBN and VBNC (about 35 nA), of the PMOS clamps of VBP and VBPC (about 30 nA), and about 3 nA of the shunts' gate switches, which hold the full supply in power-down.
 
-With the final cell the impulse bench was run at slow_hot and (without the shunt) at slow_cold, the powerdown bench at fast_hot, the wakeup bench at slow_cold and the energy bench at typical, and no other corner. The wake-up row at slow_cold (116.81 ns) stays over 100 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there.
+With the final cell the impulse bench was run at typical, fast_hot, slow_hot and fast_cold, the cell's own benches (wake-up, operating point, cascode) at all five corners and the line testbench at typical and fast_hot. The impulse bench at slow_cold and the powerdown, wakeup and energy benches of the whole transmitter were not run. The first cut's wake-up row at slow_cold (116.81 ns) stays over 100 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there. The cell does not move the delay line, so the stage delay and benches/tuning.inc are unaffected.

@@ -73,7 +73,7 @@ The first gate-driver chain in the pulse bench (three inverters from 5/2.5 um) c
 
 ## Open points
 
-At slow_hot the PMOS side has almost no gate margin. VBPC sits 77 mV above VSS and the cascode's saturation voltage (0.34 V) is above the 0.29 V across it, so the PMOS current falls by about 5% as LINE rises by 0.1 V. The idle tap at slow_hot (164 fF, 184 fF with wiring) misses the 170 fF budget for the same reason. The pulse test has been run at typical only.
+At the slow corners the cascodes have almost no gate margin. They need about 0.34 V of overdrive at 4 mA, and the line sits only 0.44 to 0.64 V from either rail, so no pair of cascode gates keeps both of them off over VTERM +- 0.1 V there and still leaves switch and source their 0.13 to 0.15 V (the bias_mirror notes, Cascode gates against the line). With the bias mirror of this branch the idle tap at slow_hot is 114 fF with LINE at VTERM (134 fF with wiring, inside the 170 fF budget), but 171 fF at VTERM - 0.1 V and 244 fF at VTERM + 0.1 V, where one cascode conducts from the line. The PMOS current also falls by about 4% as LINE rises by 0.1 V there. Wider cascodes with a lower overdrive would close this at the cost of drain capacitance on the line. The pulse test has been run at typical only.
 
 ## Closing spike
 
@@ -83,7 +83,19 @@ The fix is in the impulse generator, whose closing devices are now small, so the
 
 ## Idle tap against the cascode biases
 
-The bias mirror of this branch sets VBPC to 0.184 V and VBNC to 1.034 V at typical, against 0.273 V and 0.931 V at the design point above. With LINE at VTERM both cascodes then conduct from the line at rest and show PC and NC to it. An AC run of one idle source at 1 GHz (typical, from the working area) gives 137 fF with the mirror's biases and 103 fF with the design-point ones. Eight idle taps of 157 fF instead of 123 fF (with wiring) slow and lower tap 1's pulse on its way to OUT. The line testbench with the bias mirror gives tap 10 over tap 1 of 1.30 and 1.23 at typical, against 1.11 and 1.05 with ideal biases at the design point, and it matches the whole transmitter's 1.30 (80.8 mV and 104.7 mV). Tap 10 over tap 1 therefore needs cascode gates that leave both cascodes off at rest at every corner, which is the bias mirror's case D9.
+An idle tap shows its inner nodes (PC, NC) to the line whenever a cascode conducts from the line side at rest, which happens when LINE comes within a threshold of the cascode gate. The first cut of the bias mirror set VBPC to 0.196 V and VBNC to 0.971 V at typical, against 0.273 V and 0.931 V at the design point above, and the idle tap grew accordingly. Tap 10 over tap 1 was 1.27 at typical and 1.26 at fast_hot on the whole transmitter, against at most 1.2.
+
+The mirror now gives VBPC 0.310 V at typical and 0.51 to 0.55 V at the fast corners, above the design point, and VBNC 0.868 to 0.905 V at the fast corners, while the slow corners are unchanged. The idle tap of `benches/blocks/bias_mirror_cascode.sp` (AC at 1 GHz, device capacitance only, LINE at VTERM - 0.1 / VTERM / + 0.1 V):
+
+| corner | first cut of the mirror | this cut |
+|---|---|---|
+| typical | 164 / 111 / 249 fF | 153 / 103 / 110 fF |
+| slow_hot | 173 / 121 / 256 fF | 171 / 114 / 244 fF |
+| slow_cold | 138 / 104 / 171 fF | 133 / 104 / 174 fF |
+| fast_cold | 106 / 103 / 112 fF | 101 / 101 / 102 fF |
+| fast_hot | 143 / 105 / 193 fF | 109 / 100 / 101 fF |
+
+With the mirror in the line testbench (`benches/blocks/bias_mirror_line.sp`, the extracted delay line at the corner's VTUNE, from the working area) tap 10 over tap 1 is 1.05 (positive) and 1.08 (negative) at typical and 1.16 and 1.17 at fast_hot. The same deck with ideal biases at the fast_hot design point gives 1.14 and 1.16. The whole transmitter gives 1.079 at typical, 1.182 at fast_hot and 1.031 at slow_hot. The NMOS cascode at typical still conducts at VTERM - 0.1 V, and both cascodes do at the slow corners (see Open points).
 
 ## Operating points at the fast corners
 
