@@ -9,13 +9,13 @@ IREF flows into the reference diode MR1 under its self-cascode MR1C. The gates o
 | rail | branch | what sets the voltage |
 |---|---|---|
 | VBN | MB1 feed (42 uA) into MB2 to MB4 | NMOS tap stack at 1/100: cascode and switch as strings of five 2.8 um fingers, source as two 3 um fingers in series, source gate tied to the top |
-| VBNC | MC1 feed (about 20 uA) into MC2, MC7, RC1 | cascode diode as a string of ten 2.8 um fingers on about 0.12 V, so the tap's switch and source get about 0.14 V at slow_hot |
+| VBNC | MC1 feed (about 20 uA) into MC2, MC7, RC1, with MCS and RCS across RC1 | cascode diode as a string of ten 2.8 um fingers on 0.14 to 0.17 V, so the tap's switch and source get 0.13 V at slow_hot and 0.16 V at the fast corners |
 | VBP | MP1 sink (40 uA) from MP2 to MP4 | PMOS tap stack at 1/100: cascode and switch as two strings of five fingers (3 and 3.25 um), source as one 5 um finger, source gate tied to the bottom |
-| VBPC | MQ1 sink (about 20 uA) from MQ2, MQ7, RQ1, with MQS across RQ1 | cascode diode as one string of five 3 um fingers hanging from 0.11 to 0.18 V below VDD, the least at typical and the fast corners |
+| VBPC | MQ1 sink (about 20 uA) from MQ2, MQ7, RQ1, with MQS across RQ1 | cascode diode as one string of five 3 um fingers hanging from 0.07 V (fast corners) to 0.18 V (slow_cold) below VDD |
 
 A string of five fingers in series behaves like a fifth of one finger to within a few millivolts of gate voltage, which is why the replicas are strings and not narrower fingers. The feed of VBN is trimmed 4.5% above 40 uA, which centres the NMOS side over the corners. The sink of VBP is not trimmed, which puts the PMOS side close to 4 mA at the slow corners, where the single-tap peak is smallest. MC7 and MQ7 copy the boost copies' MC6 and MQ6, so the boosted and settled rails agree.
 
-The headroom split follows the budget at the slow corners. At slow_hot, with LINE at VTERM, the switch and source get 0.13 V on the NMOS side and 0.14 V on the PMOS side, and the cascode gets about 0.40 V. VBNC sits 0.14 V below VDD and VBPC 0.12 V above VSS there, set by the tap cascode's VGS at 4 mA. At typical and the fast corners the PMOS side is given less (see the next section).
+The headroom split follows the budget at the slow corners. At slow_hot, with LINE at VTERM, the switch and source get 0.13 V on the NMOS side and 0.14 V on the PMOS side, and the cascode gets about 0.40 V. VBNC sits 0.14 V below VDD and VBPC 0.12 V above VSS there, set by the tap cascode's VGS at 4 mA. The PMOS side at typical and both sides at the fast corners are given less (see the next section).
 
 Decoupling is MOS capacitance (10 x 1 um devices, 40 copies on VBN, VBNC and VBPC and 30 on VBP, NMOS on the N rails and PMOS on the P rails). The tap source gates add to it (the ten PMOS source devices alone are about 10 pF on VBP).
 
@@ -33,7 +33,7 @@ A cascode that is off at rest is also one that stays in saturation when it carri
 | fast_cold | at least 0.39 V | up to 0.50 V (VBP 0.73 V) | at most 0.92 V | down to 0.80 V (VBN 0.78 V) |
 | fast_hot | at least 0.51 V | up to 0.56 V (VBP 0.74 V) | at most 0.81 V | down to 0.76 V (VBN 0.84 V) |
 
-"Off" here means the idle tap within about 3 fF of its value with that cascode's gate at its rail. At the slow corners there is no window at all, because the 120/0.13 um PMOS and 56/0.13 um NMOS cascodes need an overdrive of about 0.34 V at 4 mA and the line sits only 0.44 to 0.64 V from either rail. At slow_hot the PMOS cascode would need its source above VDD. Both cascodes can only be off over the whole swing at typical and the fast corners, and there the windows are narrow. The VBN feed cannot follow a VBN above about 0.8 V either, so the NMOS window at typical is practically closed.
+"Off" here means the idle tap within about 3 fF of its value with that cascode's gate at its rail. At the slow corners there is no window at all, because the 120/0.13 um PMOS and 56/0.13 um NMOS cascodes need an overdrive of about 0.34 V at 4 mA and the line sits only 0.44 to 0.64 V from either rail. At slow_hot the PMOS cascode would need its source above VDD. Both cascodes can only be off over the whole swing at typical and the fast corners, and there the windows are narrow. A VBN near 0.8 V also leaves the VBN feed little headroom, so the NMOS window at typical is practically closed.
 
 The cell therefore narrows the drops under the cascode diodes where a window exists and leaves the slow corners as they were. Each drop resistor gets a MOS shunt whose gate drive is small at the slow corners:
 
@@ -181,13 +181,14 @@ Runs of `signoff sim signoff/artpulse.toml BENCH --corner CORNER` from the workt
 | impulse, typical | final | 1.079 (negative), 1.052 (positive) | 98.4 mV | 112.9 ps | 2.7 ps | 0.709 V |
 | impulse, fast_hot | final | 1.182 (negative), 1.172 (positive) | 102.6 mV | 121.8 ps | 0.4 ps | 0.895 V |
 | impulse, slow_hot | final | 1.031 | 80.2 mV (positive, tap 1) | 116.4 ps | 7.9 ps | 0.549 V |
+| impulse, fast_cold | final | 1.194 (positive), 1.158 (negative) | 108.2 mV | 107.6 ps | 1.2 ps | 0.864 V |
 | impulse, typical | PMOS shunt only | 1.084 | 97.9 mV | 112.7 ps | 2.6 ps | 0.709 V |
 | impulse, fast_hot | PMOS shunt only | 1.209 (negative), 1.174 (positive) | 100.8 mV | 119.8 ps | 0.2 ps | 0.895 V |
 | impulse, slow_hot | PMOS shunt only | 1.031 | 80.2 mV | 116.3 ps | 8.6 ps | 0.549 V |
 | impulse, typical | both shunts on PREF and NREF, 4 and 1.5 um | 1.062 | 105.0 mV | 115.9 ps | 2.1 ps | 0.709 V |
 | impulse, fast_hot | both shunts on PREF and NREF, 4 and 1.5 um | 1.191 (positive) | 106.7 mV | 128.8 ps | 3.7 ps | 0.895 V |
 
-With the PMOS shunt alone the negative pulse at fast_hot still missed (1.209), because the NMOS cascode conducted at VTERM - 0.1 V (131 fF). The capped NMOS shunt of the final cell brings that idle tap to 109 fF and the ratio to 1.182. The strong shunts of the last two rows also raised the negative single-tap peak at typical (105.0 against 98.4 mV), but they failed the wake-up (see Rows not closed).
+At fast_cold the CI run of f7efdbd gave 1.18, so the positive pulse there moved closer to the limit (1.194), most likely with the PMOS tap current, which is 4.50 mA at VTERM. With the PMOS shunt alone the negative pulse at fast_hot still missed (1.209), because the NMOS cascode conducted at VTERM - 0.1 V (131 fF). The capped NMOS shunt of the final cell brings that idle tap to 109 fF and the ratio to 1.182. The strong shunts of the last two rows also raised the negative single-tap peak at typical (105.0 against 98.4 mV), but they failed the wake-up (see Rows not closed).
 
 Runs of the first cut, with the impulse generator and delay line of that time:
 
@@ -209,7 +210,7 @@ The smallest single-tap peak at slow_hot is set by the positive pulse, which is 
 
 ### wakeup_time
 
-The cell's share of the row is 50 ns from PD release to the probe currents within 5%. The bench's own figures (final values at 299 ns) are within it at every corner, but against final values at 599 ns the PMOS probe takes 53.7 ns at slow_cold and 55.3 ns at slow_hot. VBP approaches its final value slowly at the slow corners, because the replica's source device works in triode and gives the diode little transconductance against the 13 pF on VBP. These attempts were made on the wake-up bench (final values at 299 ns unless stated):
+The cell's share of the row is 50 ns from PD release to the probe currents within 5%. The bench's own figures (final values at 299 ns) are within it at every corner, but against final values at 599 ns the PMOS probe takes 53.7 ns at slow_cold and 55.3 ns at slow_hot. VBP approaches its final value slowly at the slow corners, because the replica's source device works in triode and gives the diode little transconductance against the 13 pF on VBP. These figures and the attempts below are from the first cut. The final cell was run against the 299 ns values only (44.2 ns at slow_hot and 48.2 ns at slow_cold for the PMOS probe, see Results). These attempts were made on the wake-up bench (final values at 299 ns unless stated):
 
 NREFB gate. MT1 went from 10 to 30 um with the PMOS well on NREF. The PMOS probe at slow_cold came within 5% after 49.8 ns instead of 56 ns, and within 2% after 56 ns instead of 107 ns.
 
@@ -275,7 +276,7 @@ With the switch and source share at 0.13 V (drop resistors of 3.5 um), VBP fell 
 
 ## Not run and open
 
-Tap 10 over tap 1 is 1.079 at typical, 1.182 at fast_hot and 1.031 at slow_hot on the whole transmitter with the final cell. The fast_hot figure leaves little margin, and it is close to what ideal biases at the design point give in the line testbench (1.14 and 1.16).
+Tap 10 over tap 1 is 1.079 at typical, 1.182 at fast_hot, 1.194 at fast_cold and 1.031 at slow_hot on the whole transmitter with the final cell. The fast corners leave little margin. At fast_hot the figure is close to what ideal biases at the design point give in the line testbench (1.14 and 1.16), while at fast_cold it rose from 1.18 in the first cut.
 
 The cascodes are not off at rest over the whole line swing at the slow corners, nor is the NMOS one at typical (see Cascodes off at rest). The slow corners need wider cascodes in the switched_source.
 
