@@ -138,11 +138,11 @@ The drivers of BOOST and BOOSTB (MI4, MI6) and the NOR are small (3 um PMOS and 
 
 First cut, same bench: PMOS tap 4.15 / 3.69 / 3.82 / 4.46 / 4.45 mA and NMOS tap 4.07 / 3.63 / 3.66 / 4.37 / 4.38 mA, probes within 5% after 25.4 / 36.7, 49.6 / 49.1, 49.8 / 47.1, 23.1 / 33.4 and 24.3 / 35.7 ns, awake 182 / 161 / 160 / 195 / 196 uA, power-down 3.6 / 6.0 / 0.2 / 5.6 / 147 nA, burst -0.3% / - / - / -0.35% / -0.6% (in corner order).
 
-Rail wake-up is the last time a rail leaves a band of 5% of its final value, the band being taken from its own supply rail (VSS for VBN and VBNC, VDD for VBP and VBPC). The probe figures are the better measure, because a 5% band on VBP is about 35 mV, which moves the tap current by far more than 5%. Final values are read at 299 ns. The burst figure is meaningless at the slow corners, where the bench's 50 ps drive pulse does not get through the two inverters. The largest rail step in the burst is 16 mV on VBPC at fast_cold, with the other rails moving about 1 mV.
+Rail wake-up is the last time a rail leaves a band of 5% of its final value, the band being taken from its own supply rail (VSS for VBN and VBNC, VDD for VBP and VBPC). The probe figures are the better measure, because a 5% band on VBP is about 35 mV, which moves the tap current by far more than 5%. Final values are read at 299 ns. The burst figure is meaningless at the slow corners, where the bench's 50 ps drive pulse does not get through the two inverters. In the first cut the largest rail step in the burst was 16 mV on VBPC at fast_cold, with the other rails moving about 1 mV.
 
-The final values at 299 ns are not quite settled on the PMOS side at the slow corners, where VBP still creeps (12 mV above its operating point at slow_cold). Copies of the deck with the taps fired at 600 ns and the final values read at 599 ns give 53.7 ns (slow_cold) and 55.3 ns (slow_hot) for the PMOS probe and 47.0 and 49.3 ns for the NMOS probe, and VBP at 599 ns is still 3.5 mV above its operating point at slow_cold.
+In the first cut the final values at 299 ns were not quite settled on the PMOS side at the slow corners, where VBP still crept (12 mV above its operating point at slow_cold). Copies of the deck with the taps fired at 600 ns and the final values read at 599 ns give 53.7 ns (slow_cold) and 55.3 ns (slow_hot) for the PMOS probe and 47.0 and 49.3 ns for the NMOS probe, and VBP at 599 ns is still 3.5 mV above its operating point at slow_cold.
 
-The PMOS probe is slower than in the first cut at typical and the fast corners (33 against 25 ns). With 0.10 to 0.12 V for switch and source the tap current follows VBPC more steeply, which is the likely reason, and the burst droop at tap 10 grew from under 1% to about 2%. The NMOS probe at fast_hot takes 66 ns to come within 2%, against 48 ns in the first cut. The waveforms of the final cell were not inspected.
+The PMOS probe is slower than in the first cut at typical and the fast corners (33 against 25 ns). With 0.10 to 0.12 V for switch and source the tap current follows VBPC more steeply, which is the likely reason, and the burst droop at tap 10 grew from under 1% to about 2%. The NMOS probe at fast_hot takes 66 ns to come within 2%, against 48 ns in the first cut. The waveforms of the final cell were not inspected. The typical, slow_cold and fast_hot columns come from a scratch netlist that differs from the committed schematic only in the source and drain order of the pass devices MSN1P and MTS1P.
 
 The awake current is 180 uA at typical with the 51.6 uA that the harness mirror delivers, and 175 uA from an ideal 50 uA (cascode bench). Of that, 50 uA is the PREF branch, 41 and 40 uA are the VBN and VBP replicas and 22 and 22 uA are the VBNC and VBPC diodes. At 12 fJ per uA per pulse the cell costs about 2.2 pJ per pulse at 100 MHz (2.8 pJ in the first pass).
 
@@ -189,6 +189,8 @@ Runs of `signoff sim signoff/artpulse.toml BENCH --corner CORNER` from the workt
 | impulse, fast_hot | both shunts on PREF and NREF, 4 and 1.5 um | 1.191 (positive) | 106.7 mV | 128.8 ps | 3.7 ps | 0.895 V |
 
 At fast_cold the CI run of f7efdbd gave 1.18, so the positive pulse there moved closer to the limit (1.194), most likely with the PMOS tap current, which is 4.50 mA at VTERM. With the PMOS shunt alone the negative pulse at fast_hot still missed (1.209), because the NMOS cascode conducted at VTERM - 0.1 V (131 fF). The capped NMOS shunt of the final cell brings that idle tap to 109 fF and the ratio to 1.182. The strong shunts of the last two rows also raised the negative single-tap peak at typical (105.0 against 98.4 mV), but they failed the wake-up (see Rows not closed).
+
+`benches/blocks/bias_mirror_line.sp` is the impulse_gen line testbench with this cell in place of the ideal biases (reference from the harness's PMOS mirror, 60 fF on each rail). Scratch copies with the extracted delay line of the impulse runs and the corner's VTUNE give tap 10 over tap 1 of 1.047 (positive) and 1.080 (negative) at typical and 1.160 and 1.172 at fast_hot, within 0.01 of the whole transmitter, with a smallest peak of 98.4 and 103.0 mV.
 
 Runs of the first cut, with the impulse generator and delay line of that time:
 
@@ -276,7 +278,7 @@ With the switch and source share at 0.13 V (drop resistors of 3.5 um), VBP fell 
 
 ## Not run and open
 
-Tap 10 over tap 1 is 1.079 at typical, 1.182 at fast_hot, 1.194 at fast_cold and 1.031 at slow_hot on the whole transmitter with the final cell. The fast corners leave little margin. At fast_hot the figure is close to what ideal biases at the design point give in the line testbench (1.14 and 1.16), while at fast_cold it rose from 1.18 in the first cut.
+Tap 10 over tap 1 is 1.079 at typical, 1.182 at fast_hot, 1.194 at fast_cold and 1.031 at slow_hot on the whole transmitter with the final cell. The fast corners leave little margin. At fast_hot the figure is close to what ideal biases at the design point give in `benches/blocks/impulse_line.sp` (1.14 and 1.16), while at fast_cold it rose from 1.18 in the first cut.
 
 The cascodes are not off at rest over the whole line swing at the slow corners, nor is the NMOS one at typical (see Cascodes off at rest). The slow corners need wider cascodes in the switched_source.
 
