@@ -182,6 +182,7 @@ Runs of `signoff sim signoff/artpulse.toml BENCH --corner CORNER` from the workt
 | impulse, fast_hot | final | 1.182 (negative), 1.172 (positive) | 102.6 mV | 121.8 ps | 0.4 ps | 0.895 V |
 | impulse, slow_hot | final | 1.031 | 80.2 mV (positive, tap 1) | 116.4 ps | 7.9 ps | 0.549 V |
 | impulse, fast_cold | final | 1.194 (positive), 1.158 (negative) | 108.2 mV | 107.6 ps | 1.2 ps | 0.864 V |
+| impulse, slow_cold | final | 0.961 | 80.5 mV (negative, tap 10) | 90.5 ps | 9.9 ps | 0.520 V |
 | impulse, typical | PMOS shunt only | 1.084 | 97.9 mV | 112.7 ps | 2.6 ps | 0.709 V |
 | impulse, fast_hot | PMOS shunt only | 1.209 (negative), 1.174 (positive) | 100.8 mV | 119.8 ps | 0.2 ps | 0.895 V |
 | impulse, slow_hot | PMOS shunt only | 1.031 | 80.2 mV | 116.3 ps | 8.6 ps | 0.549 V |
@@ -250,7 +251,7 @@ PMOS shunt with a series resistor. With the cascode shunts in place the PMOS tap
 
 The first shunts across RC2 and RQ2 had their gates on VBP and NREFB, which put the full supply across 56 and 30 um of gate in power-down. The cell's power-down current at fast_hot rose from 144 to 168 nA (operating point with PD high, bench reference). The shunt gates now sit on SN, SNB, SP and NREFS, which follow their sources only while awake or during the boost and otherwise sit at the shunt's own source voltage. The final cell draws 148.6 nA on the wake-up bench.
 
-The pass gate from SP to NREFS first had its PMOS well on NREF, as MT1 does. NREFS sits at VDD outside the boost, which forward-biased the well, and the cell drew 105 uA in power-down. The pass gate is now a single NMOS.
+The first pass gate to NREFS, a transmission gate from NREF, had its PMOS well on NREF, as MT1 does. NREFS sits at VDD outside the boost, which forward-biased the well, and the cell drew 105 uA in power-down. The pass gate now runs from SP and is a single NMOS.
 
 The boost copies left about twenty nodes held only by off devices once the boost had ended, and the operating point with PD low did not converge at slow_cold without a shunt (see Operating point). MT6P, MT8N, MB11 and MP11 hold them while awake.
 
@@ -278,7 +279,7 @@ With the switch and source share at 0.13 V (drop resistors of 3.5 um), VBP fell 
 
 ## Not run and open
 
-Tap 10 over tap 1 is 1.079 at typical, 1.182 at fast_hot, 1.194 at fast_cold and 1.031 at slow_hot on the whole transmitter with the final cell. The fast corners leave little margin. At fast_hot the figure is close to what ideal biases at the design point give in `benches/blocks/impulse_line.sp` (1.14 and 1.16), while at fast_cold it rose from 1.18 in the first cut.
+Tap 10 over tap 1 is 1.079 at typical, 1.182 at fast_hot, 1.194 at fast_cold, 1.031 at slow_hot and 0.961 at slow_cold on the whole transmitter with the final cell. The smallest single-tap peak is 80.2 mV at slow_hot (78.2 mV in the first cut) and 80.5 mV at slow_cold (80.7 mV), both just over 80 mV. The fast corners leave little margin. At fast_hot the figure is close to what ideal biases at the design point give in `benches/blocks/impulse_line.sp` (1.14 and 1.16), while at fast_cold it rose from 1.18 in the first cut.
 
 The cascodes are not off at rest over the whole line swing at the slow corners, nor is the NMOS one at typical (see Cascodes off at rest). The slow corners need wider cascodes in the switched_source.
 
@@ -286,4 +287,4 @@ The tap current is within -9.7% and +15.5% of 4 mA over corners and line swing. 
 
 The awake current at typical is 180 uA from the harness mirror's 51.6 uA, inside 182 uA. The power-down current of the cell at fast_hot is 148.6 nA, against 147 nA in the first cut and a share of 150 nA. What remains is the leakage of the 0.5 um copy sinks into the footer (about 57 nA), of the copy feeds through the off output gates into the clamps of VBN and VBNC (about 35 nA), of the PMOS clamps of VBP and VBPC (about 30 nA), and about 3 nA of the shunts' gate switches, which hold the full supply in power-down.
 
-With the final cell the impulse bench was run at typical, fast_hot, slow_hot and fast_cold, the cell's own benches (wake-up, operating point, cascode) at all five corners and the line testbench at typical and fast_hot. The impulse bench at slow_cold and the powerdown, wakeup and energy benches of the whole transmitter were not run. The first cut's wake-up row at slow_cold (116.81 ns) stays over 100 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there. The cell does not move the delay line, so the stage delay and benches/tuning.inc are unaffected.
+With the final cell the impulse bench was run at all five corners, the cell's own benches (wake-up, operating point, cascode) at all five corners and the line testbench at typical and fast_hot. The powerdown, wakeup and energy benches of the whole transmitter were not run. The first cut's wake-up row at slow_cold (116.81 ns) stays over 100 ns until the delay line's VBPD wakes faster. The burst droop at the slow corners was not measured, because the bench's drive pulse does not reach the sources there. The cell does not move the delay line, so the stage delay and benches/tuning.inc are unaffected.

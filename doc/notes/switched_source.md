@@ -95,7 +95,7 @@ The mirror now gives VBPC 0.310 V at typical and 0.51 to 0.55 V at the fast corn
 | fast_cold | 106 / 103 / 112 fF | 101 / 101 / 102 fF |
 | fast_hot | 143 / 105 / 193 fF | 109 / 100 / 101 fF |
 
-With the mirror in the line testbench (`benches/blocks/bias_mirror_line.sp`, the extracted delay line at the corner's VTUNE, from the working area) tap 10 over tap 1 is 1.05 (positive) and 1.08 (negative) at typical and 1.16 and 1.17 at fast_hot. `benches/blocks/impulse_line.sp` with ideal biases at the fast_hot design point gives 1.14 and 1.16 on the same delay line. The whole transmitter gives 1.079 at typical, 1.182 at fast_hot, 1.194 at fast_cold and 1.031 at slow_hot. The NMOS cascode at typical still conducts at VTERM - 0.1 V, and both cascodes do at the slow corners (see Open points).
+With the mirror in the line testbench (`benches/blocks/bias_mirror_line.sp`, the extracted delay line at the corner's VTUNE, from the working area) tap 10 over tap 1 is 1.05 (positive) and 1.08 (negative) at typical and 1.16 and 1.17 at fast_hot. `benches/blocks/impulse_line.sp` with ideal biases at the fast_hot design point gives 1.14 and 1.16 on the same delay line. The whole transmitter gives 1.079 at typical, 1.182 at fast_hot, 1.194 at fast_cold, 1.031 at slow_hot and 0.961 at slow_cold. The NMOS cascode at typical still conducts at VTERM - 0.1 V, and both cascodes do at the slow corners (see Open points).
 
 ## Operating points at the fast corners
 
