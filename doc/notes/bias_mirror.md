@@ -168,7 +168,7 @@ With LINE at VTERM the PMOS side is within -2.9% and +12.6% of 4 mA and the NMOS
 | fast_cold | 0.645 V | 0.658 V | 24.4 uA | 24.5 uA |
 | fast_hot | 0.610 V | 0.673 V | 24.2 uA | 24.0 uA |
 
-The PMOS side at the fast corners is the new error. With 0.10 V for switch and source the source device is deep in triode, so its current follows the voltage across it almost in proportion, and a few millivolts between tap and replica become several percent. The tap's single 0.13 um cascode has drain-induced barrier lowering that the replica's string of five fingers (0.65 um in all) does not reproduce, and in a scratch variant with the same shunt the tap's PC sat 9 mV further from VDD than the replica's at fast_hot (0.109 against 0.100 V), which is the 10% excess. The first cut had the same offset against 0.225 V, which cost 6.5%.
+The PMOS side at the fast corners is the new error. With 0.10 V for switch and source the source device is deep in triode, so its current follows the voltage across it almost in proportion, and a few millivolts between tap and replica become several percent. The tap's single 0.13 um cascode has drain-induced barrier lowering that the replica's string of five fingers (0.65 um in all) does not reproduce, and in a scratch variant with the same shunt the tap's PC sat 9 mV further from VDD than the replica's at fast_hot (0.109 against 0.100 V), which is the 10% excess. The first cut, with 0.225 V across switch and source, was 6.5% high there.
 
 The older errors remain and make the slow corners low. The feeds run 6 to 9% lower at the slow corners than at the fast ones, because there the outputs sit close to their rail (VBN at 0.78 V of 1.08 V, VBP at 0.24 V) while the diodes see a whole VGS. The NMOS replica ratio moves from about 96 at the slow corners to 99.4 at the fast ones. In triode the tap source's current follows its drain voltage, and the replica's source drain sat 2 mV higher than the tap's at slow_hot in the first cut (62 against 60 mV), which alone is about 3%.
 
