@@ -209,17 +209,19 @@ names the run that made it. Figures of the whole sign-off run are in the README.
      - minor
      - Replicas built from the tap's own fingers at 1/100, with self-cascoded mirrors:
        3.63 to 4.26 mA over corners and line swing on the block bench.
-     - ``impulse`` bench at every corner (peak rows). The tap capacitance and the cascode
-       bias at slow_hot are listed as open.
+     - ``impulse`` bench at every corner (peak rows). The idle tap's capacitance at typical
+       and the slow corners and the tap current's spread (-9.7 to +15.5%) are listed as open.
    * - D10
      - Every pulse ends in a spike of its own polarity, so tap 10 peaked 31 to 44% above tap 1.
      - serious
      - The switch now closes over about 100 ps (10 um closing PMOS on PG, 4 um closing NMOS
        on NG), which spreads the channel charge of the switch. Its block bench gives 0.99 to
        1.20 with the source's own biases, but with the bias mirror's cascode gates both
-       cascodes conduct at rest and the idle tap grows from 103 to 137 fF, so tap 1's pulse
-       is smeared on its way to OUT and the row is still missed at typical and fast_hot. A
-       dummy switch was not tried, because it adds to the idle tap.
+       cascodes conducted at rest and the idle tap grew from 103 to 137 fF, which smeared tap
+       1's pulse on its way to OUT. MOS shunts across the bias mirror's cascode drop
+       resistors now raise VBPC and lower VBNC where there is headroom, and the ratio is 0.96
+       to 1.19 over the five corners on the ``impulse`` bench. A dummy switch was not tried,
+       because it adds to the idle tap.
      - Project row ``peak_ratio`` (at most 1.2) at every corner.
    * - D11
      - The polarities differed in amplitude and delay at the fast corners.

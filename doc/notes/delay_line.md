@@ -161,9 +161,39 @@ The line's budget is 0.2 uA from VDD at fast_hot. In power-down with TIN low eve
 
 A header or footer switched by PD would have to sit in the rising edge's path, because that is where the off devices are. Sharing one between the stages keeps its mismatch out of the spacings, but the ten taps fire 100 ps apart and each one draws its edge current through the same switch, so the shared rail droops further with every tap unless the switch is as wide as the devices it serves, and then it leaks as much as they do. A switch in every stage adds its own mismatch to a stage budget that is nearly used (1.67 ps rms of 1.8). Neither was drawn, and the row is not met for the line's share. Holding the other rest state (TIN high) in power-down would put the small non-timing devices across the supply instead, but it drives every tap high, which the impulse generators and the top level do not expect.
 
-## Falling edge and the fast_cold margin
+## Slow-side tuning margin at fast_cold
 
-These two were not worked on in this pass, and the scaled stage moved the falling edge. At the new settings the falling delay is 0.4 ps longer than the rising one at typical, 11.4 ps shorter at fast_cold and 17.8 ps shorter at fast_hot, which is now outside the 15 ps window (-14.7 ps on the first pass). slow_cold and slow_hot were not searched on this cut. At slow_cold and VTUNE 0.630 V the falling delay is 23.2 ps longer than a rising one of 113.7 ps. The fast_cold slow-side margin was not rerun. Keeping the PMOS switch and the static NMOS larger than the rest of the stage would shorten the falling edge at every corner, which helps slow_cold and hurts fast_hot, so sizing alone cannot meet the window at both ends (see Design failures).
+The budget is at least 130 ps a stage at fast_cold with VTUNE 0.25 V above the starver's threshold, while the stage stays at most 90 ps at slow_hot with VTUNE at VDD. The threshold is the gate voltage for 100 nA per square at VDS = VDD/2, from a DC sweep of one starver (0.235 V for 20/0.4 um at fast_cold, so VTUNE = 0.485 V). Every run below is `tclsh benches/blocks/delay_tuning.tcl CORNER sweep VTUNE` on the schematic netlist, edited in a scratch copy for each attempt. The committed stage gives 100.5 ps rising at fast_cold and 88.6 ps at slow_hot.
+
+Attempt 1, a longer NMOS starver. The starver went from 16/0.4 to 16/0.5 um (W/L 32), and the replica and its copies (MNREP, MNT, MNB) to 0.5 um as well. Its threshold is 0.226 V, so the check point is VTUNE = 0.476 V. The stage took 107.7 ps there, and 91.5 ps at slow_hot with VTUNE at VDD. Both rows fail, because a weaker starver slows the fast end as much as the slow one.
+
+Attempt 2, a long starver at the old W/L. A 32/0.8 um starver (replica 1/0.8 um, MNB 20/0.8 um) should follow a square law further up and so gain more current at VDD than near threshold. Its threshold is 0.190 V at fast_cold (the kit's threshold falls with length), so the check point is VTUNE = 0.440 V, where the stage took only 64.5 ps. It gave 86.4 ps at slow_hot. The longer device is the faster one near its own threshold, and the row fails by a wide margin.
+
+Attempt 3, a kit resistor and a sink. VBND was fed from the pass gate through a 6 kohm rppd (0.5 x 11.5 um), with a 0.3/3 um NMOS sink on VBND gated by VBPD. At fast_cold with VTUNE at 0.485 V, VBND sat at 0.427 V and the stage took 157.2 ps; at slow_hot with VTUNE at VDD, 88.7 ps. Both rows were met. Magic writes rppd without the EXTBlock layer, so the resistor could not be drawn by the layout script alone, and the series resistance went into MOS devices instead.
+
+Attempt 4, a MOS series gate in place of the resistor. An always-on NMOS (0.5/0.8 um, gate on VDD) and PMOS (16/0.13 um in four fingers, gate on VSS) in series between the VTUNE pin and the pass gate, a 0.3/2.25 um NMOS sink on VBND gated by VBPD and switched off until the start-up boost ends, and a 48/0.13 um PMOS that joins VTUNE to VBND during the boost. The stage took 164.6 ps rising (140.0 ps falling) at fast_cold with VTUNE at 0.485 V (VBND 0.422 V), and 88.6 ps at slow_hot with VTUNE at VDD, so both rows were met. It was also drawn, and the delay line's own configuration passed DRC, LVS and its row with it. It is not in the cell. The loop through the sink is positive (a lower VBND raises VBPD, which opens the sink), with a gain of 0.25 to 0.4 near the fast corners' settings, the VTUNE pin then supplies up to 10 uA instead of seeing gates only, VBPD at fast_hot takes about 100 ns to come within 5 mV after PD falls (the stage is 13% fast at 50 ns, which the whole transmitter's wake-up row would see), power-down rises by 5 nA, and every corner's setting moves (by about 45 mV at fast_cold, 24 mV at fast_hot and 13 mV at typical). It needs a design review of the changed bias path, a new tuning search and the whole-transmitter wake-up at every corner before it can go in.
+
+## Falling edge balance
+
+The budget is a falling stage delay within 15 ps of the rising one at every corner's 100 ps setting. Runs of the committed stage (`delay_tuning.tcl CORNER sweep VTUNE`, schematic, today's impulse_gen loads), at the 100 ps settings of that cut and, for the slow corners, whose settings were not searched, a little below them:
+
+| corner | VTUNE (V) | rising (ps) | falling (ps) | falling less rising (ps) |
+|---|---|---|---|---|
+| typical | 0.5247 | 110.0 | 111.8 | 1.8 |
+| slow_hot | 0.622 | 116.2 | 127.5 | 11.3 |
+| slow_cold | 0.630 | 113.9 | 138.0 | 24.1 |
+| fast_cold | 0.4703 | 111.2 | 101.3 | -9.9 |
+| fast_hot | 0.4473 | 110.5 | 94.1 | -16.4 |
+
+The spread from fast_hot to slow_cold is 40.5 ps against a 30 ps window, so every attempt had to narrow the spread and not only shift it. The three attempts were run on scratch copies of the netlist at the VTUNE values above.
+
+Attempt 1, a weaker PMOS starver. The PMOS starver went to 0.8 of its width (30.7 um), with the replica unchanged, so that VBPD keeps its meaning for the impulse generator. The falling edge got longer by about the same amount everywhere: 111.1 and 117.7 ps at fast_hot (+6.6 ps), 111.8 and 127.0 ps at fast_cold (+15.2 ps) and 114.1 and 158.0 ps at slow_cold (+43.9 ps). The spread only went from 40.5 to 37.3 ps.
+
+Attempt 2, attempt 1 with a stronger falling path. The PMOS switch went from 6.4 to 8 um and the static NMOS from 7.2 to 9 um, to shorten the falling edge where the switch limits it (the slow corners). At fast_hot the stage gave 130.2 ps rising and 122.2 ps falling (-8.0 ps), but the larger gates slowed the rising edge by 20 ps at the same VTUNE. At slow_cold it gave 127.4 and 160.8 ps (+33.4 ps), and at slow_hot with VTUNE at VDD the rising stage took 98.3 ps, over the 90 ps row.
+
+Attempt 3, a higher static inverter threshold. With the static NMOS stronger than the PMOS, the inverter's threshold is a larger fraction of VDD at low supply and slow thresholds, so the PMOS starver has further to pull at the slow corners. The static NMOS went from 7.2 to 4.8 um to raise the threshold everywhere, and the PMOS starver to 1.2 times its width (46.1 um) to pull the offset back. At fast_hot the stage gave 94.2 ps rising and 81.9 ps falling (-12.3 ps), at slow_cold 103.5 and 129.3 ps (+25.8 ps), so the spread narrowed only from 40.5 to 38.1 ps. The lighter starved node made the rising edge faster (81.5 ps at slow_hot with VTUNE at VDD), which would leave room for a stronger falling path. Attempt 2 showed, however, that a stronger falling path moves the fast corners at least as much as the slow ones (against attempt 1, -14.6 ps at fast_hot and -10.5 ps at slow_cold).
+
+The row stays open. Both kinds of change moved the falling edge by nearly the same amount at every corner, and the part of the spread that follows the supply (long at the 1.08 V corners, short at the 1.32 V ones) was hardly touched.
 
 ## Design failures
 
@@ -175,4 +205,4 @@ These two were not worked on in this pass, and the scaled stage moved the fallin
 - Release 0.1's tap buffer (0.3/0.6 um, then 2/1 um at 0.13 um) gave 5.1 ps of spacing sigma on its own, through the 19.7 mV threshold sigma of the first NMOS and the 2 nm length sigma of the PMOS that drives the tap. Both are now at least 0.5 um2 and the PMOS is wider (three times on the first pass, for 0.95 ps, and twice in this cut).
 - The first resized stage (switches 4 um, static inverter 10/4 um, starvers 16/0.4 and 32/0.4 um, one finger each) met 90 ps at slow_hot with VTUNE at VDD (85.6 ps) but fell in 159 ps. Raising the PMOS starver's share does little there. Doubling it in release 0.1's cell (replica PMOS 0.25/0.4 um) moved the slow_hot falling delay at VTUNE = 0.7 V only from 181.1 to 175.2 ps, because VBPD already sat at 0.16 V and the PMOS starver was nearly fully on. The falling delay was set by the PMOS switch and the static NMOS, and every width added to them slowed the rising edge past 90 ps (106 ps with an 8 um PMOS switch and a 6 um static NMOS). Much of the load turned out to be the drain junctions of single-finger devices. A sizing with 6 and 8 um switches, a 14/7 um static inverter and 24/0.4 and 48/0.4 um starvers went from 88.6 ps rising and 143 ps falling to 78.8 and 108 ps when the switches and the static inverter got two fingers and the starvers four, which left room for the stronger falling path.
 - The falling delay is within 15 ps of the rising one at four corners but not at slow_cold, where it is 25.9 ps longer. At slow_cold the PMOS starver still limits (VBPD 0.40 V with a cold threshold), but a larger PMOS share would push fast_hot, already at -14.7 ps, out of the window on the other side. An 11 um PMOS switch with a 10 um static NMOS closed slow_cold to about 14 ps at VTUNE = 0.632 V but slowed the rising edge by 11 ps at the same VTUNE, so slow_hot at VTUNE = VDD would land near or over 90 ps (not run). Ten stages now stretch the trigger's high time by about 0.13 ns at slow_hot and 0.26 ns at slow_cold (0.7 ns at slow_hot in release 0.1).
-- The slow-side tuning margin at fast_cold is not met, and on the first pass it was worse than in release 0.1 (94.1 ps against 109.9 ps, budget 130 ps at 0.25 V above the starver's threshold); it was not rerun on this cut. The fast_cold 100 ps setting sits only 0.23 V above the threshold. A weaker starver would move the setting up, but slow_hot at VTUNE = VDD has only 2.7 ps of margin on the extracted row. What the row needs is a bias transfer whose gain is below one near threshold and which still reaches VDD at the top, so that the starver sees less overdrive than VTUNE near the slow end. It has not been tried.
+- The slow-side tuning margin at fast_cold is not met (100.5 ps against 130 ps, 94.1 ps on the first pass and 109.9 ps in release 0.1). The fast_cold 100 ps setting sits only 0.23 V above the threshold, and slow_hot at VTUNE = VDD has only 2.7 ps of margin on the extracted row, so a weaker starver alone cannot help (see Slow-side tuning margin at fast_cold).
