@@ -110,7 +110,7 @@ Operating points of `benches/blocks/bias_mirror_op.sp`, schematic, scratch copie
 | fast_cold | source stepping, one point by gmin stepping | source stepping, one point by gmin stepping |
 | fast_hot | source stepping, one point by gmin stepping | source stepping, one point by gmin stepping |
 
-On the whole transmitter, `signoff sim signoff/artpulse.toml impulse --corner slow_cold` with the shunt commented out of benches/awake.inc in the worktree (not committed) converged by dynamic gmin stepping, both with the held copies alone and with the first cut (see Whole transmitter). That was not repeated with the final cell.
+On the whole transmitter, `signoff sim signoff/artpulse.toml impulse --corner slow_cold` with the shunt commented out of benches/awake.inc in a working copy (not committed) converged by dynamic gmin stepping, both with the held copies alone and with the first cut (see Whole transmitter). That was not repeated with the final cell.
 
 ## Power-down
 
@@ -174,7 +174,7 @@ The older errors remain and make the slow corners low. The feeds run 6 to 9% low
 
 ## Whole transmitter
 
-Runs of `signoff sim signoff/artpulse.toml BENCH --corner CORNER` from the worktree, schematic of every block but the delay line, at each corner's committed VTUNE. The impulse runs of this cut (the cascode shunts) use the drawn delay line, the current impulse generator and `--out` in the scratch area. The CI run of f7efdbd, on the first cut of this cell, gave tap 10 over tap 1 of 1.27 at typical and 1.26 at fast_hot, and a single-tap peak of 78.2 mV at slow_hot (README).
+Runs of `signoff sim signoff/artpulse.toml BENCH --corner CORNER` from a working copy, schematic of every block but the delay line, at each corner's committed VTUNE. The impulse runs of this cut (the cascode shunts) use the drawn delay line, the current impulse generator and `--out` in the scratch area. The CI run of f7efdbd, on the first cut of this cell, gave tap 10 over tap 1 of 1.27 at typical and 1.26 at fast_hot, and a single-tap peak of 78.2 mV at slow_hot (README).
 
 | bench, corner | cell | tap 10 over tap 1 | smallest single-tap peak | FWHM | polarity skew | pin headroom |
 |---|---|---|---|---|---|---|

@@ -97,7 +97,7 @@ All figures are from the schematic. The line testbench `benches/blocks/impulse_l
 
 `make block-impulse_line` runs the committed deck as it stands, on the schematic delay line at its own typical setting (VTUNE 0.516 V), and `tclsh benches/blocks/impulse_line.tcl build/blocks/impulse_line.txt` prints its figures: FWHM 101.3 ps, smallest peak 97.6 mV, tap 10 over tap 1 1.04 and 1.04, skew -0.6 and -3.1 ps, a spacing of 105.1 ps from the pulses, gate pulse 1.15 to 1.23 of it, 1.16 and 1.10 pJ a generator firing and 0.50 pJ a positive source firing. The gate pulse is shorter there than on the extracted line (1.36 to 1.42), because the drawn line reaches 100 ps at a lower VTUNE (0.474 V) and the width delay, which keeps the schematic's junctions, runs slower at that VBND.
 
-The same deck with the bias_mirror of this branch in place of the ideal biases (IREF from the benches' PMOS mirror, 60 fF on each rail) reproduces the whole transmitter: at typical it gives 80.8 mV and 104.9 mV for taps 1 and 10 positive, against 80.8 mV and 104.7 mV from the impulse bench. The mirror sets VBPC to 0.184 V and VBNC to 1.034 V at typical, against 0.273 V and 0.931 V at the source's design point. Both cascodes then conduct from the line at rest and show their inner nodes to it, so an idle tap is 137 fF instead of 103 fF (an AC run of one source at 1 GHz). The eight idle taps slow and lower tap 1's pulse on its way to OUT, which is most of the difference between the table above and the whole transmitter below.
+The same deck with the bias_mirror of that time (before its cascode shunts) in place of the ideal biases (IREF from the benches' PMOS mirror, 60 fF on each rail) reproduces the whole transmitter: at typical it gives 80.8 mV and 104.9 mV for taps 1 and 10 positive, against 80.8 mV and 104.7 mV from the impulse bench. The mirror sets VBPC to 0.184 V and VBNC to 1.034 V at typical, against 0.273 V and 0.931 V at the source's design point. Both cascodes then conduct from the line at rest and show their inner nodes to it, so an idle tap is 137 fF instead of 103 fF (an AC run of one source at 1 GHz). The eight idle taps slow and lower tap 1's pulse on its way to OUT, which is most of the difference between the table above and the whole transmitter below.
 
 ### Whole transmitter
 
@@ -131,7 +131,7 @@ To see which block the OOK energy goes to, we ran the energy bench's deck (the d
 | IREF supply | 1.22 | 1.22 |
 | VTERM | takes back 2.81 | 2.83 |
 
-The VDD totals match the bench's own figures (22.32 and 15.31 pJ from `signoff sim signoff/artpulse.toml energy --corner typical` on this branch, which also gives the 23.54 pJ of the row). The generators are the largest share, about half of VDD, and the sources are a quarter. A positive source draws its 4 mA from VDD for about as long as the switch conducts (0.57 pJ a tap at typical in the line testbench, the charge of 119 ps at 4 mA, for a gate pulse of 136 ps at VDD/2). A negative source draws from VTERM at half the voltage, which is why the negative program costs less.
+The VDD totals match the bench's own figures (22.32 and 15.31 pJ from `signoff sim signoff/artpulse.toml energy --corner typical` on the cells before the cascode shunts, which also gives the 23.54 pJ of the row). The generators are the largest share, about half of VDD, and the sources are a quarter. A positive source draws its 4 mA from VDD for about as long as the switch conducts (0.57 pJ a tap at typical in the line testbench, the charge of 119 ps at 4 mA, for a gate pulse of 136 ps at VDD/2). A negative source draws from VTERM at half the voltage, which is why the negative program costs less.
 
 ### The generator's own share
 
@@ -187,7 +187,7 @@ The first pass's cell in the same deck (seeds 1 to 6, netlist from the working a
 
 ## Shortening the gate pulse
 
-This pass tried to cut the OOK energy by shortening the positive gate pulse, since each 10 ps of it is about 0.05 pJ a tap at typical. Every attempt below is a copy of the line testbench from the working area (the delay line as extracted by `signoff sim` on this branch, the corner's VTUNE from benches/tuning.inc, ideal biases), compared with this cell in the same copies. Energy is a positive tap's generator and source together at typical, where this cell takes 1.18 and 0.57 pJ, and the peak is tap 1's positive peak at slow_hot.
+This pass tried to cut the OOK energy by shortening the positive gate pulse, since each 10 ps of it is about 0.05 pJ a tap at typical. Every attempt below is a copy of the line testbench from the working area (the delay line as extracted by `signoff sim` on these cells, the corner's VTUNE from benches/tuning.inc, ideal biases), compared with this cell in the same copies. Energy is a positive tap's generator and source together at typical, where this cell takes 1.18 and 0.57 pJ, and the peak is tap 1's positive peak at slow_hot.
 
 | change | gate pulse over spacing, typical | fast_hot | slow_hot | energy (pJ) | slow_hot peak (mV) | tap 10 over tap 1, positive, typical / fast_hot |
 |---|---|---|---|---|---|---|

@@ -73,7 +73,7 @@ The first gate-driver chain in the pulse bench (three inverters from 5/2.5 um) c
 
 ## Open points
 
-At the slow corners the cascodes have almost no gate margin. They need about 0.34 V of overdrive at 4 mA, and the line sits only 0.44 to 0.64 V from either rail, so no pair of cascode gates keeps both of them off over VTERM +- 0.1 V there and still leaves switch and source their 0.13 to 0.15 V (the bias_mirror notes, Cascode gates against the line). With the bias mirror of this branch the idle tap at slow_hot is 114 fF with LINE at VTERM (134 fF with wiring, inside the 170 fF budget), but 171 fF at VTERM - 0.1 V and 244 fF at VTERM + 0.1 V, where one cascode conducts from the line. The PMOS current also falls by about 4% as LINE rises by 0.1 V there. Wider cascodes with a lower overdrive would close this at the cost of drain capacitance on the line. The pulse test has been run at typical only.
+At the slow corners the cascodes have almost no gate margin. They need about 0.34 V of overdrive at 4 mA, and the line sits only 0.44 to 0.64 V from either rail, so no pair of cascode gates keeps both of them off over VTERM +- 0.1 V there and still leaves switch and source their 0.13 to 0.15 V (the bias_mirror notes, Cascode gates against the line). With the committed bias mirror the idle tap at slow_hot is 114 fF with LINE at VTERM (134 fF with wiring, inside the 170 fF budget), but 171 fF at VTERM - 0.1 V and 244 fF at VTERM + 0.1 V, where one cascode conducts from the line. The PMOS current also falls by about 4% as LINE rises by 0.1 V there. Wider cascodes with a lower overdrive would close this at the cost of drain capacitance on the line. The pulse test has been run at typical only.
 
 ## Closing spike
 
