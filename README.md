@@ -58,7 +58,7 @@ bench's IREF, and its start-up after power-down is the wake-up row.
 ## Results
 
 Figures of `signoff run signoff/artpulse.toml` in the `.ci/run` of a fresh clone of commit
-f7efdbd (doc/notes/ci_time.md), with the delay line extracted from its layout and every other
+fd53240 (doc/notes/ci_time.md), with the delay line extracted from its layout and every other
 block as a schematic, each corner at its 100 ps setting from `benches/tuning.inc`. Nothing here
 comes from the model, which does not exist yet.
 
@@ -66,24 +66,25 @@ comes from the model, which does not exist yet.
 |---|---|---|---|---|---|---|---|
 | OOK slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ook` |
 | PPM slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ppm` |
-| PPM offset at VPPM = 0.54 V |  | 294 | 485 | 507 | 198 | 220 | `prbs_ppm` |
-| mean tap spacing (extracted delay line) | 98 to 102 ps | 99.76 | 99.86 | 99.81 | 100.17 | 100.19 | `tap_timing` |
+| PPM offset at VPPM = 0.54 V |  | 293 | 489 | 493 | 199 | 220 | `prbs_ppm` |
+| mean tap spacing (extracted delay line) | 98 to 102 ps | 99.89 | 99.89 | 99.81 | 100.18 | 100.43 | `tap_timing` |
 | VTUNE distance from the nearer rail | at least 0 V | 0.477 | 0.458 | 0.456 | 0.420 | 0.382 | `tap_timing` |
-| impulse FWHM, widest | at most 150 ps | 112.0 | 115.7 | 90.4 | 106.3 | 119.0 | `impulse` |
-| single-tap peak, smallest | at least 80 mV | 85.1 | 78.2 | 80.7 | 108.6 | 98.7 | `impulse` |
-| tap 10 over tap 1 | at most 1.2 | 1.27 | 1.06 | 0.96 | 1.18 | 1.26 | `impulse` |
-| switch-gate pulse over the spacing | at least 0.6 | 1.35 to 1.42 | 1.64 to 1.75 | 1.51 to 1.55 | 1.13 to 1.23 | 1.13 to 1.29 | `impulse` |
+| impulse FWHM, widest | at most 150 ps | 112.8 | 116.4 | 90.5 | 107.6 | 121.8 | `impulse` |
+| single-tap peak, smallest | at least 80 mV | 98.4 | 80.2 | 80.5 | 108.2 | 102.6 | `impulse` |
+| tap 10 over tap 1 | at most 1.2 | 1.08 | 1.03 | 0.96 | 1.19 | 1.18 | `impulse` |
+| switch-gate pulse over the spacing | at least 0.6 | 1.39 to 1.42 | 1.64 to 1.75 | 1.51 to 1.54 | 1.19 to 1.23 | 1.18 to 1.29 | `impulse` |
 | VDD less the IREF pin | at least 0.35 V | 0.709 | 0.549 | 0.520 | 0.864 | 0.895 | `impulse` |
-| TRIG-to-pulse delay, positive less negative | at most 10 ps at typical | 1.4 | 8.7 | 9.0 | 6.6 | 5.5 | `impulse` |
-| power-down supply current | at most 2 uA | 0.097 | 0.109 | 0.004 | 0.159 | 5.792 | `powerdown` |
-| wake-up to both lobes within 5% | at most 100 ns | 42.7 | 43.0 | 53.0 | 42.5 | 42.5 | `wakeup` |
-| spacing sigma, 30 parts at typical | at most 5 ps | 1.24 to 4.40 ps | | | | | `tap_mismatch` |
+| TRIG-to-pulse delay, positive less negative | at most 10 ps at typical | 2.8 | 8.5 | 10.1 | 1.2 | 0.4 | `impulse` |
+| power-down supply current | at most 2 uA | 0.097 | 0.109 | 0.004 | 0.159 | 5.793 | `powerdown` |
+| wake-up to both lobes within 5% | at most 100 ns | 42.7 | 53.0 | 53.0 | 42.5 | 62.4 | `wakeup` |
+| spacing sigma, 30 parts at typical | at most 5 ps | 1.26 to 4.36 ps | | | | | `tap_mismatch` |
 
-The single-tap peak misses at slow_hot, tap 10 over tap 1 at typical and fast_hot, and the
-power-down current at fast_hot. The energy per OOK pulse is 23.54 pJ at typical against 20 pJ
-(all taps positive, 22.32 pJ of it from VDD and 1.22 pJ from the IREF supply; all negative
-19.36 pJ). The whole transmitter wakes within 53 ns at every corner, with both lobes of the
-doublet within 5% of their final peaks. The delay line alone gives a spacing sigma of 1.06 to
+Of the rows above only the power-down current misses, at fast_hot. The single-tap peak holds
+with little margin at the slow corners (80.2 mV at slow_hot, 80.5 mV at slow_cold), and tap 10
+over tap 1 at the fast ones (1.19 and 1.18). The energy per OOK pulse is 24.05 pJ at typical
+against 20 pJ (all taps positive, 22.83 pJ of it from VDD and 1.22 pJ from the IREF supply; all
+negative 19.37 pJ). The whole transmitter wakes within 62.4 ns at every corner, with both lobes
+of the doublet within 5% of their final peaks. The delay line alone gives a spacing sigma of 1.06 to
 2.33 ps over 30 parts (`make mc-delay_line`), and the drawn delay line passes DRC and LVS, with
 its stage at VTUNE = VDD taking 54.7, 87.3 and 36.1 ps at typical, slow_hot and fast_cold as
 extracted (`signoff run signoff/delay_line.toml`, row at most 90 ps). The crossings of the

@@ -209,6 +209,8 @@ The smallest single-tap peak at slow_hot is set by the positive pulse, which is 
 
 `signoff sim signoff/artpulse.toml wakeup --corner slow_cold`, run once with the IREF fix and release 0.1's replicas, gave 141.98 ns. A copy of that deck with internal nodes saved shows why. One pulse comes out 16 ns after PD falls and the next only 153 ns after it, because tap 1 of the delay line stays high in between. The delay line's own starving gate VBPD starts at VDD and takes about 150 ns to fall to its final 0.55 V. In the same run VBN was within 1% of its final value 30 ns after PD fell. The row at slow_cold is therefore set by the delay line's bias and not by this cell. The run with the first cut gives 116.81 ns. It saved no internal nodes, so the share of the delay line was not measured again.
 
+In the `.ci/run` of fd53240, with the cascode shunts, the whole transmitter's wake-up took 62.4 ns at fast_hot and 53.0 ns at slow_hot, against 42.5 and 43.0 ns in the run of f7efdbd before them, and 42.5 to 53.0 ns at the other corners as before. The row's limit is 100 ns. This follows the slower PMOS probe at the fast corners on the wake-up bench (see Results), and its cause was not traced further.
+
 ## Rows not closed
 
 ### wakeup_time

@@ -1,36 +1,35 @@
 # CI time
 
-The figures come from `.ci/run` in a fresh clone of commit f7efdbd with an empty HOME, which ran
-`signoff run signoff/artpulse.toml -j 8` on eight cores, started at 16:34 on 2026-12-21. For its
-first six minutes the four benches of the crossing fast_hot_low shared the machine. A run's
-time is the time from the birth of its `run.log` to its `post.log`, so it includes no waiting for
-a free slot.
+The figures come from `.ci/run` in a fresh clone of commit fd53240 with an empty HOME, which ran
+`signoff run signoff/artpulse.toml -j 8` on eight cores, started at 20:52 on 2026-12-21, with
+no other work on the machine. A run's time is the time from the birth of its `run.log` to its
+`post.log`, so it includes no waiting for a free slot.
 
-| bench | runs | core-minutes | longest run (minutes) | previous whole run | plan's target |
+| bench | runs | core-minutes | longest run (minutes) | previous whole run (f7efdbd) | plan's target |
 |---|---|---|---|---|---|
-| prbs_ook | 6 | 66.5 | 13.0 (fast_cold) | 58 (five runs) | |
-| prbs_ppm | 5 | 92.0 | 22.6 (fast_cold) | 97 | |
-| prbs_ook, prbs_ppm together | 11 | 158.5 | | 155 | 80 |
-| tap_timing | 5 | 23.3 | 6.4 (slow_cold) | 27 | 10 |
-| tap_mismatch | 30 | 61.8 | 2.3 | 116 | 30 |
-| impulse | 5 | 32.8 | 7.7 (fast_cold) | 60 | 20 |
-| energy | 1 | 3.3 | 3.3 | 24 | 6 |
-| powerdown | 5 | 2.9 | 0.7 | 15 | 5 |
-| wakeup | 5 | 35.5 | 8.8 (fast_cold) | 100 (every run at its cap) | 25 |
-| ppm_range | 5 | 10.1 | 2.2 | 23 | 10 |
-| fault ng_driver_width (impulse at typical) | 1 | 6.2 | 6.2 | | 20 (all faults) |
-| delay_line configuration (DRC, LVS, extraction, its row) | 3 | about 1 | 0.5 | | 5 |
-| whole run | 71 | about 335 | | about 520 | about 240 |
+| prbs_ook | 6 | 50.9 | 10.2 (fast_cold) | 66.5 | |
+| prbs_ppm | 5 | 68.1 | 16.0 (fast_cold) | 92.0 | |
+| prbs_ook, prbs_ppm together | 11 | 119.0 | | 158.5 | 80 |
+| tap_timing | 5 | 18.8 | 4.5 (slow_cold) | 23.3 | 10 |
+| tap_mismatch | 30 | 42.9 | 1.7 | 61.8 | 30 |
+| impulse | 5 | 26.1 | 6.2 (fast_cold) | 32.8 | 20 |
+| energy | 1 | 2.6 | 2.6 | 3.3 | 6 |
+| powerdown | 5 | 2.2 | 0.6 | 2.9 | 5 |
+| wakeup | 5 | 29.5 | 7.1 (fast_hot) | 35.5 | 25 |
+| ppm_range | 5 | 8.6 | 1.8 | 10.1 | 10 |
+| fault ng_driver_width (impulse at typical) | 1 | 5.4 | 5.4 | 6.2 | 20 (all faults) |
+| delay_line configuration (DRC, LVS, extraction, its row) | 3 | 1.5 | 0.5 | about 1 | 5 |
+| whole run | 71 | 256.6 | 16.0 | about 335 | about 240 |
 
-The previous whole run is the in-project run of commit 5ffb2b4, with 9 to 16 simulations on the
-eight cores. The wall time of this `.ci/run` was 3,320 s (55 minutes), tests, netlists and layout
-included.
+The wall time of this `.ci/run` was 2,554 s (43 minutes), tests, netlists and layout included.
 
-The whole run is still over the plan's 240 core-minutes, and the PPM runs (18 to 23 minutes) and
-the OOK runs (9 to 13 minutes) take most of it.
-With eight simulations on eight cores every run is slower than alone: one Newton iteration of the
-whole transmitter costs about 18 ms on a quiet machine and 27 ms on a full one, so the same run
-reads about a third lower with fewer jobs. Both stay listed in `signoff/pending` (ci_time).
+The whole run is 7% over the plan's 240 core-minutes, and the PPM run at fast_cold took 16.0
+minutes against 15, so both stay listed in `signoff/pending` (ci_time). Only the PRBS decks and
+the mismatch deck changed since f7efdbd (see This pass). The benches that did not change
+(`tap_timing`, `impulse`, `wakeup`, `ppm_range`) were also 15 to 20% faster, because the crossing
+runs had shared the machine for the first minutes of the earlier run. One Newton iteration of
+the whole transmitter costs about 18 ms on a quiet machine and 27 ms on a full one, so the same
+runs read lower with fewer jobs, and a two-core machine would spend fewer core-minutes on them.
 
 ## What took time out
 
@@ -72,11 +71,54 @@ Each change was measured on copies of the run decks before it was kept.
   limit and abstol 1e-10 with vntol 1e-5 changed the iterations by 3% or less; itl4 changed
   nothing.
 
-## What is left
+## Where the time goes
 
-The PRBS benches take about half of the run, and the PPM runs are the longest. A PPM period with
-its doublet costs about 1,400 iterations at reltol 1e-3, most of them while the pulses ring
-through the lumped line and while both trigger edges run down the delay line, and 32 symbols
-need 35 periods. Not tried yet: a shorter stimulus for the VPPM = 0 row, and firing taps 1 and
-10 in the same period of `impulse`, which would halve it if the two pulses, 900 ps apart at OUT,
-are shown not to disturb each other.
+A copy of the `prbs_ppm` deck at typical, stopped after twelve periods (nine symbols), was run
+with ngspice's statistics on. One Newton iteration of the whole transmitter is a load of about
+1,500 PSP devices into 5,374 equations, and 78% of the time is that load, so the cost is set by
+the number of iterations. A symbol's period took about 260 accepted time points: about 130 while
+the doublet forms and rings through the line (steps of 5 to 10 ps), 45 while the rising edge
+runs on through taps 4 to 10 (about 18 ps), and 80 while the falling trigger edge runs down the
+line (20 to 24 ps). A quarter of the steps were rejected, and each took 4.2 iterations. A whole
+PPM run of 35 periods is therefore about 49,000 iterations, which is 15 minutes at the 18 ms of
+a quiet machine and 22 minutes at the 27 ms of a full one. The OOK runs cost about 60% of that,
+since a zero sends no edge down the line.
+
+None of that is idle time that a deck could leave out. Each PRBS row asks for 32 symbols, and
+the row at VPPM = 0 does as well, so a shorter stimulus is not an option. Firing taps 1 and 10
+in one period of `impulse` would halve that bench, but tap 10's pulse would no longer be a
+single tap's, so it was not done.
+
+## This pass
+
+Kept, each measured on copies of the run decks:
+- TRIG high for 1.0 ns in the PRBS benches (at 200 MHz, 4.0 ns low). The falling edge then runs
+  down the line while the doublet still rings. On the twelve-period copy it took 11,451 against
+  12,834 iterations (11% fewer), with the same slots and peaks within 0.5 mV, and a whole PPM
+  run at fast_hot gave no slot error and no extra TOUT edge (14.8 minutes beside four other
+  simulations). A 0.55 ns high time saved 16% but was not used, because the pin table would then
+  have to promise that high time at every corner.
+- The mismatch deck's period 0 is 3 ns with TRIG high for 1 ns, so the measured edge comes at
+  3.3 ns instead of 7 ns: 4,146 against 4,437 iterations on seed 1 (7% fewer), spacings within
+  0.02 ps.
+
+Tried and not kept:
+- Trapezoidal integration on the twelve-period PPM copy: 15,385 iterations at trtol 12 and
+  21,776 at trtol 7, against 12,834 with gear.
+- Gear with maxord=3: exactly the same 12,834 iterations, so the option changed nothing.
+- The operating-point guesses on the mismatch deck (with the core's node names): the same
+  4,437 iterations and a slower start.
+- EN and GATE high from the operating point in the mismatch deck, with the select flops set by
+  `.ic`, so the first edge is the measured one: 26% fewer transient iterations, but the operating
+  point took 655 against 251 iterations, which left 6%.
+
+## Attempts against the budget
+
+The budget has had three passes. The first took the whole run from about 620 to about 520
+core-minutes (each corner's table value instead of a search in CI, shorter decks). The second
+took it to about 335 (operating-point guesses, the first trigger edge kept out of the line,
+step limits and tolerances by figure, with KLU and looser PRBS and timing tolerances tried and
+not kept). This pass took it to 257, of which perhaps 50 core-minutes came from a quieter
+machine. What is left is set by the iterations that 32 symbols at 200 MHz need on about 1,500
+PSP devices (see Where the time goes), and the run stays about 7% over the budget with the PPM
+run at fast_cold a minute over its 15.
