@@ -64,3 +64,25 @@ are the rows that already miss at a neighbouring locked corner. They are listed 
   from the target (56.6 ps at 0.62 V and 55.6 ps at 0.64 V, 162.6 ps at 0.32 V).
 - The PPM offset, a stretch row, spans 337 to 758 ps at slow_hot_bcs and 132 to 250 ps at
   fast_cold_wcs.
+
+## After the cascode shunts
+
+The bias mirror's cascode shunts (doc/notes/bias_mirror.md) changed the tap current and the idle
+tap, so the impulse bench was rerun at the two crossings that missed, and the power-down bench at
+fast_hot_low, each at the VTUNE found above (`signoff sim benches/crossings.toml impulse
+--corner CORNER --at vtune_set=VTUNE`, on 2026-12-21 with the cells of fd53240). fast_cold_wcs,
+ppm_range and wakeup were not rerun.
+
+| figure | limit | fast_hot_low | slow_hot_bcs |
+|---|---|---|---|
+| impulse FWHM, widest | at most 150 ps | 122.4 | 117.3 |
+| single-tap peak, smallest | at least 80 mV | 82.1 | 75.8 |
+| tap 10 over tap 1 | at most 1.2 | 1.23 | 1.11 |
+| TRIG-to-pulse delay, positive less negative | at most 10 ps | 1.7 | 8.1 |
+| switch-gate pulse over the spacing, narrowest | at least 0.6 | 1.35 | 1.63 |
+| VDD less the IREF pin | at least 0.35 V | 0.656 | 0.549 |
+| power-down supply current | at most 2 uA | 5.08 | not rerun |
+
+At fast_hot_low the single-tap peak now meets its row and tap 10 over tap 1 fell from 1.51 to
+1.23, still over 1.2. At slow_hot_bcs the peak rose only from 74.6 to 75.8 mV, against 80.2 mV
+at slow_hot, so the passives' corner still costs about 4 mV there, for a reason not traced.
