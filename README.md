@@ -93,8 +93,8 @@ doc/notes/crossings.md. Every open row and item, with its best figure, is in `si
 
 ![Output of the PRBS benches at typical](doc/plots/prbs_typical.png)
 
-The plot shows release 0.1's output of both PRBS benches at typical over eight trigger periods,
-from `make prbs` (`benches/plot.tcl`). It has not been drawn again for release 0.2.
+The plot shows the output of both PRBS benches at typical over eight trigger periods, from
+`make prbs` (`benches/plot.tcl`) in the fresh clone of fd53240 on 2026-12-21.
 
 ![The drawn delay line](doc/plots/delay_line_layout.png)
 
