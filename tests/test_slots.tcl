@@ -89,15 +89,6 @@ check prbs_expected_ook {lrange [prbs::expected ook] 0 6} {x none none none earl
 check prbs_expected_ppm {lrange [prbs::expected ppm] 0 6} {x none none early late early late}
 check prbs_expected_length {llength [prbs::expected ppm]} [prbs::periods]
 check prbs_bad_mode {fails {prbs::expected nokit} {ook or ppm}} failed
-check prbs_stimulus_committed {
-    set handle [open [file join $root benches prbs_stimulus.inc]]
-    set committed [string trim [read $handle]]
-    close $handle
-    prbs::set_high_time 1e-9
-    set generated [string trim [prbs::stimulus]]
-    set prbs::high_time {}
-    expr {$committed eq $generated}
-} 1
 
 # The 500 MHz run: the same decoding and schedule at a 2 ns period
 
@@ -111,18 +102,23 @@ check slots_2ns_wrong_slot {
 } 1
 check prbs_period_garbled {fails {prbs::set_period 2ns} {from 1 ns to 100 ns}} failed
 check prbs_period_negative {fails {prbs::set_period -2e-9} {from 1 ns to 100 ns}} failed
-# A committed stimulus equals the generator's output at its period
-proc stimulus_matches {name period} {
+# A committed stimulus equals the generator's output at its period and high time
+proc stimulus_matches {name period {high {}}} {
     global root
     set handle [open [file join $root benches $name]]
     set committed [string trim [read $handle]]
     close $handle
     set saved $prbs::period
     prbs::set_period $period
+    if {$high ne {}} {
+        prbs::set_high_time $high
+    }
     set generated [string trim [prbs::stimulus]]
     set prbs::period $saved
+    set prbs::high_time {}
     expr {$committed eq $generated}
 }
+check prbs_stimulus_committed {stimulus_matches prbs_stimulus.inc 5e-9 1e-9} 1
 check prbs_stimulus_500mhz_committed {stimulus_matches prbs_stimulus_500mhz.inc 2e-9} 1
 check prbs_stimulus_250mhz_committed {stimulus_matches prbs_stimulus_250mhz.inc 4e-9} 1
 check prbs_stimulus_2ns_schedule {
