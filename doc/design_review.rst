@@ -166,8 +166,9 @@ names the run that made it. Figures of the whole sign-off run are in the README.
        ``ppm_range`` on the splitter and delay line alone, shorter ``energy`` and ``wakeup``
        decks, operating-point guesses from ``make nodeset``, each deck's tolerances set by
        its figure, and a 1 ns trigger high time in the PRBS decks (``doc/notes/ci_time.md``).
-       A whole run still takes 257 core-minutes on eight cores, and the PPM run at fast_cold
-       16.0 minutes, so the budget is listed as open.
+       Two whole runs of the same decks on eight cores took 228 and 257 core-minutes, with
+       the PPM run at fast_cold at 14.4 and 16.0 minutes, so the budget holds only within
+       the run-to-run spread and is listed as open.
      - The time of each bench in a whole run, recorded in ``doc/notes/ci_time.md``.
    * - D5
      - 28 of 30 parts read 4.0 to 13.6 ps of spacing sigma, most with odd spacings short.

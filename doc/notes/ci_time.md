@@ -1,35 +1,40 @@
 # CI time
 
-The figures come from `.ci/run` in a fresh clone of commit fd53240 with an empty HOME, which ran
-`signoff run signoff/artpulse.toml -j 8` on eight cores, started at 20:52 on 2026-12-21, with
-no other work on the machine. A run's time is the time from the birth of its `run.log` to its
-`post.log`, so it includes no waiting for a free slot.
+The figures come from two runs of `.ci/run`, each in a fresh clone with an empty HOME, which ran
+`signoff run signoff/artpulse.toml -j 8` on eight cores on 2026-12-21: commit fd53240, started
+at 20:52, and commit 0f4f5e5, started at 22:09. The two commits run the same decks and cells
+(0f4f5e5 changes only a test helper, two block testbenches outside CI and docs). A run's time
+is the time from the birth of its `run.log` to its `post.log`, so it includes no waiting for a
+free slot.
 
-| bench | runs | core-minutes | longest run (minutes) | previous whole run (f7efdbd) | plan's target |
-|---|---|---|---|---|---|
-| prbs_ook | 6 | 50.9 | 10.2 (fast_cold) | 66.5 | |
-| prbs_ppm | 5 | 68.1 | 16.0 (fast_cold) | 92.0 | |
-| prbs_ook, prbs_ppm together | 11 | 119.0 | | 158.5 | 80 |
-| tap_timing | 5 | 18.8 | 4.5 (slow_cold) | 23.3 | 10 |
-| tap_mismatch | 30 | 42.9 | 1.7 | 61.8 | 30 |
-| impulse | 5 | 26.1 | 6.2 (fast_cold) | 32.8 | 20 |
-| energy | 1 | 2.6 | 2.6 | 3.3 | 6 |
-| powerdown | 5 | 2.2 | 0.6 | 2.9 | 5 |
-| wakeup | 5 | 29.5 | 7.1 (fast_hot) | 35.5 | 25 |
-| ppm_range | 5 | 8.6 | 1.8 | 10.1 | 10 |
-| fault ng_driver_width (impulse at typical) | 1 | 5.4 | 5.4 | 6.2 | 20 (all faults) |
-| delay_line configuration (DRC, LVS, extraction, its row) | 3 | 1.5 | 0.5 | about 1 | 5 |
-| whole run | 71 | 256.6 | 16.0 | about 335 | about 240 |
+| bench | runs | core-minutes, 0f4f5e5 | longest run, 0f4f5e5 (minutes) | core-minutes, fd53240 | longest run, fd53240 | f7efdbd | plan's target |
+|---|---|---|---|---|---|---|---|
+| prbs_ook | 6 | 42.9 | 8.6 (fast_cold) | 50.9 | 10.2 | 66.5 | |
+| prbs_ppm | 5 | 60.1 | 14.4 (fast_cold) | 68.1 | 16.0 | 92.0 | |
+| prbs_ook, prbs_ppm together | 11 | 103.0 | | 119.0 | | 158.5 | 80 |
+| tap_timing | 5 | 17.7 | 4.4 (slow_cold) | 18.8 | 4.5 | 23.3 | 10 |
+| tap_mismatch | 30 | 37.8 | 1.5 | 42.9 | 1.7 | 61.8 | 30 |
+| impulse | 5 | 24.8 | 5.8 (fast_cold) | 26.1 | 6.2 | 32.8 | 20 |
+| energy | 1 | 2.4 | 2.4 | 2.6 | 2.6 | 3.3 | 6 |
+| powerdown | 5 | 2.2 | 0.6 | 2.2 | 0.6 | 2.9 | 5 |
+| wakeup | 5 | 27.0 | 6.6 (fast_hot) | 29.5 | 7.1 | 35.5 | 25 |
+| ppm_range | 5 | 7.6 | 1.9 | 8.6 | 1.8 | 10.1 | 10 |
+| fault ng_driver_width (impulse at typical) | 1 | 4.4 | 4.4 | 5.4 | 5.4 | 6.2 | 20 (all faults) |
+| delay_line configuration (DRC, LVS, extraction, its row) | 3 | 1.0 | 0.5 | 1.5 | 0.5 | about 1 | 5 |
+| whole run | 71 | 228.0 | 14.4 | 256.6 | 16.0 | about 335 | about 240 |
 
-The wall time of this `.ci/run` was 2,554 s (43 minutes), tests, netlists and layout included.
+The wall time of `.ci/run` was 2,280 s (38 minutes) for 0f4f5e5 and 2,554 s (43 minutes) for
+fd53240, tests, netlists and layout included.
 
-The whole run is 7% over the plan's 240 core-minutes, and the PPM run at fast_cold took 16.0
-minutes against 15, so both stay listed in `signoff/pending` (ci_time). Only the PRBS decks and
-the mismatch deck changed since f7efdbd (see This pass). The benches that did not change
-(`tap_timing`, `impulse`, `wakeup`, `ppm_range`) were also 15 to 20% faster, because the crossing
-runs had shared the machine for the first minutes of the earlier run. One Newton iteration of
-the whole transmitter costs about 18 ms on a quiet machine and 27 ms on a full one, so the same
-runs read lower with fewer jobs, and a two-core machine would spend fewer core-minutes on them.
+The run of 0f4f5e5 fits the plan's 240 core-minutes and keeps every run under 15 minutes, but
+the run of fd53240, with the same decks, did neither (256.6 core-minutes, 16.0 minutes for PPM
+at fast_cold). The spread between the two is about 12%, and its cause was not traced. Whether
+other work shared the machine during the first minutes of the fd53240 run was not recorded. So
+the budget is met by less than the spread, and it stays listed in `signoff/pending` (ci_time).
+The benches that did not change since f7efdbd (`tap_timing`, `impulse`, `wakeup`, `ppm_range`)
+also ran 15 to 25% faster than in that run, in which the crossing runs shared the machine for
+the first minutes. One Newton iteration of the whole transmitter costs about 18 ms on a quiet
+machine and 27 ms on a full one, so the same runs read lower with fewer jobs.
 
 ## What took time out
 
@@ -118,7 +123,7 @@ The budget has had three passes. The first took the whole run from about 620 to 
 core-minutes (each corner's table value instead of a search in CI, shorter decks). The second
 took it to about 335 (operating-point guesses, the first trigger edge kept out of the line,
 step limits and tolerances by figure, with KLU and looser PRBS and timing tolerances tried and
-not kept). This pass took it to 257, of which perhaps 50 core-minutes came from a quieter
-machine. What is left is set by the iterations that 32 symbols at 200 MHz need on about 1,500
-PSP devices (see Where the time goes), and the run stays about 7% over the budget with the PPM
-run at fast_cold a minute over its 15.
+not kept). This pass took it to 257 and 228 in two runs of the same decks, of which perhaps 50
+core-minutes came from a quieter machine. What is left is set by the iterations that 32 symbols
+at 200 MHz need on about 1,500 PSP devices (see Where the time goes), and the budget holds only
+within the run-to-run spread, with the PPM run at fast_cold at 14.4 and 16.0 minutes.
