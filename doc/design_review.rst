@@ -38,10 +38,9 @@ covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse
      - rppd far termination (45.7 ohm at bcs, 54.3 ohm at wcs, measured at 27 C) and its
        reflection counted in the peak budget.
      - ``impulse`` bench, tap 1 in both polarities, at fast_cold and slow_hot (rows
-       ``single_tap_peak`` and ``impulse_width``). At fast_cold with VTUNE = 0.49 V tap 1
-       gives +129.6 mV and -112.8 mV. At slow_hot the impulse generators give no pulse at
-       VTUNE = 0.71 V (the 100 ps setting there), and at 0.56 V tap 1 gives 79.9 mV, so the
-       case is not shown there yet.
+       ``single_tap_peak`` and ``impulse_width``), each at its 100 ps setting. In the CI run
+       of fd53240 the smallest single-tap peak is 108.2 mV at fast_cold and 80.2 mV at
+       slow_hot, and the widest pulse 107.6 and 116.4 ps.
    * - R4
      - Cascodes sized for 4 mA in 0.35 V put about 250 fF on the line against a 140 fF budget.
      - serious
@@ -49,29 +48,28 @@ covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse
        170 fF at slow_hot, line section derived from the measured tap.
      - Block bench ``source_op`` at slow_hot with LINE at VTERM plus and minus 0.1 V
        (``doc/notes/switched_source.md``): the review's sizes gave 247 to 310 fF, the first
-       cut gives 131 fF (PMOS on), 115 fF (NMOS on) and 164 fF (idle) before 20 fF of wiring,
-       so the idle tap still misses 170 fF at slow_hot. Then the ``impulse`` bench on tap 1.
+       cut gave 131 fF (PMOS on), 115 fF (NMOS on) and 164 fF (idle) before 20 fF of wiring.
+       With the committed bias mirror the idle tap at slow_hot is 114 fF at VTERM but 171 and
+       244 fF at VTERM -0.1 and +0.1 V (block bench ``bias_mirror_cascode``), where a cascode
+       conducts from the line, so the budget is listed as open (``tap_capacitance``). Then
+       the ``impulse`` bench on tap 1.
    * - R5
      - No decoupling met both the burst droop and the wake-up time from a 50 uA branch.
      - serious
      - A start-up boost drives each bias rail from a ten-times replica for about 20 ns after
        PD falls.
      - ``wakeup`` bench at every corner (row ``wakeup_time``), and the block bench
-       ``bias_mirror`` with a ten-tap burst (taps within +0.4% and -1.1% of a single pulse
-       at typical). The first cut woke in 62.9 ns at typical and 42.7 ns at fast_hot, but took
-       132 ns at slow_cold (runs made before the impulse
-       generator's starver was narrowed to 2.4 um), so the
-       case is still open there. The boost is a 10x copy
-       of each branch, and the rails need far less than the 30 to 70 pF of the review,
-       because the tap source gates themselves hold them.
+       ``bias_mirror`` with a ten-tap burst (tap 10 within 1.7 to 2.4% of a single pulse at
+       typical and the fast corners). The boost is a 10x or 20x copy of each branch, and the
+       rails need far less than the 30 to 70 pF of the review, because the tap source gates
+       hold them. In the CI run of fd53240 the whole transmitter woke in 42.5 to 62.4 ns. The
+       wake-up after a short power-down is case E1.
    * - R6
      - A 3 ps stage sigma gives one part in eight over the 5 ps spacing limit.
      - serious
      - Spacing budget of 2.5 ps in total, 2.2 ps from the stage.
-     - ``tap_mismatch`` bench, 30 fixed-seed parts (row ``tap_spacing_sigma``). The first
-       cut is far from it: 28 of the 30 samples of the first whole run read 4.0 to 13.6 ps,
-       only 4 of them under 5 ps. The stage alone was estimated at 2.1 ps from the
-       kit's mismatch coefficients, so the impulse path is the suspect.
+     - ``tap_mismatch`` bench, 30 fixed-seed parts (row ``tap_spacing_sigma``): 1.26 to
+       4.36 ps in the CI run of fd53240, against 4.0 to 13.6 ps in release 0.1 (case D5).
    * - R7
      - A starved inverter plus a loaded static inverter was about 130 ps at slow_hot with VTUNE
        at VDD, so 109 ps could not be reached inside the supply.
@@ -79,8 +77,10 @@ covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse
      - Each tap through a small buffer, the slow_hot stage checked first, and a one-inverter
        fallback.
      - Block bench ``delay_stage`` at slow_hot and slow_cold with VTUNE at VDD
-       (``doc/notes/delay_line.md``): 87.4 ps and 81.6 ps against 90 ps, so the fallback was
-       not needed. Then the ``tap_timing`` bench (row ``tap_delay_tuning``).
+       (``doc/notes/delay_line.md``): 88.6 ps at slow_hot on the schematic and 87.3 ps as
+       extracted (``signoff/delay_line.toml``, CI run of fd53240), so the fallback was not
+       needed. Then the ``tap_timing`` bench (row ``tap_delay_tuning``, 0.38 to 0.48 V from the nearer rail of
+       the supply).
    * - R8
      - IREF was shunted to VSS in power-down, so the bench's 50 uA kept flowing.
      - minor
@@ -115,7 +115,9 @@ covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse
        corners (``doc/notes/ppm_splitter.md``). slow_hot sets it at 0.9 ns, so with margin
        the low time must be at least 1.0 ns and 500 MHz is the highest rate at 50% duty.
      - Block bench ``ppm_splitter_500mhz`` at the shortest allowed low time (1.0 ns) at
-       typical: no slot error in 25 symbols. The corners of that case are not run yet.
+       typical: no slot error in 25 symbols. On the whole transmitter ``make rate`` at
+       slow_hot lost symbols at 500 MHz because the impulse generators recover slowly, so
+       the pin table states 250 MHz (case N1).
 
 Review of release 0.1
 ---------------------

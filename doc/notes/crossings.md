@@ -42,28 +42,11 @@ stopped.
 
 ## Findings
 
-Every block works at every crossing: the search found a 100 ps setting inside the supply, every
-pulse fired with the right polarity, and wake-up stays under 100 ns. Three rows miss, and they
-are the rows that already miss at a neighbouring locked corner. They are listed in
-`signoff/pending` (crossing_fast_hot_low, crossing_slow_hot_bcs) and were not mended here.
+Every block works at every crossing: the search found a 100 ps setting inside the supply, every pulse fired with the right polarity, and wake-up stays under 100 ns. The rows that miss are the rows that miss or hold narrowly at a neighbouring locked corner, and they are listed in `signoff/pending` (crossing_fast_hot_low, crossing_slow_hot_bcs).
 
-- fast_hot_low gives the smallest pulses. Tap 1 peaks at 67.6 mV positive and 74.0 mV negative,
-  while tap 10 reaches 102.4 mV, so tap 10 over tap 1 is 1.51. Tap 1's pulse is also the widest
-  of any condition (126 ps). Tap 1's pulse crosses nine idle taps on its way to OUT, which is
-  the case of the open rows single_tap_peak and peak_ratio (doc/notes/impulse_gen.md,
-  doc/notes/switched_source.md) in a stronger form. No inner node was saved at this crossing,
-  so that was not shown for it.
-- fast_hot_low draws 5.08 uA in power-down, against 5.79 uA at fast_hot. Leakage of the timing
-  devices sets both (the open row powerdown_current).
-- slow_hot_bcs gives a single-tap peak of 74.6 mV, against 78.2 mV at slow_hot with the
-  passives at wcs. The cause was not traced. Its wake-up takes 73.0 ns against 43.0 ns at
-  slow_hot.
-- The tuning near the fast_cold setting is steep. At fast_cold_wcs the spacing moved from 99.46
-  to 84.57 ps between VTUNE 0.42032 and 0.44032 V (0.74 ps/mV), where typical moves about
-  0.55 ps/mV. At fast_hot_low the search needed nine transients, because the spacing flattens far
-  from the target (56.6 ps at 0.62 V and 55.6 ps at 0.64 V, 162.6 ps at 0.32 V).
-- The PPM offset, a stretch row, spans 337 to 758 ps at slow_hot_bcs and 132 to 250 ps at
-  fast_cold_wcs.
+- fast_hot_low gave the smallest and widest tap 1 pulse of any condition, which crosses nine idle taps on its way to OUT, and draws 5.08 uA in power-down against 5.79 uA at fast_hot. Leakage of the timing devices sets both power-down figures.
+- slow_hot_bcs loses about 4 mV of single-tap peak against slow_hot with the passives at wcs, and wakes in 73.0 ns against 43.0 ns. The cause was not traced.
+- The tuning near the fast_cold setting is steep (0.74 ps/mV at fast_cold_wcs against about 0.55 ps/mV at typical), and at fast_hot_low the spacing flattens far from the target (56.6 ps at 0.62 V, 162.6 ps at 0.32 V), so that search needed nine transients.
 
 ## After the cascode shunts
 

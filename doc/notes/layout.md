@@ -115,111 +115,25 @@ one rail.
 | VBND, VBPD | Metal1 | left end of their bars |
 | VDD, VSS | Metal1 | left end of their rails |
 
-## Checks
+## Checks and the stage delay row
 
-`signoff run signoff/delay_line.toml` on the last commit: DRC clean in the kit's KLayout deck
-(one thread, density and antenna rules not run), LVS match, extraction (capacitance only) and the
-row below, SIGNOFF PASS.
-`signoff extract signoff/delay_line.toml delay_line` shows the LVS match alone in a few seconds.
+`signoff run signoff/delay_line.toml` gives DRC clean in the kit's KLayout deck (one thread, density and antenna rules not run), an LVS match, extraction (capacitance only) and the configuration's row, SIGNOFF PASS in the CI run of fd53240. `signoff extract signoff/delay_line.toml delay_line` shows the LVS match alone in a few seconds.
 
-Extracted wiring capacitance of the main nets, summed over every capacitor that touches the net
-(coupling included), from that run:
+The row is the mean stage delay at VTUNE = VDD, at most 90 ps, measured by `benches/delay_line_alone.sp` from TAP1 to TAP10 on the rising edge (stages 2 to 10), with TIN through 50 ohm and each tap loading an inverter of impulse_gen's input size. Extracted, this cut takes 54.7 ps at typical, 87.3 ps at slow_hot and 36.1 ps at fast_cold (84.2 ps at slow_hot on the first pass). The falling edge, timed once on a scratch copy at VTUNE = VDD, takes 59.4 ps extracted against 64.1 ps on the schematic at typical.
 
-| net | fF | notes |
-|---|---|---|
-| TAP1 to TAP10 | 1.54 to 1.63 | inside the cell only; the route to impulse_gen is outside |
-| out (stage output) | 8.61 | every stage alike (6.09 on stage 11, which has no next stage) |
-| xb (starved output) | 4.3 to 4.6 | |
-| nn (NMOS starved node) | 18.1 to 19.3 | stages 2 to 10; 15.1 for stage 1 and 17.0 for stage 11, on the edge tracks |
-| np (PMOS starved node) | 18.1 to 19.5 | stages 2 to 10; 22.2 for stage 1 |
-| VBND | 66 | besides the 0.6 pF capacitor |
-| VBPD | 75 | besides the 0.6 pF capacitor |
-| db (boost drains) | 18 | |
-| gp (MPB's gate) | 10 | |
-| whole cell | 639 | sum over the extracted netlist |
+Extracted wiring of the main nets (every capacitor touching the net, coupling included): TAP1 to TAP10 1.54 to 1.63 fF inside the cell, stage outputs 8.61 fF, starved outputs 4.3 to 4.6 fF, the starved nodes 18.1 to 19.5 fF (stage 1 15.1 and 22.2 fF on the edge tracks, which do not enter a spacing), VBND 66 fF and VBPD 75 fF beside their 0.6 pF, 639 fF for the whole cell.
 
-Stages 1 and 11 have the edge tracks, which have one neighbour instead of two. Neither stage's
-delay enters a tap spacing (tap 1 to tap 2 is stage 2), so we placed the tracks in stage order.
+At VTUNE = VDD the extracted stage is about 2.5 ps faster than the schematic, but at typical with VTUNE = 0.5 V it takes 97.4 ps against 119.2 ps. Most of that is not wiring. Magic writes every device with `pre_layout=0`, which makes the kit's model drop its own estimate of overlap and fringe capacitance on the assumption that the extraction adds it, while Magic adds wiring only. With every wiring capacitor removed the extracted netlist gives 94.0 ps with `pre_layout=0` and 131.7 ps with `pre_layout=1`. So the extracted cell reaches its 100 ps setting at a lower VTUNE than the schematic (0.474 against 0.516 V at typical in release 0.2's line testbench).
 
-## Stage delay row
+## Design failures
 
-The configuration's one row is the mean stage delay at VTUNE = VDD, at most 90 ps, measured by
-`benches/delay_line_alone.sp` as the time from TAP1 to TAP10 on the rising edge over nine (stages
-2 to 10). TIN is driven through 50 ohm with 50 ps edges and VTUNE through 1 kohm. Each tap drives
-an inverter of 4.6 um PMOS and 3.5 um NMOS at 0.13 um, which is the gate area and split of
-impulse_gen's A input, in place of the impulse generator itself.
-
-| corner | extracted, this cut (ps) | extracted, first pass (ps) | schematic, first pass (ps) |
-|---|---|---|---|
-| typical | 54.7 | 52.8 | 55.3 |
-| slow_hot | 87.3 | 84.2 | 86.4 |
-| fast_cold | 36.1 | 34.9 | 37.3 |
-
-Extracted figures come from the `signoff run` above, schematic ones from `signoff sim
-signoff/delay_line.toml alone --corner CORNER --schematic` (not run on this cut). The deck runs
-1.8 ns and took about 20 s a corner.
-
-## Extracted against schematic at low VTUNE
-
-At VTUNE = VDD the extracted stage is about 2.5 ps faster than the schematic. At lower VTUNE the
-gap is much wider: at typical with VTUNE = 0.5 V the extracted stage takes 97.4 ps and the
-schematic 119.2 ps (the same deck with VTUNE set by a parameter, run in a scratch copy of the
-configuration). Most of it is not wiring. Magic writes every extracted device with
-`pre_layout=0`, which makes the kit's model drop its own estimate of gate overlap and contact
-fringe capacitance (it shortens lov and dlq), on the assumption that the extraction adds them.
-Magic's extraction here adds wiring only. The starved nodes' wiring is worth 9 ps of it (106.7 ps
-with their capacitors removed). With every wiring capacitor removed, the extracted
-netlist gives 94.0 ps with `pre_layout=0` and 131.7 ps with `pre_layout=1`. Note that the 100 ps
-setting of every corner (benches/tuning.inc) will move down once the top level simulates the
-extracted delay line, and the slow end of the tuning range will shrink with it.
-
-## Failures met
-
-**Bias bars shorted to the rails, found when the boost was added.** The first cut drew MNB's and
-MPB's gate bars as extensions of the array's VBND and VBPD Metal1 bars. Those bars run through the
-dummy columns, whose Metal1 covers every terminal down to VSS and up to VDD, so LVS reported VBND
-shorted to VSS and VBPD to VDD. The bias block's bar pieces now start east of the dummies and join
-the Metal2 bars through a via.
-
-**Bias block DRC on the boost, 15 errors.** Single-finger PMOS gates fed only through the poly from
-their NMOS (the two inverters) left 0.26 x 0.16 um pads (M1.d), so every single-finger gate in the
-bias block now gets the 0.6 um pad. Three Metal2 lines and one Metal3 line ended flush with their
-Via2 (V2.c1, M3.c1) and now run 0.05 um past it. MPB's drain vias had 0.26 x 0.3 um Metal2 pads
-under the 0.144 um2 minimum (M2.d), now 0.56 um tall.
-
-**Metal1 area (M1.d), 16 errors.** A single-finger gate reached only from its PMOS side leaves a
-0.26 x 0.16 um contact pad on its NMOS side, and the via pad on the 0.3 um drain of MNPD was
-0.3 x 0.21 um, both under the 0.09 um2 minimum. Lone pads are now drawn 0.6 um wide, and a via pad
-on a narrow strip grows away from the gate contacts.
-
-**Metal2 endcap of Via1 (M2.c1), 1 error.** The replica's Metal2 line ended flush with its via on
-the VBPD bar. It now runs 0.05 um past the via.
-
-**Starved-node tracks at minimum pitch.** The first cut packed the eleven NMOS tracks over the
-NMOS starvers at 0.44 um pitch. Each starved node then carried 46 fF of wiring, 20 fF of it to
-each neighbouring track, and at typical with VTUNE = 0.5 V the stage took 81.4 ps, against 106.1
-ps with those capacitors removed from the same extraction. The node holds the charge that the
-switch dumps before the starver limits the current, so its capacitance takes the starving away at
-low VTUNE. The tracks now spread over the logic rows as well, which brought the NMOS nodes to
-16.8 to 18.3 fF and the stage to 96.9 ps. The PMOS nodes went from 24 to about 19.5 fF, most of
-it to VDD along the starver's own drain strips.
-
-**Track ends (M3.c1), found on a resize trial.** With 2-finger starvers each half has one finger
-on each side of its drain, so the drain sits off the half's centre, and the tracks, which ended
-0.3 um past the centres, left the last via2 without its Metal3 endcap. The tracks now end 0.3 um
-past the drains.
-
-**Unequal stage outputs.** The replica's Metal2 line beside stage 6's output added 1.3 fF there
-(9.84 against 8.51 fF). The VSS line in every other column evens it out.
+- MNB's and MPB's gate bars first extended the array's VBND and VBPD Metal1 bars, which run through the dummy columns, whose Metal1 lies on VSS and VDD. LVS reported VBND shorted to VSS and VBPD to VDD. The bias block's bar pieces now start east of the dummies and join through a via.
+- Single-finger gates fed only through poly left 0.26 x 0.16 um contact pads and a narrow via pad under the Metal1 area rule (31 errors over two cuts). Lone pads are now 0.6 um wide, and a via pad on a narrow strip grows away from the gate contacts.
+- Metal2 and Metal3 lines ending flush with their vias broke the endcap rules (M2.c1, V2.c1, M3.c1). They run 0.05 um past the via.
+- The starved-node tracks first sat at 0.44 um pitch over the NMOS starvers, and each carried 46 fF, 20 fF of it to each neighbour. The node holds the charge the switch dumps before the starver limits, so at typical with VTUNE = 0.5 V the stage took 81.4 ps against 106.1 ps without that wiring. Spread over the logic rows as well, the nodes came to 16.8 to 18.3 fF and the stage to 96.9 ps.
+- With 2-finger starvers the drain sits off the half's centre, and tracks ending 0.3 um past the centres left the last via without its endcap. They end 0.3 um past the drains.
+- The replica's Metal2 line beside stage 6's output added 1.3 fF there. A VSS line in every other column evens it out.
 
 ## Not covered
 
-The row measures the rising edge only. A scratch copy of the deck with a 1.2 ns trigger pulse also
-timed the falling edge at VTUNE = VDD: 59.4 ps extracted against 64.1 ps on the schematic at
-typical, and 94.7 against 99.9 ps at slow_hot. Mismatch, slow_cold and fast_hot were not run on
-the extracted cell alone. The wake-up boost has been simulated on the schematic only (see the
-delay_line notes).
-
-The script was also run on two edited copies of the netlist (starvers at 24/0.5 and 40/0.3 um with
-wider switch, static and buffer devices, and a second one with 2-finger NMOS starvers and
-2-finger tap buffers), and both came out DRC clean with an LVS match.
+Mismatch, slow_cold and fast_hot were not run on the extracted cell alone, and the wake-up boost has been simulated on the schematic only.

@@ -1,154 +1,37 @@
 # Top level and testbenches
 
-The top level (`spice/artpulse.spice`) is the drawn core (`artpulse_core`: the five leaf cells and
-the estimated wire loads between them, which are the kit's `cparasitic` so they follow the
-capacitance corner) and the line around it (`spice/line10.spice`). The delay line is simulated
-as extracted from its layout, so its own tap wiring comes from the extraction. The benches drive
-the pins through 50 ohm (TRIG, DATA, GATE) or 1 kohm (static pins and the tuning inputs) with
-50 ps edges, load OUT with the 50 ohm antenna to VTERM, and feed IREF from a PMOS mirror on its
-own supply (`benches/supplies.inc`, `benches/harness.inc`).
+The top level (`spice/artpulse.spice`) is the core (`artpulse_core`: the five leaf cells and the estimated wire loads between them, kit `cparasitic` so they follow the capacitance corner) and the line around it (`spice/line10.spice`). The delay line is simulated as extracted from its layout, so its tap wiring comes from the extraction. The benches drive the pins through 50 ohm (TRIG, DATA, GATE) or 1 kohm (static pins and tuning inputs) with 50 ps edges, load OUT with the 50 ohm antenna to VTERM, and feed IREF from a PMOS mirror on its own supply (`benches/supplies.inc`, `benches/harness.inc`).
 
 ## Each corner's 100 ps setting
 
-Every bench takes VTUNE from `benches/tuning.inc`, which holds one value a corner and picks it
-by the corner's supply and temperature in a behavioural source. Any other condition gets 0 V
-(no tap fires, so every pulse measurement fails) unless the run sets `vtune_set`, as the
-crossings and the tap search do. `make tune` runs the secant search of `benches/tap_timing.tcl`
-at the five corners, one job each (`benches/tune.toml`, outside CI), and rewrites the table.
-The search starts from the table's value and stops within 0.3 ps of 100 ps, so a current table
-costs one transient a corner. In CI `tap_timing` runs the same deck once at the table's value,
-so a stale table fails `tap_delay`.
-
-## Mismatch deck
-
-`tap_mismatch` runs the core without the line: each source drives 25 ohm to VTERM (the line seen
-both ways) and every tap fires in one period. The line adds one section to every tap of every
-part alike, so the spacing sigma is the core's. The core follows the bench's reference in both
-decks, so a seed draws the same devices in both. With release 0.1's cells at typical, seeds 1
-and 2 read 8.33 and 6.45 ps on the whole transmitter (3.6 minutes a part) and 8.31 and 6.91 ps
-on the core deck (1.6 minutes a part), both from `signoff sim ... --samples 2`. At reltol 1e-3
-the whole-transmitter deck moved seed 2 by 0.86 ps, so the mismatch runs stay at 1e-4.
+Every bench takes VTUNE from `benches/tuning.inc`, which picks one value a corner by the corner's supply and temperature in a behavioural source. Any other condition gets 0 V (no tap fires, so every pulse measurement fails) unless the run sets `vtune_set`, as the crossings and the tap search do. `make tune` runs the secant search of `benches/tap_timing.tcl` at the five corners (`benches/tune.toml`, outside CI) and rewrites the table. In CI `tap_timing` runs once at the table's value, so a stale table fails `tap_delay`.
 
 ## Operating point of an awake bench
 
-With the first pass of release 0.2, the operating point of the whole transmitter with PD low
-failed at slow_cold: gmin stepping, source stepping and the transient operating point all gave
-up, and the bias mirror alone failed the same way. A shunt of 1 Gohm on every node
-(`.option rshunt=1e9`) let it converge, so the awake benches carried one for a while. The cause
-was in the bias mirror: after the start-up boost, about twenty nodes of its boost copies were
-held only by off devices (doc/notes/bias_mirror.md). With those nodes held while awake, the
-impulse deck converged at slow_cold without the shunt, and at fast_cold, with the second pass's
-impulse generator, the shunt itself stopped the operating point of `impulse` and `prbs_ook`
-(source stepping failed with it and completed without it, on copies of those run decks). The
-benches therefore carry no shunt.
+The splitter's select flops hold either state with PD low, and gmin stepping left them set at typical, so the first trigger edge ran down the line before GATE had been retimed. `benches/harness.inc` clears them with `.ic`, as PD would. The harness also includes `benches/nodeset.inc`, which `make nodeset` writes from the awake part at rest at typical, each node as a fraction of VDD. With it the awake operating point takes 9 to 11 s at typical, slow_hot and both fast corners against 60 to 90 s with gmin stepping alone (`signoff sim benches/tune.toml operating_point` at the five corners, 2026-12-21). At slow_cold the direct solution still fails and gmin stepping takes about 47 s. ngspice evaluates a nodeset before the temperature is known, so the file holds one column.
 
-Two more things set where and how fast an awake operating point lands. The splitter's select
-flops hold either state with PD low, and gmin stepping left them set at typical, so the first
-trigger edge of a deck ran down the line before GATE had been retimed (255 of the 2,753 time
-points of `tap_timing` at typical went into that edge). `benches/harness.inc` therefore clears
-them with `.ic`, as PD would, and every deck now starts with them cleared. The harness also
-includes `benches/nodeset.inc`, which `make nodeset` writes from the awake part at rest at
-typical (`benches/operating_point.sp`), each node as a fraction of VDD. With it the operating
-point of the awake transmitter took 9 to 11 s at typical, slow_hot and both fast corners against
-60 to 90 s with gmin stepping alone (`signoff sim benches/tune.toml operating_point` at the five
-corners on 2026-12-21, against operating-point runs of copies of the `prbs_ppm` decks of commit
-5ffb2b4). At slow_cold the direct solution still fails and gmin
-stepping takes about 47 s, as before. A guess from another corner's own operating point did no
-better there, and ngspice evaluates a nodeset's value before the temperature is known, so the
-file holds one column. KLU converged no more reliably: its operating points failed on the
-`impulse` and `prbs_ppm` decks at typical, though its transients matched Sparse 1.3 within
-1e-4 ps on `tap_timing` where both started from the same state.
+The first pass of release 0.2 did not converge at slow_cold at all, without a 1 Gohm shunt on every node. The cause was about twenty nodes of the bias mirror's boost copies held only by off devices (bias_mirror notes). With them held, no bench needs a shunt, and at fast_cold the shunt itself stopped the operating point.
+
+## Mismatch deck
+
+`tap_mismatch` runs the core without the line: each source drives 25 ohm to VTERM (the line seen both ways) and every tap fires in one period. The line adds one section to every tap of every part alike, so the spacing sigma is the core's. The core follows the bench's reference in both decks, so a seed draws the same devices. With release 0.1's cells seeds 1 and 2 read 8.33 and 6.45 ps on the whole transmitter and 8.31 and 6.91 ps on the core deck, in less than half the time.
 
 ## Period history
 
-The delay of a tap depends on whether the line ran in the period before. A copy of `tap_timing`
-that fires the odd taps in both of its periods shows it (copies of `tap_timing` run decks with only the
-enables changed, 2026-12-21: at typical from this pass's benches before the operating-point
-guesses, at fast_hot from commit 5ffb2b4 with the select flops' `.ic` added). At typical the odd taps fire 0.22, 0.71,
-1.31, 1.85 and 2.26 ps later in the second period than in the first, which follows an idle
-period. At fast_hot the same taps fire 0.51, 1.79, 2.72, 3.65 and 4.64 ps later. So each stage
-is about 0.25 ps slower at typical and 0.5 ps slower at fast_hot after an active period. The
-cause was not traced further. A kick of the stage's own switching into the tuned bias rails,
-which then recover over more than a period, would fit, and the effect grows towards the fast
-corners, where the stage is most starved.
-
-For the waveform this is a shift of the whole pulse after an idle spell (after a zero in OOK), by
-up to about 4.6 ps at tap 9 at fast_hot, and not a change of the spacing between taps of one
-pulse. `tap_timing` fires the odd taps in its first period (after an idle one) and the even taps
-in the next, so its odd-even skew and spacing sigma carry the effect (3.6 ps of odd-even skew
-at typical), while its mean spacing moves by less than 0.5 ps (0.5%, against the specification's 2%). `tap_mismatch` fires every tap in one period and does not see it.
+A tap's delay depends on whether the line ran in the period before. A copy of `tap_timing` that fires the odd taps in both its periods (2026-12-21, typical and fast_hot) has them fire 0.22 to 2.26 ps later at typical and 0.51 to 4.64 ps later at fast_hot in the second period than in the first, so each stage is about 0.25 ps (typical) and 0.5 ps (fast_hot) slower after an active period. A kick of the stages into the tuned bias rails that recovers over more than a period would fit, and it was not traced further. For the waveform this shifts a whole pulse after an idle spell. `tap_timing` fires the odd taps after an idle period and the even taps after an active one, so its odd-even skew carries the effect (3.6 ps at typical) while its mean spacing moves by under 0.5 ps.
 
 ## Highest trigger rate
 
-`make rate CORNER=slow_hot` runs `benches/ppm_500mhz.sp` through `benches/rate.toml`, outside CI:
-the 32-bit PRBS of the PRBS benches in PPM with a 2 ns trigger period (1.0 ns low), every tap
-enabled and positive, decoded by `benches/slots.tcl` with the same rules.
-
-The first run, on the first-pass cells of release 0.2 with that day's slow_hot setting, lost 18
-of the 32 symbols. TOUT rose exactly once in every period, so the splitter held its timing
-rule. A copy of the deck with taps 1, 5 and 10 and the switch gates saved showed the cause. Each
-tap falls about 140 ps later after the stage output than it rises (the tap buffer's small reset
-PMOS), and the impulse generator needs A low for more than about 1.3 ns before it fires again at
-full height: tap 1 low for 1.34 to 1.37 ns gave full PG pulses, 0.83 to 0.91 ns gave runts that
-left PG at 0.75 to 0.95 V, and 0.40 ns gave nothing. In PPM a late symbol followed by an early one
-leaves TOUT low for only the low time less the offset (about 0.54 ns here). The splitter's rule
-on the low time is therefore not the only limit on the trigger rate. The generator's recovery
-after a pulse and the tap buffer's falling edge limit it as well. The generator's end step is
-restored by small devices to save energy, which would explain a slow recovery, but the run saved
-no node inside the generator, so that was not shown.
-
-On the second-pass cells, with the slow_hot setting of the new table (VTUNE 0.62155 V), the same
-500 MHz run again lost 18 of 32 symbols (`signoff sim benches/rate.toml ppm_500mhz --corner
-slow_hot`), while `ppm_250mhz`, the same deck with a 4 ns period and 2.0 ns of low time, gave no
-slot error and no extra TOUT edge, with a PPM offset of 494 ps. The pin table therefore states
-250 MHz at 50% duty as the highest rate. Rates between the two were not run.
+`make rate RATE=500mhz CORNER=slow_hot` runs the PRBS in PPM with a 2 ns period (1.0 ns low) and every tap enabled (`benches/rate.toml`, outside CI). It lost 18 of 32 symbols on both passes of release 0.2 (second pass at VTUNE 0.62155 V), while TOUT rose exactly once in every period. Each tap falls about 140 ps later than it rises (the tap buffer's small reset PMOS), and the generator needs A low for more than about 1.3 ns to fire again at full height (0.83 to 0.91 ns gave runts, 0.40 ns nothing), while a late symbol followed by an early one leaves only the low time less the offset. `ppm_250mhz` (4 ns period, 2.0 ns low) gave no slot error, so the pin table states 250 MHz.
 
 ## Netlists of the cells
 
-xschem writes each cell's netlist with the top-level `.subckt` line commented out, since the
-cells are top-level schematics. signoff restores that line when it reads them, so the benches
-under signoff see ordinary subcircuits. The block testbenches in benches/blocks include the same
-netlists inside a `.subckt` wrapper of their own, in the cell's port order, so a port change in a
-schematic must be copied into those wrappers by hand. Netlisting with xschem's `top_is_subckt`
-would remove the wrappers; it was tried on switched_source and gives a plain `.subckt`, but the
-benches were not moved over to it.
+xschem writes each cell's netlist with its `.subckt` line commented out, since the cells are top-level schematics, and signoff restores it. The block testbenches in benches/blocks wrap the same netlists in a `.subckt` of their own in the cell's port order, so a port change in a schematic must be copied into those wrappers by hand.
 
 ## Design failures
 
-The merged cells of the first pass of release 0.2 stopped every awake bench at its operating
-point at slow_cold (see above).
-
-The whole-transmitter wake-up at typical fired its first pulse 12 ns after PD fell and then none
-until 52 ns (`wakeup` deck cut to 60 ns, internal nodes saved). Tap 1 stays high after the first
-pulse because the stage's falling edge waits for the delay line's VBPD. In power-down VBPD sits
-at VDD, and after PD falls only the replica's 1/40 current pulls it down through 0.6 pF of MIM
-and the starver gates, which took until about 90 ns to come within 5% on the delay line's own
-block bench. Holding VBPD at VSS in power-down instead let the diode pull it up in a few
-nanoseconds, and the taps toggled from the first period on the block bench, but the whole
-transmitter then drew 147 uA in power-down at fast_hot (VBPD at 0.10 V), so the clamp went back
-to VDD and the row stays open. The drawn delay line also places that clamp by hand.
-
-A narrower width delay (starvers 12/0.4 and 28/0.25 um) put the gate pulse at 0.86 of the
-spacing at typical, as the plan asks, but tap 1 then peaked at 78.8 mV at typical and 70.2 mV at
-slow_hot (`impulse` bench at each corner's setting from the delay-line notes). The generator's
-own sizes went back.
-
-The first bench reference, a 10/1 um PMOS mirror, gave only 28 uA at slow_cold, because the IREF
-pin sits high there and the mirror ran out of drain voltage. It is now 40/0.5 um, whose
-saturation voltage is about half as large.
-
-The first `tap_timing` script stopped at its first simulation because Tcl's `exec` wants `2>@1`
-as its last word. The redirections were reordered. It then found no waveform, because ngspice
-wrote it in the project root, so the script now runs ngspice from the run folder.
-
-The first tap search started at VTUNE = 0.6 V, where the impulse generators of that day gave no
-pulse at typical (see `doc/notes/impulse_gen.md`). It now starts at 0.47 of VDD (0.56 V at
-typical).
-
-The tap timing took each pulse's peak at first. The impulses are flat-topped at typical, so the
-peak wandered along the top with the pulse width, and two mismatch samples read 12.7 and 10.3 ps
-of spacing sigma with the odd spacings 16 ps shorter than the even ones. Each pulse is now timed
-at its leading half-height crossing, which the switch turning on sets. The same runs also showed
-that 7 ns was too short for the tuned bias to settle after a VTUNE step, so every VTUNE value now
-gets a trigger period with no tap enabled before its odd and even periods. With both changes the
-nominal part at typical read 0.74 ps of sigma and three mismatch samples read 4.1 to 8.9 ps.
+- The whole-transmitter wake-up first fired one pulse and then none for 40 ns, because tap 1 stayed high until the delay line's VBPD came down from VDD on its replica's current. Clamping VBPD to VSS in power-down instead drew 147 uA at fast_hot. Fixed in the delay line by the VBPD boost.
+- A width delay narrowed to 0.86 of the spacing lowered tap 1 to 78.8 mV at typical and 70.2 mV at slow_hot. The sizes went back.
+- The first bench reference (a 10/1 um PMOS mirror) ran out of drain voltage at slow_cold and gave 28 uA. It is 40/0.5 um.
+- The first `tap_timing` script stopped because Tcl's `exec` wants `2>@1` last, and then found no waveform because ngspice wrote it in the project root. It now runs ngspice from the run folder.
+- Timing each pulse at its peak let the peak wander along flat tops, and two mismatch parts read 12.7 and 10.3 ps. Pulses are now timed at their leading half-height crossing, and every VTUNE value gets an idle period first, since 7 ns was too short for the bias to settle after a step.
