@@ -3,7 +3,12 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-namespace eval nodeset {}
+namespace eval nodeset {
+    # KLU holds a node only through the matrix entry of its own diagonal. The
+    # line's far end is joined by an inductor and the kit's resistor alone and
+    # has none, so a deck with KLU stops on its guess ("out of memory").
+    variable left_out {xdut.far}
+}
 
 # Node voltages at the first time point of a wrdata table of every vector
 proc nodeset::read_dump {path} {
@@ -47,13 +52,14 @@ proc nodeset::shared_nets {paths} {
 # One .nodeset line a node of the part (xdut.) or a net of the shared bench
 # files, each a fraction of VDD so that a corner with another supply starts
 # near its own rails. A node that a bench file sets with .ic, the models' inner
-# nodes (names with '#') and branch currents are left out.
+# nodes (names with '#'), branch currents and the nodes of left_out are left out.
 proc nodeset::lines {values words fixed} {
+    variable left_out
     set vdd [dict get $values vdd]
     set lines {}
     foreach name [lsort [dict keys $values]] {
         set key [string tolower $name]
-        if {[string first # $name] >= 0 || $key in $fixed} {
+        if {[string first # $name] >= 0 || $key in $fixed || $key in $left_out} {
             continue
         }
         if {![string match xdut.* $key] && $key ni $words} {

@@ -13,7 +13,8 @@ proc nodeset_of {dump} {
 }
 
 check nodeset_fractions {
-    # the first row, as fractions of VDD; xdut.a is 0.6 V there, 0.61 V later
+    # the first row, as fractions of VDD; xdut.a is 0.6 V there, 0.61 V later,
+    # and the line's far end is left out
     nodeset_of op_dump_good.txt
 } {{.nodeset v(refdiode)={0.60000*vdd}} {.nodeset v(vdd)={1.00000*vdd}} {.nodeset v(xdut.a)={0.50000*vdd}}}
 check nodeset_ic_nodes {
