@@ -46,6 +46,9 @@ RPD low pd 1k
 * at reltol 1e-4 with a 20 ps step limit.
 .tran 2p {t0 + 4*tp + 0.2n} 0 100p
 
+* KLU takes the same time points as the default solver and solves them faster
+.option klu
+
 .control
 set num_threads=1
 option reltol=1e-3

@@ -52,6 +52,9 @@ RPD low pd 1k
 * than 0.5 ps against 10 ps at typical, in less time.
 .tran 1p {t0 + 4*tp + 2.5n} 0 50p
 
+* KLU takes the same time points as the default solver and solves them faster
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(vterm) v(trig) v(vdd) v(iref) v(xdut.xcore.pg1) v(xdut.xcore.ng1) v(xdut.xcore.pg10) v(xdut.xcore.ng10)

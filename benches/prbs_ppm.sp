@@ -21,6 +21,9 @@ RPD pd_src pd 1k
 
 .tran 2p {tstop} 0 100p
 
+* KLU takes the same time points as the default solver and solves them faster
+.option klu
+
 .control
 set num_threads=1
 option reltol=1e-3 trtol=12

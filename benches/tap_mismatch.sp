@@ -77,6 +77,9 @@ RPD low pd 1k
 * step limit moved seed 1's spacings by at most 0.2 ps against 10 ps.
 .tran 1p {t0 + tp + 2.5n} 0 50p
 
+* KLU takes the same time points as the default solver and solves them faster
+.option klu
+
 * Gmin stepping fails on most parts and then source stepping converges, so
 * the operating point goes straight to source stepping (374 against 3396
 * iterations on seed 1).
