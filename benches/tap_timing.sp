@@ -10,8 +10,8 @@
 * one runs slower than the first, so the even taps land as much as 2.3 ps (typical)
 * and 4.6 ps (fast_hot) late against the odd ones. That shows in the odd-even
 * skew, while the mean spacing moves by under 0.5 ps.
-.param tp=5n t0=2n edge=50p
-.param odd_on={t0 + tp - 2n} even_on={t0 + 2*tp - 2n}
+.param tp=5n t0=0.3n first=3n edge=50p
+.param odd_on={t0 + first - 2n} even_on={t0 + first + tp - 2n}
 VODD odd 0 PWL(0 0 {odd_on} 0 {odd_on + edge} {vdd} {even_on} {vdd} {even_on + edge} 0)
 VEVEN even 0 PWL(0 0 {even_on} 0 {even_on + edge} {vdd})
 REN1 odd en1 1k
@@ -38,11 +38,14 @@ RPOL10 high pol10 1k
 
 * OOK with DATA held high
 * GATE opens while TRIG is high in period 0, so that edge only retimes GATE
-* and DATA and never enters the line.
-VTRIG trig_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tp/2 - edge} {tp})
+* and DATA and never enters the line. Period 0 lasts 3 ns with TRIG high for
+* 1 ns, so the measurement reads each period's pulses within 3 ns of its edge.
+VTRIG trig_src 0 PWL(0 0 {t0} 0 {t0 + edge} {vdd} {t0 + 1n} {vdd} {t0 + 1n + edge} 0
++ {t0 + first} 0 {t0 + first + edge} {vdd} {t0 + first + tp/2} {vdd} {t0 + first + tp/2 + edge} 0
++ {t0 + first + tp} 0 {t0 + first + tp + edge} {vdd})
 RTRIG trig_src trig 50
 RDATA high data 50
-VGATE gate_src 0 PWL(0 0 {t0 + tp/4} 0 {t0 + tp/4 + edge} {vdd})
+VGATE gate_src 0 PWL(0 0 {t0 + 0.5n} 0 {t0 + 0.5n + edge} {vdd})
 RGATE gate_src gate 50
 VLOW low 0 0
 RMODE low mode 1k
@@ -50,7 +53,10 @@ RPD low pd 1k
 
 * The run stops before the last trigger edge falls, since tap 10 has fired
 * about 2 ns after its rising edge at every corner.
-.tran 1p {t0 + 2*tp + 2.5n} 0 10p
+.tran 1p {t0 + first + tp + 2.5n} 0 10p
+
+* KLU takes the same time points as the default solver and solves them faster
+.option klu
 
 .control
 set num_threads=1
