@@ -55,14 +55,13 @@ Each change was measured on copies of the run decks before it was kept.
 - Tolerances by figure. `energy` (an integral, 23.54 against 23.49 pJ), `ppm_range` (offsets
   within 1.5 ps) and `wakeup` (both lobes against their own last peak in the same run) run at
   reltol 1e-3. `energy` counts one period of each polarity, and `wakeup` ends 120 ns after release.
+- TRIG high for 1.0 ns in the PRBS benches, so the falling edge runs down the line while the
+  doublet still rings: 11% fewer iterations on a twelve-period PPM copy at typical, the same
+  slots and peaks within 0.5 mV. The mismatch deck's period 0 is 3 ns with TRIG high for 1 ns
+  (7% fewer iterations on seed 1, spacings within 0.02 ps).
 
 ## Tried and not kept
 
-- KLU. With the same starting state its waveforms matched Sparse 1.3 within 1e-4 ps on
-  `tap_timing` in two thirds of the time, and an `impulse` run within 0.03 mV in three quarters.
-  But its operating points failed on `impulse` and `prbs_ppm` at typical (gmin stepping, source
-  stepping and the transient operating point all gave up), and it refuses a `.nodeset` ("KLU
-  mode cannot create a new element").
 - trtol 20 on the PRBS decks. It took 21% fewer iterations on the first 30 ns of `prbs_ppm` at
   typical with the doublet within 2.4 mV, but in a whole run it brought three late PPM symbols at
   fast_hot and one at fast_cold 86 ps early, into the early slot. With trtol 12 the same
@@ -75,6 +74,12 @@ Each change was measured on copies of the run decks before it was kept.
   the first 40 mV crossing by 26 to 30 ps; chgtol 1e-13 by 50 to 60 ps; a 200 ps or 1 ns step
   limit and abstol 1e-10 with vntol 1e-5 changed the iterations by 3% or less; itl4 changed
   nothing.
+- Trapezoidal integration on the twelve-period PPM copy: 15,385 iterations at trtol 12 and
+  21,776 at trtol 7, against 12,834 with gear. Gear with maxord=3 changed nothing.
+- The operating-point guesses on the mismatch deck (with the core's node names): the same
+  4,437 iterations and a slower start. EN and GATE high from the operating point, with the
+  select flops set by `.ic`: 26% fewer transient iterations, but the operating point took 655
+  against 251 iterations, which left 6%.
 
 ## Where the time goes
 
@@ -96,34 +101,64 @@ single tap's, so it was not done.
 
 ## This pass
 
-Kept, each measured on copies of the run decks:
-- TRIG high for 1.0 ns in the PRBS benches (at 200 MHz, 4.0 ns low). The falling edge then runs
-  down the line while the doublet still rings. On the twelve-period copy it took 11,451 against
-  12,834 iterations (11% fewer), with the same slots and peaks within 0.5 mV, and a whole PPM
-  run at fast_hot gave no slot error and no extra TOUT edge (14.8 minutes beside four other
-  simulations). A 0.55 ns high time saved 16% but was not used, because the pin table would then
-  have to promise that high time at every corner.
-- The mismatch deck's period 0 is 3 ns with TRIG high for 1 ns, so the measured edge comes at
-  3.3 ns instead of 7 ns: 4,146 against 4,437 iterations on seed 1 (7% fewer), spacings within
-  0.02 ps.
+Each change was measured on copies of the run decks on the cells of a175566, with ngspice's
+`rusage all`. The analysis time is CPU time with three other workers on the machine, so only
+the pairs that ran side by side are compared.
+
+| bench at typical | transient iterations, before and after | analysis time (s), before and after | figures after, against before |
+|---|---|---|---|
+| `prbs_ook` | 23,148 and 23,150 | 268.5 and 229.6 | the same slots, early delay and lobes (within 1e-5 mV) |
+| `prbs_ppm` | 38,495 and 38,495 | 372 and 307 (wall time) | the same slots, offset and lobes (within 1e-5 mV) |
+| `impulse` | 15,486 and 15,622 | 162.0 and 134.1 | peaks within 0.04 mV, delays within 0.4 ps, spacing 100.17 and 100.21 ps |
+| `tap_timing` | 10,285 and 9,422 | 113.1 and 89.6 | spacings within 0.02 ps, mean 99.888 and 99.887 ps |
+| `tap_mismatch`, seeds 1 and 2 | 3,868 and 3,814, both unchanged | 40.4 and 36.4, 44.5 and 36.0 | the same sigmas (2.8994 and 2.1836 ps) |
+| `energy` | 7,882 and 7,883 | 81.7 and 68.7 | 24.046 pJ both |
+| `ppm_range`, both runs | 16,795 and 16,808 | 48.7 and 45.9 | offsets within 0.1 ps |
+
+At slow_cold, whose operating point is the hard one, `impulse` went through gmin stepping with
+either solver (1,844 iterations with Sparse, 2,113 with KLU), then took 15,214 and 15,189
+transient iterations in 210.8 and 175.0 s, with peaks within 0.02 mV and delays within 0.2 ps.
+There `tap_timing` took 12,086 and 11,268 transient iterations in 182.8 and 135.5 s, with the
+mean spacing at 99.809 ps in both and the spacings within 0.01 ps.
+
+Kept:
+- KLU (`.option klu` in each deck above). Its operating points had failed because KLU can hold a
+  node with `.nodeset` only through that node's own diagonal entry in the matrix. The line's far
+  end is joined by an inductor and the kit's resistor alone and has none, so ngspice stopped
+  with "out of memory". `benches/nodeset.tcl` now leaves that node out, and the operating point
+  of `prbs_ppm` converges in the same 10 iterations with either solver. KLU takes the same time
+  points. The device load is 82 to 91% of the analysis, so KLU saves only the factor and solve
+  time, which falls from about 15% to 5% of it. The power-down deck keeps the default solver,
+  because its operating point in power-down took 2,485 iterations with KLU against 1,122 and
+  settled in a state that draws 1.2% more. The wake-up deck was not changed.
+- `tap_timing` sends its first edge at 0.3 ns, and its period 0 lasts 3 ns with TRIG high for
+  1 ns, as in the mismatch deck. The 3.7 ns left out ran at the 10 ps step limit.
 
 Tried and not kept:
-- Trapezoidal integration on the twelve-period PPM copy: 15,385 iterations at trtol 12 and
-  21,776 at trtol 7, against 12,834 with gear.
-- Gear with maxord=3: exactly the same 12,834 iterations, so the option changed nothing.
-- The operating-point guesses on the mismatch deck (with the core's node names): the same
-  4,437 iterations and a slower start.
-- EN and GATE high from the operating point in the mismatch deck, with the select flops set by
-  `.ic`, so the first edge is the measured one: 26% fewer transient iterations, but the operating
-  point took 655 against 251 iterations, which left 6%.
+- A 50 ps step limit on `tap_timing` took 2% fewer iterations but moved the first delay by 0.4 ps
+  and the spacing sigma from 1.62 to 1.89 ps. A 20 ps limit took as many iterations as 10 ps.
+- Reltol 1e-3 with trtol 0.7 on `tap_timing`, which keeps the truncation tolerance and loosens
+  only the Newton test: 5% fewer iterations.
+- On `impulse`, a period 0 of 3 ns took 1% fewer iterations, and TRIG high for 1 ns in periods 1
+  to 3 as well took 4% fewer. The polarity skew read 2.82, 2.55, 2.63 and 2.39 ps in these four
+  runs, which is its noise.
+- TRIG high for 1 ns in period 1 of `tap_timing`: 2% fewer iterations, with the odd-even skew
+  0.08 ps higher.
 
 ## Attempts against the budget
 
-The budget has had three passes. The first took the whole run from about 620 to about 520
+The budget has had four passes. The first took the whole run from about 620 to about 520
 core-minutes (each corner's table value instead of a search in CI, shorter decks). The second
 took it to about 335 (operating-point guesses, the first trigger edge kept out of the line,
-step limits and tolerances by figure, with KLU and looser PRBS and timing tolerances tried and
-not kept). This pass took it to 257 and 228 in two runs of the same decks, of which perhaps 50
-core-minutes came from a quieter machine. What is left is set by the iterations that 32 symbols
-at 200 MHz need on about 1,500 PSP devices (see Where the time goes), and the budget holds only
-within the run-to-run spread, with the PPM run at fast_cold at 14.4 and 16.0 minutes.
+step limits and tolerances by figure). The third took it to 257 and 228 in two runs of the
+same decks, of which perhaps 50 core-minutes came from a quieter machine. The fourth (This
+pass) takes about 15% off every bench but `wakeup` and `powerdown` by the ratios above, which
+would bring the 228 core-minutes of 0f4f5e5 to about 198. That is an estimate from single runs,
+not a CI run, and it is still above the 160 core-minutes that two cores give in 80 minutes.
+
+What is left is set by the iterations that 32 symbols at 200 MHz need and by the load of each
+iteration (see Where the time goes). In the extracted delay line (the netlist that signoff
+wrote for `prbs_ppm` at typical on a175566) each finger and dummy is its own device: 334
+devices, of which 16 have every terminal on a supply, against 156 distinct sets of terminals
+and length. Merged, the transmitter would load about 1,340 devices instead of 1,520, which
+would be about 12% less on every deck that holds the line.
