@@ -28,9 +28,6 @@ RPD low pd 1k
 * Reltol 1e-3 moved the offsets by 0.9 and 1.5 ps against 1e-4 at typical.
 .tran 2p {t0 + 5*tp} 0 20p
 
-* KLU takes the same time points as the default solver and solves them faster
-.option klu
-
 .control
 set num_threads=1
 option reltol=1e-3

@@ -113,7 +113,6 @@ the pairs that ran side by side are compared.
 | `tap_timing` | 10,285 and 9,422 | 113.1 and 89.6 | spacings within 0.02 ps, mean 99.888 and 99.887 ps |
 | `tap_mismatch`, seeds 1 and 2 | 3,868 and 3,814, both unchanged | 40.4 and 36.4, 44.5 and 36.0 | the same sigmas (2.8994 and 2.1836 ps) |
 | `energy` | 7,882 and 7,883 | 81.7 and 68.7 | 24.046 pJ both |
-| `ppm_range`, both runs | 16,795 and 16,808 | 48.7 and 45.9 | offsets within 0.1 ps |
 
 At slow_cold, whose operating point is the hard one, `impulse` went through gmin stepping with
 either solver (1,844 iterations with Sparse, 2,113 with KLU), then took 15,214 and 15,189
@@ -144,6 +143,8 @@ Tried and not kept:
   runs, which is its noise.
 - TRIG high for 1 ns in period 1 of `tap_timing`: 2% fewer iterations, with the odd-even skew
   0.08 ps higher.
+- KLU on `ppm_range`, which holds the splitter and the delay line alone: 45.9 s against 48.7 s
+  with Sparse at typical, but 49.3 s against 46.5 s at slow_cold, so no gain.
 
 ## Attempts against the budget
 
@@ -152,8 +153,8 @@ core-minutes (each corner's table value instead of a search in CI, shorter decks
 took it to about 335 (operating-point guesses, the first trigger edge kept out of the line,
 step limits and tolerances by figure). The third took it to 257 and 228 in two runs of the
 same decks, of which perhaps 50 core-minutes came from a quieter machine. The fourth (This
-pass) takes about 15% off every bench but `wakeup` and `powerdown` by the ratios above, which
-would bring the 228 core-minutes of 0f4f5e5 to about 198. That is an estimate from single runs,
+pass) takes about 15% off every bench but `wakeup`, `powerdown` and `ppm_range` by the ratios
+above, which would bring the 228 core-minutes of 0f4f5e5 to about 198. That is an estimate from single runs,
 not a CI run, and it is still above the 160 core-minutes that two cores give in 80 minutes.
 
 What is left is set by the iterations that 32 symbols at 200 MHz need and by the load of each
