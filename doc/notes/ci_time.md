@@ -154,8 +154,9 @@ took it to about 335 (operating-point guesses, the first trigger edge kept out o
 step limits and tolerances by figure). The third took it to 257 and 228 in two runs of the
 same decks, of which perhaps 50 core-minutes came from a quieter machine. The fourth (This
 pass) takes about 15% off every bench but `wakeup`, `powerdown` and `ppm_range` by the ratios
-above, which would bring the 228 core-minutes of 0f4f5e5 to about 198. That is an estimate from single runs,
-not a CI run, and it is still above the 160 core-minutes that two cores give in 80 minutes.
+above, which would bring the 228 core-minutes of 0f4f5e5 to about 198. That is an estimate
+from single runs, not a CI run, and it is still above the 160 core-minutes that two cores give
+in 80 minutes.
 
 What is left is set by the iterations that 32 symbols at 200 MHz need and by the load of each
 iteration (see Where the time goes). In the extracted delay line (the netlist that signoff
