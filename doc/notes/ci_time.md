@@ -132,6 +132,14 @@ Kept:
   settled in a state that draws 1.2% more. The wake-up deck was not changed.
 - `tap_timing` sends its first edge at 0.3 ns, and its period 0 lasts 3 ns with TRIG high for
   1 ns, as in the mismatch deck. The 3.7 ns left out ran at the 10 ps step limit.
+- Row `ook_slots_vppm_zero` is counted at TOUT by `ook_vppm_zero`, which runs the splitter with
+  the delay line and TOUT's wire load, as `ppm_range` does, on the PRBS stimulus with VPPM at
+  VSS and MODE low. VPPM reaches the splitter alone, and the whole-transmitter run at VPPM = 0 was
+  a sixth `prbs_ook` run (about 7 core-minutes). The new bench runs at typical and at slow_cold,
+  where the late trigger falls last, and took 16,439 and 16,315 transient iterations in 50.0 and
+  42.9 s there, with no slot error. In a copy of that run at typical with MNFIX's gate tied to VSS,
+  which takes away the fixed bias of case P2 in the Design review, it counted 15 errors, one
+  for each of the 15 ones.
 
 Tried and not kept:
 - A 50 ps step limit on `tap_timing` took 2% fewer iterations but moved the first delay by 0.4 ps
@@ -154,9 +162,10 @@ took it to about 335 (operating-point guesses, the first trigger edge kept out o
 step limits and tolerances by figure). The third took it to 257 and 228 in two runs of the
 same decks, of which perhaps 50 core-minutes came from a quieter machine. The fourth (This
 pass) takes about 15% off every bench but `wakeup`, `powerdown` and `ppm_range` by the ratios
-above, which would bring the 228 core-minutes of 0f4f5e5 to about 198. That is an estimate
-from single runs, not a CI run, and it is still above the 160 core-minutes that two cores give
-in 80 minutes.
+above and replaces a PRBS run with two short ones, which would bring the 201 core-minutes of the
+benches other than `wakeup` in 0f4f5e5 to about 168, and the whole run to about 195. That is an
+estimate from single runs, not a CI run, and it is still above the 160 core-minutes that two
+cores give in 80 minutes.
 
 What is left is set by the iterations that 32 symbols at 200 MHz need and by the load of each
 iteration (see Where the time goes). In the extracted delay line (the netlist that signoff
