@@ -119,6 +119,12 @@ either solver (1,844 iterations with Sparse, 2,113 with KLU), then took 15,214 a
 transient iterations in 210.8 and 175.0 s, with peaks within 0.02 mV and delays within 0.2 ps.
 There `tap_timing` took 12,086 and 11,268 transient iterations in 182.8 and 135.5 s, with the
 mean spacing at 99.809 ps in both and the spacings within 0.01 ps.
+`prbs_ppm` with KLU at slow_cold went through gmin stepping as well (2,401 iterations), then
+took 34,294 transient iterations and gave no slot error and a 493.02 ps offset (493 ps in the CI
+run of fd53240). With KLU the operating points of `prbs_ook`, `prbs_ppm` and `impulse` at
+slow_hot, fast_cold and fast_hot, in copies stopped after the operating point, converged with
+no stepping in 13 to 48 iterations. The committed `tap_timing` at fast_hot reads 100.44 ps
+against 100.43 ps in that CI run.
 
 Kept:
 - KLU (`.option klu` in each deck above). Its operating points had failed because KLU can hold a
