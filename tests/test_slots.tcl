@@ -3,17 +3,18 @@
 source [file join $root benches slots.tcl]
 
 # A doublet of taps 1 to 3 (+, +, -) at 100 ps spacing, each lobe a Gaussian
-# of 45 ps sigma, first lobe peaking at start
-proc doublet {t start sign height} {
+# of 45 ps sigma, first lobe peaking at start. program scales each tap, so
+# {1 1 0} removes tap 3 and {1 1 1} inverts it.
+proc doublet {t start sign height {program {1 1 -1}}} {
     set value 0.0
-    foreach tap {0 1 2} polarity {1 1 -1} {
+    foreach tap {0 1 2} polarity $program {
         set centre [expr {$start + $tap * 100e-12}]
         set value [expr {$value + $sign * $polarity * $height * exp(-(($t - $centre) ** 2) / (2 * 45e-12 ** 2))}]
     }
     return $value
 }
 
-# One waveform for a list of symbols; each entry is {symbol sign height}
+# One waveform for a list of symbols; each entry is {symbol sign height ?program?}
 proc render {symbols {period 5e-9} {delay 0.8e-9} {step 5e-12}} {
     set times {}
     set values {}
@@ -24,7 +25,10 @@ proc render {symbols {period 5e-9} {delay 0.8e-9} {step 5e-12}} {
     }
     for {set t 0.0} {$t < $count * $period} {set t [expr {$t + $step}]} {
         set index [expr {int($t / $period)}]
-        lassign [lindex $symbols $index] symbol sign height
+        lassign [lindex $symbols $index] symbol sign height program
+        if {$program eq ""} {
+            set program {1 1 -1}
+        }
         set start [expr {$index * $period + $delay + ($symbol eq "late" ? 300e-12 : 0)}]
         lappend times $t
         if {$symbol eq "none"} {
@@ -32,7 +36,7 @@ proc render {symbols {period 5e-9} {delay 0.8e-9} {step 5e-12}} {
         } elseif {$symbol eq "extra"} {
             lappend values [expr {[doublet $t $start 1 $height] + [doublet $t [expr {$start + 2e-9}] 1 $height]}]
         } else {
-            lappend values [doublet $t $start $sign $height]
+            lappend values [doublet $t $start $sign $height $program]
         }
     }
     return [list $times $values $triggers]
@@ -67,6 +71,104 @@ check slots_delay {
     # the threshold crossing leads the first peak (0.8 ns) by about 45 ps here
     list [expr {$early > 0.7e-9 && $early < 0.8e-9}] [near [expr {$late - $early}] 300e-12 0.02]
 } {1 1}
+
+# Every lobe of the doublet
+# Six symbols alternate between the slots. Of the Gaussian doublet, lobe 1
+# peaks at 1.114 and lobe 2 at -0.929 of the tap height.
+
+proc decode_of {symbols expected} {
+    lassign [render $symbols] times values triggers
+    slots::decode [slots::lobes $times $values $triggers 5e-9] $expected 1
+}
+
+proc alternating {{change {}}} {
+    set symbols {}
+    foreach slot {early late early late early late} {
+        lappend symbols [list $slot 1 0.09]
+    }
+    foreach {index entry} $change {
+        lset symbols $index $entry
+    }
+    return $symbols
+}
+
+set six {early late early late early late}
+
+check lobes_reference {
+    set references [dict get [decode_of [alternating] $six] references]
+    lassign [dict get $references early] first second
+    lassign [dict get $references late] late_first late_second
+    list [near $first 0.10023 0.01] [near $second -0.08361 0.01] [near $late_first $first 0.001] [near $late_second $second 0.001]
+} {1 1 1 1}
+check lobes_clean {dict get [decode_of [alternating] $six] errors} 0
+check lobes_third_removed {dict get [decode_of [alternating {2 {early 1 0.09 {1 1 0}}}] $six] errors} 1
+check lobes_third_inverted {dict get [decode_of [alternating {3 {late 1 0.09 {1 1 1}}}] $six] errors} 1
+check lobes_third_removed_everywhere {
+    set symbols {}
+    foreach slot $six {
+        lappend symbols [list $slot 1 0.09 {1 1 0}]
+    }
+    dict get [decode_of $symbols $six] errors
+} 6
+check lobes_third_inverted_everywhere {
+    set symbols {}
+    foreach slot $six {
+        lappend symbols [list $slot 1 0.09 {1 1 1}]
+    }
+    dict get [decode_of $symbols $six] errors
+} 6
+check lobes_third_weak {
+    # tap 3 at 0.7 still crosses the threshold, so its height must catch it
+    set result [decode_of [alternating {4 {early 1 0.09 {1 1 -0.7}}}] $six]
+    list [dict get $result errors] [string match "*lobe 2 at*" [dict get $result misses]]
+} {1 1}
+check lobes_first_tap_dead {
+    # lobe 1 falls by 17% with tap 2 alone
+    dict get [decode_of [alternating {1 {late 1 0.09 {0 1 -1}}}] $six] errors
+} 1
+check lobes_whole_symbol_low [list dict get [decode_of [alternating {0 {early 1 0.0765}}] $six] errors] 1
+check lobes_whole_symbol_high [list dict get [decode_of [alternating {0 {early 1 0.1035}}] $six] errors] 1
+check lobes_within_tolerance [list dict get [decode_of [alternating {0 {early 1 0.0855} 3 {late 1 0.0945}}] $six] errors] 0
+
+check lobes_worst_deviation {
+    # one symbol 6% high and one 4% low, in both orders, against a median of 0.09
+    set expected {early early early early early}
+    set high {early 1 0.0954}
+    set low {early 1 0.0864}
+    set normal {early 1 0.09}
+    set first [dict get [decode_of [list $high $normal $low $normal $normal] $expected] deviation]
+    set second [dict get [decode_of [list $low $normal $normal $high $normal] $expected] deviation]
+    list [near $first 0.06 0.02] [near $second 0.06 0.02]
+} {1 1}
+
+proc difference_of {early late} {
+    set symbols {}
+    foreach slot {early late early late early late} {
+        lappend symbols [expr {$slot eq "early" ? $early : $late}]
+    }
+    slots::slot_difference [dict get [decode_of $symbols {early late early late early late}] references]
+}
+
+check lobes_slot_difference_orders {
+    list [near [difference_of {early 1 0.09} {late 1 0.0945}] 0.05 0.02] \
+         [near [difference_of {early 1 0.0945} {late 1 0.09}] [expr {0.0045 / 0.0945}] 0.02]
+} {1 1}
+check lobes_slot_difference_either_lobe {
+    # lobe 2 differs in the first case and lobe 1 in the second
+    list [near [difference_of {early 1 0.09} {late 1 0.09 {1 1 -1.04}}] 0.0426 0.02] \
+         [near [difference_of {early 1 0.09} {late 1 0.09 {1.03 1.03 -1}}] 0.03 0.02]
+} {1 1}
+check lobes_slot_difference_no_late {
+    fails {slots::slot_difference [dict create early {0.1 -0.08}]} {no late symbol}
+} failed
+check lobes_pattern_garbled {fails {slots::set_pattern +x} {lobe signs}} failed
+check lobes_pattern_single {
+    # every tap positive: one lobe a period
+    slots::set_pattern +
+    set result [dict get [decode_of {{early 1 0.09 {1 1 1}} {late 1 0.09 {1 1 1}} {early 1 0.09 {1 1 -1}}} {early late early}] errors]
+    slots::set_pattern +-
+    set result
+} 1
 
 # TOUT edges per period
 
@@ -187,6 +289,30 @@ check slots_script_ook {
     set output [run_script ook [symbols_of ook]]
     list [regexp -line {^slot_errors = 0$} $output] [regexp -line {^tout_edge_errors = 0$} $output]
 } {1 1}
+check slots_script_ppm_lobes {
+    set output [run_script ppm [symbols_of ppm]]
+    regexp -line {^early_lobe1_mv = (\S+)$} $output -> early
+    regexp -line {^late_lobe2_mv = (\S+)$} $output -> late
+    regexp -line {^slot_lobe_difference_pct = (\S+)$} $output -> difference
+    list [regexp -line {^slot_errors = 0$} $output] [near $early 100.2 0.01] [near $late -83.6 0.01] [near $difference 0 0.1]
+} {1 1 1 1}
+check slots_script_ppm_late_tap3_dead {
+    # every late symbol loses tap 3, so the slots can't be compared
+    set change {}
+    set index 0
+    foreach symbol [prbs::expected ppm] {
+        if {$symbol eq "late"} {
+            lappend change $index {late 1 0.09 {1 1 0}}
+        }
+        incr index
+    }
+    set output [run_script ppm [symbols_of ppm $change]]
+    list [regexp -line {^slot_errors = 15$} $output] [regexp {slot_lobe_difference_pct} $output] [regexp {can't be compared} $output]
+} {1 0 1}
+check slots_script_bad_signs {
+    catch {exec tclsh [file join $root benches slots.tcl] ppm /nonexistent 5e-9 +0 2>@1} output
+    regexp {lobe signs must be} $output
+} 1
 check slots_script_ppm_error {
     # period 5 sends a late pulse where PPM wants an early one
     set output [run_script ppm [symbols_of ppm {5 {late 1 0.09}}]]
