@@ -11,9 +11,11 @@ namespace eval slots {
     variable offset 300e-12
     # lobe signs at positive polarity: taps 1 and 2, then tap 3
     variable pattern {1 -1}
-    # A lobe more than 10% off its slot's reference is a slot error. Judged
-    # symbols of one slot spread by under 3% at typical, and a dead tap 1 or 2
-    # costs the positive lobe 16% or more (its share over the single-tap peak).
+    # A lobe whose height or area is more than 10% off its slot's reference
+    # is a slot error. At the PRBS decks' solver settings a sound lobe's
+    # height strays up to 7.8% from its slot's median (fast_hot) and its area
+    # up to 5.1% (slow_hot). Taps 1 and 2 peak apart, so a dead tap 1 takes
+    # only 8 to 16% off the positive lobe's height, but 56% off its area.
     variable tolerance 0.10
 }
 
@@ -28,9 +30,10 @@ proc slots::set_pattern {word} {
 
 # Lobes of each period
 # One entry a period: {} where nothing crosses the threshold, else
-# {delay signs peaks extra}. delay is the first threshold crossing after the
-# trigger. signs and peaks belong to every lobe that starts within the span
-# of the first, in order, and extra counts lobes that start later.
+# {delay signs heights areas extra}. delay is the first threshold crossing
+# after the trigger. signs, heights and areas belong to every lobe that
+# starts within the span of the first, in order, and extra counts lobes that
+# start later. A lobe's area runs between the zero crossings around it.
 
 proc slots::lobes {times values triggers period} {
     variable threshold
@@ -41,6 +44,7 @@ proc slots::lobes {times values triggers period} {
         set first {}
         set signs {}
         set peaks {}
+        set ends {}
         set extra 0
         set current 0
         set counted 0
@@ -55,11 +59,15 @@ proc slots::lobes {times values triggers period} {
                 if {$counted} {
                     lappend signs $sign
                     lappend peaks $index
+                    lappend ends $index
                 } else {
                     incr extra
                 }
-            } elseif {$sign != 0 && $counted && abs($value) > abs([lindex $samples [lindex $peaks end]])} {
-                lset peaks end $index
+            } elseif {$sign != 0 && $counted} {
+                lset ends end $index
+                if {abs($value) > abs([lindex $samples [lindex $peaks end]])} {
+                    lset peaks end $index
+                }
             }
             set current $sign
             incr index
@@ -69,10 +77,12 @@ proc slots::lobes {times values triggers period} {
             continue
         }
         set heights {}
-        foreach best $peaks sign $signs {
+        set areas {}
+        foreach best $peaks last $ends sign $signs {
             lappend heights [slots::refine $span_times $samples $best $sign]
+            lappend areas [slots::area $span_times $samples $best $last $sign]
         }
-        lappend result [list [expr {$first - $start}] $signs $heights $extra]
+        lappend result [list [expr {$first - $start}] $signs $heights $areas $extra]
     }
     return $result
 }
@@ -85,6 +95,39 @@ proc slots::refine {times values best sign} {
     set from [lindex $times [expr {$best - 1}]]
     set to [lindex $times [expr {$best + 1}]]
     return [lindex [measure::extremum $times $values $from $to $sign] 0]
+}
+
+# Integral of a lobe from the zero crossing before its peak to the one after
+# its last sample above the threshold, or to the window's end without one
+proc slots::area {times values best last sign} {
+    set left $best
+    while {$left > 0 && $sign * [lindex $values $left-1] > 0} {
+        incr left -1
+    }
+    set right $last
+    while {$right < [llength $values] - 1 && $sign * [lindex $values $right+1] > 0} {
+        incr right
+    }
+    set from [slots::zero $times $values [expr {$left - 1}] $left]
+    set to [slots::zero $times $values $right [expr {$right + 1}]]
+    return [measure::integral $times $values $from $to]
+}
+
+proc slots::zero {times values before after} {
+    if {$before < 0} {
+        return [lindex $times 0]
+    }
+    if {$after >= [llength $times]} {
+        return [lindex $times end]
+    }
+    set v0 [lindex $values $before]
+    set v1 [lindex $values $after]
+    set t0 [lindex $times $before]
+    set t1 [lindex $times $after]
+    if {$v1 == $v0} {
+        return $t1
+    }
+    return [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
 }
 
 proc slots::median {values} {
@@ -104,14 +147,15 @@ proc slots::median {values} {
 # expected holds early, late, none or x (not judged) for each period. The
 # early slot is placed at the shortest delay seen, and a pulse later than
 # that by more than half the PPM offset is in the late slot. A pulse must
-# show the pattern's lobes in order, each within the tolerance of its slot's
-# reference.
+# show the pattern's lobes in order, each with its height and area within
+# the tolerance of its slot's reference.
 #
 # The reference of each lobe is its median over the judged symbols of the
 # same slot in the same run. A median stays put when a minority of symbols
 # lose or weaken a lobe, and it follows the corner without a stored figure.
-# A fault on every symbol alike leaves the median with the fault, so the
-# pattern and the threshold are what catch a lobe missing everywhere.
+# A fault on every symbol alike moves the median with it, so a lobe missing
+# or inverted everywhere is caught by the signs, and a lobe weak everywhere
+# only once it falls under the threshold.
 
 proc slots::decode {lobes expected polarity} {
     variable offset
@@ -131,7 +175,7 @@ proc slots::decode {lobes expected polarity} {
 
     # slot of each judged period
     set found_slots {}
-    set heights [dict create]
+    set rows [dict create height {} area {}]
     set early_delays {}
     set late_delays {}
     foreach lobe $lobes symbol $expected {
@@ -139,27 +183,32 @@ proc slots::decode {lobes expected polarity} {
             lappend found_slots [expr {$symbol eq "x" ? "x" : "none"}]
             continue
         }
-        lassign $lobe delay signs peaks
+        lassign $lobe delay signs heights areas
         set found [expr {$delay < $early + $offset / 2.0 ? "early" : "late"}]
         lappend found_slots $found
         lappend ${found}_delays $delay
         if {$signs eq $wanted} {
-            dict lappend heights $found $peaks
+            dict with rows {
+                dict lappend height $found $heights
+                dict lappend area $found $areas
+            }
         }
     }
 
     # references
-    set references [dict create]
-    dict for {slot rows} $heights {
-        set medians {}
-        for {set position 0} {$position < [llength $wanted]} {incr position} {
-            lappend medians [slots::median [lmap row $rows {lindex $row $position}]]
+    set references [dict create height {} area {}]
+    foreach measure {height area} {
+        dict for {slot values} [dict get $rows $measure] {
+            set medians {}
+            for {set position 0} {$position < [llength $wanted]} {incr position} {
+                lappend medians [slots::median [lmap row $values {lindex $row $position}]]
+            }
+            dict set references $measure $slot $medians
         }
-        dict set references $slot $medians
     }
 
     set misses {}
-    set deviations {}
+    set deviations [dict create height {} area {}]
     set index 0
     foreach lobe $lobes symbol $expected found $found_slots {
         if {$symbol eq "x"} {
@@ -171,17 +220,20 @@ proc slots::decode {lobes expected polarity} {
             lappend reasons "found $found"
         }
         if {$lobe ne ""} {
-            lassign $lobe delay signs peaks extra
+            lassign $lobe delay signs heights areas extra
             if {$signs ne $wanted} {
                 lappend reasons "lobe signs $signs"
-            } elseif {[dict exists $references $found]} {
-                set position 0
-                foreach peak $peaks reference [dict get $references $found] {
-                    incr position
-                    set deviation [expr {($peak - $reference) / double($reference)}]
-                    lappend deviations [expr {abs($deviation)}]
-                    if {abs($deviation) > $tolerance} {
-                        lappend reasons [format "lobe %d at %.1f mV against %.1f mV" $position [expr {1e3 * $peak}] [expr {1e3 * $reference}]]
+            } elseif {[dict exists $references height $found]} {
+                foreach measure {height area} values [list $heights $areas] scale {1e3 1e12} unit {mV {mV ns}} {
+                    set position 0
+                    foreach value $values reference [dict get $references $measure $found] {
+                        incr position
+                        set deviation [expr {abs(($value - $reference) / double($reference))}]
+                        dict lappend deviations $measure $deviation
+                        if {$deviation > $tolerance} {
+                            lappend reasons [format "lobe %d %s %.2f %s against %.2f" $position $measure \
+                                [expr {$scale * $value}] $unit [expr {$scale * $reference}]]
+                        }
                     }
                 }
             }
@@ -194,8 +246,14 @@ proc slots::decode {lobes expected polarity} {
         }
         incr index
     }
-    return [dict create errors [llength $misses] misses $misses early_delays $early_delays late_delays $late_delays \
-        references $references deviation [expr {[llength $deviations] ? [measure::worst max $deviations] : {}}]]
+
+    set result [dict create errors [llength $misses] misses $misses early_delays $early_delays late_delays $late_delays]
+    foreach measure {height area} key {references area_references} worst {deviation area_deviation} {
+        set values [dict get $deviations $measure]
+        dict set result $key [dict get $references $measure]
+        dict set result $worst [expr {[llength $values] ? [measure::worst max $values] : {}}]
+    }
+    return $result
 }
 
 # Largest relative difference of a lobe between the slots, over the early slot's
@@ -266,21 +324,25 @@ proc slots::main {mode path} {
 
     # lobe references and spread
     set references [dict get $result references]
+    set areas [dict get $result area_references]
     if {[dict size $references] == 0} {
         error "no symbol has its whole doublet, so the lobes have no reference"
     }
     foreach slot {early late} {
         if {[dict exists $references $slot]} {
             set position 0
-            foreach height [dict get $references $slot] {
+            foreach height [dict get $references $slot] area [dict get $areas $slot] {
                 incr position
                 measure::report ${slot}_lobe${position}_mv [expr {1e3 * $height}]
+                measure::report ${slot}_lobe${position}_area_mv_ns [expr {1e12 * $area}]
             }
         }
     }
     measure::report lobe_deviation_pct [expr {100 * [dict get $result deviation]}]
+    measure::report lobe_area_deviation_pct [expr {100 * [dict get $result area_deviation]}]
     if {$mode eq "ppm"} {
         measure::report slot_lobe_difference_pct [expr {100 * [slots::slot_difference $references]}]
+        measure::report slot_area_difference_pct [expr {100 * [slots::slot_difference $areas]}]
     }
 }
 

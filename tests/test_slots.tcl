@@ -74,7 +74,8 @@ check slots_delay {
 
 # Every lobe of the doublet
 # Six symbols alternate between the slots. Of the Gaussian doublet, lobe 1
-# peaks at 1.114 and lobe 2 at -0.929 of the tap height.
+# peaks at 1.114 and lobe 2 at -0.929 of the tap height, and between their
+# zero crossings they hold 195.5 ps and -82.7 ps of it.
 
 proc decode_of {symbols expected} {
     lassign [render $symbols] times values triggers
@@ -95,11 +96,16 @@ proc alternating {{change {}}} {
 set six {early late early late early late}
 
 check lobes_reference {
-    set references [dict get [decode_of [alternating] $six] references]
-    lassign [dict get $references early] first second
-    lassign [dict get $references late] late_first late_second
-    list [near $first 0.10023 0.01] [near $second -0.08361 0.01] [near $late_first $first 0.001] [near $late_second $second 0.001]
-} {1 1 1 1}
+    set result [decode_of [alternating] $six]
+    lassign [dict get $result references early] first second
+    lassign [dict get $result references late] late_first late_second
+    lassign [dict get $result area_references early] first_area second_area
+    lassign [dict get $result area_references late] late_first_area late_second_area
+    list [near $first 0.10023 0.01] [near $second -0.08361 0.01] \
+         [near $first_area 17.594e-12 0.01] [near $second_area -7.442e-12 0.01] \
+         [near $late_first $first 0.001] [near $late_second $second 0.001] \
+         [near $late_first_area $first_area 0.001] [near $late_second_area $second_area 0.001]
+} {1 1 1 1 1 1 1 1}
 check lobes_clean {dict get [decode_of [alternating] $six] errors} 0
 check lobes_third_removed {dict get [decode_of [alternating {2 {early 1 0.09 {1 1 0}}}] $six] errors} 1
 check lobes_third_inverted {dict get [decode_of [alternating {3 {late 1 0.09 {1 1 1}}}] $six] errors} 1
@@ -120,12 +126,17 @@ check lobes_third_inverted_everywhere {
 check lobes_third_weak {
     # tap 3 at 0.7 still crosses the threshold, so its height must catch it
     set result [decode_of [alternating {4 {early 1 0.09 {1 1 -0.7}}}] $six]
-    list [dict get $result errors] [string match "*lobe 2 at*" [dict get $result misses]]
+    list [dict get $result errors] [string match "*lobe 2 height*" [dict get $result misses]]
 } {1 1}
 check lobes_first_tap_dead {
     # lobe 1 falls by 17% with tap 2 alone
     dict get [decode_of [alternating {1 {late 1 0.09 {0 1 -1}}}] $six] errors
 } 1
+check lobes_first_tap_dead_second_strong {
+    # a taller tap 2 keeps lobe 1's height within 4% and halves its area
+    set result [decode_of [alternating {2 {early 1 0.09 {0 1.15 -1}}}] $six]
+    list [dict get $result errors] [string match "*lobe 1 area*" [dict get $result misses]] [string match "*lobe 1 height*" [dict get $result misses]]
+} {1 1 0}
 check lobes_whole_symbol_low [list dict get [decode_of [alternating {0 {early 1 0.0765}}] $six] errors] 1
 check lobes_whole_symbol_high [list dict get [decode_of [alternating {0 {early 1 0.1035}}] $six] errors] 1
 check lobes_within_tolerance [list dict get [decode_of [alternating {0 {early 1 0.0855} 3 {late 1 0.0945}}] $six] errors] 0
@@ -140,6 +151,19 @@ check lobes_worst_deviation {
     set second [dict get [decode_of [list $low $normal $normal $high $normal] $expected] deviation]
     list [near $first 0.06 0.02] [near $second 0.06 0.02]
 } {1 1}
+
+check lobes_worst_area_deviation {
+    # tap 3 of one symbol 8% strong and of another 5% weak, in both orders
+    set expected {early early early early early}
+    set strong {early 1 0.09 {1 1 -1.08}}
+    set weak {early 1 0.09 {1 1 -0.95}}
+    set normal {early 1 0.09}
+    set first [decode_of [list $strong $normal $weak $normal $normal] $expected]
+    set second [decode_of [list $weak $normal $normal $strong $normal] $expected]
+    # lobe 2's area grows by 9.5% and falls by 5.9%, since its zero crossing moves too
+    list [dict get $first errors] [near [dict get $first area_deviation] 0.0949 0.02] \
+         [near [dict get $second area_deviation] 0.0949 0.02]
+} {0 1 1}
 
 proc difference_of {early late} {
     set symbols {}
