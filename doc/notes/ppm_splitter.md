@@ -76,6 +76,20 @@ In `ppm_splitter.sp` the GATE-opening case comes first. DATA is held at 1 for fo
 
 As a check of the counting, we ran a copy of the 500 MHz deck with three expected slots changed. It reported exactly those three periods as errors.
 
+## Both slots at the line input
+
+Both slots pass the same mux NAND and driver into the delay line, and they give the same TOUT edge. We traced this because the PRBS runs read the late slot's positive lobe up to 8% above the early slot's (`prbs_ppm` at fast_hot, below). The trace ran a copy of `prbs_ppm` cut to seven symbols (early, late, late, early, early, late, late, so that each slot comes with DATA moving during its pulse and with DATA still), with TOUT, the mux nodes, taps 1 to 3 and their switch gates saved, on the cells of a175566. At reltol 1e-4, trtol 7 and a 20 ps step limit it gave:
+
+| figure | typical, early | typical, late | fast_hot, early | fast_hot, late |
+|---|---|---|---|---|
+| TOUT rise, 20 to 80% | 45.4 ps | 45.3 to 45.6 ps | 33.3 to 33.4 ps | 33.2 to 33.4 ps |
+| TOUT to tap 1 | 161.4 to 162.1 ps | 161.9 to 162.2 ps | 147.5 to 148.6 ps | 148.2 to 148.5 ps |
+| tap 1 to tap 2 | 110.5 to 110.9 ps | 110.6 to 110.8 ps | 113.2 to 114.1 ps | 113.7 to 114.1 ps |
+| positive lobe, median | 129.55 mV | 129.56 mV | 140.57 mV | 140.68 mV |
+| negative lobe, median | -84.06 mV | -84.08 mV | -95.51 mV | -95.42 mV |
+
+A 5 ps step limit moved the typical lobes by 0.13 mV at most. The same copy at the PRBS decks' settings (reltol 1e-3, trtol 12, 100 ps step limit) gave a TOUT rise of 58.6 to 58.8 ps in the early slot against 50.5 to 79.4 ps in the late slot at typical, a first spacing 5 to 12 ps shorter in the late slot, and positive lobes of 117.1 against 122.4 mV. At fast_hot it read a late symbol whose DATA moved during the pulse 10 mV taller than the others. So the difference comes from where the solver's time steps fall, not from the splitter, and the splitter was not changed. The trigger-to-pulse delay is therefore unchanged. With the same settings but a 20 ps step limit, the slots differed by 2.6% at typical for 22% more iterations (11,050 against 9,040).
+
 ## Offset range
 
 These figures are the late slot minus the early slot at TOUT, at 200 MHz, from the exploration decks. The stretch goal is 200 ps or less at VPPM = VDD and 400 ps or more at VPPM = 0.

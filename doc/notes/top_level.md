@@ -103,6 +103,26 @@ slow_hot`), while `ppm_250mhz`, the same deck with a 4 ns period and 2.0 ns of l
 slot error and no extra TOUT edge, with a PPM offset of 494 ps. The pin table therefore states
 250 MHz at 50% duty as the highest rate. Rates between the two were not run.
 
+## Slot check
+
+`benches/slots.tcl` decodes the line output of the PRBS benches one trigger period at a time. A lobe is a stretch of one sign beyond 40 mV, half the smallest single-tap peak of the specification. Every lobe that starts within 1 ns of the period's first lobe belongs to the symbol, and a later one counts as an extra pulse. The first threshold crossing places the symbol in the early or the late slot. The symbol must then show the tap program's lobes in order (for the doublet, the positive lobe of taps 1 and 2 and then the negative lobe of tap 3), and each lobe's height and area must lie within 10% of its slot's reference. The area runs between the zero crossings around the lobe. The reference of a lobe is its median over the judged symbols of the same slot in the same run, so it follows the corner and is not moved by a minority of faulty symbols. A fault on every symbol alike moves the median too, so it is caught only by the signs (a lobe missing or inverted everywhere) or by the threshold.
+
+The area is judged as well as the height because taps 1 and 2 peak about 100 ps apart, and the positive lobe's height is mostly tap 2's. On a copy of `prbs_ppm` cut to seven symbols with tap 1 disabled, at the PRBS decks' solver settings on the cells of a175566, the positive lobe lost 8% of its height at typical (against the early slot's median of the whole run), 15% at slow_hot and 10% at fast_hot, but 56 to 57% of its area.
+
+The figures below come from `signoff sim` of each bench at each corner on the cells of a175566. The post step was rerun on each run's waveform after the area check was added. The deviation is the largest of any judged lobe from its slot's median, and the slot difference the larger of the two lobes' differences between the slots, over the early slot's.
+
+| run | slot errors | height deviation | area deviation | slot difference, height | slot difference, area |
+|---|---|---|---|---|---|
+| `prbs_ppm` typical | 0 | 1.53% | 1.76% | 4.48% | 2.16% |
+| `prbs_ppm` slow_hot | 0 | 4.57% | 4.62% | 2.14% | 2.36% |
+| `prbs_ppm` fast_hot | 0 | 7.75% | 1.60% | 8.15% | 0.73% |
+| `prbs_ook` typical | 0 | 1.10% | 1.09% | | |
+| `prbs_ook` typical, VPPM = 0 | 0 | 1.23% | 0.91% | | |
+| `prbs_ook` slow_hot | 0 | 4.14% | 5.15% | | |
+| `prbs_ook` slow_hot, VPPM = 0 | 0 | 3.34% | 4.92% | | |
+
+The lobe heights depend on the PRBS decks' solver settings (reltol 1e-3, trtol 12, 100 ps step limit). On the seven-symbol copy at typical the positive lobe reads 117.1 mV in the early slot against 129.6 mV at reltol 1e-4, trtol 7 and a 20 ps step limit, and its spread within a slot at fast_hot is 7.9% against 0.2%. The areas agree within 1 to 2% (19.28 against 19.45 mV ns). The difference between the slots is the solver's as well (the ppm_splitter note, Both slots at the line input), so the row `ppm_slot_lobes` (at most 3%) stays open while the PRBS decks keep those settings.
+
 ## Netlists of the cells
 
 xschem writes each cell's netlist with the top-level `.subckt` line commented out, since the
