@@ -107,7 +107,7 @@ slot error and no extra TOUT edge, with a PPM offset of 494 ps. The pin table th
 
 `benches/slots.tcl` decodes the line output of the PRBS benches one trigger period at a time. A lobe is a stretch of one sign beyond 40 mV, half the smallest single-tap peak of the specification. Every lobe that starts within 1 ns of the period's first lobe belongs to the symbol, and a later one counts as an extra pulse. The first threshold crossing places the symbol in the early or the late slot. The symbol must then show the tap program's lobes in order (for the doublet, the positive lobe of taps 1 and 2 and then the negative lobe of tap 3), and each lobe's height and area must lie within 10% of its slot's reference. The area runs between the zero crossings around the lobe. The reference of a lobe is its median over the judged symbols of the same slot in the same run, so it follows the corner and is not moved by a minority of faulty symbols. A fault on every symbol alike moves the median too, so it is caught only by the signs (a lobe missing or inverted everywhere) or by the threshold.
 
-The area is judged as well as the height because taps 1 and 2 peak about 100 ps apart, and the positive lobe's height is mostly tap 2's. On a copy of `prbs_ppm` cut to seven symbols with tap 1 disabled, at the PRBS decks' solver settings on the cells of a175566, the positive lobe lost 8% of its height at typical (against the early slot's median of the whole run), 15% at slow_hot and 10% at fast_hot, but 56 to 57% of its area.
+The area is judged as well as the height because taps 1 and 2 peak about 100 ps apart, and the positive lobe's height is mostly tap 2's. On a copy of `prbs_ppm` cut to seven symbols with tap 1 disabled, at the PRBS decks' solver settings on the cells of a175566, the positive lobe lost 8% of its height at typical (against the early slot's median of the whole run), 15% at slow_hot and 10% at fast_hot, but 56 to 57% of its area. A copy of the whole `prbs_ppm` deck at typical with tap 3 set positive gave 32 slot errors in 32 symbols with this check, and none with the check before it, which judged the first lobe alone.
 
 The figures below come from `signoff sim` of each bench at each corner on the cells of a175566. The post step was rerun on each run's waveform after the area check was added. The deviation is the largest of any judged lobe from its slot's median, and the slot difference the larger of the two lobes' differences between the slots, over the early slot's.
 
