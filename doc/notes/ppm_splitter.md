@@ -78,7 +78,7 @@ As a check of the counting, we ran a copy of the 500 MHz deck with three expecte
 
 ## Both slots at the line input
 
-Both slots pass the same mux NAND and driver into the delay line, and they give the same TOUT edge. We traced this because the PRBS runs read the late slot's positive lobe up to 8% above the early slot's (`prbs_ppm` at fast_hot, below). The trace ran a copy of `prbs_ppm` cut to seven symbols (early, late, late, early, early, late, late, so that each slot comes with DATA moving during its pulse and with DATA still), with TOUT, the mux nodes, taps 1 to 3 and their switch gates saved, on the cells of a175566. At reltol 1e-4, trtol 7 and a 20 ps step limit it gave:
+Both slots pass the same mux NAND and driver into the delay line, and they give the same TOUT edge. We traced this because the PRBS runs read the late slot's positive lobe 4.5% above the early slot's at typical and 8.2% above it at fast_hot (`prbs_ppm` on the cells of a175566). The trace ran a copy of `prbs_ppm` cut to seven symbols (early, late, late, early, early, late, late, so that each slot comes with DATA moving during its pulse and with DATA still), with TOUT, the mux nodes, taps 1 to 3 and their switch gates saved, on the cells of a175566. At reltol 1e-4, trtol 7 and a 20 ps step limit it gave:
 
 | figure | typical, early | typical, late | fast_hot, early | fast_hot, late |
 |---|---|---|---|---|
