@@ -165,6 +165,9 @@ check lobes_worst_area_deviation {
          [near [dict get $second area_deviation] 0.0949 0.02]
 } {0 1 1}
 
+check lobes_median {list [slots::median {0.3 0.1 0.2}] [slots::median {0.4 0.1 0.3 0.2}] [near [slots::median {-0.08 -0.09}] -0.085 1e-9]} {0.2 0.25 1}
+check lobes_median_empty {fails {slots::median {}} {no values}} failed
+
 proc difference_of {early late} {
     set symbols {}
     foreach slot {early late early late early late} {
