@@ -121,7 +121,7 @@ The figures below come from `signoff sim` of each bench at each corner on the ce
 | `prbs_ook` slow_hot | 0 | 4.14% | 5.15% | | |
 | `prbs_ook` slow_hot, VPPM = 0 | 0 | 3.34% | 4.92% | | |
 
-The lobe heights depend on the PRBS decks' solver settings (reltol 1e-3, trtol 12, 100 ps step limit). On the seven-symbol copy at typical the positive lobe reads 117.1 mV in the early slot against 129.6 mV at reltol 1e-4, trtol 7 and a 20 ps step limit, and its spread within a slot at fast_hot is 7.9% against 0.2%. The areas agree within 1 to 2% (19.28 against 19.45 mV ns). The difference between the slots is the solver's as well (the ppm_splitter note, Both slots at the line input), so the row `ppm_slot_lobes` (at most 3%) stays open while the PRBS decks keep those settings.
+The lobe heights depend on the PRBS decks' solver settings (reltol 1e-3, trtol 12, 100 ps step limit). On the seven-symbol copy at typical the positive lobe reads 117.1 mV in the early slot against 129.6 mV at reltol 1e-4, trtol 7 and a 20 ps step limit, and its spread within a slot at fast_hot is 7.9% against 0.2%. The areas agree within 1 to 2% (19.28 against 19.45 mV ns). A whole copy of `prbs_ppm` at the tighter settings read the positive lobe at 129.9 mV in both slots at typical and 141.1 mV at fast_hot, with heights within 0.9% of their medians. The difference between the slots is the solver's as well (the ppm_splitter note, Both slots at the line input), so the row `ppm_slot_lobes` (at most 3%) stays open while the PRBS decks keep those settings.
 
 ## Netlists of the cells
 
