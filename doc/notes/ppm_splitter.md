@@ -88,7 +88,7 @@ Both slots pass the same mux NAND and driver into the delay line, and they give 
 | positive lobe, median | 129.55 mV | 129.56 mV | 140.57 mV | 140.68 mV |
 | negative lobe, median | -84.06 mV | -84.08 mV | -95.51 mV | -95.42 mV |
 
-At slow_hot the same copy gave a TOUT rise of 71.9 to 72.0 ps (early) and 72.1 to 72.2 ps (late), and slot medians 0.25% apart. A 5 ps step limit moved the typical lobes by 0.13 mV at most. The same copy at the PRBS decks' settings (reltol 1e-3, trtol 12, 100 ps step limit) gave a TOUT rise of 58.6 to 58.8 ps in the early slot against 50.5 to 79.4 ps in the late slot at typical, a first spacing 5 to 12 ps shorter in the late slot, and positive lobes of 117.1 against 122.4 mV. At fast_hot it read a late symbol whose DATA moved during the pulse 10 mV taller than the others. So the difference comes from where the solver's time steps fall, not from the splitter, and the splitter was not changed. The trigger-to-pulse delay is therefore unchanged. With the same settings but a 20 ps step limit, the slots differed by 2.6% at typical for 22% more iterations (11,050 against 9,040). A whole copy of `prbs_ppm` at reltol 1e-4, trtol 7 and a 20 ps step limit gave no slot error and slot medians 0.04% apart at typical and 0.08% at fast_hot (`slot_lobe_difference_pct`, with the lobe areas 0.10% and 0.25% apart), but took 172,402 and 167,110 iterations, against about 49,000 for the deck as it stands. Its early delay and PPM offset were 680.2 and 299.0 ps at typical (691.1 and 292.7 ps in the deck) and 549.4 and 211.8 ps at fast_hot (552.5 and 220.3 ps).
+At slow_hot the same copy gave a TOUT rise of 71.9 to 72.0 ps (early) and 72.1 to 72.2 ps (late), and slot medians 0.25% apart. A 5 ps step limit moved the typical lobes by 0.13 mV at most. The same copy at the PRBS decks' settings (reltol 1e-3, trtol 12, 100 ps step limit) gave a TOUT rise of 58.6 to 58.8 ps in the early slot against 50.5 to 79.4 ps in the late slot at typical, a first spacing 5 to 12 ps shorter in the late slot, and positive lobes of 117.1 against 122.4 mV. At fast_hot it read a late symbol whose DATA moved during the pulse 10 mV taller than the others. So the difference comes from where the solver's time steps fall, not from the splitter, and the splitter was not changed. The trigger-to-pulse delay is therefore unchanged. With the same settings but a 20 ps step limit, the slots differed by 2.6% at typical for 22% more iterations (11,050 against 9,040). A whole copy of `prbs_ppm` at reltol 1e-4, trtol 7 and a 20 ps step limit gave no slot error and slot medians 0.04% apart at typical and 0.08% at fast_hot (`slot_lobe_difference_pct`, with the lobe areas 0.10% and 0.25% apart), but took 172,402 and 167,110 iterations, against the about 49,000 that the CI time note gives for the deck as it stands. Its early delay and PPM offset were 680.2 and 299.0 ps at typical (691.1 and 292.7 ps in the deck) and 549.4 and 211.8 ps at fast_hot (552.5 and 220.3 ps).
 
 ## Offset range
 
