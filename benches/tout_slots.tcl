@@ -1,7 +1,7 @@
 # PRBS symbols at TOUT: the splitter's rising edges a trigger period against the data
 
 source [file join [file dirname [info script]] measure.tcl]
-source [file join [file dirname [info script]] prbs.tcl]
+source [file join [file dirname [info script]] slots.tcl]
 
 namespace eval tout_slots {}
 
@@ -14,23 +14,7 @@ proc tout_slots::errors {table mode} {
     if {[llength $triggers] != [prbs::periods]} {
         error "found [llength $triggers] trigger edges, not [prbs::periods]"
     }
-    set edges [measure::crossings $times [measure::column $table tout] $half rise]
-    set errors 0
-    foreach start $triggers symbol [prbs::expected $mode] {
-        if {$symbol eq "x"} {
-            continue
-        }
-        set count 0
-        foreach edge $edges {
-            if {$edge >= $start && $edge < $start + $prbs::period} {
-                incr count
-            }
-        }
-        if {$count != ($symbol eq "none" ? 0 : 1)} {
-            incr errors
-        }
-    }
-    return $errors
+    return [slots::edge_errors $times [measure::column $table tout] $half $triggers $prbs::period [prbs::expected $mode]]
 }
 
 proc tout_slots::main {mode path} {
