@@ -54,68 +54,160 @@ proc supply::quiescent {table sources} {
     return $result
 }
 
-# Peaks of each lobe in every trigger period after release, and the time from
-# release until every later peak of both lobes is within tolerance of that
-# lobe's last one. A lobe whose last peak is under a quarter of the other's is
-# taken as absent (a single-polarity program).
-proc supply::wake_time {table period tolerance} {
+# Peaks of each lobe of the line output after every TRIG edge in [from, to],
+# each looked for within window of its edge: a dict of sign (1, -1) to a list
+# of {time height}, heights as magnitudes
+proc supply::lobe_peaks {table window from to} {
     set times [measure::time_of $table]
     set half [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}]
-    set release [lindex [measure::crossings $times [measure::column $table v(pd)] $half fall] 0]
-    if {$release eq ""} {
-        error "PD never falls"
-    }
     set line [measure::difference [measure::column $table v(out)] [measure::column $table v(vterm)]]
     set lobes {1 {} -1 {}}
     foreach start [measure::crossings $times [measure::column $table v(trig)] $half rise] {
-        if {$start < $release || $start + $period > [lindex $times end]} {
+        if {$start < $from || $start + $window > min($to, [lindex $times end])} {
             continue
         }
         foreach sign {1 -1} {
-            lassign [measure::extremum $times $line $start [expr {$start + $period}] $sign] peak at
+            lassign [measure::extremum $times $line $start [expr {$start + $window}] $sign] peak at
             dict lappend lobes $sign [list $at [expr {$sign * $peak}]]
         }
     }
+    return $lobes
+}
+
+# First crossing of PD through mid-supply in the given direction after from
+proc supply::pd_edge {table direction from} {
+    set times [measure::time_of $table]
+    set half [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}]
+    foreach edge [measure::crossings $times [measure::column $table v(pd)] $half $direction] {
+        if {$edge >= $from} {
+            return $edge
+        }
+    }
+    error "PD never [expr {$direction eq "rise" ? "rises" : "falls"}] after [format %.4g $from] s"
+}
+
+# Awake reference: each lobe's height in the last trigger period of [from, to].
+# The period before must agree within steady (relative), or the part was not
+# yet in its awake steady state.
+proc supply::reference_peaks {table window from to steady} {
+    set lobes [supply::lobe_peaks $table $window $from $to]
+    if {[llength [dict get $lobes 1]] < 2} {
+        error "the awake reference needs two trigger periods or more"
+    }
+    set reference {}
+    foreach sign {1 -1} name {positive negative} {
+        lassign [lrange [dict get $lobes $sign] end-1 end] before last
+        set height [lindex $last 1]
+        if {abs([lindex $before 1] - $height) > $steady * abs($height)} {
+            error [format "the awake %s lobe is not steady: %.4g mV after %.4g mV" $name \
+                [expr {1e3 * $height}] [expr {1e3 * [lindex $before 1]}]]
+        }
+        lappend reference $height
+    }
+    return $reference
+}
+
+# Time from release (the first fall of PD after from) until every later pulse
+# of each lobe lies within tolerance of that lobe's awake reference height. A
+# lobe whose reference is under a quarter of the other's is not in the program.
+proc supply::wake_time {table window tolerance reference {from -inf}} {
+    if {[llength $reference] != 2} {
+        error "the awake reference needs a positive and a negative height, not '$reference'"
+    }
+    foreach height $reference {
+        if {![string is double -strict $height] || [string match -nocase *nan* $height] || [string match -nocase *inf* $height]} {
+            error "the awake reference height '$height' is not a number"
+        }
+    }
+    set largest [measure::worst max $reference]
+    if {$largest <= 0} {
+        error "the awake reference has no lobe"
+    }
+
+    set release [supply::pd_edge $table fall $from]
+    set lobes [supply::lobe_peaks $table $window $release inf]
     if {[llength [dict get $lobes 1]] < 2} {
         error "settling needs two trigger periods or more after release"
     }
-    set largest [expr {max([lindex [dict get $lobes 1] end 1], [lindex [dict get $lobes -1] end 1])}]
+
     set settled $release
-    dict for {sign peaks} $lobes {
-        if {[lindex $peaks end 1] < 0.25 * $largest} {
+    foreach sign {1 -1} name {positive negative} final $reference {
+        if {$final < 0.25 * $largest} {
             continue
         }
-        set at [measure::settled_at [lmap peak $peaks {lindex $peak 0}] [lmap peak $peaks {lindex $peak 1}] $tolerance]
+        set peaks [dict get $lobes $sign]
+        set at ""
+        for {set index [expr {[llength $peaks] - 1}]} {$index >= 0} {incr index -1} {
+            lassign [lindex $peaks $index] time height
+            if {abs($height - $final) > $tolerance * $final} {
+                break
+            }
+            set at $time
+        }
+        if {$at eq ""} {
+            error [format "the last %s pulse, %.4g mV, is %.2f%% from its awake reference %.4g mV" $name \
+                [expr {1e3 * $height}] [expr {100.0 * ($height - $final) / $final}] [expr {1e3 * $final}]]
+        }
         set settled [expr {max($settled, $at)}]
     }
     return [expr {$settled - $release}]
 }
 
-proc supply::main {kind path} {
+# Wake-up figures: the settling time and the awake reference heights (mV, the
+# negative lobe below VTERM). Each pulse is looked for within 4 ns of its TRIG
+# edge, before TRIG falls, and the awake reference must be steady to 2%.
+set supply::window 4e-9
+set supply::steady 0.02
+set supply::wave_columns {v(out) v(vterm) v(trig) v(pd) v(vdd)}
+
+proc supply::wake_figures {table reference {from -inf}} {
+    lassign $reference positive negative
+    return [list wake_ns [expr {1e9 * [supply::wake_time $table $supply::window 0.05 $reference $from]}] \
+        reference_positive_mv [expr {1e3 * $positive}] reference_negative_mv [expr {-1e3 * $negative}]]
+}
+
+# Wake-up from the power-down operating point, against a run awake from its own
+proc supply::wakeup_figures {wake awake} {
+    set reference [supply::reference_peaks $awake $supply::window -inf inf $supply::steady]
+    return [supply::wake_figures $wake $reference]
+}
+
+# Wake-up after a short power-down, against the awake section before it
+proc supply::short_figures {table} {
+    set down [supply::pd_edge $table rise -inf]
+    set reference [supply::reference_peaks $table $supply::window -inf $down $supply::steady]
+    return [supply::wake_figures $table $reference $down]
+}
+
+proc supply::main {kind args} {
     switch -- $kind {
         energy {
-            set table [measure::read_table $path {v(trig) v(vdd) v(vterm) v(vref) i(vvdd) i(vvterm) i(vvref)}]
-            foreach {name value} [supply::energy_figures $table] {
-                measure::report $name $value
-            }
+            set table [measure::read_table [lindex $args 0] {v(trig) v(vdd) v(vterm) v(vref) i(vvdd) i(vvterm) i(vvref)}]
+            set figures [supply::energy_figures $table]
         }
         powerdown {
-            set table [measure::read_table $path {i(vvdd) i(vvterm)}]
+            set table [measure::read_table [lindex $args 0] {i(vvdd) i(vvterm)}]
             lassign [supply::quiescent $table {vvdd vvterm}] core line
-            measure::report vdd_ua [expr {1e6 * $core}]
-            measure::report vterm_ua [expr {1e6 * $line}]
-            measure::report supply_ua [expr {1e6 * ($core + $line)}]
+            set figures [list vdd_ua [expr {1e6 * $core}] vterm_ua [expr {1e6 * $line}] supply_ua [expr {1e6 * ($core + $line)}]]
         }
         wakeup {
-            set table [measure::read_table $path {v(out) v(vterm) v(trig) v(pd) v(vdd)}]
-            measure::report wake_ns [expr {1e9 * [supply::wake_time $table 10e-9 0.05]}]
+            lassign $args wake awake
+            set figures [supply::wakeup_figures [measure::read_table $wake $supply::wave_columns] \
+                [measure::read_table $awake $supply::wave_columns]]
+        }
+        wakeup_short {
+            set figures [supply::short_figures [measure::read_table [lindex $args 0] $supply::wave_columns]]
         }
         default {
-            error "unknown supply figure $kind (energy, powerdown or wakeup)"
+            error "unknown supply figure $kind (energy, powerdown, wakeup or wakeup_short)"
         }
+    }
+    foreach {name value} $figures {
+        measure::report $name $value
     }
 }
 
 if {[info script] eq $argv0} {
-    measure::main $argv 2 "tclsh benches/supply.tcl energy|powerdown|wakeup WAVEFORM" supply::main
+    set usage "tclsh benches/supply.tcl energy|powerdown|wakeup_short WAVEFORM, or wakeup WAVEFORM AWAKE_WAVEFORM"
+    measure::main $argv [expr {[lindex $argv 0] eq "wakeup" ? 3 : 2}] $usage supply::main
 }

@@ -4,8 +4,12 @@
 .include tuning.inc
 .include doublet.inc
 
-.param tp=10n t0=2n edge=50p trelease=10n
-VPD pd_src 0 PWL(0 {vdd} {trelease} {vdd} {trelease + edge} 0)
+* The same stimulus serves both runs. The awake reference holds PD low from
+* its operating point and ends after three pulses. The wake-up run starts
+* from the power-down operating point and ends after the first pulse past
+* the 100 ns limit.
+.param tp=10n t0=2n edge=50p trelease=10n pd_held=1
+VPD pd_src 0 PWL(0 {pd_held * vdd} {trelease} {pd_held * vdd} {trelease + edge} 0)
 RPD pd_src pd 1k
 VTRIG trig_src 0 PULSE(0 {vdd} {t0} {edge} {edge} {tp/2 - edge} {tp})
 RTRIG trig_src trig 50
@@ -15,20 +19,25 @@ RDATA high data 50
 RGATE high gate 50
 RMODE low mode 1k
 
-
-* Both lobes are compared with their own last peak in the same run, so this
-* deck runs at reltol 1e-3 and trtol 12 like the PRBS decks. At slow_cold that
-* gave 52.99 ns against 52.97 ns at trtol 7, in 87% of the time. The run ends
-* after eleven periods from release, the last of them past the 100 ns limit.
-.tran 2p {trelease + 120n} 0 100p
-
 .control
 set num_threads=1
-option reltol=1e-3 trtol=12
-save v(out) v(vterm) v(trig) v(pd) v(vdd)
-run
 set wr_singlescale
 set wr_vecnames
+save v(out) v(vterm) v(trig) v(pd) v(vdd)
+
+* awake reference
+alterparam pd_held=0
+reset
+option reltol=1e-3 trtol=12
+tran 2p 26.5n 0 100p
+option numdgt=7
+wrdata wakeup_awake.txt v(out) v(vterm) v(trig) v(pd) v(vdd)
+
+* wake-up from power-down
+alterparam pd_held=1
+reset
+option reltol=1e-3 trtol=12
+tran 2p 116.5n 0 100p
 option numdgt=7
 wrdata wakeup.txt v(out) v(vterm) v(trig) v(pd) v(vdd)
 .endc

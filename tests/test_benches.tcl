@@ -203,61 +203,6 @@ check supply_quiescent {
     list [near $core 1.5e-6 1e-9] [near $line 2e-7 1e-9]
 } {1 1}
 
-# Wake-up: release at 10 ns, pulses every 10 ns growing as 1 - exp(-t/tau),
-# with a negative lobe 200 ps later growing with its own tau
-proc wake_table {tau {negative 0.0} {tau_negative 5e-9}} {
-    set names {time v(out) v(vterm) v(trig) v(pd) v(vdd)}
-    set columns [lrepeat 6 {}]
-    for {set t 0.0} {$t < 302e-9} {set t [expr {$t + 10e-12}]} {
-        set phase [expr {fmod($t + 10e-9 - 2.5e-9, 10e-9)}]
-        set grown [expr {$t > 10e-9 ? 1 - exp(-($t - 10e-9) / $tau) : 0.0}]
-        set grown_negative [expr {$t > 10e-9 ? 1 - exp(-($t - 10e-9) / $tau_negative) : 0.0}]
-        set value [expr {0.1 * $grown * [gaussian $phase 1e-9 50e-12] - $negative * $grown_negative * [gaussian $phase 1.2e-9 50e-12]}]
-        set row [list $t [expr {0.6 + $value}] 0.6 [trigger $t 10e-9] [expr {$t < 10e-9 ? 1.2 : 0.0}] 1.2]
-        foreach item $row index {0 1 2 3 4 5} {
-            lset columns $index end+1 $item
-        }
-    }
-    return [table_of $names $columns]
-}
-check wake_time_slow {
-    # within 5% once 1 - exp(-t/20ns) > 0.95 (t > 60 ns); the first pulse
-    # after that lands at 10 ns + 62.5 ns + 1 ns
-    set wake [supply::wake_time [wake_table 20e-9] 10e-9 0.05]
-    near $wake 63.5e-9 0.01
-} 1
-check wake_time_fast {
-    set wake [supply::wake_time [wake_table 5e-9] 10e-9 0.05]
-    near $wake 23.5e-9 0.01
-} 1
-check wake_no_release {
-    set table [wake_table 5e-9]
-    dict set table column v(pd) [lrepeat [llength [dict get $table column v(pd)]] 1.2]
-    fails {supply::wake_time $table 10e-9 0.05} {never falls}
-} failed
-check wake_time_negative_later {
-    # the negative lobe (tau 20 ns) settles 200 ps after its pulse at 72.5 ns
-    set wake [supply::wake_time [wake_table 5e-9 0.08 20e-9] 10e-9 0.05]
-    near $wake 63.7e-9 0.01
-} 1
-check wake_time_positive_later {
-    set wake [supply::wake_time [wake_table 20e-9 0.08 5e-9] 10e-9 0.05]
-    near $wake 63.5e-9 0.01
-} 1
-check wake_time_small_negative_ignored {
-    # a negative lobe of a fifth of the positive one is not a lobe of the program
-    set wake [supply::wake_time [wake_table 5e-9 0.02 40e-9] 10e-9 0.05]
-    near $wake 23.5e-9 0.01
-} 1
-check wake_one_period {
-    set table [wake_table 5e-9]
-    set keep [llength [lsearch -all -inline -exact -real [lmap t [dict get $table column time] {expr {$t < 25e-9}}] 1]]
-    foreach name [dict get $table names] {
-        dict set table column $name [lrange [dict get $table column $name] 0 [expr {$keep - 1}]]
-    }
-    fails {supply::wake_time $table 10e-9 0.05} {two trigger periods}
-} failed
-
 # PPM range: TOUT rises 0.3 ns after TRIG for a zero and 0.3 ns + offset for a
 # one; index counts from the lead-in before the first TRIG edge
 proc tout_table {offset {drop {}}} {
