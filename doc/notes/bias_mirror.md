@@ -80,7 +80,7 @@ Note that at slow_cold MS1 and MS2 both pass the 0.56 V of NREF only in weak inv
 
 ## Start-up boost
 
-When PD falls, PDB charges the timer node through RT1 (rppd, about 40 kohm) into CT1 (cap_cmim, 31 x 31 um, about 1.4 pF). DLY follows through two inverters and goes high about 40 ns later. BOOST = NOR(PD, DLY) is high in between, and two inverter stages drive BOOST and BOOSTB into the gate load of the boost switches.
+When PD falls, PDB charges the timer node through RT1 (rppd, about 40 kohm) into CT1 (cap_cmim, 31 x 31 um, about 1.4 pF). DLY follows through two inverters and goes high about 40 ns later. BOOST = NOR(PD, DLY) is high in between, and two inverter stages drive BOOST and BOOSTB into the gate load of the boost switches. MT9 (0.5/0.13 um NMOS, gate on PD) empties CT1 within 8 to 15 ns of PD rising, so the boost runs its full length after a power-down of any length (see Design failures).
 
 During BOOST each rail gets a copy of its own branch (MB5 to MB9, MC3 to MC6 with RC2, MP5 to MP9, MQ3 to MQ6 with RQ2), ten times the VBN and VBP branches and twenty times the VBNC and VBPC branches. The feeds of the copies are self-cascoded like the 1x feeds, so the boosted rail lands on the settled value. Three details keep the end of the boost from disturbing the rails:
 
@@ -114,7 +114,7 @@ On the whole transmitter, `signoff sim signoff/artpulse.toml impulse --corner sl
 
 ## Power-down
 
-PD high opens MS1 and MS2, and MR2 and MR5 clamp NREF to VSS and PREF to VDD. MR1 is then off, so no current flows into IREF and the bench reference stops, and every feed and sink is off. The sources of the NMOS mirror devices (MR1, MR3, MP1, MQ1, MP5, MQ3) share the node NFOOT, which the stacked footer MF1 and MF2 (60 um each) joins to VSS while PD is low. Because they share it, the footer's few millivolts do not change the mirror ratio. In power-down the footer opens, so the leakage of the off 0.5 um sinks against the clamps has to pass two more off devices. MB10 and MC10 pull VBN and VBNC to VSS, and MP10 and MQ10 pull VBP and VBPC to VDD, so every tap source is off whatever PG and NG do. NREFB and VBNCB are held at VSS and PREFB and VBPCB at VDD. The timer node discharges through RT1 while PD is high.
+PD high opens MS1 and MS2, and MR2 and MR5 clamp NREF to VSS and PREF to VDD. MR1 is then off, so no current flows into IREF and the bench reference stops, and every feed and sink is off. The sources of the NMOS mirror devices (MR1, MR3, MP1, MQ1, MP5, MQ3) share the node NFOOT, which the stacked footer MF1 and MF2 (60 um each) joins to VSS while PD is low. Because they share it, the footer's few millivolts do not change the mirror ratio. In power-down the footer opens, so the leakage of the off 0.5 um sinks against the clamps has to pass two more off devices. MB10 and MC10 pull VBN and VBNC to VSS, and MP10 and MQ10 pull VBP and VBPC to VDD, so every tap source is off whatever PG and NG do. NREFB and VBNCB are held at VSS and PREFB and VBPCB at VDD. MT9 holds the timer node at VSS while PD is high. Its gate leaks 0.12 nA from PD at fast_hot and nothing from VDD (operating point with PD high in a fast_hot copy of `benches/blocks/bias_mirror_op.sp`: 2.965 against 2.845 nA from PD without MT9, 148.2 nA from VDD in both).
 
 At fast_hot gate tunnelling is as large as channel leakage. A gate with the full supply across it leaks about 0.7 nA per um2, so the switch strings of the replicas and their copies have their gates on PDB (NMOS) and PD (PMOS) instead of VDD and VSS. Awake this is the same static level. In power-down the gates sit at the level of their channels and the strings are off. The 0.5 um NMOS mirror devices are the leakiest devices of the cell (13 nA per um of width at 1.32 V and 85 C, against 1.9 nA for 0.13 um), so their leakage is what the footer has to stop. The decoupling devices sit at zero bias in power-down, because the clamps put each rail on the decoupling device's own supply.
 
@@ -145,6 +145,21 @@ In the first cut the final values at 299 ns were not quite settled on the PMOS s
 The PMOS probe is slower than in the first cut at typical and the fast corners (33 against 25 ns). With 0.10 to 0.12 V for switch and source the tap current follows VBPC more steeply, which is the likely reason, and the burst droop at tap 10 grew from under 1% to about 2%. The NMOS probe at fast_hot takes 66 ns to come within 2%, against 48 ns in the first cut. The waveforms of the final cell were not inspected. The typical, slow_cold and fast_hot columns come from a scratch netlist that differs from the committed schematic only in the source and drain order of the pass devices MSN1P and MTS1P.
 
 The awake current is 180 uA at typical with the 51.6 uA that the harness mirror delivers, and 175 uA from an ideal 50 uA (cascode bench). Of that, 50 uA is the PREF branch, 41 and 40 uA are the VBN and VBP replicas and 22 and 22 uA are the VBNC and VBPC diodes. At 12 fJ per uA per pulse the cell costs about 2.2 pJ per pulse at 100 MHz (2.8 pJ in the first pass).
+
+### Short power-down
+
+`benches/blocks/bias_mirror_wake.sp` (`make block-bias_mirror_wake`) has ten idle taps and the two probes on the rails. PD falls at 50 ns, rises at 250 ns for 30 ns and falls again. The probe figures are taken against the values at 249 ns, and the last row against the awake operating point of `bias_mirror_op.sp` at the same corner. Schematic at commit ea121ed, typical from the committed deck, the other corners from scratch copies with that corner's sections, temperature and supply:
+
+| quantity | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| TIMER below 0.1 V after PD rises | 9.9 ns | 15.3 ns | 7.6 ns |
+| boost after the long and the short power-down | 44.8 and 44.7 ns | 55.9 and 55.7 ns | 36.5 and 36.5 ns |
+| probes within 5% after the long power-down, PMOS / NMOS | 32.8 / 36.5 ns | 48.2 / 46.1 ns | 33.1 / 40.8 ns |
+| probes within 5% after the short power-down, PMOS / NMOS | 40.3 / 42.7 ns | 53.1 / 52.1 ns | 36.6 / 78.9 ns |
+| probes 200 ns after the short power-down, against 249 ns | -0.5 / +0.7% | +0.2 / -0.1% | -0.8 / +1.2% |
+| probes at 249 ns against the awake operating point | -2.1 / +0.4% | -1.4 / +0.2% | -3.5 / +1.9% |
+
+The same decks with MT9 taken out of the netlist leave TIMER at 0.70 V (typical) and 0.67 V (slow_cold) at the end of the short power-down, the boost does not fire, and 200 ns after release the probes are still 18.5% low and 3.2% high (typical) and 19.1% and 6.3% low (slow_cold).
 
 ## Tap current over corners
 
@@ -211,9 +226,39 @@ The smallest single-tap peak at slow_hot is set by the positive pulse, which is 
 
 In the `.ci/run` of fd53240, with the cascode shunts, the whole transmitter's wake-up took 62.4 ns at fast_hot and 53.0 ns at slow_hot, against 42.5 and 43.0 ns in the run of f7efdbd before them, and 42.5 to 53.0 ns at the other corners as before. The row's limit is 100 ns. This follows the slower PMOS probe at the fast corners on the wake-up bench (see Results), and its cause was not traced further.
 
+The wake-up rows are judged against the awake state. `benches/wakeup.sp` runs the transmitter twice, once awake from its operating point (the second pulse is the reference, since the first trigger edge after the operating point only retimes GATE) and once from the power-down operating point. `benches/wakeup_short.sp` takes its reference from the awake section before a 30 ns power-down. `signoff sim` of commit ecd5b9c:
+
+| bench | corner | wake_ns | awake reference, positive / negative |
+|---|---|---|---|
+| wakeup | typical | 42.69 | 117.56 / -89.24 mV |
+| wakeup | slow_cold | 52.99 | 86.09 / -69.54 mV |
+| wakeup | fast_hot | not settled | 125.3 mV positive, last pulse 118.6 mV (-5.4%) |
+| wakeup_short | typical | 42.67 | 117.56 / -89.24 mV |
+| wakeup_short | slow_cold | 52.97 | 86.09 / -69.54 mV |
+| wakeup_short | fast_hot | not settled | 125.3 mV positive, last pulse 118.4 mV (-5.5%) |
+
+The same short deck at slow_cold without MT9 ended with a positive pulse of 31.2 mV, 64% short of the reference, 103 ns after release. The old figure at fast_hot (62.4 ns in the CI run of fd53240) compared each lobe with its own last peak, and in the fast_hot run above that peak is itself 5.4% below the awake one.
+
 ## Rows not closed
 
 ### wakeup_time
+
+At fast_hot the row and wakeup_short_time are not met. The boost lasts 36.5 ns there, because the timer's rppd and MIM capacitor are smallest, and it ends before VBP has come down (fast_hot copy of `bias_mirror_wake.sp`, release at 50 ns):
+
+| rail | operating point | end of boost | 200 ns after release |
+|---|---|---|---|
+| VBN | 0.614 V | 0.635 V | 0.627 V |
+| VBNC | 0.886 V | 0.816 V | 0.878 V |
+| VBP | 0.662 V | 0.737 V | 0.706 V |
+| VBPC | 0.541 V | 0.544 V | 0.540 V |
+
+After the boost VBP creeps back with a time constant of some 300 ns. With 0.10 V across switch and source at the fast corners, the replica's source device is deep in triode and gives the VBP diode little transconductance against the 13 pF on the rail. VBNC follows, because the NMOS shunt's gate SN sits on VBP. On the whole transmitter the positive lobe reaches 124.6 mV 53 ns after release and falls to 118.6 mV by 103 ns, while the negative lobe grows to 98.8 mV against 95.7 mV awake. Two attempts on the block bench at fast_hot were not kept:
+
+Longer boost. RT1 at 123 um (1.6 times) put both probes within 0.8% of the operating point 70 ns after release, but the PMOS probe then fell to -2.0% at 200 ns, so the tail only moves past the row's window. The boost would also grow to some 90 ns at slow_cold.
+
+VBP copy at twenty times. VBP landed within 5 mV of its operating point at the end of the boost and stayed there (PMOS probe -0.2% at 200 ns). The doubled copy sinks on NREFB slowed PREF, VBNC reached only 0.728 V by the end of the boost, and the NMOS probe was still 3.7% high at 200 ns.
+
+The earlier text of this section compares the probes with their own values at 299 ns:
 
 The cell's share of the row is 50 ns from PD release to the probe currents within 5%. The bench's own figures (final values at 299 ns) are within it at every corner, but against final values at 599 ns the PMOS probe takes 53.7 ns at slow_cold and 55.3 ns at slow_hot. VBP approaches its final value slowly at the slow corners, because the replica's source device works in triode and gives the diode little transconductance against the 13 pF on VBP. These figures and the attempts below are from the first cut. The final cell was run against the 299 ns values only (44.2 ns at slow_hot and 48.2 ns at slow_cold for the PMOS probe, see Results). These attempts were made on the wake-up bench (final values at 299 ns unless stated):
 
@@ -250,6 +295,8 @@ Trims. The VBN feed went up by 2% (MB1 and MB5 from 8.2 to 8.36 um), which centr
 PMOS shunt with a series resistor. With the cascode shunts in place the PMOS tap at the fast corners rose to 4.41 and 4.50 mA at VTERM (see Tap current over corners). MQS at 4 um with 6 um of rppd in series and RQ1 at 19 um left 0.126 V for switch and source at fast_hot instead of 0.100 V, which brought the PMOS tap only to 4.39 and 4.43 mA, cost 1% at slow_hot (3.85 mA), and raised tap 10 over tap 1 of the positive pulse at fast_hot in the line testbench from 1.16 to 1.21 (both runs with an earlier NMOS shunt). It was left out.
 
 ## Design failures
+
+The boost timer had no reset. In power-down CT1 discharged only through RT1, so after 30 ns TIMER still stood above the threshold of MI2, the boost did not fire, and VBP, which the clamps had already pulled to VDD, slewed back on its own 40 uA branch (see Short power-down). MT9 now empties CT1 when PD rises.
 
 The first shunts across RC2 and RQ2 had their gates on VBP and NREFB, which put the full supply across 56 and 30 um of gate in power-down. The cell's power-down current at fast_hot rose from 144 to 168 nA (operating point with PD high, bench reference). The shunt gates now sit on SN, SNB, SP and NREFS, which follow their sources only while awake or during the boost and otherwise sit at the shunt's own source voltage. The final cell draws 148.6 nA on the wake-up bench.
 
