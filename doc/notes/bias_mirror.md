@@ -237,7 +237,7 @@ The wake-up rows are judged against the awake state. `benches/wakeup.sp` runs th
 | wakeup_short | slow_cold | 52.97 | 86.09 / -69.54 mV |
 | wakeup_short | fast_hot | not settled | 125.3 mV positive, last pulse 118.4 mV (-5.5%) |
 
-The same short deck at slow_cold without MT9 ended with a positive pulse of 31.2 mV, 64% short of the reference, 103 ns after release. The old figure at fast_hot (62.4 ns in the CI run of fd53240) compared each lobe with its own last peak, and in the fast_hot run above that peak is itself 5.4% below the awake one.
+A scratch copy of the short deck at slow_cold, with MT9 taken out of the netlist, ended with a positive pulse of 31.2 mV, 64% short of the reference, 103 ns after release. The old figure at fast_hot (62.4 ns in the CI run of fd53240) compared each lobe with its own last peak, and in the fast_hot run above that peak is itself 5.4% below the awake one.
 
 ## Rows not closed
 
@@ -252,11 +252,11 @@ At fast_hot the row and wakeup_short_time are not met. The boost lasts 36.5 ns t
 | VBP | 0.662 V | 0.737 V | 0.706 V |
 | VBPC | 0.541 V | 0.544 V | 0.540 V |
 
-After the boost VBP creeps back with a time constant of some 300 ns. With 0.10 V across switch and source at the fast corners, the replica's source device is deep in triode and gives the VBP diode little transconductance against the 13 pF on the rail. VBNC follows, because the NMOS shunt's gate SN sits on VBP. On the whole transmitter the positive lobe reaches 124.6 mV 53 ns after release and falls to 118.6 mV by 103 ns, while the negative lobe grows to 98.8 mV against 95.7 mV awake. Two attempts on the block bench at fast_hot were not kept:
+After the boost VBP creeps back with a time constant of some 300 ns. With 0.10 V across switch and source at the fast corners, the replica's source device is deep in triode and gives the VBP diode little transconductance against the 13 pF on the rail. VBNC ends the boost 70 mV low as well, while PREF is still 14 mV above its settled value, and it then rises with a similar tail. On the whole transmitter the positive lobe reaches 124.6 mV 53 ns after release and falls to 118.6 mV by 103 ns, while the negative lobe grows to 98.8 mV against 95.7 mV awake. Two attempts on the block bench at fast_hot were not kept:
 
 Longer boost. RT1 at 123 um (1.6 times) put both probes within 0.8% of the operating point 70 ns after release, but the PMOS probe then fell to -2.0% at 200 ns, so the tail only moves past the row's window. The boost would also grow to some 90 ns at slow_cold.
 
-VBP copy at twenty times. VBP landed within 5 mV of its operating point at the end of the boost and stayed there (PMOS probe -0.2% at 200 ns). The doubled copy sinks on NREFB slowed PREF, VBNC reached only 0.728 V by the end of the boost, and the NMOS probe was still 3.7% high at 200 ns.
+VBP copy at twenty times. VBP landed within 5 mV of its operating point at the end of the boost and stayed there (PMOS probe -0.2% at 200 ns). The doubled copy sinks on NREFB slowed NREF and PREF (NREF 0.356 against 0.407 V and PREF 1.127 against 1.004 V 10 ns after release), VBNC reached only 0.728 V by the end of the boost, and the NMOS probe was still 3.7% high at 200 ns.
 
 The earlier text of this section compares the probes with their own values at 299 ns:
 
