@@ -28,8 +28,9 @@ xref1 rd rd vref vref sg13_lv_pmos w=40u l=0.5u ng=4
 xref2 irefout rd vref vref sg13_lv_pmos w=40u l=0.5u ng=4
 viref irefout iref 0
 
-* released from its power-down operating point, awake, down for 30 ns, released again
-vpd pdsrc 0 pwl(0 {vsupply} {trelease} {vsupply} {trelease+50p} 0
+* The operating point takes the DC value (awake), and the transient starts
+* from the waveform's first value (power-down).
+vpd pdsrc 0 dc 0 pwl(0 {vsupply} {trelease} {vsupply} {trelease+50p} 0
 + {tdown} 0 {tdown+50p} {vsupply} {tagain} {vsupply} {tagain+50p} 0)
 rpd pdsrc pd 50
 
@@ -63,12 +64,28 @@ rproben pln vterm 25
 
 .control
 set num_threads=1
+
+* awake operating point
+op
+let probe_p = i(vprobep)
+let probe_n = i(vproben)
+let rail_p = v(vbp)
+let rail_n = v(vbn)
+set ipp_op = $&probe_p
+set ipn_op = $&probe_n
+set vbp_op = $&rail_p
+set vbn_op = $&rail_n
+echo "awake operating point: $ipp_op $ipn_op $vbp_op $vbn_op"
+destroy all
+
 save i(vprobep) i(vproben) v(vbn) v(vbnc) v(vbp) v(vbpc) v(pd) i(vddbias)
 + v(xbias.timer) v(xbias.boost) v(xbias.dly)
 tran 2p 480n 0 0.5n
 let vdd = 1.2
 
 * awake values just before the short power-down
+meas tran pd_start find v(pd) at=0
+meas tran vbn_start find v(vbn) at=0
 meas tran ipp_awake find i(vprobep) at=249n
 meas tran ipn_awake find i(vproben) at=249n
 meas tran vbn_awake find v(vbn) at=249n
@@ -91,21 +108,23 @@ meas tran boost_off1 when v(xbias.boost)=0.6 fall=1 from=50n
 meas tran boost_on2 when v(xbias.boost)=0.6 rise=1 from=280n
 meas tran boost_off2 when v(xbias.boost)=0.6 fall=1 from=280n
 
-* probe currents: last time each leaves 5% and 2% of its awake value
-let pp_error = abs(i(vprobep)/ipp_awake - 1)
-let pn_error = abs(i(vproben)/ipn_awake - 1)
+* probe currents: last time each leaves 5% of the awake operating point
+let ipp_op = $ipp_op
+let ipn_op = $ipn_op
+let vbp_op = $vbp_op
+let vbn_op = $vbn_op
+let pp_error = abs(i(vprobep)/ipp_op - 1)
+let pn_error = abs(i(vproben)/ipn_op - 1)
 meas tran tpp5_long when pp_error=0.05 cross=last from=50n to=249n
 meas tran tpn5_long when pn_error=0.05 cross=last from=50n to=249n
 meas tran tpp5_short when pp_error=0.05 cross=last from=280n to=480n
 meas tran tpn5_short when pn_error=0.05 cross=last from=280n to=480n
-meas tran tpp2_short when pp_error=0.02 cross=last from=280n to=480n
-meas tran tpn2_short when pn_error=0.02 cross=last from=280n to=480n
 meas tran ipp_end find i(vprobep) at=479n
 meas tran ipn_end find i(vproben) at=479n
 
 echo "results"
 print ipp_awake ipn_awake vbn_awake vbnc_awake vbp_awake vbpc_awake
-print timer_awake timer_down timer_low-250n
+print pd_start vbn_start timer_awake timer_down timer_low-250n
 print vbn_down vbnc_down vbp_down vbpc_down
 let boost_long = boost_off1 - boost_on1
 let boost_short = boost_off2 - boost_on2
@@ -114,10 +133,11 @@ let probe_p5_long = tpp5_long - 50n
 let probe_n5_long = tpn5_long - 50n
 let probe_p5_short = tpp5_short - 280n
 let probe_n5_short = tpn5_short - 280n
-let probe_p2_short = tpp2_short - 280n
-let probe_n2_short = tpn2_short - 280n
-print probe_p5_long probe_n5_long probe_p5_short probe_n5_short probe_p2_short probe_n2_short
-print ipp_end/ipp_awake-1 ipn_end/ipn_awake-1
+print probe_p5_long probe_n5_long probe_p5_short probe_n5_short
+
+* against the awake operating point
+print ipp_awake/ipp_op-1 ipn_awake/ipn_op-1 ipp_end/ipp_op-1 ipn_end/ipn_op-1
+print vbp_awake-vbp_op vbn_awake-vbn_op
 .endc
 
 .end

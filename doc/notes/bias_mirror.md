@@ -148,18 +148,18 @@ The awake current is 180 uA at typical with the 51.6 uA that the harness mirror 
 
 ### Short power-down
 
-`benches/blocks/bias_mirror_wake.sp` (`make block-bias_mirror_wake`) has ten idle taps and the two probes on the rails. PD falls at 50 ns, rises at 250 ns for 30 ns and falls again. The probe figures are taken against the values at 249 ns, and the last row against the awake operating point of `bias_mirror_op.sp` at the same corner. Schematic at commit ea121ed, typical from the committed deck, the other corners from scratch copies with that corner's sections, temperature and supply:
+`benches/blocks/bias_mirror_wake.sp` (`make block-bias_mirror_wake`) has ten idle taps and the two probes on the rails. It first finds the awake operating point, then starts the transient from power-down. PD falls at 50 ns, rises at 250 ns for 30 ns and falls again. The probes are judged against the awake operating point. Schematic at commit ea121ed, typical from the committed deck, the other corners from scratch copies with that corner's sections, temperature and supply:
 
 | quantity | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | TIMER below 0.1 V after PD rises | 9.9 ns | 15.3 ns | 7.6 ns |
 | boost after the long and the short power-down | 44.8 and 44.7 ns | 55.9 and 55.7 ns | 36.5 and 36.5 ns |
-| probes within 5% after the long power-down, PMOS / NMOS | 32.8 / 36.5 ns | 48.2 / 46.1 ns | 33.1 / 40.8 ns |
-| probes within 5% after the short power-down, PMOS / NMOS | 40.3 / 42.7 ns | 53.1 / 52.1 ns | 36.6 / 78.9 ns |
-| probes 200 ns after the short power-down, against 249 ns | -0.5 / +0.7% | +0.2 / -0.1% | -0.8 / +1.2% |
-| probes at 249 ns against the awake operating point | -2.1 / +0.4% | -1.4 / +0.2% | -3.5 / +1.9% |
+| probes within 5% after the long power-down, PMOS / NMOS | 37.2 / 36.3 ns | 53.7 / 45.9 ns | 36.7 / 36.1 ns |
+| probes within 5% after the short power-down, PMOS / NMOS | 44.6 / 42.5 ns | 56.0 / 51.9 ns | 151.8 / 70.0 ns |
+| probes 200 ns after the long power-down | -2.1 / +0.4% | -1.4 / +0.2% | -3.5 / +1.9% |
+| probes 200 ns after the short power-down | -2.6 / +1.1% | -1.2 / +0.0% | -4.3 / +3.1% |
 
-The same decks with MT9 taken out of the netlist leave TIMER at 0.70 V (typical) and 0.67 V (slow_cold) at the end of the short power-down, the boost does not fire, and 200 ns after release the probes are still 18.5% low and 3.2% high (typical) and 19.1% and 6.3% low (slow_cold).
+The PMOS probe still lies 1 to 4% under its operating point 200 ns after either release, so the bench's earlier figures, taken against the values at 249 ns, hid part of the wake-up (see wakeup_time). Copies of the deck with MT9 taken out of the netlist, and the probes judged against 249 ns, leave TIMER at 0.70 V (typical) and 0.67 V (slow_cold) at the end of the short power-down, the boost does not fire, and 200 ns after release the probes are still 18.5% low and 3.2% high (typical) and 19.1% and 6.3% low (slow_cold).
 
 ## Tap current over corners
 
