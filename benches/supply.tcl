@@ -155,7 +155,9 @@ proc supply::wake_time {table window tolerance reference {from -inf}} {
 
 # Wake-up figures: the settling time and the awake reference heights (mV, the
 # negative lobe below VTERM). Each pulse is looked for within 4 ns of its TRIG
-# edge, before TRIG falls, and the awake reference must be steady to 2%.
+# edge, before TRIG falls. The first pulse from the awake operating point
+# comes about 1% low, so the reference is the second and may differ from the
+# first by 2%.
 set supply::window 4e-9
 set supply::steady 0.02
 set supply::wave_columns {v(out) v(vterm) v(trig) v(pd) v(vdd)}

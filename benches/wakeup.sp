@@ -5,9 +5,9 @@
 .include doublet.inc
 
 * The same stimulus serves both runs. The awake reference holds PD low from
-* its operating point and ends after three pulses. The wake-up run starts
-* from the power-down operating point and ends after the first pulse past
-* the 100 ns limit.
+* its operating point and ends after three trigger edges, of which the first
+* only retimes GATE. The wake-up run starts from the power-down operating
+* point and ends after the first pulse past the 100 ns limit.
 .param tp=10n t0=2n edge=50p trelease=10n pd_held=1
 VPD pd_src 0 PWL(0 {pd_held * vdd} {trelease} {pd_held * vdd} {trelease + edge} 0)
 RPD pd_src pd 1k
