@@ -19,6 +19,9 @@ RDATA high data 50
 RGATE high gate 50
 RMODE low mode 1k
 
+* The pulses are judged against an awake reference, so they need trtol 7. At
+* slow_hot trtol 12 let one pulse of the wake-up run fall 3.6% below its
+* neighbours, which a run at reltol 1e-4 does not show.
 .control
 set num_threads=1
 set wr_singlescale
@@ -28,7 +31,7 @@ save v(out) v(vterm) v(trig) v(pd) v(vdd)
 * awake reference
 alterparam pd_held=0
 reset
-option reltol=1e-3 trtol=12
+option reltol=1e-3 trtol=7
 tran 2p 26.5n 0 100p
 option numdgt=7
 wrdata wakeup_awake.txt v(out) v(vterm) v(trig) v(pd) v(vdd)
@@ -36,7 +39,7 @@ wrdata wakeup_awake.txt v(out) v(vterm) v(trig) v(pd) v(vdd)
 * wake-up from power-down
 alterparam pd_held=1
 reset
-option reltol=1e-3 trtol=12
+option reltol=1e-3 trtol=7
 tran 2p 116.5n 0 100p
 option numdgt=7
 wrdata wakeup.txt v(out) v(vterm) v(trig) v(pd) v(vdd)

@@ -20,9 +20,12 @@ RDATA high data 50
 RGATE high gate 50
 RMODE low mode 1k
 
+* The pulses are judged against an awake reference, so they need trtol 7. At
+* slow_hot trtol 12 let one pulse of the wake-up run fall 3.6% below its
+* neighbours, which a run at reltol 1e-4 does not show.
 .control
 set num_threads=1
-option reltol=1e-3 trtol=12
+option reltol=1e-3 trtol=7
 save v(out) v(vterm) v(trig) v(pd) v(vdd)
 tran 2p 164.5n 0 100p
 set wr_singlescale
