@@ -226,24 +226,28 @@ The smallest single-tap peak at slow_hot is set by the positive pulse, which is 
 
 In the `.ci/run` of fd53240, with the cascode shunts, the whole transmitter's wake-up took 62.4 ns at fast_hot and 53.0 ns at slow_hot, against 42.5 and 43.0 ns in the run of f7efdbd before them, and 42.5 to 53.0 ns at the other corners as before. The row's limit is 100 ns. This follows the slower PMOS probe at the fast corners on the wake-up bench (see Results), and its cause was not traced further.
 
-The wake-up rows are judged against the awake state. `benches/wakeup.sp` runs the transmitter twice, once awake from its operating point (the second pulse is the reference, since the first trigger edge after the operating point only retimes GATE) and once from the power-down operating point. `benches/wakeup_short.sp` takes its reference from the awake section before a 30 ns power-down. `signoff sim` of commit ecd5b9c:
+The wake-up rows are judged against the awake state. `benches/wakeup.sp` runs the transmitter twice, once awake from its operating point (the second pulse is the reference, since the first trigger edge after the operating point only retimes GATE) and once from the power-down operating point. `benches/wakeup_short.sp` takes its reference from the awake section before a 30 ns power-down. Runs of the decks of commit a6d5e40 (reltol 1e-3, trtol 7) through `signoff sim`, with `rusage` added in scratch copies; the worst pulses are those of each lobe furthest from the reference after the settling time:
 
-| bench | corner | wake_ns | awake reference, positive / negative |
-|---|---|---|---|
-| wakeup | typical | 42.69 | 117.56 / -89.24 mV |
-| wakeup | slow_cold | 52.99 | 86.09 / -69.54 mV |
-| wakeup | fast_hot | not settled | 125.3 mV positive, last pulse 118.6 mV (-5.4%) |
-| wakeup_short | typical | 42.67 | 117.56 / -89.24 mV |
-| wakeup_short | slow_cold | 52.97 | 86.09 / -69.54 mV |
-| wakeup_short | fast_hot | not settled | 125.3 mV positive, last pulse 118.4 mV (-5.5%) |
+| bench | corner | wake_ns | awake reference, positive / negative | worst later pulse, positive / negative |
+|---|---|---|---|---|
+| wakeup | typical | 42.67 | 125.08 / -84.34 mV | -2.4 / +3.0% |
+| wakeup | slow_hot | 52.96 | 90.93 / -61.41 mV | -2.8 / -3.4% |
+| wakeup | slow_cold | 52.97 | 87.74 / -70.02 mV | -1.7 / -1.1% |
+| wakeup | fast_cold | 82.51 | 126.97 / -99.78 mV | -3.8 / +4.7% |
+| wakeup | fast_hot | 42.52 | 129.32 / -89.70 mV | -4.8 / +3.8% |
+| wakeup_short | typical | 42.65 | 125.06 / -84.39 mV | -3.4 / +4.0% |
+| wakeup_short | slow_cold | 52.94 | 87.74 / -70.02 mV | -2.3 / -3.2% |
+| wakeup_short | fast_hot | not settled | 129.32 / -89.70 mV | last pulse 121.2 mV (-6.3%) |
 
-A scratch copy of the short deck at slow_cold, with MT9 taken out of the netlist, ended with a positive pulse of 31.2 mV, 64% short of the reference, 103 ns after release. The old figure at fast_hot (62.4 ns in the CI run of fd53240) compared each lobe with its own last peak, and in the fast_hot run above that peak is itself 5.4% below the awake one.
+A scratch copy of the short deck at slow_cold, with MT9 taken out of the netlist, ended with a positive pulse of 31.2 mV, 64% short of the reference, 103 ns after release. The old figure at fast_hot (62.4 ns in the CI run of fd53240) compared each lobe with its own last peak.
+
+The peaks depend on the time step more than the band allows for. At trtol 12 (commit ecd5b9c) the wake-up run at slow_hot had one pulse 3.6% below its neighbours, 103 ns after release, and the row failed on it. The same run at reltol 1e-4 and trtol 7 rose smoothly over the same pulses, though 5 to 8% away from the reltol 1e-3 heights (93.1 against 87.6 mV positive, 59.8 against 65.4 mV negative), and it took 42,400 iterations for the wake-up run alone. The decks run at trtol 7, where neighbouring pulses still differ by up to 3.5% (123.2 and 127.6 mV at fast_hot, 83 and 93 ns after release). At trtol 12 the reference heights at typical were 6% lower (117.56 / -89.24 mV), and fast_hot did not settle in either bench.
 
 ## Rows not closed
 
 ### wakeup_time
 
-At fast_hot the row and wakeup_short_time are not met. The boost lasts 36.5 ns there, because the timer's rppd and MIM capacitor are smallest, and it ends before VBP has come down (fast_hot copy of `bias_mirror_wake.sp`, release at 50 ns):
+At fast_hot wakeup_short_time is not met, and wakeup_time holds with one pulse 4.8% under the awake peak. At fast_cold the negative lobe runs 4 to 5% over its awake peak after release, and the row holds at 82.5 ns. The boost lasts 36.5 ns there, because the timer's rppd and MIM capacitor are smallest, and it ends before VBP has come down (fast_hot copy of `bias_mirror_wake.sp`, release at 50 ns):
 
 | rail | operating point | end of boost | 200 ns after release |
 |---|---|---|---|
@@ -252,7 +256,7 @@ At fast_hot the row and wakeup_short_time are not met. The boost lasts 36.5 ns t
 | VBP | 0.662 V | 0.737 V | 0.706 V |
 | VBPC | 0.541 V | 0.544 V | 0.540 V |
 
-After the boost VBP creeps back with a time constant of some 300 ns. With 0.10 V across switch and source at the fast corners, the replica's source device is deep in triode and gives the VBP diode little transconductance against the 13 pF on the rail. VBNC ends the boost 70 mV low as well, while PREF is still 14 mV above its settled value, and it then rises with a similar tail. On the whole transmitter the positive lobe reaches 124.6 mV 53 ns after release and falls to 118.6 mV by 103 ns, while the negative lobe grows to 98.8 mV against 95.7 mV awake. Two attempts on the block bench at fast_hot were not kept:
+After the boost VBP creeps back with a time constant of some 300 ns. With 0.10 V across switch and source at the fast corners, the replica's source device is deep in triode and gives the VBP diode little transconductance against the 13 pF on the rail. VBNC ends the boost 70 mV low as well, while PREF is still 14 mV above its settled value, and it then rises with a similar tail. On the whole transmitter at trtol 7 the positive lobe stays 1.3 to 4.8% under the awake peak from 50 ns after release, and 6.3 to 7.1% under it after the short power-down, where the block bench also shows the PMOS probe further off (-4.3% against -3.5% at 200 ns). Two attempts on the block bench at fast_hot were not kept:
 
 Longer boost. RT1 at 123 um (1.6 times) put both probes within 0.8% of the operating point 70 ns after release, but the PMOS probe then fell to -2.0% at 200 ns, so the tail only moves past the row's window. The boost would also grow to some 90 ns at slow_cold.
 
