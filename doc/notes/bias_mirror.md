@@ -247,7 +247,7 @@ The peaks depend on the time step more than the band allows for. At trtol 12 (co
 
 ### wakeup_time
 
-At fast_hot wakeup_short_time is not met, and wakeup_time holds with one pulse 4.8% under the awake peak. At fast_cold the negative lobe runs 4 to 5% over its awake peak after release, and the row holds at 82.5 ns. The boost lasts 36.5 ns there, because the timer's rppd and MIM capacitor are smallest, and it ends before VBP has come down (fast_hot copy of `bias_mirror_wake.sp`, release at 50 ns):
+At fast_hot wakeup_short_time is not met, and wakeup_time holds with one pulse 4.8% under the awake peak. The boost lasts 36.5 ns at fast_hot, because the timer's rppd and MIM capacitor are smallest, and it ends before VBP has come down (fast_hot copy of `bias_mirror_wake.sp`, release at 50 ns):
 
 | rail | operating point | end of boost | 200 ns after release |
 |---|---|---|---|
@@ -256,7 +256,7 @@ At fast_hot wakeup_short_time is not met, and wakeup_time holds with one pulse 4
 | VBP | 0.662 V | 0.737 V | 0.706 V |
 | VBPC | 0.541 V | 0.544 V | 0.540 V |
 
-After the boost VBP creeps back with a time constant of some 300 ns. With 0.10 V across switch and source at the fast corners, the replica's source device is deep in triode and gives the VBP diode little transconductance against the 13 pF on the rail. VBNC ends the boost 70 mV low as well, while PREF is still 14 mV above its settled value, and it then rises with a similar tail. On the whole transmitter at trtol 7 the positive lobe stays 1.3 to 4.8% under the awake peak from 50 ns after release, and 6.3 to 7.1% under it after the short power-down, where the block bench also shows the PMOS probe further off (-4.3% against -3.5% at 200 ns). Two attempts on the block bench at fast_hot were not kept:
+After the boost VBP creeps back with a time constant of some 300 ns. With 0.10 V across switch and source at the fast corners, the replica's source device is deep in triode and gives the VBP diode little transconductance against the 13 pF on the rail. VBNC ends the boost 70 mV low as well, while PREF is still 14 mV above its settled value, and it then rises with a similar tail. On the whole transmitter at trtol 7 the positive lobe stays 1.3 to 4.8% under the awake peak from 50 ns after release, and 6.3 to 7.1% under it after the short power-down, where the block bench also shows the PMOS probe further off (-4.3% against -3.5% at 200 ns). At fast_cold the negative lobe runs 4 to 5% over its awake peak after release, and wakeup_time holds there at 82.5 ns. Two attempts on the block bench at fast_hot were not kept:
 
 Longer boost. RT1 at 123 um (1.6 times) put both probes within 0.8% of the operating point 70 ns after release, but the PMOS probe then fell to -2.0% at 200 ns, so the tail only moves past the row's window. The boost would also grow to some 90 ns at slow_cold.
 
