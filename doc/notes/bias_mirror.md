@@ -43,13 +43,13 @@ The cell narrows the drops under the cascode diodes where a window exists, with 
 
 ## Start-up boost
 
-When PD falls, PDB charges the timer node through RT1 (rppd, about 40 kohm) into CT1 (cap_cmim, 31 x 31 um, about 1.4 pF), and BOOST = NOR(PD, DLY) is high for about 40 ns until DLY rises. During BOOST each rail gets a copy of its own branch at ten times (VBN, VBP) or twenty times (VBNC, VBPC) the current, with self-cascoded feeds so the boosted rail lands on the settled value. Three details keep the end of the boost from disturbing the rails. The copies' feeds take their gates from NREFB and PREFB, which transmission gates join to NREF and PREF only during BOOST, so the channel charge of the large devices goes into isolated nodes when the boost ends. Each copy, feed and replica together, reaches its rail through one transmission gate (MBT, MCT, MPT, MQT), so both halves let go at once. MC7 and MQ7 put the same switch drop in the 1x branches. Once the boost is over MT6P, MT8N, MB11 and MP11 hold the copies' inner nodes, without which about twenty nodes were held only by off devices and the operating point did not converge at slow_cold.
+When PD falls, PDB charges the timer node through RT1 (rppd, about 40 kohm) into CT1 (cap_cmim, 31 x 31 um, about 1.4 pF), and BOOST = NOR(PD, DLY) is high for about 40 ns until DLY rises. MT9 (0.5/0.13 um NMOS, gate on PD) empties CT1 within 8 to 15 ns of PD rising, so the boost runs its full length after a power-down of any length. During BOOST each rail gets a copy of its own branch at ten times (VBN, VBP) or twenty times (VBNC, VBPC) the current, with self-cascoded feeds so the boosted rail lands on the settled value. Three details keep the end of the boost from disturbing the rails. The copies' feeds take their gates from NREFB and PREFB, which transmission gates join to NREF and PREF only during BOOST, so the channel charge of the large devices goes into isolated nodes when the boost ends. Each copy, feed and replica together, reaches its rail through one transmission gate (MBT, MCT, MPT, MQT), so both halves let go at once. MC7 and MQ7 put the same switch drop in the 1x branches. Once the boost is over MT6P, MT8N, MB11 and MP11 hold the copies' inner nodes, without which about twenty nodes were held only by off devices and the operating point did not converge at slow_cold.
 
 The gate MT1 that joins NREFB to NREF is 30 um with its PMOS well on NREF (NREFB never rises above NREF). At slow_cold a 10 um gate with its well at VDD let NREFB lag by 7 mV for the whole boost, and the PMOS probe took 56 ns instead of 50 ns to come within 5%.
 
 ## Power-down
 
-PD high opens MS1 and MS2, MR2 and MR5 clamp NREF to VSS and PREF to VDD, so no current flows into IREF and the board's mirror stops. MB10 and MC10 pull VBN and VBNC to VSS and MP10 and MQ10 pull VBP and VBPC to VDD, so every tap source is off whatever PG and NG do. The sources of the NMOS mirror devices share NFOOT, which a stacked footer (MF1, MF2, 60 um each) joins to VSS while awake, so the leakage of the off 0.5 um sinks (13 nA per um at fast_hot, against 1.9 nA at 0.13 um) must pass two more off devices. The replica switch strings have their gates on PDB and PD rather than VDD and VSS, because a gate with the full supply across it leaks about 0.7 nA per um2 at fast_hot. The decoupling devices sit at zero bias in power-down. The cell draws 148.6 nA at fast_hot.
+PD high opens MS1 and MS2, MR2 and MR5 clamp NREF to VSS and PREF to VDD, so no current flows into IREF and the board's mirror stops. MB10 and MC10 pull VBN and VBNC to VSS and MP10 and MQ10 pull VBP and VBPC to VDD, so every tap source is off whatever PG and NG do. The sources of the NMOS mirror devices share NFOOT, which a stacked footer (MF1, MF2, 60 um each) joins to VSS while awake, so the leakage of the off 0.5 um sinks (13 nA per um at fast_hot, against 1.9 nA at 0.13 um) must pass two more off devices. MT9 holds the timer node at VSS, and its gate adds 0.12 nA drawn from the PD pin at fast_hot and nothing from VDD. The replica switch strings have their gates on PDB and PD rather than VDD and VSS, because a gate with the full supply across it leaks about 0.7 nA per um2 at fast_hot. The decoupling devices sit at zero bias in power-down. The cell draws 148.6 nA at fast_hot.
 
 ## Results
 
@@ -67,6 +67,36 @@ The probe figures are read against values at 299 ns. VBP approaches its final va
 
 The tap currents from an ideal 50 uA (cascode bench) at LINE = VTERM are 4.24, 3.89, 4.05, 4.50 and 4.41 mA (PMOS) and 4.02, 3.72, 3.76, 4.18 and 4.26 mA (NMOS) at typical, slow_hot, slow_cold, fast_cold and fast_hot, and over the line swing they span -9.7% to +15.5% of 4 mA. The PMOS side at the fast corners is high because its switch and source have only 0.10 V, so the source is deep in triode and a few millivolts between tap and replica (the tap's single 0.13 um cascode against the replica's five-finger string) become several percent. The slow corners run low because the feeds there sit close to their rail.
 
+### Short power-down and the awake state
+
+`benches/blocks/bias_mirror_wake.sp` (`make block-bias_mirror_wake`) starts from power-down with ten idle taps and the two probes, releases PD at 50 ns, powers down again at 250 ns for 30 ns and releases, and judges the probes against the awake operating point. Schematic at commit ea121ed (typical from the committed deck, the other corners from scratch copies):
+
+| quantity | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| TIMER below 0.1 V after PD rises | 9.9 ns | 15.3 ns | 7.6 ns |
+| boost after the long and the short power-down | 44.8 and 44.7 ns | 55.9 and 55.7 ns | 36.5 and 36.5 ns |
+| probes within 5% after the long power-down, PMOS / NMOS | 37.2 / 36.3 ns | 53.7 / 45.9 ns | 36.7 / 36.1 ns |
+| probes within 5% after the short power-down, PMOS / NMOS | 44.6 / 42.5 ns | 56.0 / 51.9 ns | 151.8 / 70.0 ns |
+| probes 200 ns after the long power-down | -2.1 / +0.4% | -1.4 / +0.2% | -3.5 / +1.9% |
+| probes 200 ns after the short power-down | -2.6 / +1.1% | -1.2 / +0.0% | -4.3 / +3.1% |
+
+At fast_hot the boost lasts only 36.5 ns (the timer's rppd and MIM are smallest there) and ends with VBP 75 mV above its operating point and VBNC 70 mV below. VBP then creeps back with a time constant of some 300 ns, because the replica's source is deep in triode with 0.10 V across switch and source and gives the diode little transconductance against 13 pF, and VBNC follows through the shunt gate SN.
+
+On the whole transmitter `benches/wakeup.sp` runs twice, awake from its operating point for the reference (the second pulse, since the first edge after the operating point only retimes GATE and comes about 1% low) and from power-down, and `benches/wakeup_short.sp` takes its reference from an awake stretch before a 30 ns power-down. Both run at reltol 1e-3 and trtol 7 (at trtol 12 one slow_hot pulse fell 3.6% below its neighbours and failed the row). Decks of a6d5e40:
+
+| bench | corner | wake (ns) | awake reference, + / - (mV) | worst later pulse, + / - |
+|---|---|---|---|---|
+| wakeup | typical | 42.67 | 125.08 / -84.34 | -2.4 / +3.0% |
+| wakeup | slow_hot | 52.96 | 90.93 / -61.41 | -2.8 / -3.4% |
+| wakeup | slow_cold | 52.97 | 87.74 / -70.02 | -1.7 / -1.1% |
+| wakeup | fast_cold | 82.51 | 126.97 / -99.78 | -3.8 / +4.7% |
+| wakeup | fast_hot | 42.52 | 129.32 / -89.70 | -4.8 / +3.8% |
+| wakeup_short | typical | 42.65 | 125.06 / -84.39 | -3.4 / +4.0% |
+| wakeup_short | slow_cold | 52.94 | 87.74 / -70.02 | -2.3 / -3.2% |
+| wakeup_short | fast_hot | not settled | 129.32 / -89.70 | last pulse 121.2 mV (-6.3%) |
+
+The release 0.2 figure at fast_hot (62.4 ns) compared each lobe with its own last peak, which was itself 5.4% under the awake one. Neighbouring pulses at reltol 1e-3 and trtol 7 still differ by up to 3.5%, so the 5% band has little margin.
+
 On the whole transmitter (impulse bench, CI run of fd53240) the cell gives tap 10 over tap 1 of 0.96 to 1.19 and a smallest single-tap peak of 80.2 mV (slow_hot) and 80.5 mV (slow_cold).
 
 ## Attempts on the open targets
@@ -77,6 +107,10 @@ Cascodes off at rest (NMOS side, with the PMOS shunt in place):
 3. An 8 um shunt with 5.5 um of rppd: 106 to 108 fF at typical, but 75.3 ns for the NMOS probe at fast_hot.
 The committed shunt (0.5 um with 22 um of rppd) acts at the fast corners only.
 
+The wake-up after a short power-down at fast_hot (fast_hot copies of the block testbench):
+1. RT1 at 1.6 times its length: both probes within 0.8% at 70 ns, but the PMOS probe -2.0% at 200 ns, so the tail only moves later, and the boost would grow to some 90 ns at slow_cold.
+2. The VBP boost copy at twenty times: VBP lands within 5 mV and stays (-0.2% at 200 ns), but the doubled copy sinks on NREFB slow NREF and PREF, VBNC reaches only 0.728 V by the end of the boost, and the NMOS probe is still 3.7% high at 200 ns.
+
 Tap current within 3% of 4 mA at VTERM:
 1. Wide mirror devices at 1 um: about 1% better, but the boost copies no longer matched and the probes took 78 ns.
 2. A wider PMOS feed pair: the feed still ran 6.8% higher at fast_hot than at slow_hot.
@@ -86,6 +120,7 @@ Tap current within 3% of 4 mA at VTERM:
 
 ## Design failures
 
+- The boost timer had no reset. In power-down CT1 discharged only through RT1, so after 30 ns of power-down TIMER still stood above the NAND's threshold, the boost did not fire, and VBP, already clamped to VDD, slewed back on its 40 uA branch (probes still 19% low 200 ns after release at typical and slow_cold, and a 31.2 mV pulse 103 ns after release on the whole transmitter at slow_cold). MT9 now empties CT1 when PD rises.
 - Shunt gates first on VBP and NREFB put the full supply across 56 and 30 um of gate in power-down (168 against 144 nA at fast_hot). They now sit on nodes that follow the shunt's source outside the awake state.
 - The first pass gate to NREFS had its well on NREF while NREFS sat at VDD, which forward-biased it (105 uA in power-down). It is now a single NMOS from SP.
 - A footer of two 20 um devices let NFOOT and NREF rise during the boost, and the PMOS probe at slow_cold took 83 ns. Two 60 um devices fixed it.
@@ -102,6 +137,7 @@ Tap current within 3% of 4 mA at VTERM:
 
 ## Open points
 
+- After a 30 ns power-down at fast_hot the positive lobe is still 6.3% under its awake peak 102 ns after release (VBP's tail after the boost).
 - The cascodes are not off at rest over the whole swing at the slow corners, nor the NMOS one at typical (153 fF at VTERM - 0.1 V). The slow corners need a different source stack.
 - The tap current spans -9.7% to +15.5% of 4 mA (PMOS high at the fast corners, NMOS low at the slow ones).
 - In power-down what remains at fast_hot is the copy sinks' leakage into the footer (about 57 nA), the copy feeds into the clamps (35 nA), the PMOS clamps (30 nA) and the shunts' gate switches (3 nA).
