@@ -78,7 +78,7 @@ As a check of the counting, we ran a copy of the 500 MHz deck with three expecte
 
 ## Both slots at the line input
 
-Both slots pass the same mux NAND and driver into the delay line, and they give the same TOUT edge. We traced this because the PRBS runs read the late slot's positive lobe 4.5% above the early slot's at typical and 8.2% above it at fast_hot (`prbs_ppm` on the cells of a175566). The trace ran a copy of `prbs_ppm` cut to seven symbols (early, late, late, early, early, late, late, so that each slot comes with DATA moving during its pulse and with DATA still), with TOUT, the mux nodes, taps 1 to 3 and their switch gates saved, on the cells of a175566. At reltol 1e-4, trtol 7 and a 20 ps step limit it gave:
+Both slots pass the same mux NAND and driver into the delay line. The PRBS runs read the late slot's positive lobe 4.5% above the early slot's at typical and 8.2% above it at fast_hot (`prbs_ppm`, cells of a175566), so we traced it on a copy of `prbs_ppm` cut to seven symbols (each slot with DATA moving during its pulse and with DATA still), with TOUT, the mux nodes, taps 1 to 3 and their switch gates saved. At reltol 1e-4, trtol 7 and a 20 ps step limit the two slots agree:
 
 | figure | typical, early | typical, late | fast_hot, early | fast_hot, late |
 |---|---|---|---|---|
@@ -86,9 +86,8 @@ Both slots pass the same mux NAND and driver into the delay line, and they give 
 | TOUT to tap 1 | 161.4 to 162.1 ps | 161.9 to 162.2 ps | 147.5 to 148.6 ps | 148.2 to 148.5 ps |
 | tap 1 to tap 2 | 110.5 to 110.9 ps | 110.6 to 110.8 ps | 113.2 to 114.1 ps | 113.7 to 114.1 ps |
 | positive lobe, median | 129.55 mV | 129.56 mV | 140.57 mV | 140.68 mV |
-| negative lobe, median | -84.06 mV | -84.08 mV | -95.51 mV | -95.42 mV |
 
-At slow_hot the same copy gave a TOUT rise of 71.9 to 72.0 ps (early) and 72.1 to 72.2 ps (late), and slot medians 0.25% apart. A 5 ps step limit moved the typical lobes by 0.13 mV at most. The same copy at the PRBS decks' settings (reltol 1e-3, trtol 12, 100 ps step limit) gave a TOUT rise of 58.6 to 58.8 ps in the early slot against 50.5 to 79.4 ps in the late slot at typical, a first spacing 5 to 12 ps shorter in the late slot, and positive lobes of 117.1 against 122.4 mV. At fast_hot it read a late symbol whose DATA moved during the pulse 10 mV taller than the others. So the difference comes from where the solver's time steps fall, not from the splitter, and the splitter was not changed. The trigger-to-pulse delay is therefore unchanged. With the same settings but a 20 ps step limit, the slots differed by 2.6% at typical for 22% more iterations (11,050 against 9,040). A whole copy of `prbs_ppm` at reltol 1e-4, trtol 7 and a 20 ps step limit gave no slot error and slot medians 0.04% apart at typical and 0.08% at fast_hot (`slot_lobe_difference_pct`, with the lobe areas 0.10% and 0.25% apart), but took 172,402 and 167,110 iterations, against the about 49,000 that the CI time note gives for the deck as it stands. Its early delay and PPM offset were 680.2 and 299.0 ps at typical (691.1 and 292.7 ps in the deck) and 549.4 and 211.8 ps at fast_hot (552.5 and 220.3 ps).
+At the PRBS decks' settings (reltol 1e-3, trtol 12, 100 ps step limit) the same copy gave a TOUT rise of 58.6 ps in the early slot against 50.5 to 79.4 ps in the late one at typical, a first spacing 5 to 12 ps shorter in the late slot, and positive lobes of 117.1 against 122.4 mV. So the difference comes from where the solver's time steps fall, not from the splitter, which was not changed. A whole copy of `prbs_ppm` at the tight settings read the slots 0.04% apart at typical and 0.08% at fast_hot, but took 172,402 and 167,110 iterations against 38,495 for the deck, which CI cannot afford, so the row `ppm_slot_lobes` is listed. A 20 ps step limit alone left 2.6% at typical for 22% more iterations. The lobe areas, which do not depend on where a step falls, differ by 0.7 to 2.4% between the slots on the decks as they stand.
 
 ## Offset range
 
@@ -110,13 +109,13 @@ The current in power-down at fast_hot was taken from a transient. The trigger ra
 
 After PD falls, the offset bias takes about 2 ns at typical to charge the starving gates from their clamped levels. A trigger that arrives earlier loses its late edge. The flops then retime nothing, so no edge is sent in the next period, but no spurious edge appears either. The decks start TRIG 3.5 ns after PD falls. The wake-up sequencer will hold GATE for much longer than that.
 
-## Failures met during sizing
+## Design failures
 
-- **Narrow offset range.** The first bias used L = 1 um mirrors with the starving devices matched to the diodes, and MNVPPM at 0.5 / 2 um. At typical the offset only reached 278 to 389 ps and flattened above VPPM = 0.8 V. The reason was that at high current the starving devices left saturation. We moved the bias and starving devices to L = 0.5 um at twice the width and made MNVPPM 1 / 1 um. We also lengthened MNFIX to 5.8 um so that VPPM = 0 still gives more than 400 ps.
-- **Select too slow behind the flops.** In the first retiming, DATA and GATE were flopped and the selects were then built after the flops, with an XNOR and two gating NORs. The select then settled 380 ps after the late falling edge at typical and 620 ps at slow_hot. The rule became 1.23 ns of low time at slow_hot, which would have kept 500 MHz out of reach. We moved the select logic ahead of the flops, so the flops hold the finished selects.
-- **Slow slave output and clock.** The flop's slave output was first a NOR with PD for the reset. The clock also passed through three inverters. The select then still took 323 to 347 ps at slow_hot. We now clear the flops through the master NAND alone, which works because the slave is transparent whenever the late trigger is low, as it is in power-down. The slave output became a plain inverter and the clock became one inverter plus its complement. This gave 192 ps at typical and 323 ps at slow_hot.
-- **Driver on the starved node.** We tried widening the inverter after the second starved stage to 2 / 1 um to sharpen the late trigger. It loaded the starved node, and the offset at VPPM = 0 grew by about 120 ps at typical. We kept 1 / 0.5 um.
-- **First symbol lost at 500 MHz.** In the first version of `ppm_splitter_500mhz.sp`, PD fell 0.45 ns before the first trigger. Period 1 came out empty, as described under start-up. The bench now waits 3.5 ns.
+- The first bias (1 um mirrors, MNVPPM 0.5/2 um) reached only 278 to 389 ps and flattened above VPPM = 0.8 V, because the starving devices left saturation at high current. Bias and starving devices went to 0.5 um at twice the width, MNVPPM to 1/1 um and MNFIX to 5.8 um long.
+- With the select logic after the flops (an XNOR and two NORs) the select settled 620 ps after the late falling edge at slow_hot, which made the low-time rule 1.23 ns. The select logic moved ahead of the flops.
+- A NOR as the flop's slave output and a three-inverter clock still took 323 to 347 ps at slow_hot. The flops now clear through the master NAND alone (the slave is transparent whenever the late trigger is low), with a plain inverter out and a one-inverter clock: 192 ps at typical, 323 ps at slow_hot.
+- A 2/1 um inverter after the second starved stage loaded the starved node and added about 120 ps to the offset at VPPM = 0. It stays 1/0.5 um.
+- The first 500 MHz deck released PD 0.45 ns before the first trigger, and period 1 came out empty (the offset bias needs about 2 ns). The deck waits 3.5 ns.
 
 ## Not yet run
 
