@@ -105,8 +105,10 @@ covers it. Rows of the sign-off configuration are named as in ``signoff/artpulse
        longer follows DATA.
      - serious
      - A fixed minimum current in the offset bias.
-     - Row ``ook_slots_vppm_zero`` (``prbs_ook`` at VPPM = 0, typical and slow_cold), and the
-       block bench ``ppm_splitter_vppm0``.
+     - Row ``ook_slots_vppm_zero`` (bench ``ook_vppm_zero``: the splitter and the delay line
+       with the 32-bit PRBS in OOK at VPPM = 0, counted at TOUT, at typical and slow_cold), and
+       the block bench ``ppm_splitter_vppm0``. A copy with MNFIX's gate tied to VSS counted 15
+       errors, one for each one bit.
    * - P3
      - The plan limited the trigger's high time, but the select settles in the low time, so a
        short low time at 500 MHz lets a runt and a late edge through.
@@ -203,8 +205,8 @@ names the run that made it. Figures of the whole sign-off run are in the README.
        The delay line's VBPD, which started at VDD and was pulled down by the 1/40 replica
        alone, now gets a 20-times replica for about 40 ns after PD falls, through a wide VTUNE
        pass gate, and is within 1 mV 32 ns after PD falls at slow_cold
-       (``doc/notes/delay_line.md``). The whole transmitter now wakes in 42.5 to 53.0 ns,
-       with both lobes of the doublet within 5% of their final peaks.
+       (``doc/notes/delay_line.md``). Judged against the awake state (case E2), the whole
+       transmitter wakes in 42.5 to 82.5 ns (decks of a6d5e40).
      - Row ``wakeup_time`` at every corner, met.
    * - D9
      - The idle tap is 184 fF at slow_hot with wiring, and the tap current spread from 4.11 to
@@ -275,3 +277,98 @@ names the run that made it. Figures of the whole sign-off run are in the README.
        pair, and every other condition passes ``vtune_set`` after its own search
        (``benches/crossings.toml``).
      - ``tests/test_benches.tcl`` (case ``tuning_table_shared_pair``), and ``make crossings``.
+
+Review of release 0.2
+---------------------
+
+Release 0.2 was reviewed from its netlists, benches, scripts and notes and from the waveforms of
+a clean-clone run (cases E1 to E10). Figures below name their runs. The cases that need the
+switch drive redesigned (E3, E6, E7) and the supply's decoupling (E4) are open and listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The bias mirror's boost timer had no reset, so a part powered down for 30 ns and
+       released got no boost, and at slow_cold its doublet was still 8% short 200 ns later.
+     - serious
+     - MT9 (0.5/0.13 um NMOS, gate on PD) empties the timer capacitor within 8 to 15 ns of
+       PD rising, so every release gets the full boost (``doc/notes/bias_mirror.md``).
+     - Row ``wakeup_short_time`` (bench ``wakeup_short``: awake, 30 ns of power-down,
+       release) at slow_cold and fast_hot: 52.94 ns at slow_cold, and at fast_hot the
+       positive lobe is still 6.3% under its awake peak 102 ns after release, because VBP
+       creeps back after the boost with a time constant of some 300 ns. Listed, with two
+       attempts recorded. Block bench ``bias_mirror_wake``.
+   * - E2
+     - The wake-up row judged each lobe against its own last peak in the same run, so a
+       rail still creeping passed against its own tail.
+     - minor
+     - ``benches/wakeup.sp`` runs awake from its operating point for the reference peaks and
+       then from power-down, and ``supply::wake_time`` judges every later pulse against the
+       awake peaks, which the bench prints.
+     - Row ``wakeup_time`` at every corner: 42.5 to 82.5 ns (decks of a6d5e40), with later
+       pulses up to 4.8% off the awake peak at fast_hot. The fast_hot figure of release 0.2
+       (62.4 ns) had been judged against a peak 5.4% under the awake one.
+   * - E3
+     - The single-tap peak holds 80 mV by 0.2 mV at slow_hot, and seven of twelve
+       fixed-seed parts read under 80 mV.
+     - serious
+     - Not done yet: replicas and feeds of several unit fingers and the peak centred with
+       margin come with the redesign of the switch drive.
+     - Listed (``tap_current_margin``).
+   * - E4
+     - The macro has no supply decoupling, and no bench puts the package in the supply.
+     - serious
+     - Not done yet.
+     - Listed (``supply_decoupling``).
+   * - E5
+     - The PRBS slot check judged only the first lobe of each period, so a dead or inverted
+       tap 3 passed both rows.
+     - serious
+     - ``benches/slots.tcl`` judges every lobe: the signs in order, and each lobe's height
+       and area within 10% of its median over the same slot's symbols in the same run (the
+       area catches a dead tap 1, whose loss of height is only 8 to 16%).
+     - Rows ``ook_slots`` and ``ppm_slots`` at every corner, and tests of a record with the
+       third lobe removed, inverted or weak. A copy of ``prbs_ppm`` with tap 3 positive gave
+       32 errors in 32 symbols, and none with the old check.
+   * - E6
+     - Power-down draws 5.79 uA at fast_hot.
+     - serious
+     - Not done yet (redesign of the switch drive).
+     - Row ``powerdown_current``, listed.
+   * - E7
+     - The energy per OOK pulse is 24.05 pJ.
+     - serious
+     - Not done yet (redesign of the switch drive).
+     - Row ``ook_energy``, listed.
+   * - E8
+     - A two-core run of CI took 135 minutes, over CI's 120.
+     - serious
+     - KLU on the long decks (the line's far end left out of the operating-point guesses,
+       which KLU could not hold), ``tap_timing`` with a short period 0, and the OOK case at
+       VPPM = 0 counted at TOUT on the splitter and delay line instead of a sixth
+       whole-transmitter run (``doc/notes/ci_time.md``).
+     - ``.ci/run`` pinned to two cores, recorded in ``doc/notes/ci_time.md``.
+   * - E9
+     - The design notes had grown to about 195 kB.
+     - minor
+     - Each note cut to what the block is, its ports, its sizes and each failure in a few
+       lines.
+     - Read at the release.
+   * - E10
+     - In PPM the late slot's positive lobe read 3 to 8% taller than the early slot's.
+     - minor
+     - Traced to the PRBS decks' solver settings (reltol 1e-3, trtol 12, 100 ps step limit):
+       at reltol 1e-4, trtol 7 and a 20 ps step limit both slots give the same TOUT edge and
+       spacings and lobes 0.04% (typical) and 0.08% (fast_hot) apart, so the splitter was not
+       changed (``doc/notes/ppm_splitter.md``).
+     - Row ``ppm_slot_lobes`` (at most 3%) on ``prbs_ppm`` at every corner, listed because the
+       decks' own settings read 2.1 to 8.2% and the tight settings take 3.5 times the
+       iterations.
