@@ -27,7 +27,7 @@ section (about 9 ps).
 
 ## Status
 
-Release 0.2 has had two passes on its cells and a third on its benches. Every block is a transistor schematic except the delay line, which is
+Release 0.2 stands, with the repairs of its review: every lobe of the doublet judged in the PRBS rows, the wake-up judged against the awake state and after a short power-down, and CI cut to fit two cores. Every block is a transistor schematic except the delay line, which is
 drawn by a Magic Tcl script (`layout/`), passes DRC and LVS in its own configuration
 (`signoff/delay_line.toml`) and is simulated as extracted in every bench of the transmitter.
 Every bench runs at its corner's 100 ps setting from the committed tuning table

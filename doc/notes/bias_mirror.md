@@ -23,11 +23,11 @@ IREF flows into the reference diode MR1 under its self-cascode MR1C. Their gates
 | VBP | MP1 sink (40 uA) from MP2 to MP4 | PMOS tap stack at 1/100: two strings of five fingers and one 5 um source finger |
 | VBPC | MQ1 sink (about 20 uA) from MQ2, MQ7, RQ1, with MQS across RQ1 | cascode diode of five 3 um fingers, 0.07 V (fast) to 0.18 V (slow_cold) below VDD |
 
-A string of five fingers behaves like a fifth of one finger to within a few millivolts, which is why the replicas are strings and not narrower fingers. The VBN feed is trimmed 4.5% above 40 uA to centre the NMOS side over the corners, and the VBP sink is not, which puts the PMOS side near 4 mA at the slow corners, where the single-tap peak is smallest. Decoupling is MOS capacitance (10 x 1 um units, 40 on VBN, VBNC and VBPC and 30 on VBP). The awake current is 180 uA at typical (50 uA PREF branch, 41 and 40 uA replicas, 22 and 22 uA cascode diodes), about 2.2 pJ of each OOK pulse at 100 MHz.
+A string of five fingers behaves like a fifth of one finger to within a few millivolts, which is why the replicas are strings and not narrower fingers. The VBN feed is trimmed 4.5% above 40 uA to centre the NMOS side over the corners, and the VBP sink is not, which puts the PMOS side near 4 mA at the slow corners, where the single-tap peak is smallest. Decoupling is MOS capacitance (10 x 1 um units, 40 on VBN, VBNC and VBPC and 30 on VBP). The awake current is 180 uA at typical, about 2.2 pJ of each OOK pulse at 100 MHz.
 
 ## Cascode gates against the line
 
-An idle tap shows only its cascode drains to the line while both cascodes stay off at rest. The PMOS cascode conducts from the line once LINE rises a threshold above VBPC, and the NMOS one once LINE falls to within a threshold of VBNC, and the inner nodes then load the line (164 and 249 fF at VTERM -0.1 and +0.1 V at typical on the first cut, against about 100 fF). Raising VBPC or lowering VBNC takes the same amount from the switch and source, so a sweep of one source with ideal biases gave a window only at typical and the fast corners. At the slow corners the 120 and 56 um cascodes need about 0.34 V of overdrive at 4 mA and the line sits only 0.44 to 0.64 V from either rail, so no window exists.
+An idle tap shows only its cascode drains to the line while both cascodes stay off at rest. A cascode conducts from the line once LINE comes within a threshold of its gate, and its inner node then loads the line. Moving a cascode gate away takes the same amount from the switch and source, so a sweep of one source with ideal biases found a window only at typical and the fast corners. At the slow corners the cascodes need about 0.34 V of overdrive at 4 mA and the line sits only 0.44 to 0.64 V from either rail.
 
 The cell narrows the drops under the cascode diodes where a window exists, with a MOS shunt across each drop resistor whose gate drive is small at the slow corners: MQS (1.5/0.13 um) across RQ1 with its gate on SP, which follows NREF while awake (VDD less NREF is 0.86 to 0.89 V at the fast corners and 0.52 to 0.55 V at the slow ones), and MCS (0.5/0.13 um with a 0.5 x 22 um rppd in series) across RC1 with its gate on SN, which follows VBP (0.66 V at the fast corners, 0.24 to 0.29 V at the slow ones). The boost copies have twenty-times shunts joined only during the boost. In power-down SP and SN are clamped to the shunts' own source voltages.
 
@@ -63,7 +63,7 @@ PD high opens MS1 and MS2, MR2 and MR5 clamp NREF to VSS and PREF to VDD, so no 
 | awake VDD current | 180 uA | 160 uA | 158 uA | 193 uA | 193 uA |
 | power-down VDD current | 3.6 nA | 5.9 nA | 0.2 nA | 5.7 nA | 148.6 nA |
 
-The probe figures are read against values at 299 ns. VBP approaches its final value slowly at the slow corners (3.5 mV above its operating point at 599 ns at slow_cold), because the replica's source works in triode and gives the diode little transconductance against 13 pF. Against values at 599 ns the first cut's PMOS probe took 53.7 ns at slow_cold and 55.3 ns at slow_hot.
+The probe figures of this table are read against the values at 299 ns, which hid part of the slow tail of VBP (see below).
 
 The tap currents from an ideal 50 uA (cascode bench) at LINE = VTERM are 4.24, 3.89, 4.05, 4.50 and 4.41 mA (PMOS) and 4.02, 3.72, 3.76, 4.18 and 4.26 mA (NMOS) at typical, slow_hot, slow_cold, fast_cold and fast_hot, and over the line swing they span -9.7% to +15.5% of 4 mA. The PMOS side at the fast corners is high because its switch and source have only 0.10 V, so the source is deep in triode and a few millivolts between tap and replica (the tap's single 0.13 um cascode against the replica's five-finger string) become several percent. The slow corners run low because the feeds there sit close to their rail.
 
@@ -111,29 +111,18 @@ The wake-up after a short power-down at fast_hot (fast_hot copies of the block t
 1. RT1 at 1.6 times its length: both probes within 0.8% at 70 ns, but the PMOS probe -2.0% at 200 ns, so the tail only moves later, and the boost would grow to some 90 ns at slow_cold.
 2. The VBP boost copy at twenty times: VBP lands within 5 mV and stays (-0.2% at 200 ns), but the doubled copy sinks on NREFB slow NREF and PREF, VBNC reaches only 0.728 V by the end of the boost, and the NMOS probe is still 3.7% high at 200 ns.
 
-Tap current within 3% of 4 mA at VTERM:
-1. Wide mirror devices at 1 um: about 1% better, but the boost copies no longer matched and the probes took 78 ns.
-2. A wider PMOS feed pair: the feed still ran 6.8% higher at fast_hot than at slow_hot.
-3. Lower mirror devices at 1 um: the VBP sink fell into triode at the slow corners (32.4 uA).
-4. Trims of the VBN feed (+2%) and VBP sink (+2.5%): kept.
-5. A PMOS shunt with 6 um of rppd (0.126 V for switch and source at fast_hot): 4.39 and 4.43 mA at the fast corners, but 1% lost at slow_hot and tap 10 over tap 1 of 1.21. Not kept.
+Tap current within 3% of 4 mA at VTERM: wide mirror devices at 1 um (about 1% better, but the boost copies no longer matched and the probes took 78 ns), a wider PMOS feed pair (the feed still ran 6.8% higher at fast_hot than at slow_hot), lower mirror devices at 1 um (the VBP sink fell into triode at the slow corners), and a PMOS shunt with 6 um of rppd (4.39 and 4.43 mA at the fast corners, but 1% lost at slow_hot and tap 10 over tap 1 of 1.21). Trims of the VBN feed (+2%) and VBP sink (+2.5%) were kept.
 
 ## Design failures
 
-- The boost timer had no reset. In power-down CT1 discharged only through RT1, so after 30 ns of power-down TIMER still stood above the NAND's threshold, the boost did not fire, and VBP, already clamped to VDD, slewed back on its 40 uA branch (probes still 19% low 200 ns after release at typical and slow_cold, and a 31.2 mV pulse 103 ns after release on the whole transmitter at slow_cold). MT9 now empties CT1 when PD rises.
-- Shunt gates first on VBP and NREFB put the full supply across 56 and 30 um of gate in power-down (168 against 144 nA at fast_hot). They now sit on nodes that follow the shunt's source outside the awake state.
-- The first pass gate to NREFS had its well on NREF while NREFS sat at VDD, which forward-biased it (105 uA in power-down). It is now a single NMOS from SP.
-- A footer of two 20 um devices let NFOOT and NREF rise during the boost, and the PMOS probe at slow_cold took 83 ns. Two 60 um devices fixed it.
-- Halving the PREF branch to 20 uA slowed the NMOS wake-up at slow_cold from 51 to 117 ns, because PREF must fall one VGS while charging the copies' gates. It stays at 50 uA.
-- A 1.5 um VBPC sink (17 uA) moved the tap current by 1 to 5% and its boost copy landed off the settled rail (81 to 88 ns). The cascode diodes are halved only together with their feeds.
-- The first boost copies of VBNC and VBPC shared the 1x drop resistor, and 550 uA through it pulled VBPC to 77 mV. Each copy has its own resistor.
-- With boost switches only in the 10x branches the boosted VBP landed at 0.567 V against 0.482 V settled and crept back for over 100 ns. MC7 and MQ7 put the same drop in the 1x branches.
-- 70 units of decoupling slowed the rails, and 25 units let the burst droop reach 3.1% at tap 10, so the rails have 40 (VBP 30).
+- The boost timer had no reset, so after 30 ns of power-down TIMER still stood above the NAND's threshold, the boost did not fire, and VBP slewed back on its 40 uA branch (probes still 19% low 200 ns after release, and a 31.2 mV pulse 103 ns after release on the whole transmitter at slow_cold). MT9 now empties CT1 when PD rises.
+- Shunt gates on VBP and NREFB put the full supply across 86 um of gate in power-down (168 against 144 nA at fast_hot). They now sit on nodes that follow the shunt's source outside the awake state. The first pass gate to NREFS had its well on NREF while NREFS sat at VDD (105 uA in power-down), and is now a single NMOS.
+- A footer of two 20 um devices let NFOOT and NREF rise during the boost (PMOS probe 83 ns at slow_cold). Two 60 um devices fixed it.
+- Halving the PREF branch to 20 uA slowed the NMOS wake-up at slow_cold from 51 to 117 ns, because PREF must fall one VGS while charging the copies' gates.
+- The boost copies first shared the 1x drop resistors (VBPC pulled to 77 mV), had switches only in the 10x branches (VBP boosted to 0.567 against 0.482 V), and switched feed and replica separately (rail steps of 10 to 25 mV at the end of the boost). Each copy now has its own resistor, MC7 and MQ7 put the same drop in the 1x branches, and one transmission gate joins each copy.
+- Plain copies beside self-cascoded feeds overshot, and with switches in their drains the wide cascodes pulled NREF down by 0.1 V at the end of the boost. The copies' gates moved to NREFB and PREFB.
 - Replicas from the tap's fingers alone still gave 3.7 to 5.1 mA over corners, because the 0.5 um mirrors saw drain voltages from 0.2 to 0.9 V. The self-cascoded mirrors fixed it.
-- Plain copies beside self-cascoded feeds overshot (VBN 0.79 against 0.667 V), and with switches in their drains the wide cascodes pulled NREF down by 0.1 V at the end of the boost. The copies' gates moved to NREFB and PREFB.
-- Switching each copy's feed and replica separately stepped the rails by 10 to 25 mV at the end of the boost. One transmission gate a copy removed the step.
-- An NMOS-only gate switch at the IREF pin passed NREF slowly at slow_cold (pin at 1.0 V for 60 ns). MS2 makes it a transmission gate.
-- With 0.13 V for switch and source on the PMOS side VBP fell to 0.21 V at slow_hot and the VBP sink kept 60 mV across its upper device. The PMOS drop resistor is 14 um.
+- 70 units of decoupling slowed the rails and 25 let the burst droop reach 3.1% at tap 10, so the rails have 40 (VBP 30, since the tap gates add 10 pF).
 
 ## Open points
 

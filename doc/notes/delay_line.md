@@ -70,10 +70,10 @@ Falling edge within 15 ps of the rising one at every corner (spread 40.5 ps from
 Both kinds of change move every corner alike, and the part of the spread that follows the supply (long at 1.08 V, short at 1.32 V) stays.
 
 At least 130 ps a stage at fast_cold with VTUNE 0.25 V above the starver's threshold (0.235 V), while slow_hot at VDD stays within 90 ps (committed stage 100.5 ps and 88.6 ps):
-1. A 16/0.5 um starver: 107.7 ps, and 91.5 ps at slow_hot. A weaker starver slows both ends.
-2. A 32/0.8 um starver: its threshold falls to 0.190 V, and the stage took 64.5 ps at the check point.
-3. VBND through a 6 kohm rppd with a VBPD-gated sink: 157.2 ps and 88.7 ps, both met, but Magic writes rppd without its EXTBlock layer, so it could not be drawn by the script.
-4. The same with MOS series devices, also drawn (DRC, LVS and the row passed): 164.6 ps and 88.6 ps. Not in the cell, because the loop through the sink is positive (gain 0.25 to 0.4 near the fast settings), the VTUNE pin then supplies up to 10 uA, VBPD at fast_hot needs about 100 ns to settle, and every setting moves (45 mV at fast_cold). It needs a review of the bias path and a new tuning search first.
+1. A 16/0.5 um starver: 107.7 ps, and 91.5 ps at slow_hot, since a weaker starver slows both ends.
+2. A 32/0.8 um starver: its threshold falls to 0.190 V and the stage took 64.5 ps at the check point.
+3. VBND through a 6 kohm rppd with a VBPD-gated sink: 157.2 and 88.7 ps, both met, but Magic writes rppd without its EXTBlock layer, so the script could not draw it.
+4. The same with MOS series devices, drawn (DRC, LVS and the row passed): 164.6 and 88.6 ps. Not in the cell, because the loop through the sink is positive (gain 0.25 to 0.4 near the fast settings), the VTUNE pin then supplies up to 10 uA, VBPD at fast_hot needs about 100 ns to settle and every setting moves. It needs a review of the bias path and a new tuning search first.
 
 Energy: the stage at 0.67 gave 1.79 pJ but 92.0 ps at slow_hot (90.8 ps extracted), over 90 ps, so the stage stays at 0.8 (1.87 pJ, 87.3 ps extracted). What is left sits in nodes that do not shrink with the stage (the generator's input, the tap buffer's 0.5 um2 NMOS, wiring).
 

@@ -99,32 +99,23 @@ In power-down ten generators draw 3.13 uA at fast_hot (benches/blocks/impulse_ge
 
 ## Attempts on the open targets
 
-Each was a copy of the line testbench at typical and slow_hot unless said, against 1.75 pJ (generator and source, positive tap), 72.1 mV (slow_hot, line testbench) and 3.13 uA for the committed cell.
+Copies of the line testbench at typical and slow_hot, against 1.75 pJ (generator and source of a positive tap), 72.1 mV (slow_hot, line testbench) and 3.13 uA for the committed cell:
+1. Width-delay starvers doubled: 1.53 pJ but 64.7 mV. Four times as wide: 1.43 pJ, 58.7 mV and a gate pulse of 0.59 at fast_hot, under the 0.6 row.
+2. A 14 or 20 um closing PMOS: 1.66 and 1.60 pJ, 71.6 and 70.9 mV, tap 10 over tap 1 of 1.22 at fast_hot.
+3. Starvers doubled, a 14 um closing PMOS and end steps at a third (PG) and three quarters (NG): on the whole transmitter 21.83 pJ, but 75.0 mV at slow_cold and a ratio of 1.23 at fast_cold and 1.35 at fast_hot.
+4. PG output stack at 36/36 um: 1.07 pJ a firing, 68.0 mV. At 60/60 um: about 2 mV more for 0.10 pJ more.
+5. A PD header and footer off the rising path: 2.77 uA, but they move both pulse ends. A 48/48 um NG stack: 2.99 uA, NG 25 ps narrower at slow_hot.
 
-| change | energy (pJ) | slow_hot peak (mV) | other effect | kept |
-|---|---|---|---|---|
-| width-delay starvers doubled | 1.53 | 64.7 | gate pulse 0.99 to 1.13 at typical | no |
-| starvers four times as wide | 1.43 | 58.7 | gate pulse 0.59 at fast_hot, under the 0.6 row | no |
-| 14 or 20 um closing PMOS | 1.66, 1.60 | 71.6, 70.9 | tap 10 over tap 1 1.22 at fast_hot | no |
-| starvers doubled, 14 um closing PMOS, end steps at a third (PG) and three quarters (NG) | 1.58 | 73.1 | whole transmitter: 21.83 pJ, but 75.0 mV at slow_cold and a ratio of 1.23 at fast_cold and 1.35 at fast_hot | no |
-| 36/36 um PG output stack | 1.07 a firing | 68.0 | | no |
-| 60/60 um PG output stack | +0.10 a firing | +2 | | no |
-| PD header and footer off the rising path | | | 2.77 uA | no, moves both pulse ends |
-| 48/48 um NG output stack | | | 2.99 uA, NG 25 ps narrower at slow_hot | no |
-
-The gate pulse is the tuned width delay plus the untuned delays of the Ad pair and the end step plus the closing ramp. At slow_hot the tap current is still rising when the closing starts, so every picosecond off the tuned delay costs the slow_hot peak about 0.3 mV, and a faster closing edge brings back the spike. The row's 20 pJ needs a positive tap at about 1.39 pJ with the other blocks as they are, and 0.6 pJ a firing needs a different output stage, since the switch gate and the output stack's inputs already take about 0.45 pJ.
+At slow_hot the tap current is still rising when the closing starts, so every picosecond off the tuned delay costs about 0.3 mV there, and a faster closing edge brings back the spike. The row's 20 pJ needs a positive tap at about 1.39 pJ with the other blocks as they are, and 0.6 pJ a firing needs a different output stage, since the switch gate and the output stack's inputs already take about 0.45 pJ.
 
 ## Design failures
 
-- A width delay of a quarter of the stage with a quarter of its load gave a gate pulse of 1.9 to 2.0 of the spacing. The starved half's delay follows the ratio of starver to static gate, not the scale, so the starvers were made wider and the static half smaller.
-- Giving the ab2 NMOS and the pass gate 0.5 um2 moved PG 44 ps earlier and widened both pulses, because PG starts through the inverter and ends through the pass gate and NG does the opposite. Widening at2 and dt to a 6 um PMOS over a 3 um NMOS restored the balance.
-- A 48/48 um NG output stack made NG 25 ps narrower at slow_hot, with the skew moving the wrong way. Back at 60/60 um.
-- The first Monte Carlo deck changed POL 0.4 ns before the edge, and NG did not fire. The deck now has ten generators of each polarity on one edge.
-- With the PG end step at 16 um N and 8 um P the whole transmitter's operating point failed at typical. Back at 24 and 12 um.
-- The Ad pair driven from the starved node directly tripled its load, and the pulse at slow_hot was an 18 mV runt. The width delay keeps its static half.
+- A width delay of a quarter of the stage with a quarter of its load gave a gate pulse of 1.9 to 2.0 of the spacing, because the starved half follows the ratio of starver to static gate, not the scale. The starvers were made wider and the static half smaller.
+- Giving the ab2 NMOS and the pass gate 0.5 um2 widened both pulses by about 38 ps, because PG starts through the inverter and ends through the pass gate and NG does the opposite. Widening at2 and dt (6 um PMOS, 3 um NMOS) restored the balance.
+- The Ad pair driven from the starved node directly tripled its load, and the pulse at slow_hot was an 18 mV runt, so the width delay keeps its static half.
 - End steps at a quarter of their size stretched the pulse to 2.4 to 3.6 of the spacing at slow_hot, and the NG end step at half gave a 174 ps FWHM there. Three quarters gave 118 ps.
-- Halving the width delay's switches and static inverter slowed the static half more than the starved half gained, and the pulse grew to 1.48 to 1.68 of the spacing.
-- The best energy cut met its rows in the line testbench but not on the whole transmitter (see the table above), where the idle taps smear a short tap 1 pulse. A cut that moves the pulse must be judged on the whole transmitter at every corner.
+- With the PG end step at 16 um N and 8 um P the whole transmitter's operating point failed at typical, so it is back at 24 and 12 um.
+- The best energy cut met its rows in the line testbench but not on the whole transmitter, where the idle taps smear a short tap 1 pulse, so a cut that moves the pulse must be judged on the whole transmitter at every corner.
 - Release 0.1 formed the pulse in a NAND3 and passed it through four fan-out-two inverters, and no pulse reached the switch gate at slow_hot's 100 ps setting. That is why the pulse is now formed in the last stage.
 
 ## Open points

@@ -64,18 +64,7 @@ their gates joined in poly, where either device may be missing. From left to rig
 | SWN | MNBS | | BOOST |
 | SWP | | MPBS | BOOSTB |
 
-The wide boost devices use the starver rows under and over the slots. MNB (20 fingers) sits in the
-NMOS starver row with its gates on an extension of the VBND bar, and MNT (the timer's replica copy)
-sits beside it under TSW. MPB (20 fingers) sits in the PMOS starver row with its gates on a Metal1
-bar of its own (gp) under the VBPD bar, and a Metal1 leg at its east end takes gp down to GTG.
-MPB's drains (db) run on a Metal3 bar to MNBS, whose first strip carries db in Metal2 from MNB's
-drain bar below to the Metal3 bar above, and a Metal3 jog in the upper logic row takes db on to
-MPBS. The slots of the boost are placed far enough east for MPB and MNB to fit between the VBPD and
-VBND lines of TUNEN and their switches.
-
-The array's VBND and VBPD Metal1 bars end at the dummies, whose metal lies on VSS and VDD, so the
-bias block's own piece of the VBND bar is a separate Metal1 rectangle joined through a via to the
-Metal2 bar above it.
+The wide boost devices use the starver rows under and over the slots: MNB (20 fingers) on an extension of the VBND bar with MNT beside it, and MPB (20 fingers) on a Metal1 bar of its own (gp) under the VBPD bar. MPB's drains (db) run on a Metal3 bar to the switches. The array's VBND and VBPD bars end at the dummies, whose Metal1 lies on the rails, so the bias block's pieces are separate rectangles joined through vias to the Metal2 bars above them.
 
 ## Common centroid
 

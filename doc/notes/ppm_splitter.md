@@ -40,9 +40,7 @@ In power-down the bias branch is opened by MNSW. `vbp` is clamped to VDD and `vb
 
 ## Timing rule
 
-The TRIG low time must be longer than three things added together: the longest offset of the late falling edge, the retiming delay (flop clock and clock-to-Q), and the settling of the select at the mux. Otherwise a select is still moving when the next early edge arrives. The high time sets no limit. Note that this is a rule on the low time, not on the high time.
-
-We measured each corner at VPPM = 0, which gives the longest offset, with 200 MHz PPM and alternating data. The decks were written by our exploration script in the run folder and are not kept in the project. The last column is the TRIG low time at which the last select edge lands exactly on the next early rising edge, with no margin.
+The TRIG low time must cover the late falling edge's longest offset, the retiming delay and the select's settling at the mux, or a select is still moving when the next early edge arrives. The high time sets no limit. Exploration decks at VPPM = 0 (the longest offset), 200 MHz PPM and alternating data, not kept in the project, gave the low time at which the last select edge lands on the next early edge:
 
 | corner | late fall after early fall | select settled after late fall | low time needed |
 |---|---|---|---|
@@ -52,7 +50,7 @@ We measured each corner at VPPM = 0, which gives the longest offset, with 200 MH
 | fast_cold | 197 ps | 123 ps | 328 ps |
 | fast_hot | 246 ps | 131 ps | 388 ps |
 
-slow_hot sets the rule. With a 10% margin, the TRIG low time must be at least 1.0 ns, so the highest pulse rate at 50% duty is 500 MHz. `ppm_splitter_500mhz.sp` runs exactly this case at typical, with a 2 ns period and a 1.0 ns low time.
+slow_hot sets the rule, so the low time must be at least 1.0 ns. The whole transmitter is limited further by the impulse generators' recovery, and the pin table states 250 MHz (top-level notes).
 
 ## Results at typical
 
@@ -70,11 +68,7 @@ The block decks run at typical as `make block-NAME`. Each loads TOUT with an inv
 | slot errors, PPM at 500 MHz with 1.0 ns low time, 25 symbols | 0 | ppm_splitter_500mhz.sp |
 | PPM offset at 500 MHz | 302.6 ps | ppm_splitter_500mhz.sp |
 
-VPPM = 0.54 V gives 300 ps at typical. Every deck counts the rising TOUT edges in the early slot and in the late slot of each period and compares them with the slot that the data calls for. A period with an extra edge, a missing edge or an edge in the wrong slot counts as a slot error. In PPM, the alternating data sequence moves the select from 0 to 1 in every other period. That is the case in which a select retimed on the early falling edge would release a spurious edge, and it gives exactly one edge per period here.
-
-In `ppm_splitter.sp` the GATE-opening case comes first. DATA is held at 1 for four periods with GATE low. GATE then rises 1 ns into the TRIG high time of the period whose bit is the first 0. No edge appears before the symbol of the following bit, in OOK or in PPM. There is neither a shortened edge nor a late edge.
-
-As a check of the counting, we ran a copy of the 500 MHz deck with three expected slots changed. It reported exactly those three periods as errors.
+Every block deck counts the rising TOUT edges in each slot of each period against the data, and alternating data moves the select from 0 to 1 in every other period, which is the case in which a select retimed on the early falling edge would release a spurious edge. In `ppm_splitter.sp` GATE rises 1 ns into the TRIG high time of the period whose bit is the first 0 after four ones, and no edge, short or late, appears before the following symbol.
 
 ## Both slots at the line input
 
@@ -105,9 +99,7 @@ At typical the long end is met, and the short end misses by 1 ps (201 ps against
 
 ## Power-down and start-up
 
-The current in power-down at fast_hot was taken from a transient. The trigger ran for 20 ns, then PD rose and TRIG stopped low. The supply current averaged over 80 to 100 ns was 116 nA with VPPM at VDD and 115 nA with VPPM at 0, and the VPPM pin drew 0.1 nA. TOUT stayed below 6 uV. While awake at that corner with VPPM at VDD, the average was 217 uA. This deck lives in the run folder, not in the project.
-
-After PD falls, the offset bias takes about 2 ns at typical to charge the starving gates from their clamped levels. A trigger that arrives earlier loses its late edge. The flops then retime nothing, so no edge is sent in the next period, but no spurious edge appears either. The decks start TRIG 3.5 ns after PD falls. The wake-up sequencer will hold GATE for much longer than that.
+In power-down at fast_hot (a transient deck in the run folder, PD high and TRIG stopped) the splitter draws 116 nA, against 217 uA awake. After PD falls the offset bias needs about 2 ns at typical to charge the starving gates, and a trigger that comes earlier loses its late edge, so no edge is sent in the next period and no spurious edge appears either.
 
 ## Design failures
 
@@ -119,7 +111,4 @@ After PD falls, the offset bias takes about 2 ns at typical to charge the starvi
 
 ## Not yet run
 
-- The block decks run at typical only. The corner figures above come from exploration decks at 200 MHz. The 500 MHz deck, the GATE-opening case and the VPPM = 0 case were not run at the other corners.
-- TOUT is loaded with the stand-in inverter, not with the delay line. The delay line's input is a starved inverter of 1.5 um / 1.5 um (its `TIN` stage), which is a lighter load than the stand-in.
-- There was no mismatch run and no check of metastability when GATE moves close to the retiming edge.
-- The power-down figure was measured at fast_hot only.
+The block decks run at typical only. The 500 MHz and GATE-opening cases were not run at the other corners, and there was no mismatch run and no check of metastability when GATE moves close to the retiming edge. OOK at VPPM = 0 runs at typical and slow_cold with the delay line as load in CI (bench `ook_vppm_zero`).

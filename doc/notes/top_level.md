@@ -26,23 +26,11 @@ A tap's delay depends on whether the line ran in the period before. A copy of `t
 
 ## Slot check
 
-`benches/slots.tcl` decodes the line output of the PRBS benches one trigger period at a time. A lobe is a stretch of one sign beyond 40 mV, half the smallest single-tap peak of the specification. Every lobe that starts within 1 ns of the period's first lobe belongs to the symbol, and a later one counts as an extra pulse. The first threshold crossing places the symbol in the early or the late slot. The symbol must then show the tap program's lobes in order (for the doublet, the positive lobe of taps 1 and 2 and then the negative lobe of tap 3), and each lobe's height and area must lie within 10% of its slot's reference. The area runs between the zero crossings around the lobe. The reference of a lobe is its median over the judged symbols of the same slot in the same run, so it follows the corner and is not moved by a minority of faulty symbols. A fault on every symbol alike moves the median too, so it is caught only by the signs (a lobe missing or inverted everywhere) or by the threshold.
+`benches/slots.tcl` decodes the line output of the PRBS benches one trigger period at a time. A lobe is a stretch of one sign beyond 40 mV (half the smallest single-tap peak), every lobe that starts within 1 ns of the period's first one belongs to the symbol, and a later one is an extra pulse. The first crossing places the symbol in the early or late slot. The symbol must show the program's lobes in order (for the doublet, the positive lobe of taps 1 and 2, then tap 3's negative one), and each lobe's height and area (between the zero crossings around it) must lie within 10% of its median over the judged symbols of the same slot in the same run. A median is not moved by a minority of faulty symbols and follows the corner. A fault on every symbol alike moves it too, so that case is caught only by the signs or the threshold.
 
-The area is judged as well as the height because taps 1 and 2 peak about 100 ps apart, and the positive lobe's height is mostly tap 2's. On a copy of `prbs_ppm` cut to seven symbols with tap 1 disabled, at the PRBS decks' solver settings on the cells of a175566, the positive lobe lost 8% of its height at typical (against the early slot's median of the whole run), 15% at slow_hot and 10% at fast_hot, but 56 to 57% of its area. A copy of the whole `prbs_ppm` deck at typical with tap 3 set positive gave 32 slot errors in 32 symbols with this check, and none with the check before it, which judged the first lobe alone.
+The area is judged because taps 1 and 2 peak about 100 ps apart and the positive lobe's height is mostly tap 2's: with tap 1 disabled on a seven-symbol copy of `prbs_ppm` the lobe lost 8 to 16% of its height but 56 to 57% of its area (typical, slow_hot, fast_hot, cells of a175566). A whole `prbs_ppm` copy at typical with tap 3 positive gave 32 errors in 32 symbols, and none with the check of release 0.2.
 
-The figures below come from `signoff sim` of each bench at each corner on the cells of a175566. The post step was rerun on each run's waveform after the area check was added. The deviation is the largest of any judged lobe from its slot's median, and the slot difference the larger of the two lobes' differences between the slots, over the early slot's.
-
-| run | slot errors | height deviation | area deviation | slot difference, height | slot difference, area |
-|---|---|---|---|---|---|
-| `prbs_ppm` typical | 0 | 1.53% | 1.76% | 4.48% | 2.16% |
-| `prbs_ppm` slow_hot | 0 | 4.57% | 4.62% | 2.14% | 2.36% |
-| `prbs_ppm` fast_hot | 0 | 7.75% | 1.60% | 8.15% | 0.73% |
-| `prbs_ook` typical | 0 | 1.10% | 1.09% | | |
-| `prbs_ook` typical, VPPM = 0 | 0 | 1.23% | 0.91% | | |
-| `prbs_ook` slow_hot | 0 | 4.14% | 5.15% | | |
-| `prbs_ook` slow_hot, VPPM = 0 | 0 | 3.34% | 4.92% | | |
-
-The lobe heights depend on the PRBS decks' solver settings (reltol 1e-3, trtol 12, 100 ps step limit). On the seven-symbol copy at typical the positive lobe reads 117.1 mV in the early slot against 129.6 mV at reltol 1e-4, trtol 7 and a 20 ps step limit, and its spread within a slot at fast_hot is 7.9% against 0.2%. The areas agree within 1 to 2% (19.28 against 19.45 mV ns). A whole copy of `prbs_ppm` at the tighter settings read the positive lobe at 129.9 mV in both slots at typical and 141.1 mV at fast_hot, with heights within 0.9% of their medians. The difference between the slots is the solver's as well (the ppm_splitter note, Both slots at the line input), so the row `ppm_slot_lobes` (at most 3%) stays open while the PRBS decks keep those settings.
+On the cells of a175566 (`signoff sim`, post step rerun on the saved waveforms) no symbol was in error, and the largest deviation of a lobe from its median was 1.1 to 7.8% in height and 0.9 to 5.2% in area over `prbs_ppm` at typical, slow_hot and fast_hot and `prbs_ook` at typical and slow_hot. The merged decks at fast_cold (`signoff sim` on commit 4b29ac0) gave 3.9% and 2.7% on `prbs_ppm` and 1.1% and 1.9% on `prbs_ook`. The heights carry the PRBS decks' own numerical error, which is up to about 8% at reltol 1e-3 and trtol 12 (ppm_splitter notes, Both slots at the line input), while the areas do not.
 
 ## Netlists of the cells
 
