@@ -170,9 +170,9 @@ names the run that made it. Figures of the whole sign-off run are in the README.
        ``ppm_range`` on the splitter and delay line alone, shorter ``energy`` and ``wakeup``
        decks, operating-point guesses from ``make nodeset``, each deck's tolerances set by
        its figure, and a 1 ns trigger high time in the PRBS decks (``doc/notes/ci_time.md``).
-       Two whole runs of the same decks on eight cores took 228 and 257 core-minutes, with
-       the PPM run at fast_cold at 14.4 and 16.0 minutes, so the budget holds only within
-       the run-to-run spread and is listed as open.
+       Release 0.2 took 228 and 257 core-minutes on eight cores. With the changes of case E8
+       the two-core run of fecfd6f took 71.7 minutes in all (about 139 core-minutes of
+       ``signoff run``, longest run 7.9 minutes).
      - The time of each bench in a whole run, recorded in ``doc/notes/ci_time.md``.
    * - D5
      - 28 of 30 parts read 4.0 to 13.6 ps of spacing sigma, most with odd spacings short.
@@ -355,7 +355,8 @@ switch drive redesigned (E3, E6, E7) and the supply's decoupling (E4) are open a
        which KLU could not hold), ``tap_timing`` with a short period 0, and the OOK case at
        VPPM = 0 counted at TOUT on the splitter and delay line instead of a sixth
        whole-transmitter run (``doc/notes/ci_time.md``).
-     - ``.ci/run`` pinned to two cores, recorded in ``doc/notes/ci_time.md``.
+     - ``.ci/run`` of fecfd6f in a fresh clone pinned to two cores: 4,301 s (71.7 minutes)
+       against 80, recorded with each bench's time in ``doc/notes/ci_time.md``.
    * - E9
      - The design notes had grown to about 195 kB.
      - minor

@@ -57,39 +57,46 @@ bench's IREF, and its start-up after power-down is the wake-up row.
 
 ## Results
 
-Figures of `signoff run signoff/artpulse.toml` in the `.ci/run` of a fresh clone of commit
-fd53240 (doc/notes/ci_time.md), with the delay line extracted from its layout and every other
-block as a schematic, each corner at its 100 ps setting from `benches/tuning.inc`. Nothing here
-comes from the model, which does not exist yet.
+Figures of `signoff run signoff/artpulse.toml` in the two-core `.ci/run` of a fresh clone of
+commit fecfd6f (doc/notes/ci_time.md), with the delay line extracted from its layout and every
+other block as a schematic, each corner at its 100 ps setting from `benches/tuning.inc`. Nothing
+here comes from the model, which does not exist yet.
 
 | row | limit | typical | slow_hot | slow_cold | fast_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|---|
-| OOK slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ook` |
-| PPM slot errors, 32-bit PRBS | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ppm` |
-| PPM offset at VPPM = 0.54 V |  | 293 | 489 | 493 | 199 | 220 | `prbs_ppm` |
-| mean tap spacing (extracted delay line) | 98 to 102 ps | 99.89 | 99.89 | 99.81 | 100.18 | 100.43 | `tap_timing` |
-| VTUNE distance from the nearer rail | at least 0 V | 0.477 | 0.458 | 0.456 | 0.420 | 0.382 | `tap_timing` |
-| impulse FWHM, widest | at most 150 ps | 112.8 | 116.4 | 90.5 | 107.6 | 121.8 | `impulse` |
-| single-tap peak, smallest | at least 80 mV | 98.4 | 80.2 | 80.5 | 108.2 | 102.6 | `impulse` |
+| OOK slot errors, 32-bit PRBS, every lobe judged | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ook` |
+| PPM slot errors, 32-bit PRBS, every lobe judged | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ppm` |
+| OOK slot errors at VPPM = 0, counted at TOUT | 0 | 0 | | 0 | | | `ook_vppm_zero` |
+| PPM offset at VPPM = 0.54 V (ps) |  | 293 | 489 | 493 | 199 | 220 | `prbs_ppm` |
+| doublet lobes, late slot against early | at most 3% | 4.48 | 2.04 | 1.20 | 4.66 | 8.17 | `prbs_ppm` |
+| mean tap spacing (extracted delay line, ps) | 98 to 102 | 99.89 | 99.89 | 99.81 | 100.13 | 100.44 | `tap_timing` |
+| VTUNE distance from the nearer rail (V) | at least 0 | 0.477 | 0.458 | 0.456 | 0.420 | 0.382 | `tap_timing` |
+| impulse FWHM, widest (ps) | at most 150 | 112.9 | 116.4 | 90.5 | 107.6 | 121.8 | `impulse` |
+| single-tap peak, smallest (mV) | at least 80 | 98.4 | 80.2 | 80.5 | 108.2 | 102.6 | `impulse` |
 | tap 10 over tap 1 | at most 1.2 | 1.08 | 1.03 | 0.96 | 1.19 | 1.18 | `impulse` |
 | switch-gate pulse over the spacing | at least 0.6 | 1.39 to 1.42 | 1.64 to 1.75 | 1.51 to 1.54 | 1.19 to 1.23 | 1.18 to 1.29 | `impulse` |
-| VDD less the IREF pin | at least 0.35 V | 0.709 | 0.549 | 0.520 | 0.864 | 0.895 | `impulse` |
-| TRIG-to-pulse delay, positive less negative | at most 10 ps at typical | 2.8 | 8.5 | 10.1 | 1.2 | 0.4 | `impulse` |
-| power-down supply current | at most 2 uA | 0.097 | 0.109 | 0.004 | 0.159 | 5.793 | `powerdown` |
-| wake-up to both lobes within 5% | at most 100 ns | 42.7 | 53.0 | 53.0 | 42.5 | 62.4 | `wakeup` |
-| spacing sigma, 30 parts at typical | at most 5 ps | 1.26 to 4.36 ps | | | | | `tap_mismatch` |
+| VDD less the IREF pin (V) | at least 0.35 | 0.709 | 0.549 | 0.520 | 0.864 | 0.895 | `impulse` |
+| TRIG-to-pulse delay, positive less negative (ps) | at most 10 at typical | 2.9 | 8.6 | 10.3 | 1.2 | 0.5 | `impulse` |
+| power-down supply current (uA) | at most 2 | 0.097 | 0.109 | 0.004 | 0.159 | 5.793 | `powerdown` |
+| wake-up against the awake peaks (ns) | at most 100 | 42.7 | 53.0 | 53.0 | 42.5 | 42.5 | `wakeup` |
+| wake-up after a 30 ns power-down (ns) | at most 100 | | | 52.9 | | not settled | `wakeup_short` |
+| spacing sigma, 30 parts at typical (ps) | at most 5 | 1.26 to 4.31 | | | | | `tap_mismatch` |
 
-Of the rows above only the power-down current misses, at fast_hot. The single-tap peak holds
-with little margin at the slow corners (80.2 mV at slow_hot, 80.5 mV at slow_cold), and tap 10
-over tap 1 at the fast ones (1.19 and 1.18). The energy per OOK pulse is 24.05 pJ at typical
+The power-down current misses at fast_hot, and after a 30 ns power-down at fast_hot the positive
+lobe is still 6.25% under its awake peak (121.2 against 129.3 mV) at the end of the run, because
+the bias mirror's VBP creeps back after the start-up boost. The doublet's lobes differ between
+the PPM slots by up to 8.2% on the PRBS decks, which is the decks' numerical error at reltol
+1e-3: at tighter settings both slots give the same edge into the line and lobes within 0.08%
+(doc/notes/ppm_splitter.md). The single-tap peak holds with little margin at the slow corners,
+tap 10 over tap 1 at the fast ones, and the wake-up band at fast_hot and fast_cold, where later
+pulses stray by up to 4.8% from the awake peak. The energy per OOK pulse is 24.05 pJ at typical
 against 20 pJ (all taps positive, 22.83 pJ of it from VDD and 1.22 pJ from the IREF supply; all
-negative 19.37 pJ). The whole transmitter wakes within 62.4 ns at every corner, with both lobes
-of the doublet within 5% of their final peaks. The delay line alone gives a spacing sigma of 1.06 to
-2.33 ps over 30 parts (`make mc-delay_line`), and the drawn delay line passes DRC and LVS, with
-its stage at VTUNE = VDD taking 54.7, 87.3 and 36.1 ps at typical, slow_hot and fast_cold as
-extracted (`signoff run signoff/delay_line.toml`, row at most 90 ps). The crossings of the
-ranges (fast and hot at the low supply, and the passives against the transistors) are in
-doc/notes/crossings.md. Every open row and item, with its best figure, is in `signoff/pending`.
+negative 19.37 pJ). The delay line alone gives a spacing sigma of 1.06 to 2.33 ps over 30 parts
+(`make mc-delay_line`), and the drawn delay line passes DRC and LVS, with its stage at VTUNE =
+VDD taking 87.3 ps at slow_hot as extracted (`signoff run signoff/delay_line.toml`, row at most
+90 ps). The crossings of the ranges (fast and hot at the low supply, and the passives against
+the transistors) are in doc/notes/crossings.md. Every open row and item, with its best figure,
+is in `signoff/pending`.
 
 ![Output of the PRBS benches at typical](doc/plots/prbs_typical.png)
 

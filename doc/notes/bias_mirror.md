@@ -14,7 +14,7 @@ The cell turns the 50 uA that the board pushes into IREF into the four gate rail
 
 ## Reference and replicas
 
-IREF flows into the reference diode MR1 under its self-cascode MR1C. Their gates (NREF) reach the pin through a transmission gate (MS1, MS2) that carries no DC current, so the pin sits about one VGS above VSS. In release 0.1 the power-down switch was an NMOS in series with the diode, which dropped 0.57 V at slow_cold and starved the board's mirror to 28.6 uA. MR3 copies the current into the PMOS diode MR4 (PREF). Every mirror device that sets a replica current is a self-cascoded pair (a 0.5 um device under a much wider one), which holds the lower drain at 0.1 to 0.2 V whatever the output, so the copies stay within a few percent over corners where plain mirrors drifted by 10 to 20%.
+IREF flows into the reference diode MR1 under its self-cascode MR1C. Their gates (NREF) reach the pin through a transmission gate (MS1, MS2) that carries no DC current, so the pin sits about one VGS above VSS. (Release 0.1's series NMOS switch dropped 0.57 V at slow_cold and starved the board's mirror.) MR3 copies the current into the PMOS diode MR4 (PREF). Every mirror device that sets a replica current is a self-cascoded pair (a 0.5 um device under a much wider one), which holds the lower drain at 0.1 to 0.2 V whatever the output, so the copies stay within a few percent over corners where plain mirrors drifted by 10 to 20%.
 
 | rail | branch | what sets the voltage |
 |---|---|---|
@@ -23,7 +23,7 @@ IREF flows into the reference diode MR1 under its self-cascode MR1C. Their gates
 | VBP | MP1 sink (40 uA) from MP2 to MP4 | PMOS tap stack at 1/100: two strings of five fingers and one 5 um source finger |
 | VBPC | MQ1 sink (about 20 uA) from MQ2, MQ7, RQ1, with MQS across RQ1 | cascode diode of five 3 um fingers, 0.07 V (fast) to 0.18 V (slow_cold) below VDD |
 
-A string of five fingers behaves like a fifth of one finger to within a few millivolts, which is why the replicas are strings and not narrower fingers. The VBN feed is trimmed 4.5% above 40 uA to centre the NMOS side over the corners, and the VBP sink is not, which puts the PMOS side near 4 mA at the slow corners, where the single-tap peak is smallest. Decoupling is MOS capacitance (10 x 1 um units, 40 on VBN, VBNC and VBPC and 30 on VBP). The awake current is 180 uA at typical, about 2.2 pJ of each OOK pulse at 100 MHz.
+The VBN feed is trimmed 4.5% above 40 uA to centre the NMOS side over the corners, and the VBP sink is not, which puts the PMOS side near 4 mA at the slow corners, where the single-tap peak is smallest. Decoupling is MOS capacitance (10 x 1 um units, 40 on VBN, VBNC and VBPC and 30 on VBP). The awake current is 180 uA at typical, about 2.2 pJ of each OOK pulse at 100 MHz.
 
 ## Cascode gates against the line
 

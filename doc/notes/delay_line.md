@@ -57,7 +57,7 @@ The whole transmitter's tap spacing with the extracted cell is in the README (ta
 
 Near the setting the slope is about 5.5 ps per 10 mV at typical and 1.4 ps per 10 mV at slow_hot, so a tuning search needs millivolt steps. At slow_hot with VTUNE at VDD the stage takes 88.6 ps on the schematic (`benches/blocks/delay_stage.sp`) and 87.3 ps as extracted, against 90 ps. Ten stages stretch the trigger's high time by about 0.13 ns at slow_hot and 0.26 ns at slow_cold (0.7 ns at slow_hot in release 0.1).
 
-The block testbench (`benches/blocks/delay_line.sp`, typical, VTUNE 0.516 V) gives 113.7 ps rising and 113.2 ps falling a stage, tap edges of 21.8 ps rising and 63.8 ps falling, and 1.87 pJ per trigger from VDD with 8.8 uA in the replica. In power-down at fast_hot (`delay_tuning.tcl fast_hot powerdown 0.440`) the line draws 0.866 uA. The leaking devices are exactly those of the rising edge (static PMOS 43 nA a stage, tap buffer output PMOS 21 nA and first NMOS 10 nA, switch and starver 13 nA, on the first-pass line), so a header or footer would sit in the timing path. A shared one droops with every tap, and one a stage adds its mismatch to a stage budget that is nearly used. Neither was drawn.
+The block testbench (`benches/blocks/delay_line.sp`, typical) gives tap edges of 21.8 ps rising and 63.8 ps falling and 1.87 pJ per trigger with 8.8 uA in the replica. In power-down at fast_hot (`delay_tuning.tcl fast_hot powerdown 0.440`) the line draws 0.866 uA. The leaking devices are exactly those of the rising edge (static PMOS 43 nA a stage, tap buffer output PMOS 21 nA and first NMOS 10 nA, switch and starver 13 nA, on the first-pass line), so a header or footer would sit in the timing path. A shared one droops with every tap, and one a stage adds its mismatch to a stage budget that is nearly used. Neither was drawn.
 
 Thirty parts of the line alone (`make mc-delay_line MC_VTUNE=0.525`, typical) read 1.06 to 2.33 ps of spacing sigma (rms 1.67 ps). The split by group (first-pass stage) is in the mismatch notes.
 
@@ -85,4 +85,3 @@ Energy: the stage at 0.67 gave 1.79 pJ but 92.0 ps at slow_hot (90.8 ps extracte
 - gp first followed VBPD through 0.5 um devices, which put a pole near the boost loop's own, and VBPD rang by -27 mV at slow_cold. 2 um devices settle without overshoot.
 - Release 0.1's tap buffer (0.3/0.6 um, then 2/1 um) gave 5.1 ps of spacing sigma alone, from the first NMOS's 19.7 mV threshold sigma and the output PMOS's length sigma. Both now have at least 0.5 um2 and the PMOS is wider.
 - A first resized stage with single-finger devices met 90 ps at slow_hot rising but fell in 159 ps. The drain junctions of single fingers were much of the load, and two and four fingers took it to 78.8 and 108 ps, which left room for the stronger falling path.
-- A stronger PMOS starver share cannot balance slow_cold (VBPD already 0.40 V, the starver nearly on) without pushing fast_hot out on the other side, and a stronger switch slows the rising edge at slow_hot past 90 ps.

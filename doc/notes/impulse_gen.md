@@ -42,7 +42,7 @@ The width delay is a scaled copy of the delay_line stage, driven from at and loa
 | static inverter, N / P | 9 / 13 um | 3 / 4.5 um | 0.35 |
 | load | next stage and tap buffer, 18.9 um | Ad pair, 7 um | 0.37 |
 
-A whole stage at 1.5 times would need 1.5 times the load as well and cost about 0.3 pJ a firing, so we scaled the static half and its load down and put the starver ratio at 2.2 times the stage's. An earlier cut with the fast closing edge gave a gate pulse of 0.93 to 1.06 of the spacing at all five corners, which shows that the copy tracks. The closing ramp adds more at the slow corners, and the committed cell gives 1.18 to 1.29 at the fast corners, 1.39 to 1.42 at typical and 1.51 to 1.75 at the slow ones (impulse bench, CI run of fd53240). A wider gate pulse did not raise the slow_hot peak (75.1 mV with a share of 1.04, 75.4 mV with 1.7, line testbench) and widened the pulse.
+A whole stage at 1.5 times would need 1.5 times the load as well and cost about 0.3 pJ a firing, so we scaled the static half and its load down and put the starver ratio at 2.2 times the stage's. An earlier cut with the fast closing edge gave a gate pulse of 0.93 to 1.06 of the spacing at all five corners, which shows that the copy tracks. The closing ramp adds more at the slow corners, and the committed cell gives 1.18 to 1.29 at the fast corners, 1.39 to 1.42 at typical and 1.51 to 1.75 at the slow ones (impulse bench, CI run of fd53240). 
 
 ## Sizes
 
@@ -65,16 +65,7 @@ The source's positive pulse leaves 7 to 16 ps after its negative one (the PMOS s
 
 ## Results
 
-Whole transmitter, schematic cells with the extracted delay line, each corner at its 100 ps setting (impulse bench, CI run of fd53240):
-
-| figure | typical | slow_hot | slow_cold | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| FWHM, widest (ps) | 112.8 | 116.4 | 90.5 | 107.6 | 121.8 |
-| single-tap peak, smallest (mV) | 98.4 | 80.2 | 80.5 | 108.2 | 102.6 |
-| tap 10 over tap 1 | 1.08 | 1.03 | 0.96 | 1.19 | 1.18 |
-| gate pulse over spacing | 1.39 to 1.42 | 1.64 to 1.75 | 1.51 to 1.54 | 1.19 to 1.23 | 1.18 to 1.29 |
-
-The line testbench (`make block-impulse_line`, benches/blocks/impulse_line.sp) fires taps 1 and 10 in each polarity into their own sources on the ten-section line, with ideal source biases and the other eight sources idle. With ideal biases it reads higher peaks and lower ratios than the whole transmitter, because the bias mirror sets the idle taps' cascodes and so their load on the line (bias_mirror notes).
+The whole-transmitter figures (width, peak, tap 10 over tap 1, gate pulse, polarity skew) are in the README, from the impulse bench in the two-core CI run of fecfd6f. The line testbench (`make block-impulse_line`) fires taps 1 and 10 in each polarity into their own sources on the ten-section line with ideal source biases, and reads higher peaks and lower ratios than the whole transmitter, because the bias mirror sets the idle taps' cascodes and so their load on the line.
 
 ## Energy and power-down
 

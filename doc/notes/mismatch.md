@@ -32,6 +32,4 @@ On the whole transmitter the extracted core reads 1.26 to 4.36 ps over 30 parts 
 
 ## The odd-and-even pattern
 
-In release 0.1's whole-transmitter run, 8 of the first 11 parts had their odd spacings shorter than their even ones (part 1: 110, 117, 105, 119, 100, 114, 107, 113, 107 ps). Neither the circuit nor the draws cause it. The nominal part's skew is -0.15 ps, and 30 parts of the delay line alone give -0.21 ps on average with 4.05 ps of sigma. The draws read back for 100 seeds of the delay line and 60 of the whole transmitter showed no odd-even bias (every group and parameter within 2.3 standard errors of zero, neighbours and seeds uncorrelated).
-
-It is the signature of tap-path mismatch. A slow tap lengthens the spacing before it and shortens the one after, so one tap's offset shows in two neighbouring spacings with opposite signs. At seed 1 the tap buffers' first NMOS thresholds were drawn at +15.5, -11.8, +19.0, -15.1, +11.6, -23.8, -5.3, -5.0, +33.2 and -0.8 mV, and with the fitted sensitivities they predict an odd-even skew of -7.3 ps (measured about -10 ps) and spacing offsets that follow the measured ones. The same prediction is negative for 8 of seeds 1 to 11 and 30 of seeds 1 to 60, so the lean of the first parts is how their draws fell. The cure is the one for the sigma itself, smaller tap-path mismatch, and release 0.2's delay line alone reads 0.03 ps of mean skew with 1.36 ps of sigma.
+In release 0.1's whole-transmitter run, 8 of the first 11 parts had their odd spacings shorter than their even ones. Neither the circuit (nominal skew -0.15 ps, and -0.21 ps on average with 4.05 ps of sigma over 30 parts of the line alone) nor the draws (read back for 100 seeds of the line and 60 of the transmitter, with no odd-even bias and no correlation between neighbours or seeds) cause it. It is the signature of tap-path mismatch: a slow tap lengthens the spacing before it and shortens the one after. At seed 1 the tap buffers' drawn thresholds, with the fitted sensitivities, predict an odd-even skew of -7.3 ps (measured about -10 ps) and spacing offsets that follow the measured ones, and the same prediction is negative for 8 of seeds 1 to 11 and 30 of seeds 1 to 60. So the lean of the first parts is how their draws fell, and the cure is smaller tap-path mismatch. Release 0.2's line alone reads 0.03 ps of mean skew with 1.36 ps of sigma.

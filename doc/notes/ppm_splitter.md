@@ -72,14 +72,7 @@ Every block deck counts the rising TOUT edges in each slot of each period agains
 
 ## Both slots at the line input
 
-Both slots pass the same mux NAND and driver into the delay line. The PRBS runs read the late slot's positive lobe 4.5% above the early slot's at typical and 8.2% above it at fast_hot (`prbs_ppm`, cells of a175566), so we traced it on a copy of `prbs_ppm` cut to seven symbols (each slot with DATA moving during its pulse and with DATA still), with TOUT, the mux nodes, taps 1 to 3 and their switch gates saved. At reltol 1e-4, trtol 7 and a 20 ps step limit the two slots agree:
-
-| figure | typical, early | typical, late | fast_hot, early | fast_hot, late |
-|---|---|---|---|---|
-| TOUT rise, 20 to 80% | 45.4 ps | 45.3 to 45.6 ps | 33.3 to 33.4 ps | 33.2 to 33.4 ps |
-| TOUT to tap 1 | 161.4 to 162.1 ps | 161.9 to 162.2 ps | 147.5 to 148.6 ps | 148.2 to 148.5 ps |
-| tap 1 to tap 2 | 110.5 to 110.9 ps | 110.6 to 110.8 ps | 113.2 to 114.1 ps | 113.7 to 114.1 ps |
-| positive lobe, median | 129.55 mV | 129.56 mV | 140.57 mV | 140.68 mV |
+Both slots pass the same mux NAND and driver into the delay line. The PRBS runs read the late slot's positive lobe 4.5% above the early slot's at typical and 8.2% above it at fast_hot (`prbs_ppm`, cells of a175566), so we traced it on a copy of `prbs_ppm` cut to seven symbols (each slot with DATA moving during its pulse and with DATA still), with TOUT, the mux nodes, taps 1 to 3 and their switch gates saved. At reltol 1e-4, trtol 7 and a 20 ps step limit the two slots agree: TOUT rises in 45.4 ps (early) and 45.3 to 45.6 ps (late) at typical and 33.2 to 33.4 ps in both at fast_hot, tap 1 follows TOUT within 1 ps of the same delay, the first spacing is within 0.5 ps, and the positive lobes' medians are 129.55 and 129.56 mV at typical and 140.57 and 140.68 mV at fast_hot.
 
 At the PRBS decks' settings (reltol 1e-3, trtol 12, 100 ps step limit) the same copy gave a TOUT rise of 58.6 ps in the early slot against 50.5 to 79.4 ps in the late one at typical, a first spacing 5 to 12 ps shorter in the late slot, and positive lobes of 117.1 against 122.4 mV. So the difference comes from where the solver's time steps fall, not from the splitter, which was not changed. A whole copy of `prbs_ppm` at the tight settings read the slots 0.04% apart at typical and 0.08% at fast_hot, but took 172,402 and 167,110 iterations against 38,495 for the deck, which CI cannot afford, so the row `ppm_slot_lobes` is listed. A 20 ps step limit alone left 2.6% at typical for 22% more iterations. The lobe areas, which do not depend on where a step falls, differ by 0.7 to 2.4% between the slots on the decks as they stand.
 
