@@ -109,20 +109,12 @@ check lobes_reference {
 check lobes_clean {dict get [decode_of [alternating] $six] errors} 0
 check lobes_third_removed {dict get [decode_of [alternating {2 {early 1 0.09 {1 1 0}}}] $six] errors} 1
 check lobes_third_inverted {dict get [decode_of [alternating {3 {late 1 0.09 {1 1 1}}}] $six] errors} 1
-check lobes_third_removed_everywhere {
-    set symbols {}
-    foreach slot $six {
-        lappend symbols [list $slot 1 0.09 {1 1 0}]
-    }
-    dict get [decode_of $symbols $six] errors
-} 6
-check lobes_third_inverted_everywhere {
-    set symbols {}
-    foreach slot $six {
-        lappend symbols [list $slot 1 0.09 {1 1 1}]
-    }
-    dict get [decode_of $symbols $six] errors
-} 6
+# the same tap weights in every symbol of the slots given
+proc every_symbol {slots weights} {
+    lmap slot $slots {list $slot 1 0.09 $weights}
+}
+check lobes_third_removed_everywhere {dict get [decode_of [every_symbol $six {1 1 0}] $six] errors} 6
+check lobes_third_inverted_everywhere {dict get [decode_of [every_symbol $six {1 1 1}] $six] errors} 6
 check lobes_third_weak {
     # tap 3 at 0.7 still crosses the threshold, so its height must catch it
     set result [decode_of [alternating {4 {early 1 0.09 {1 1 -0.7}}}] $six]
