@@ -266,20 +266,26 @@ proc measure::sigma {values} {
 # times and peaks are one entry a pulse. The result is the time of the first
 # pulse from which every later peak lies within tolerance of the last one.
 
-proc measure::settled_at {times peaks tolerance} {
+proc measure::settled_at {times peaks tolerance {final {}}} {
     if {[llength $peaks] < 2 || [llength $times] != [llength $peaks]} {
         error "settling needs two pulses or more, each with its time"
     }
-    set final [lindex $peaks end]
-    if {$final == 0} {
-        error "the last pulse has zero height, so there is no final value to settle to"
+    if {$final eq ""} {
+        set final [lindex $peaks end]
     }
-    set settled [lindex $times end]
+    if {$final == 0} {
+        error "the final value is zero, so there is nothing to settle to"
+    }
+    set settled ""
     for {set index [expr {[llength $peaks] - 1}]} {$index >= 0} {incr index -1} {
         if {abs([lindex $peaks $index] - $final) > $tolerance * abs($final)} {
             break
         }
         set settled [lindex $times $index]
+    }
+    if {$settled eq ""} {
+        error [format "the last pulse, %.4g, is %.2f%% from the final value %.4g" [lindex $peaks end] \
+            [expr {100.0 * ([lindex $peaks end] - $final) / $final}] $final]
     }
     return $settled
 }

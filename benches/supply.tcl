@@ -136,15 +136,9 @@ proc supply::wake_time {table window tolerance reference {from -inf}} {
             continue
         }
         set peaks [dict get $lobes $sign]
-        set at ""
-        for {set index [expr {[llength $peaks] - 1}]} {$index >= 0} {incr index -1} {
-            lassign [lindex $peaks $index] time height
-            if {abs($height - $final) > $tolerance * $final} {
-                break
-            }
-            set at $time
-        }
-        if {$at eq ""} {
+        set heights [lmap peak $peaks {lindex $peak 1}]
+        if {[catch {measure::settled_at [lmap peak $peaks {lindex $peak 0}] $heights $tolerance $final} at]} {
+            set height [lindex $heights end]
             error [format "the last %s pulse, %.4g mV, is %.2f%% from its awake reference %.4g mV" $name \
                 [expr {1e3 * $height}] [expr {100.0 * ($height - $final) / $final}] [expr {1e3 * $final}]]
         }

@@ -122,6 +122,12 @@ check settled_dip_after_settling {
     measure::settled_at {10 20 30 40 50} {100e-3 100e-3 90e-3 100e-3 100e-3} 0.05
 } 40
 check settled_too_few {fails {measure::settled_at {10} {0.1} 0.05} {two pulses}} failed
+check settled_to_given_final {
+    # against its own last pulse (104 mV) the first would already count
+    measure::settled_at {10 20 30 40} {99e-3 100e-3 103e-3 104e-3} 0.05 105e-3
+} 20
+check settled_never {fails {measure::settled_at {10 20 30} {90e-3 92e-3 94e-3} 0.05 100e-3} {from the final value}} failed
+check settled_zero_final {fails {measure::settled_at {10 20} {0.1 0.1} 0.05 0.0} {final value is zero}} failed
 
 # Printing
 
