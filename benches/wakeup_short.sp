@@ -5,8 +5,9 @@
 .include doublet.inc
 
 * The part starts awake from its operating point, and the pulses of its
-* three trigger edges give the reference (the first edge only retimes GATE). PD is then high for 30 ns with no trigger edge, and the run
-* ends after the first pulse past the 100 ns limit from release.
+* three trigger edges give the reference (the first edge only retimes GATE).
+* PD is then high for 30 ns with no trigger edge, and the run ends after the
+* first pulse past the 100 ns limit from release.
 .param tp=10n t0=2n edge=50p tdown=28n tshort=30n
 .param trelease={tdown + tshort}
 VPD pd_src 0 PWL(0 0 {tdown} 0 {tdown + edge} {vdd} {trelease} {vdd} {trelease + edge} 0)
