@@ -31,17 +31,6 @@ proc tout_waveform {pulses {doubles {}} {periods 35}} {
     return $table
 }
 
-# periods that the 32-bit PRBS sends a pulse in, OOK
-proc ook_periods {} {
-    set result {}
-    foreach symbol [prbs::expected ook] index [tout_slots_range [llength [prbs::expected ook]]] {
-        if {$symbol eq "early"} {
-            lappend result $index
-        }
-    }
-    return $result
-}
-
 proc tout_slots_range {count} {
     set result {}
     for {set index 0} {$index < $count} {incr index} {
@@ -50,7 +39,8 @@ proc tout_slots_range {count} {
     return $result
 }
 
-set ook_pulses [ook_periods]
+# periods that the 32-bit PRBS sends a pulse in, OOK
+set ook_pulses [lsearch -all -exact [prbs::expected ook] early]
 
 check tout_slots_ook_clean {tout_slots::errors [tout_waveform $ook_pulses] ook} 0
 check tout_slots_ook_count {llength $ook_pulses} 15
