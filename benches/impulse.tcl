@@ -1,12 +1,36 @@
-# Single-tap impulses: width, peak and delay from TRIG of taps 1 and 10 in each polarity
+# Single-tap impulses: width, peak and delay from TRIG of each fired tap
 
 source [file join [file dirname [info script]] measure.tcl]
 
+# Tap programs of the decks: the trigger period, then period, tap and
+# polarity of each firing
+# taps (impulse.sp): tap k in periods 2k-1 and 2k, odd taps positive first
+# ends (polarity.sp): taps 1 and 10, positive first
 namespace eval impulse {
-    variable period 5e-9
-    # period, tap, polarity
-    variable program {1 1 1  2 1 -1  3 10 1  4 10 -1}
+    variable programs
+    set firings {}
+    for {set tap 1} {$tap <= 10} {incr tap} {
+        set first [expr {$tap % 2 ? 1 : -1}]
+        lappend firings [expr {2 * $tap - 1}] $tap $first [expr {2 * $tap}] $tap [expr {-$first}]
+    }
+    set programs(taps) [list 4e-9 $firings]
+    set programs(ends) {5e-9 {1 1 1  2 1 -1  3 10 1  4 10 -1}}
+    unset tap first firings
+
+    variable period
+    variable program
 }
+
+proc impulse::use {name} {
+    variable programs
+    variable period
+    variable program
+    if {![info exists programs($name)]} {
+        error "no tap program $name (taps or ends)"
+    }
+    lassign $programs($name) period program
+}
+impulse::use taps
 
 proc impulse::name {tap sign} {
     return tap${tap}_[expr {$sign > 0 ? "positive" : "negative"}]
@@ -32,24 +56,36 @@ proc impulse::pulses {table} {
 proc impulse::triggers {table} {
     set half [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}]
     set triggers [measure::crossings [measure::time_of $table] [measure::column $table v(trig)] $half rise]
-    if {[llength $triggers] < 5} {
-        error "found [llength $triggers] trigger edges, not 5"
+    variable program
+    set wanted [expr {[llength $program] / 3 + 1}]
+    if {[llength $triggers] < $wanted} {
+        error "found [llength $triggers] trigger edges, not $wanted"
     }
     return $triggers
 }
 
-# Switch-gate pulses
-# The time that each fired tap's switch gate spends past mid-supply: PG low
-# for a positive pulse, NG high for a negative one. One entry a fired tap,
-# in the order of the program.
+# Switch-gate pulses of taps 1 and 10, the ends of the line
+# The time that the switch gate spends past mid-supply: PG low for a positive
+# pulse, NG high for a negative one. One entry a firing, in the order of the
+# program.
+proc impulse::gated {} {
+    variable program
+    set result {}
+    foreach {index tap sign} $program {
+        if {$tap == 1 || $tap == 10} {
+            lappend result $index $tap $sign
+        }
+    }
+    return $result
+}
+
 proc impulse::gate_widths {table} {
     variable period
-    variable program
     set times [measure::time_of $table]
     set half [expr {[lindex [measure::column $table v(vdd)] 0] / 2.0}]
     set triggers [impulse::triggers $table]
     set result {}
-    foreach {index tap sign} $program {
+    foreach {index tap sign} [impulse::gated] {
         set start [lindex $triggers $index]
         set gate [expr {$sign > 0 ? "pg$tap" : "ng$tap"}]
         lassign [measure::window $times [measure::column $table $gate] $start [expr {$start + $period}]] span samples
@@ -78,7 +114,6 @@ proc impulse::iref_pin {table} {
 
 # Figures of one run, as a list of name and value
 proc impulse::figures {table} {
-    variable program
     set figures {}
     set peaks {}
     set widths {}
@@ -110,7 +145,7 @@ proc impulse::figures {table} {
     lappend figures peak_ratio [measure::worst max $growth]
 
     set shares {}
-    foreach {index tap sign} $program width [impulse::gate_widths $table] {
+    foreach {index tap sign} [impulse::gated] width [impulse::gate_widths $table] {
         lappend shares [expr {$width / [impulse::spacing delays $sign]}]
         lappend figures [impulse::name $tap $sign]_gate_ps [expr {1e12 * $width}]
     }
@@ -122,7 +157,8 @@ proc impulse::figures {table} {
     return $figures
 }
 
-proc impulse::main {path} {
+proc impulse::main {name path} {
+    impulse::use $name
     set table [measure::read_table $path {v(out) v(vterm) v(trig) v(vdd) v(iref) pg1 ng1 pg10 ng10}]
     foreach {name value} [impulse::figures $table] {
         measure::report $name $value
@@ -130,5 +166,5 @@ proc impulse::main {path} {
 }
 
 if {[info script] eq $argv0} {
-    measure::main $argv 1 "tclsh benches/impulse.tcl WAVEFORM" impulse::main
+    measure::main $argv 2 "tclsh benches/impulse.tcl taps|ends WAVEFORM" impulse::main
 }

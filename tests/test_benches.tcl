@@ -20,16 +20,22 @@ proc gaussian {t centre sigma} {
     return [expr {exp(-(($t - $centre) ** 2) / (2 * $sigma ** 2))}]
 }
 
-# TRIG rising at 2.5 ns + k * period, high for the first half of each period,
-# with 20 ps ramps centred on the edges so that the 0.6 V crossing is exact
-proc trigger {t period} {
+# TRIG rising at 2.5 ns + k * period, high for the given time (half the
+# period unless given), with 20 ps ramps centred on the edges so that the
+# 0.6 V crossing is exact
+proc trigger {t period {high {}}} {
+    if {$high eq ""} {
+        set high [expr {$period / 2}]
+    }
     set phase [expr {fmod($t - 2.5e-9 + 100 * $period, $period)}]
     if {$phase < 10e-12} {
         return [expr {0.6 + 0.6 * $phase / 10e-12}]
     } elseif {$phase > $period - 10e-12} {
         return [expr {0.6 - 0.6 * ($period - $phase) / 10e-12}]
+    } elseif {abs($phase - $high) < 10e-12} {
+        return [expr {0.6 - 0.6 * ($phase - $high) / 10e-12}]
     }
-    return [expr {$phase < $period / 2 ? 1.2 : 0.0}]
+    return [expr {$phase < $high ? 1.2 : 0.0}]
 }
 
 # A logic pulse: high from begin for width, with 20 ps ramps centred on its
@@ -40,38 +46,39 @@ proc logic_pulse {t begin width} {
     return [expr {1.2 * min($rise, $fall)}]
 }
 
-# Impulse: periods 1 to 4 carry tap 1 +, tap 1 -, tap 10 +, tap 10 -, with
-# the given heights (V), sigmas (s) and delays (s) from the TRIG edge; each
-# period's switch gate (PG low, NG high) is driven for the given gate width
-# from 100 ps before the pulse's delay
-proc impulse_table {heights sigmas delays {gates {60e-12 60e-12 60e-12 60e-12}} {iref 0.7}} {
+# A single-tap waveform: TRIG rising at 2.5 ns + k * period and high for the
+# given time; firings is a list of period index and {sign height sigma delay
+# gate width}, each a Gaussian pulse at OUT that many seconds after its
+# edge, with its switch gate (PG low, NG high, none if empty) driven from
+# 100 ps before that delay for the given width
+proc firing_table {period high firings {iref 0.7}} {
+    array set firing $firings
+    set end [expr {2.5e-9 + ([lindex [lsort -integer [array names firing]] end] + 1) * $period}]
     set times {}
     set out {}
     set trig {}
-    set gate(pg1) {}
-    set gate(ng1) {}
-    set gate(pg10) {}
-    set gate(ng10) {}
     set nodes {pg1 ng1 pg10 ng10}
-    for {set t 0.0} {$t < 27.5e-9} {set t [expr {$t + 2e-12}]} {
-        set index [expr {int(($t - 2.5e-9 + 5e-9) / 5e-9) - 1}]
+    foreach node $nodes {
+        set gate($node) {}
+    }
+    for {set t 0.0} {$t < $end} {set t [expr {$t + 2e-12}]} {
+        set index [expr {int(($t - 2.5e-9 + $period) / $period) - 1}]
         set value 0.0
         foreach node $nodes {
             set level($node) [expr {[string match pg* $node] ? 1.2 : 0.0}]
         }
-        if {$index >= 1 && $index <= 4} {
-            set start [expr {2.5e-9 + $index * 5e-9}]
-            set k [expr {$index - 1}]
-            set sign [expr {$index % 2 ? 1 : -1}]
-            set delay [lindex $delays $k]
-            set value [expr {$sign * [lindex $heights $k] * [gaussian $t [expr {$start + $delay}] [lindex $sigmas $k]]}]
-            set node [lindex $nodes $k]
-            set drive [logic_pulse $t [expr {$start + $delay - 100e-12}] [lindex $gates $k]]
-            set level($node) [expr {$sign > 0 ? 1.2 - $drive : $drive}]
+        if {[info exists firing($index)]} {
+            lassign $firing($index) sign height sigma delay node width
+            set start [expr {2.5e-9 + $index * $period}]
+            set value [expr {$sign * $height * [gaussian $t [expr {$start + $delay}] $sigma]}]
+            if {$node ne ""} {
+                set drive [logic_pulse $t [expr {$start + $delay - 100e-12}] $width]
+                set level($node) [expr {$sign > 0 ? 1.2 - $drive : $drive}]
+            }
         }
         lappend times $t
         lappend out [expr {0.6 + $value}]
-        lappend trig [trigger $t 5e-9]
+        lappend trig [trigger $t $period $high]
         foreach node $nodes {
             lappend gate($node) $level($node)
         }
@@ -80,6 +87,31 @@ proc impulse_table {heights sigmas delays {gates {60e-12 60e-12 60e-12 60e-12}} 
     return [table_of {time v(out) v(vterm) v(trig) v(vdd) v(iref) pg1 ng1 pg10 ng10} \
         [list $times $out [lrepeat $count 0.6] $trig [lrepeat $count 1.2] [lrepeat $count $iref] \
              $gate(pg1) $gate(ng1) $gate(pg10) $gate(ng10)]]
+}
+
+# Impulse: the taps program of 20 periods of 4 ns (TRIG high for 1 ns), tap
+# k in periods 2k-1 and 2k. Taps 1 and 10 take the given heights (V), sigmas
+# (s), delays from the TRIG edge (s) and switch-gate widths, in the order
+# tap 1 +, tap 1 -, tap 10 +, tap 10 -. Taps 2 to 9 are 0.11 V high with a
+# 50 ps sigma unless others (a dict of "tap sign" to height) says otherwise,
+# and their delays lie on the line between tap 1's and tap 10's of the same
+# sign.
+proc impulse_table {heights sigmas delays {gates {60e-12 60e-12 60e-12 60e-12}} {iref 0.7} {others {}}} {
+    set firings {}
+    foreach {index tap sign} $impulse::program {
+        set end [expr {$tap == 1 ? 0 : ($tap == 10 ? 2 : "")}]
+        if {$end ne ""} {
+            set k [expr {$end + ($sign > 0 ? 0 : 1)}]
+            lappend firings $index [list $sign [lindex $heights $k] [lindex $sigmas $k] [lindex $delays $k] \
+                [expr {$sign > 0 ? "pg$tap" : "ng$tap"}] [lindex $gates $k]]
+            continue
+        }
+        set first [lindex $delays [expr {$sign > 0 ? 0 : 1}]]
+        set last [lindex $delays [expr {$sign > 0 ? 2 : 3}]]
+        set height [expr {[dict exists $others "$tap $sign"] ? [dict get $others "$tap $sign"] : 0.11}]
+        lappend firings $index [list $sign $height 50e-12 [expr {$first + ($tap - 1) * ($last - $first) / 9.0}] {} 0]
+    }
+    return [firing_table 4e-9 1e-9 $firings $iref]
 }
 
 proc figure_of {figures name} {
@@ -92,15 +124,73 @@ check impulse_values {
     set result {}
     foreach pulse $pulses {
         lassign $pulse name peak width delay
-        lappend result $name [format %.1f [expr {$peak * 1e3}]] [format %.0f [expr {$width * 1e12}]]
+        if {[string match tap1_* $name] || [string match tap10_* $name]} {
+            lappend result $name [format %.1f [expr {$peak * 1e3}]] [format %.0f [expr {$width * 1e12}]]
+        }
     }
-    set result
-} {tap1_positive 90.0 118 tap1_negative -85.0 106 tap10_positive 95.0 113 tap10_negative -100.0 130}
+    list [llength $pulses] $result
+} {20 {tap1_positive 90.0 118 tap1_negative -85.0 106 tap10_negative -100.0 130 tap10_positive 95.0 113}}
 check impulse_delay {
     # the leading half-height crossing is 1.1774 sigma before the peak
     set pulses [impulse::pulses [impulse_table {0.09 0.09 0.09 0.09} {50e-12 50e-12 50e-12 50e-12} {1e-9 1e-9 1.4e-9 1.43e-9}]]
-    list [near [lindex $pulses 0 3] [expr {1e-9 - 1.1774 * 50e-12}] 5e-3] [near [lindex $pulses 3 3] [expr {1.43e-9 - 1.1774 * 50e-12}] 5e-3]
+    foreach pulse $pulses {
+        set leading([lindex $pulse 0]) [lindex $pulse 3]
+    }
+    list [near $leading(tap1_positive) [expr {1e-9 - 1.1774 * 50e-12}] 5e-3] \
+        [near $leading(tap10_negative) [expr {1.43e-9 - 1.1774 * 50e-12}] 5e-3] \
+        [near $leading(tap4_negative) [expr {1e-9 + 3 * 0.43e-9 / 9 - 1.1774 * 50e-12}] 5e-3]
+} {1 1 1}
+check impulse_middle_tap_smallest {
+    # tap 2 positive under the rest, then tap 9 negative, each by a different amount
+    set early [impulse::figures [impulse_table {0.09 0.09 0.09 0.09} {50e-12 50e-12 50e-12 50e-12} \
+        {1e-9 1e-9 1.9e-9 1.9e-9} {60e-12 60e-12 60e-12 60e-12} 0.7 {{2 1} 0.078 {9 -1} 0.085}]]
+    set late [impulse::figures [impulse_table {0.09 0.09 0.09 0.09} {50e-12 50e-12 50e-12 50e-12} \
+        {1e-9 1e-9 1.9e-9 1.9e-9} {60e-12 60e-12 60e-12 60e-12} 0.7 {{2 1} 0.085 {9 -1} 0.078}]]
+    list [near [figure_of $early peak_mv] 78 2e-3] [near [figure_of $early tap2_positive_peak_mv] 78 2e-3] \
+        [near [figure_of $late peak_mv] 78 2e-3] [near [figure_of $late tap9_negative_peak_mv] -78 2e-3]
+} {1 1 1 1}
+check impulse_middle_tap_widest {
+    # taps 1 and 10 narrower than the 50 ps sigma of taps 2 to 9
+    set table [impulse_table {0.09 0.09 0.09 0.09} {40e-12 40e-12 40e-12 40e-12} {1e-9 1e-9 1.9e-9 1.9e-9}]
+    set wide [impulse::figures $table]
+    list [near [figure_of $wide fwhm_ps] [expr {2.3548 * 50}] 5e-3] [near [figure_of $wide tap1_positive_fwhm_ps] [expr {2.3548 * 40}] 5e-3]
 } {1 1}
+check impulse_middle_tap_inverted {
+    # tap 5 fires negative where positive is programmed
+    set table [impulse_table {0.09 0.09 0.09 0.09} {50e-12 50e-12 50e-12 50e-12} \
+        {1e-9 1e-9 1.9e-9 1.9e-9} {60e-12 60e-12 60e-12 60e-12} 0.7 {{5 1} -0.09}]
+    fails {impulse::pulses $table} {no lobe}
+} failed
+check impulse_too_few_triggers {
+    # a run cut short after the fifth trigger edge
+    set table [impulse_table {0.09 0.09 0.09 0.09} {50e-12 50e-12 50e-12 50e-12} {1e-9 1e-9 1.9e-9 1.9e-9}]
+    set end [lsearch -sorted -real -bisect [dict get $table column time] 19e-9]
+    foreach name [dict get $table names] {
+        dict set table column $name [lrange [dict get $table column $name] 0 $end]
+    }
+    fails {impulse::pulses $table} {trigger edges}
+} failed
+check impulse_ends_program {
+    # the polarity deck: 5 ns periods, TRIG high for 2.5 ns, taps 1 and 10
+    # only, tap 10's negative pulse 9 ps late and tap 1's negative one smaller
+    impulse::use ends
+    set table [firing_table 5e-9 2.5e-9 {
+        1 {1 0.1 50e-12 1e-9 pg1 170e-12} 2 {-1 0.08 50e-12 1e-9 ng1 170e-12}
+        3 {1 0.1 50e-12 1.9e-9 pg10 170e-12} 4 {-1 0.1 50e-12 1.909e-9 ng10 170e-12}}]
+    set count [llength [impulse::pulses $table]]
+    set figures [impulse::figures $table]
+    impulse::use taps
+    list $count [near [figure_of $figures polarity_skew_ps] 9 2e-2] \
+        [near [figure_of $figures polarity_ratio] 1.25 2e-3] [near [figure_of $figures peak_mv] 80 2e-3]
+} {4 1 1 1}
+check impulse_ends_on_taps_waveform {
+    # a waveform of the ends deck read as the taps program has too few edges
+    set table [firing_table 5e-9 2.5e-9 {
+        1 {1 0.1 50e-12 1e-9 pg1 170e-12} 2 {-1 0.08 50e-12 1e-9 ng1 170e-12}
+        3 {1 0.1 50e-12 1.9e-9 pg10 170e-12} 4 {-1 0.1 50e-12 1.909e-9 ng10 170e-12}}]
+    fails {impulse::pulses $table} {trigger edges}
+} failed
+check impulse_unknown_program {fails {impulse::use nokit} {no tap program}} failed
 check impulse_inverted_tap {
     # a tap that fires positive where negative is programmed has no negative lobe
     set table [impulse_table {0.09 -0.09 0.09 0.09} {50e-12 50e-12 50e-12 50e-12} {1e-9 1e-9 1e-9 1e-9}]

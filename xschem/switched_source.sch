@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M2 l=0.13u w=500u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M2 l=0.13u w=700u ng=140 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=PS}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l21 sig_type=std_logic lab=NS}
 C {lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 330 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {wide so that 4 mA fits in 45 mV at slow_hot, its gate load helps decouple VBP} 160 -320 0 0 0.2 0.2 {}
+T {wide for the single-tap peak at slow_hot, where it runs with about 45 mV across it; its gate load is most of the VBP decoupling} 160 -320 0 0 0.2 0.2 {}
 T {switch below the source, so the wide source never swings its own gate, 106 mV at 4 mA (slow_hot), about 200 fF on PG} 160 -200 0 0 0.2 0.2 {}
 T {0.29 V across it at slow_hot, width set by the 170 fF tap budget} 160 -80 0 0 0.2 0.2 {}
 T {0.29 V across it at slow_hot, width set by the 170 fF tap budget} 160 40 0 0 0.2 0.2 {}

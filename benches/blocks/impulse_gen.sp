@@ -8,7 +8,7 @@
 .temp 27
 .option method=gear reltol=1e-4
 .param vsup=1.2 vtune=0.56
-.param vbp=0.562 vbpc=0.273 vbn=0.687 vbnc=0.931
+.param vbp=0.608 vbpc=0.273 vbn=0.687 vbnc=0.931
 
 * the netlists are written flat, so each is wrapped here in its port order
 .subckt delay_line TIN VTUNE PD TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VBND VBPD VDD VSS

@@ -7,7 +7,7 @@
 .temp 27
 .option method=gear reltol=1e-4
 .param vsup=1.2 vtune=0.516
-.param vbp=0.562 vbpc=0.273 vbn=0.687 vbnc=0.931
+.param vbp=0.608 vbpc=0.273 vbn=0.687 vbnc=0.931
 
 * source bias at the corner's 4 mA operating point
 Vbp vbp 0 {vbp}

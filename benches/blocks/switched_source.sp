@@ -25,7 +25,7 @@ vdrive vdrv 0 {vsupply}
 vterm vterm 0 {vterm}
 
 * bias rails at the typical operating point of the cell
-vbp vbp 0 0.562
+vbp vbp 0 0.608
 vbpc vbpc 0 0.273
 vbn vbn 0 0.687
 vbnc vbnc 0 0.931

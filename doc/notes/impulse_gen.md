@@ -59,7 +59,7 @@ Lengths are 0.13 um except the width delay's starvers. Every device that carries
 | NG start step | NOR 5 P in one finger under a 20 P enable, NAND 15 N over a 30 N enable | the narrow PMOS starts NG late (polarity skew) |
 | NG end step | NOR 5 N, NAND 16 P, restore stacks 2 / 1 P and 3 / 3 N | |
 | NG output stage | PMOS stack 60 / 60, closing NMOS 4, NMOS on ngx 2 | fast opening, slow closing |
-| enable decode | NAND3 1 P and 3 N, inverter 2 N under two 3 P in series | settles within 1 ns of an EN or POL change at slow_hot |
+| enable decode | NAND3 1 P and 3 N, inverter 2 N under two 3 P in series | the end step is ready about 1.3 ns after an EN or POL change at slow_hot |
 
 The source's positive pulse leaves 7 to 16 ps after its negative one (the PMOS side must raise its inner node by about half a volt first), so NG starts late at the gate by the narrow NOR PMOS: 10 ps at typical, 6 ps at the fast corners and 16 ps at slow_hot. The gate skew grows at the slow corners and the source's at the fast ones, so one device cannot centre both. On the whole transmitter the polarity skew is 0.4 to 10.1 ps over the corners (CI run of fd53240, 10.1 ps at slow_cold, where the row applies only at typical).
 
