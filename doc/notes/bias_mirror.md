@@ -1,6 +1,6 @@
 # bias_mirror
 
-The cell turns the 50 uA that the board pushes into IREF into the four gate rails of the ten tap sources. VBN and VBP come from replicas of the tap stacks, built from the tap's own fingers at 1/100 of its size, so each replica runs at the tap's current density and a tap carries 100 times its replica's 40 uA. The cascode gates VBNC and VBPC come from diodes at 1/200 of the tap cascode, fed with about 20 uA.
+The cell turns the 50 uA that the board pushes into IREF into the four gate rails of the ten tap sources. VBN and VBP come from replicas of the tap stacks, built from the tap's own fingers at 1/100 of its size, so each replica runs at the tap's current density and a tap carries 100 times its replica's current (40 uA, with the trims below). The cascode gates VBNC and VBPC come from diodes at 1/200 of the tap cascode, fed with about 20 uA.
 
 ## Ports
 
@@ -20,10 +20,10 @@ IREF flows into the reference diode MR1 under its self-cascode MR1C. Their gates
 |---|---|---|
 | VBN | MB1 feed (42 uA) into MB2 to MB4 | NMOS tap stack at 1/100: cascode and switch as strings of five 2.8 um fingers, source as two 3 um fingers in series |
 | VBNC | MC1 feed (about 20 uA) into MC2, MC7, RC1, with MCS and RCS across RC1 | cascode diode of ten 2.8 um fingers in series, on a drop that leaves 0.13 V for switch and source at slow_hot and 0.16 V at the fast corners |
-| VBP | MP1 sink (40 uA) from MP2 to MP4 | PMOS tap stack at 1/100: two strings of five fingers and one 5 um source finger |
+| VBP | MP1 sink (44 uA) from MP2 to MP4 | PMOS tap stack at 1/100: two strings of five fingers and one 7 um source finger |
 | VBPC | MQ1 sink (about 20 uA) from MQ2, MQ7, RQ1, with MQS across RQ1 | cascode diode of five 3 um fingers, 0.07 V (fast) to 0.18 V (slow_cold) below VDD |
 
-The VBN feed is trimmed 4.5% above 40 uA to centre the NMOS side over the corners, and the VBP sink is not, which puts the PMOS side near 4 mA at the slow corners, where the single-tap peak is smallest. Decoupling is MOS capacitance (10 x 1 um units, 40 on VBN, VBNC and VBPC and 30 on VBP). The awake current is 180 uA at typical, about 2.2 pJ of each OOK pulse at 100 MHz.
+The VBN feed is trimmed 4.5% above 40 uA to centre the NMOS side over the corners. The VBP sink is 10% above 40 uA for the positive single-tap peak at slow_hot, where VBP sits at about 0.2 V and the self-cascoded sink delivers some 4% less than its nominal current. The PMOS side then carries 4.12 mA at slow_hot and up to 4.95 mA at fast_cold with LINE at VTERM. Decoupling is MOS capacitance (10 x 1 um units): 40 on VBN, VBNC and VBPC, and 4 on VBP, where the ten 700 um source gates carry most of it. The awake current is 184 uA at typical, about 2.2 pJ of each OOK pulse at 100 MHz.
 
 ## Cascode gates against the line
 
@@ -53,19 +53,20 @@ PD high opens MS1 and MS2, MR2 and MR5 clamp NREF to VSS and PREF to VDD, so no 
 
 ## Results
 
-`benches/blocks/bias_mirror.sp` loads the rails with ten switched_sources and two probe sources held on, from the harness's PMOS mirror, with PD falling at 100 ns. Schematic, scratch copies at each corner:
+`benches/blocks/bias_mirror.sp` loads the rails with ten switched_sources and two probe sources held on, from the harness's PMOS mirror, with PD falling at 100 ns, and later fires the ten PMOS taps as a burst 100 ps apart. Schematic, scratch copies of the block testbench at each corner on the cells of this release (IREF pin figures from the impulse bench, two-core CI run of fecfd6f; the IREF path is unchanged since):
 
 | quantity | typical | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | IREF delivered by the bench | 51.6 uA | 50.4 uA | 49.8 uA | 53.1 uA | 52.8 uA |
 | IREF pin below VDD | 0.709 V | 0.549 V | 0.520 V | 0.864 V | 0.895 V |
-| probe current within 5% after PD falls, PMOS / NMOS | 32.8 / 36.5 ns | 44.2 / 48.0 ns | 48.2 / 46.1 ns | 31.6 / 33.9 ns | 33.1 / 41.1 ns |
-| awake VDD current | 180 uA | 160 uA | 158 uA | 193 uA | 193 uA |
-| power-down VDD current | 3.6 nA | 5.9 nA | 0.2 nA | 5.7 nA | 148.6 nA |
+| probe current within 5% after PD falls, PMOS / NMOS | 32.9 / 36.7 ns | 42.3 / 48.3 ns | 49.2 / 46.4 ns | 31.5 / 34.1 ns | 32.8 / 42.4 ns |
+| tap 10 of the burst against a single tap | -2.1% | -1.2% | -2.9% | -3.1% | -2.6% |
+| awake VDD current | 184 uA | 162 uA | 161 uA | 196 uA | 196 uA |
+| power-down VDD current | 3.6 nA | 5.9 nA | 0.2 nA | 5.7 nA | 148.9 nA |
 
 The probe figures of this table are read against the values at 299 ns, which hid part of the slow tail of VBP (see below).
 
-The tap currents from an ideal 50 uA (cascode bench) at LINE = VTERM are 4.24, 3.89, 4.05, 4.50 and 4.41 mA (PMOS) and 4.02, 3.72, 3.76, 4.18 and 4.26 mA (NMOS) at typical, slow_hot, slow_cold, fast_cold and fast_hot, and over the line swing they span -9.7% to +15.5% of 4 mA. The PMOS side at the fast corners is high because its switch and source have only 0.10 V, so the source is deep in triode and a few millivolts between tap and replica (the tap's single 0.13 um cascode against the replica's five-finger string) become several percent. The slow corners run low because the feeds there sit close to their rail.
+The tap currents from an ideal 50 uA (cascode bench) at LINE = VTERM are 4.64, 4.12, 4.46, 4.95 and 4.80 mA (PMOS) and 4.02, 3.72, 3.76, 4.18 and 4.26 mA (NMOS) at typical, slow_hot, slow_cold, fast_cold and fast_hot, and over the line swing they span -9.7% to +27% of 4 mA. The PMOS side carries the VBP sink's 10% trim everywhere, and at the fast corners it is higher still because its switch and source have only 0.10 V, so the source is deep in triode and a few millivolts between tap and replica (the tap's single 0.13 um cascode against the replica's five-finger string) become several percent. The slow corners run low because the feeds there sit close to their rail.
 
 ### Short power-down and the awake state
 
@@ -122,11 +123,12 @@ Tap current within 3% of 4 mA at VTERM: wide mirror devices at 1 um (about 1% be
 - The boost copies first shared the 1x drop resistors (VBPC pulled to 77 mV), had switches only in the 10x branches (VBP boosted to 0.567 against 0.482 V), and switched feed and replica separately (rail steps of 10 to 25 mV at the end of the boost). Each copy now has its own resistor, MC7 and MQ7 put the same drop in the 1x branches, and one transmission gate joins each copy.
 - Plain copies beside self-cascoded feeds overshot, and with switches in their drains the wide cascodes pulled NREF down by 0.1 V at the end of the boost. The copies' gates moved to NREFB and PREFB.
 - Replicas from the tap's fingers alone still gave 3.7 to 5.1 mA over corners, because the 0.5 um mirrors saw drain voltages from 0.2 to 0.9 V. The self-cascoded mirrors fixed it.
-- 70 units of decoupling slowed the rails and 25 let the burst droop reach 3.1% at tap 10, so the rails have 40 (VBP 30, since the tap gates add 10 pF).
+- 70 units of decoupling slowed the rails and 25 let the burst droop reach 3.1% at tap 10, so the rails have 40 (VBP only 4, since its ten source gates add 14 pF).
 
 ## Open points
 
-- After a 30 ns power-down at fast_hot the positive lobe is still 6.3% under its awake peak 102 ns after release (VBP's tail after the boost).
+- After a 30 ns power-down at fast_hot the positive lobe is still 5.9% under its awake peak about 100 ns after release (VBP's tail after the boost).
 - The cascodes are not off at rest over the whole swing at the slow corners, nor the NMOS one at typical (153 fF at VTERM - 0.1 V). The slow corners need a different source stack.
-- The tap current spans -9.7% to +15.5% of 4 mA (PMOS high at the fast corners, NMOS low at the slow ones).
+- The tap current spans -9.7% to +27% of 4 mA (PMOS high at the fast corners, NMOS low at the slow ones).
+- With the 700 um PMOS sources, tap 10 of a ten-tap burst carries 3.1% less than a single tap at fast_cold (2.4% with the 500 um sources), against the plan's 3%. VBPC sets it: it rises by about 20 mV during the burst. More VBP decoupling does not move it (3.2% with 30 units). 60 units on VBPC gave 1.0 to 2.4% over the corners, but took 0.25 mV off tap 2's positive single-tap peak at slow_hot and stopped the slow_cold operating point of a four-firing impulse copy from converging, so it is not in the cell.
 - In power-down what remains at fast_hot is the copy sinks' leakage into the footer (about 57 nA), the copy feeds into the clamps (35 nA), the PMOS clamps (30 nA) and the shunts' gate switches (3 nA).
