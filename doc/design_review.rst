@@ -282,9 +282,9 @@ Review of release 0.2
 ---------------------
 
 Release 0.2 was reviewed from its netlists, benches, scripts and notes and from the waveforms of
-a clean-clone run (cases E1 to E10). Figures below name their runs. The cases that need the
-switch drive redesigned (E3, E6, E7) and the supply's decoupling (E4) are open and listed in
-``signoff/pending``.
+a clean-clone run (cases E1 to E10). Cases E11 and E12 were found later. Figures below name their
+runs. The cases that need the switch drive redesigned (E3, E6, E7) and the supply's decoupling
+(E4) are open and listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -373,3 +373,13 @@ switch drive redesigned (E3, E6, E7) and the supply's decoupling (E4) are open a
      - Row ``ppm_slot_lobes`` (at most 3%) on ``prbs_ppm`` at every corner, listed because the
        decks' own settings read 2.1 to 8.2% and the tight settings take 3.5 times the
        iterations.
+   * - E11
+     - The impulse bench fired only taps 1 and 10; tap 2 alone read 78.3 mV at slow_hot.
+     - minor
+     - Every tap fired alone; PMOS source 700 um, VBP sink 44 uA.
+     - Row ``single_tap_peak`` at every corner.
+   * - E12
+     - The README gave OUT as one tap's swing and said nothing of power-up.
+     - minor
+     - OUT's swing with every tap of one sign, and PD held high through power-up.
+     - README, Pins and Power-down and power-up.

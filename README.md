@@ -27,7 +27,10 @@ section (about 9 ps).
 
 ## Status
 
-Release 0.2 stands, with the repairs of its review: every lobe of the doublet judged in the PRBS rows, the wake-up judged against the awake state and after a short power-down, and CI cut to fit two cores. Every block is a transistor schematic except the delay line, which is
+Release 0.2 stands, with the repairs of its review: every lobe of the doublet judged in the PRBS
+rows, the wake-up judged against the awake state and after a short power-down, and the single-tap
+peak taken on every tap alone. CI takes 104 minutes on two cores, over its budget of 100 (listed
+in `signoff/pending`). Every block is a transistor schematic except the delay line, which is
 drawn by a Magic Tcl script (`layout/`), passes DRC and LVS in its own configuration
 (`signoff/delay_line.toml`) and is simulated as extracted in every bench of the transmitter.
 Every bench runs at its corner's 100 ps setting from the committed tuning table
@@ -48,17 +51,31 @@ bench's IREF, and its start-up after power-down is the wake-up row.
 | DATA | input | CMOS | baseband bit, changes after the rising TRIG edge |
 | MODE | input | CMOS | low for OOK, high for binary PPM |
 | GATE | input | CMOS | trigger enable |
-| PD | input | CMOS | power-down, active high |
+| PD | input | CMOS | power-down, active high; held high while the supply comes up and released once it is steady |
 | EN1 to EN10, POL1 to POL10 | input | CMOS, static | tap enable and polarity (high is a positive pulse) |
 | IREF | input | 50 uA into the pin | amplitude reference; the pin sits at least 0.35 V below VDD |
 | VTUNE | input | 0 to VDD | tap spacing, set to each corner's 100 ps value |
 | VPPM | input | 0 to VDD | PPM offset |
-| OUT | output | VTERM +-100 mV | line output into the 50 ohm antenna |
+| OUT | output | VTERM + 116 to 121 mV or - 98 to 107 mV from one tap, + 173 or - 158 mV with every tap of one sign (typical) | line output into the 50 ohm antenna; one tap reaches + 140 and - 126 mV at fast_cold (Results) |
+
+## Power-down and power-up
+
+With PD high the sources are off, the IREF path is open, the starving gates are clamped and TRIG is
+blocked at the first gate, so the macro draws only leakage. When PD falls, the bias mirror and the
+delay line boost their rails for about 40 ns, and the output comes within 5% of its awake
+amplitude within the wake-up time given under Results.
+
+PD must be held high while the supply comes up and released once the supply is steady. The
+wake-up time applies from that release. If PD is low through power-up, the MIM capacitor between
+VDD and the delay line's VBPD rail drags VBPD up with the supply, and the boosts, which run only
+after a PD release, do not help it back down. The PMOS starvers then cannot pass the falling
+trigger edge until VBPD has settled on the replica's small current, so the first full pulses come
+later than the wake-up time.
 
 ## Results
 
 Figures of `signoff run signoff/artpulse.toml` in the two-core `.ci/run` of a fresh clone of
-commit fecfd6f (doc/notes/ci_time.md), with the delay line extracted from its layout and every
+commit 183b185 (doc/notes/ci_time.md), with the delay line extracted from its layout and every
 other block as a schematic, each corner at its 100 ps setting from `benches/tuning.inc`. Nothing
 here comes from the model, which does not exist yet.
 
@@ -67,36 +84,42 @@ here comes from the model, which does not exist yet.
 | OOK slot errors, 32-bit PRBS, every lobe judged | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ook` |
 | PPM slot errors, 32-bit PRBS, every lobe judged | 0 | 0 | 0 | 0 | 0 | 0 | `prbs_ppm` |
 | OOK slot errors at VPPM = 0, counted at TOUT | 0 | 0 | | 0 | | | `ook_vppm_zero` |
-| PPM offset at VPPM = 0.54 V (ps) |  | 293 | 489 | 493 | 199 | 220 | `prbs_ppm` |
-| doublet lobes, late slot against early | at most 3% | 4.48 | 2.04 | 1.20 | 4.66 | 8.17 | `prbs_ppm` |
-| mean tap spacing (extracted delay line, ps) | 98 to 102 | 99.89 | 99.89 | 99.81 | 100.13 | 100.44 | `tap_timing` |
+| PPM offset at VPPM = 0.54 V (ps) |  | 292 | 491 | 493 | 200 | 219 | `prbs_ppm` |
+| doublet lobes, late slot against early | at most 3% | 4.41 | 2.67 | 1.62 | 6.56 | 8.16 | `prbs_ppm` |
+| mean tap spacing (extracted delay line, ps) | 98 to 102 | 99.87 | 99.90 | 99.82 | 100.08 | 100.40 | `tap_timing` |
 | VTUNE distance from the nearer rail (V) | at least 0 | 0.477 | 0.458 | 0.456 | 0.420 | 0.382 | `tap_timing` |
-| impulse FWHM, widest (ps) | at most 150 | 112.9 | 116.4 | 90.5 | 107.6 | 121.8 | `impulse` |
-| single-tap peak, smallest (mV) | at least 80 | 98.4 | 80.2 | 80.5 | 108.2 | 102.6 | `impulse` |
-| tap 10 over tap 1 | at most 1.2 | 1.08 | 1.03 | 0.96 | 1.19 | 1.18 | `impulse` |
-| switch-gate pulse over the spacing | at least 0.6 | 1.39 to 1.42 | 1.64 to 1.75 | 1.51 to 1.54 | 1.19 to 1.23 | 1.18 to 1.29 | `impulse` |
-| VDD less the IREF pin (V) | at least 0.35 | 0.709 | 0.549 | 0.520 | 0.864 | 0.895 | `impulse` |
-| TRIG-to-pulse delay, positive less negative (ps) | at most 10 at typical | 2.9 | 8.6 | 10.3 | 1.2 | 0.5 | `impulse` |
-| power-down supply current (uA) | at most 2 | 0.097 | 0.109 | 0.004 | 0.159 | 5.793 | `powerdown` |
-| wake-up against the awake peaks (ns) | at most 100 | 42.7 | 53.0 | 53.0 | 42.5 | 42.5 | `wakeup` |
+| impulse FWHM, widest of every tap alone in each polarity (ps) | at most 150 | 115.2 | 116.4 | 90.5 | 111.7 | 121.8 | `impulse` |
+| single-tap peak, smallest of every tap alone in each polarity (mV) | at least 80 | 97.7 | 80.9 | 80.5 | 108.3 | 102.3 | `impulse` |
+| tap 10 over tap 1 | at most 1.2 | 1.08 | 1.03 | 0.97 | 1.16 | 1.19 | `impulse` |
+| switch-gate pulse over the spacing | at least 0.6 | 1.41 to 1.43 | 1.65 to 1.74 | 1.52 to 1.54 | 1.19 to 1.23 | 1.18 to 1.29 | `impulse` |
+| VDD less the IREF pin (V) | at least 0.35 | 0.709 | 0.549 | 0.520 | 0.864 | 0.894 | `impulse` |
+| TRIG-to-pulse delay, positive less negative (ps) | at most 10 at typical | 4.7 | 9.2 | 11.1 | 4.6 | 1.7 | `polarity` at typical, `impulse` elsewhere |
+| power-down supply current (uA) | at most 2 | 0.098 | 0.110 | 0.004 | 0.160 | 5.865 | `powerdown` |
+| wake-up against the awake peaks (ns) | at most 100 | 42.7 | 53.0 | 53.0 | 92.5 | 42.5 | `wakeup` |
 | wake-up after a 30 ns power-down (ns) | at most 100 | | | 52.9 | | not settled | `wakeup_short` |
-| spacing sigma, 30 parts at typical (ps) | at most 5 | 1.26 to 4.31 | | | | | `tap_mismatch` |
+| spacing sigma, 30 parts at typical (ps) | at most 5 | 1.26 to 4.24 | | | | | `tap_mismatch` |
 
-The power-down current misses at fast_hot, and after a 30 ns power-down at fast_hot the positive
-lobe is still 6.25% under its awake peak (121.2 against 129.3 mV) at the end of the run, because
-the bias mirror's VBP creeps back after the start-up boost. The doublet's lobes differ between
-the PPM slots by up to 8.2% on the PRBS decks, which is the decks' numerical error at reltol
-1e-3: at tighter settings both slots give the same edge into the line and lobes within 0.08%
-(doc/notes/ppm_splitter.md). The single-tap peak holds with little margin at the slow corners,
-tap 10 over tap 1 at the fast ones, and the wake-up band at fast_hot and fast_cold, where later
-pulses stray by up to 4.8% from the awake peak. The energy per OOK pulse is 24.05 pJ at typical
-against 20 pJ (all taps positive, 22.83 pJ of it from VDD and 1.22 pJ from the IREF supply; all
-negative 19.37 pJ). The delay line alone gives a spacing sigma of 1.06 to 2.33 ps over 30 parts
-(`make mc-delay_line`), and the drawn delay line passes DRC and LVS, with its stage at VTUNE =
-VDD taking 87.3 ps at slow_hot as extracted (`signoff run signoff/delay_line.toml`, row at most
-90 ps). The crossings of the ranges (fast and hot at the low supply, and the passives against
-the transistors) are in doc/notes/crossings.md. Every open row and item, with its best figure,
-is in `signoff/pending`.
+The impulse bench fires each of the ten taps alone in each polarity. The smallest single-tap
+peaks are negative pulses at the slow corners (tap 2 at slow_hot, tap 10 at slow_cold), within
+1.2% of the row, and every positive pulse at slow_hot reads at least 82.0 mV. One tap alone at
+typical gives +115.8 to +120.7 mV and -97.7 to -107.0 mV, and at fast_cold up to +139.9 and
+-125.7 mV. With every tap of one sign the output reaches +173.2 mV and -157.7 mV at typical (a
+copy of the energy bench that also saves OUT, run at reltol 1e-4 with a 20 ps step limit on the
+cells of 0e82016). The power-down current misses at fast_hot, and after a 30 ns power-down at
+fast_hot the positive lobe is still 5.92% under its awake peak (133.8 against 142.2 mV) at the
+end of the run, because the bias mirror's VBP creeps back after the start-up boost. The doublet's
+lobes differ between the PPM slots by up to 8.2% on the PRBS decks, which is the decks' numerical
+error at reltol 1e-3: at tighter settings both slots give the same edge into the line and lobes
+within 0.08% (doc/notes/ppm_splitter.md). Tap 10 over tap 1 holds with little margin at fast_hot,
+and the wake-up band at fast_cold, whose negative lobes settle 2.9 to 5.7% above the awake
+reference, so that two of them fall outside the 5% band and the wake-up reads 92.5 ns. The energy
+per OOK pulse is 24.63 pJ at typical against 20 pJ (all taps positive, 23.41 pJ of it from VDD
+and 1.22 pJ from the IREF supply; all negative 19.42 pJ). The delay line alone gives a spacing
+sigma of 1.06 to 2.33 ps over 30 parts (`make mc-delay_line`), and the drawn delay line passes
+DRC and LVS, with its stage at VTUNE = VDD taking 87.3 ps at slow_hot as extracted (`signoff run
+signoff/delay_line.toml`, row at most 90 ps). The crossings of the ranges (fast and hot at the
+low supply, the passives against the transistors, and slow transistors at the high supply) are in
+doc/notes/crossings.md. Every open row and item, with its best figure, is in `signoff/pending`.
 
 ![Output of the PRBS benches at typical](doc/plots/prbs_typical.png)
 

@@ -98,7 +98,7 @@ On the whole transmitter `benches/wakeup.sp` runs twice, awake from its operatin
 
 The release 0.2 figure at fast_hot (62.4 ns) compared each lobe with its own last peak, which was itself 5.4% under the awake one. Neighbouring pulses at reltol 1e-3 and trtol 7 still differ by up to 3.5%, so the 5% band has little margin.
 
-On the whole transmitter (impulse bench, CI run of fd53240) the cell gives tap 10 over tap 1 of 0.96 to 1.19 and a smallest single-tap peak of 80.2 mV (slow_hot) and 80.5 mV (slow_cold).
+On the whole transmitter (impulse bench with every tap alone, two-core CI run of 183b185) the cell gives tap 10 over tap 1 of 0.97 to 1.19 and a smallest single-tap peak of 80.9 mV (slow_hot) and 80.5 mV (slow_cold), both on negative pulses.
 
 ## Attempts on the open targets
 

@@ -1,29 +1,30 @@
 # CI time
 
-CI stops at 120 minutes and may run on two cores, so the budget is the wall time of `.ci/run` on a fresh clone with two cores, within 80 minutes now and 100 minutes once release 0.3 adds the model, the sequencer and two faults. The cost of a deck is its number of Newton iterations, each a load of about 1,520 PSP devices, so a deck should spend time points only on edges and pulses.
+CI stops at 120 minutes and may run on two cores, so the budget is the wall time of `.ci/run` on a fresh clone with two cores, within 100 minutes once release 0.3 adds the model, the sequencer and two faults. The cost of a deck is its number of Newton iterations, each a load of about 1,520 PSP devices, so a deck should spend time points only on edges and pulses.
 
 ## Two-core run
 
-`.ci/run` in a fresh clone of fecfd6f with an empty HOME, pinned to cores 0 and 1 (`taskset -c 0,1`, so `make check` ran `signoff run -j 2`) with nothing else on the machine, started at 05:04 on 2026-12-22. It passed, with a wall time of 4,301 s (71.7 minutes), tests, netlists, layout and both configurations included. `signoff run signoff/artpulse.toml` took 4,101 s and ended SIGNOFF OPEN with every failing item on the open list, and `signoff/delay_line.toml` ended SIGNOFF PASS. A run's time is the time from the birth of its `run.log` to its `post.log`.
+`.ci/run` in a fresh clone of 183b185 with an empty HOME, pinned to cores 0 and 1 (`taskset -c 0,1`, so `make check` ran `signoff run -j 2`) with no other simulation on the machine, started at 22:15 on 2026-12-22. It passed, with a wall time of 6,245 s (104.1 minutes), tests, netlists, layout and both configurations included, which is over the budget (listed as `ci_time`). `signoff run signoff/artpulse.toml` took 6,036 s and ended SIGNOFF OPEN with every failing item on the open list, and `signoff/delay_line.toml` ended SIGNOFF PASS. A run's time is the time from the birth of its `run.log` to its `post.log`.
 
-| bench | runs | core-minutes, two-core run of fecfd6f | longest run (minutes) | core-minutes, eight-core run of 0f4f5e5 |
+| bench | runs | core-minutes, two-core run of 183b185 | longest run (minutes) | core-minutes, two-core run of fecfd6f |
 |---|---|---|---|---|
-| prbs_ook | 5 | 19.9 | 4.4 (fast_cold) | 42.9 (6 runs) |
-| prbs_ppm | 5 | 32.9 | 7.9 (fast_cold) | 60.1 |
-| tap_timing | 5 | 9.1 | 2.2 (slow_cold) | 17.7 |
-| tap_mismatch | 30 | 20.5 | 0.7 | 37.8 |
-| impulse | 5 | 14.1 | 3.5 (fast_cold) | 24.8 |
-| energy | 1 | 1.2 | 1.2 | 2.4 |
-| powerdown | 5 | 1.7 | 0.4 | 2.2 |
-| wakeup | 5 | 23.3 | 5.5 (fast_cold) | 27.0 |
-| wakeup_short | 2 | 8.2 | 4.2 (fast_hot) | |
-| ppm_range | 5 | 3.8 | 0.8 | 7.6 |
-| ook_vppm_zero | 2 | 1.2 | 0.6 | |
-| fault ng_driver_width (impulse at typical) | 1 | 2.5 | 2.5 | 4.4 |
-| delay_line configuration | 3 | about 0.8 | 0.4 | 1.0 |
-| whole run | 74 | about 139 | 7.9 | 228.0 |
+| prbs_ook | 5 | 16.6 | 3.8 (fast_hot) | 19.9 |
+| prbs_ppm | 5 | 33.1 | 8.9 (fast_cold) | 32.9 |
+| tap_timing | 5 | 10.1 | 2.7 (slow_cold) | 9.1 |
+| tap_mismatch | 30 | 22.2 | 0.9 | 20.5 |
+| impulse | 5 | 78.0 | 19.4 (fast_cold) | 14.1 |
+| polarity | 1 | 2.6 | 2.6 | |
+| energy | 1 | 1.4 | 1.4 | 1.2 |
+| powerdown | 5 | 1.4 | 0.4 | 1.7 |
+| wakeup | 5 | 21.4 | 5.0 (fast_hot) | 23.3 |
+| wakeup_short | 2 | 8.3 | 4.4 (fast_hot) | 8.2 |
+| ppm_range | 5 | 4.0 | 0.9 | 3.8 |
+| ook_vppm_zero | 2 | 1.5 | 0.8 | 1.2 |
+| fault ng_driver_width | 1 | 2.5 (polarity at typical) | 2.5 | 2.5 (impulse at typical) |
+| delay_line configuration | 3 | about 0.7 | 0.4 | about 0.8 |
+| whole run | 75 | about 204 | 19.4 | about 139 |
 
-The same decks read far fewer core-minutes on two quiet cores than on eight busy ones, because one iteration costs about 18 ms on a quiet machine and 27 ms on a full one. The eight-core figures of 0f4f5e5 come from the run recorded in release 0.2 and are not directly comparable. This pass made no eight-core run of its own. Measured by iterations and by analysis time on side-by-side copies at typical, the changes below took 6 to 17% off each deck they touched (about 16% over the benches other than wakeup), and the wake-up benches grew by about 1.8 times.
+The impulse bench fires each of the ten taps alone in each polarity, twenty trigger periods where it fired taps 1 and 10 in four. A period costs some 700 time points at slow_hot and 1,000 at fast_cold, because both trigger edges run through the splitter, the ten stages and the ten generators' front ends at a few picoseconds a step, and only about 40% of it belongs to the pulse itself (a copy with no tap enabled took 2,951 time points against 4,517 for four firings at fast_cold). Firing two taps 500 ps apart in one period would halve it, but a pulse's tail is still 1 to 3 mV high 350 to 650 ps after its peak at slow_hot, so the taps would no longer be alone. Looser settings moved the peaks too far for a row with about 1 mV of margin: reltol 1e-3 by up to 3.6 mV and 36 ps, reltol 3e-4 by 1.2 mV, and trtol 12 or reltol 2e-4 by up to 1.7 mV at fast_cold. The polarity row and its planted fault run a short deck of their own (`benches/polarity.sp`, taps 1 and 10), so the fault still costs one short run.
 
 ## What took time out
 

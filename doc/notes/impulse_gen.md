@@ -61,11 +61,11 @@ Lengths are 0.13 um except the width delay's starvers. Every device that carries
 | NG output stage | PMOS stack 60 / 60, closing NMOS 4, NMOS on ngx 2 | fast opening, slow closing |
 | enable decode | NAND3 1 P and 3 N, inverter 2 N under two 3 P in series | the end step is ready about 1.3 ns after an EN or POL change at slow_hot |
 
-The source's positive pulse leaves 7 to 16 ps after its negative one (the PMOS side must raise its inner node by about half a volt first), so NG starts late at the gate by the narrow NOR PMOS: 10 ps at typical, 6 ps at the fast corners and 16 ps at slow_hot. The gate skew grows at the slow corners and the source's at the fast ones, so one device cannot centre both. On the whole transmitter the polarity skew is 0.4 to 10.1 ps over the corners (CI run of fd53240, 10.1 ps at slow_cold, where the row applies only at typical).
+The source's positive pulse leaves after its negative one, because the PMOS side must raise its inner node by about half a volt first, so NG starts late at the gate by the narrow NOR PMOS: 10 ps at typical, 6 ps at the fast corners and 16 ps at slow_hot. The gate skew grows at the slow corners and the source's at the fast ones, so one device cannot centre both. On the whole transmitter the polarity skew is 1.7 to 11.1 ps over the corners (two-core CI run of 183b185: 4.7 ps at typical on the polarity bench, and 11.1 ps at slow_cold, where the row does not apply).
 
 ## Results
 
-The whole-transmitter figures (width, peak, tap 10 over tap 1, gate pulse, polarity skew) are in the README, from the impulse bench in the two-core CI run of fecfd6f. The line testbench (`make block-impulse_line`) fires taps 1 and 10 in each polarity into their own sources on the ten-section line with ideal source biases, and reads higher peaks and lower ratios than the whole transmitter, because the bias mirror sets the idle taps' cascodes and so their load on the line.
+The whole-transmitter figures (width, peak, tap 10 over tap 1, gate pulse, polarity skew) are in the README, from the impulse bench, which fires every tap alone in each polarity, and the polarity bench in the two-core CI run of 183b185. The line testbench (`make block-impulse_line`) fires taps 1 and 10 in each polarity into their own sources on the ten-section line with ideal source biases, and reads higher peaks and lower ratios than the whole transmitter, because the bias mirror sets the idle taps' cascodes and so their load on the line.
 
 ## Energy and power-down
 
