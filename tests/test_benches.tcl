@@ -173,13 +173,17 @@ check impulse_too_few_triggers {
 check impulse_ends_program {
     # the polarity deck: 5 ns periods, TRIG high for 2.5 ns, taps 1 and 10
     # only, tap 10's negative pulse 9 ps late and tap 1's negative one smaller
-    impulse::use ends
     set table [firing_table 5e-9 2.5e-9 {
         1 {1 0.1 50e-12 1e-9 pg1 170e-12} 2 {-1 0.08 50e-12 1e-9 ng1 170e-12}
         3 {1 0.1 50e-12 1.9e-9 pg10 170e-12} 4 {-1 0.1 50e-12 1.909e-9 ng10 170e-12}}]
-    set count [llength [impulse::pulses $table]]
-    set figures [impulse::figures $table]
-    impulse::use taps
+    # the later tests read the taps program, whatever this one does
+    impulse::use ends
+    try {
+        set count [llength [impulse::pulses $table]]
+        set figures [impulse::figures $table]
+    } finally {
+        impulse::use taps
+    }
     list $count [near [figure_of $figures polarity_skew_ps] 9 2e-2] \
         [near [figure_of $figures polarity_ratio] 1.25 2e-3] [near [figure_of $figures peak_mv] 80 2e-3]
 } {4 1 1 1}
