@@ -53,7 +53,7 @@ PD high opens MS1 and MS2, MR2 and MR5 clamp NREF to VSS and PREF to VDD, so no 
 
 ## Results
 
-`benches/blocks/bias_mirror.sp` loads the rails with ten switched_sources and two probe sources held on, from the harness's PMOS mirror, with PD falling at 100 ns, and later fires the ten PMOS taps as a burst 100 ps apart. Schematic, scratch copies of the block testbench at each corner on the cells of this release (IREF pin figures from the impulse bench, two-core CI run of fecfd6f; the IREF path is unchanged since):
+`benches/blocks/bias_mirror.sp` loads the rails with ten switched_sources and two probe sources held on, from the harness's PMOS mirror, with PD falling at 100 ns, and later fires the ten PMOS taps as a burst 100 ps apart. Schematic, scratch copies of the block testbench at each corner on the cells of 0e82016 (IREF pin figures from the impulse bench, two-core CI run of fecfd6f; the IREF path is unchanged since):
 
 | quantity | typical | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|

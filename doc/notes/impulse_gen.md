@@ -107,6 +107,7 @@ At slow_hot the tap current is still rising when the closing starts, so every pi
 - End steps at a quarter of their size stretched the pulse to 2.4 to 3.6 of the spacing at slow_hot, and the NG end step at half gave a 174 ps FWHM there. Three quarters gave 118 ps.
 - With the PG end step at 16 um N and 8 um P the whole transmitter's operating point failed at typical, so it is back at 24 and 12 um.
 - The best energy cut met its rows in the line testbench but not on the whole transmitter, where the idle taps smear a short tap 1 pulse, so a cut that moves the pulse must be judged on the whole transmitter at every corner.
+- The impulse bench first changed EN and POL 0.5 ns before a tap's period. At slow_hot the end step had not settled, and tap 1's first pulse read 70.2 mV with a 134 ps gate instead of 80.2 mV and 164 ps. The bench now changes them 2 ns ahead.
 - Release 0.1 formed the pulse in a NAND3 and passed it through four fan-out-two inverters, and no pulse reached the switch gate at slow_hot's 100 ps setting. That is why the pulse is now formed in the last stage.
 
 ## Open points

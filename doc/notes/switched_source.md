@@ -29,7 +29,7 @@ The PMOS source is 700 um, wider than 4 mA alone needs. At slow_hot a positive p
 
 ## Operating point and tap capacitance
 
-`benches/blocks/source_op.sp` holds LINE at VTERM +- 0.1 V and bisects the gates for 4 mA with 0.15 V across switch and source. The tap is the imaginary part of the LINE current at 1 GHz, device capacitance only (add 20 fF of wiring).
+`benches/blocks/source_op.sp` holds LINE at VTERM +- 0.1 V and bisects the gates for 4 mA with 0.15 V across switch and source. The table comes from scratch copies of it at each corner on the cell of 0e82016. The tap is the imaginary part of the LINE current at 1 GHz, device capacitance only (add 20 fF of wiring).
 
 | corner | VBP | VBPC | VBN | VBNC | PMOS switch / source / cascode | tap, PMOS on / NMOS on / both off |
 |---|---|---|---|---|---|---|
@@ -45,11 +45,11 @@ At the fast corners the PMOS source runs with only 0.52 to 0.57 V of gate drive 
 
 ## Pulse test
 
-`benches/blocks/switched_source.sp` (typical, ideal biases, gates from two tapered inverters, 70 ps gate pulses, 25 ohm to VTERM) gives 4.73 mA and 118 mV peak for the PMOS pulse and -4.43 mA and -111 mV for the NMOS one, with current FWHMs of 51 and 54 ps. Both peaks exceed 4 mA because the charge on the node between source and switch is dumped when the switch opens. The PMOS pulse draws 277 fC from VDD, while the NMOS pulse draws its charge from VTERM through the line.
+`benches/blocks/switched_source.sp` (typical, run on the cell of 0e82016, ideal biases, gates from two tapered inverters, 70 ps gate pulses, 25 ohm to VTERM) gives 4.73 mA and 118 mV peak for the PMOS pulse and -4.43 mA and -111 mV for the NMOS one, with current FWHMs of 51 and 54 ps. Both peaks exceed 4 mA because the charge on the node between source and switch is dumped when the switch opens. The PMOS pulse draws 277 fC from VDD, while the NMOS pulse draws its charge from VTERM through the line.
 
 The switch holds about 170 fF of channel charge while on, and a fast closing edge pushes half of it through the cascode into the line as a spike of the pulse's own polarity (the design review, case D10). The fix is a slow closing edge in the impulse generator. A half-size dummy switch was not used, because its junctions would sit on the node that the line sees through a conducting cascode.
 
-In power-down (`benches/blocks/switched_source_powerdown.sp`, fast_hot, rails clamped, LINE at VTERM through 25 ohm) ten idle sources draw 0.91 uA from VDD, 0.73 uA of it through the three-high PMOS stack into LINE and the VTERM supply.
+In power-down (`benches/blocks/switched_source_powerdown.sp`, fast_hot, cell of 0e82016, rails clamped, LINE at VTERM through 25 ohm) ten idle sources draw 0.91 uA from VDD, 0.73 uA of it through the three-high PMOS stack into LINE and the VTERM supply.
 
 ## Design failures
 
